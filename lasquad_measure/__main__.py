@@ -1,0 +1,148 @@
+# ============================================================================
+#  __main__.py             command line of the measurement package
+# ============================================================================
+# Every command reads the files that a bench wrote in its run folder and
+# prints "name = value" lines. Any missing or garbled input raises, prints no
+# figure and exits non-zero.
+
+import argparse
+import glob
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import CENTRE_HZ, STATES, MeasurementError
+from . import sparams, transient
+from .demod import read_columns, word_edges
+from .touchstone import band_grid, read_states, read_two_port
+
+BITS = {"bit22": 22.5, "bit45": 45.0, "bit90": 90.0, "bit180": 180.0}
+WORD_COLUMNS = ["v(b0)", "v(b1)", "v(b2)", "v(b3)"]
+
+
+def figure(name, value):
+    return f"{name} = {value:.6g}"
+
+
+def threshold(arguments):
+    vdd = arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        raise MeasurementError("supply unknown: give --vdd or set SIGNOFF_VDD")
+    return 0.5 * float(vdd)
+
+
+def single_point_phase(path):
+    network = read_two_port(path, [CENTRE_HZ])
+    return float(sparams.s21_phase_deg(network)[0])
+
+
+# ----------------------------------------------------------------------------
+#  Commands
+# ----------------------------------------------------------------------------
+
+def chain(arguments):
+    states = read_states(arguments.dir, "state_{:04b}.s2p", STATES, band_grid())
+    errors = sparams.state_phase_errors(states)
+    centre = sparams.centre_index(states[0])
+    lines = ["word   phase error (deg)   loss (dB)   return loss (dB)",
+             "       at 12.2 GHz         at 12.2 GHz worst in band"]
+    for word, network in enumerate(states):
+        lines.append(f"{word:04b}   {errors[word, centre]:+8.2f}            "
+                     f"{-sparams.s21_db(network)[centre]:6.2f}      {sparams.return_loss_db(network).min():6.2f}")
+    return lines + [figure(name, value) for name, value in sparams.chain_figures(states).items()]
+
+
+def bits(arguments):
+    lines = []
+    for bit, nominal in BITS.items():
+        high_pass = read_two_port(os.path.join(arguments.dir, f"{bit}_hp.s2p"), band_grid())
+        low_pass = read_two_port(os.path.join(arguments.dir, f"{bit}_lp.s2p"), band_grid())
+        for name, value in sparams.bit_figures(high_pass, low_pass, nominal).items():
+            lines.append(figure(f"{bit}_{name}", value))
+    return lines
+
+
+def bit180(arguments):
+    high_pass = single_point_phase(os.path.join(arguments.dir, "bit180_hp.s2p"))
+    low_pass = single_point_phase(os.path.join(arguments.dir, "bit180_lp.s2p"))
+    return [figure("phase_shift_deg", float(sparams.shift_about_180(high_pass, low_pass)))]
+
+
+def settle(arguments):
+    columns = read_columns(os.path.join(arguments.dir, "settle.txt"), ["time", "v(src)", "v(rfout)"] + WORD_COLUMNS)
+    finals = {}
+    for path in glob.glob(os.path.join(arguments.dir, "final_*.s2p")):
+        match = re.fullmatch(r"final_([01]{4})\.s2p", os.path.basename(path))
+        if match:
+            finals[int(match.group(1), 2)] = single_point_phase(path)
+    edges = transient.settle_errors(
+        columns["time"], columns["v(src)"], columns["v(rfout)"],
+        [columns[name] for name in WORD_COLUMNS], threshold(arguments), CENTRE_HZ, finals)
+    lines = [f"edge at {edge_time * 1e9:.2f} ns to {word:04b}: {error:+.3f} deg" for edge_time, word, error in edges]
+    # the settled phase just before each edge against the .sp of the word held,
+    # a check of the transient's own accuracy
+    start_word, _ = word_edges(columns["time"], [columns[name] for name in WORD_COLUMNS], threshold(arguments))
+    held = [start_word] + [word for _, word, _ in edges[:-1]]
+    for (edge_time, _, _), word in zip(edges, held):
+        centre = edge_time - 0.5 * transient.WINDOW_CYCLES / CENTRE_HZ - 0.1e-9
+        measured = transient.transfer_phase_deg(columns["time"], columns["v(src)"], columns["v(rfout)"], CENTRE_HZ, centre)
+        if word in finals:
+            lines.append(f"before edge at {edge_time * 1e9:.2f} ns, {word:04b} against its .sp: "
+                         f"{sparams.wrap_deg(measured - finals[word]):+.3f} deg")
+    worst = max(edges, key=lambda edge: abs(edge[2]))
+    return lines + [figure("phase_error_deg", abs(worst[2]))]
+
+
+def idle(arguments):
+    columns = read_columns(os.path.join(arguments.dir, "idle.txt"), ["time", "i(vdd)"] + WORD_COLUMNS)
+    # ngspice gives the current into the source's positive node, so negate it
+    results = transient.idle_currents(
+        columns["time"], -columns["i(vdd)"], [columns[name] for name in WORD_COLUMNS], threshold(arguments))
+    if len({word for word, _ in results}) != STATES:
+        raise MeasurementError(f"{len(results)} words held, not all {STATES}")
+    lines = [f"word {word:04b}: {current * 1e6:.4f} uA" for word, current in results]
+    worst = max(results, key=lambda result: abs(result[1]))
+    return lines + [figure("driver_current_ua", abs(worst[1]) * 1e6)]
+
+
+def p1db(arguments):
+    groups = {}
+    for path in sorted(glob.glob(os.path.join(arguments.dir, "p1db_*_*.txt"))):
+        match = re.fullmatch(r"p1db_([01]{4})_(\d+)\.txt", os.path.basename(path))
+        if not match:
+            raise MeasurementError(f"unexpected file {path}")
+        columns = read_columns(path, ["time", "v(src)", "v(rfout)"])
+        centre = columns["time"][-1] - 0.5 * transient.WINDOW_CYCLES / CENTRE_HZ
+        groups.setdefault(match.group(1), []).append(
+            transient.gain_db(columns["time"], columns["v(src)"], columns["v(rfout)"], CENTRE_HZ, centre))
+    for word in arguments.words:
+        if word not in groups:
+            raise MeasurementError(f"no power sweep of word {word}")
+    compression = {word: transient.input_p1db(groups[word]) for word in arguments.words}
+    lines = [f"word {word}: input P1dB {value:.2f} dBm" for word, value in compression.items()]
+    return lines + [figure("input_p1db_dbm", min(compression.values()))]
+
+
+COMMANDS = {"chain": chain, "bits": bits, "bit180": bit180, "settle": settle, "idle": idle, "p1db": p1db}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lasquad_measure")
+    parser.add_argument("command", choices=sorted(COMMANDS))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--words", nargs="+", default=["0000", "1111"])
+    arguments = parser.parse_args(argv)
+    try:
+        lines = COMMANDS[arguments.command](arguments)
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"lasquad_measure: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+# ============================================================================
+#  transient.py            settling, idle current and compression
+# ============================================================================
+
+import numpy as np
+
+from . import MeasurementError
+from .demod import phasor, word_edges
+from .sparams import wrap_deg
+
+SETTLE_DELAY_S  = 20e-9
+WINDOW_CYCLES   = 10
+IDLE_AVERAGE_S  = 5e-9
+SOURCE_OHM      = 50.0
+
+
+def settle_errors(time, source, output, bits, threshold, frequency, final_phase_deg,
+                  delay=SETTLE_DELAY_S, cycles=WINDOW_CYCLES):
+    """Phase distance from the final value at each word edge.
+
+    The window of whole cycles ends at edge + delay, so no sample after that
+    instant helps the figure. final_phase_deg maps a word to its S21 phase.
+    Returns [(edge time, word, error in degrees)].
+    """
+    _, edges = word_edges(time, bits, threshold)
+    if not edges:
+        raise MeasurementError("no word edge in the record")
+    half_window = 0.5 * cycles / frequency
+    results = []
+    for edge_time, word in edges:
+        if word not in final_phase_deg:
+            raise MeasurementError(f"no final phase for word {word:04b}")
+        centre = edge_time + delay - half_window
+        ratio = phasor(time, output, frequency, centre, cycles) / phasor(time, source, frequency, centre, cycles)
+        error = wrap_deg(np.angle(ratio, deg=True) - final_phase_deg[word])
+        results.append((edge_time, word, float(error)))
+    return results
+
+
+def transfer_phase_deg(time, source, output, frequency, centre, cycles=WINDOW_CYCLES):
+    """Phase of S21 from a transient, with a matched source and load."""
+    ratio = phasor(time, output, frequency, centre, cycles) / phasor(time, source, frequency, centre, cycles)
+    return float(np.angle(ratio, deg=True))
+
+
+def idle_currents(time, supply_current, bits, threshold, average=IDLE_AVERAGE_S):
+    """Mean supply current over the last stretch of every held word.
+
+    Returns [(word, mean current in A)] in the order the words were held.
+    """
+    first_word, edges = word_edges(time, bits, threshold)
+    starts = [(float(time[0]), first_word)] + edges
+    results = []
+    for number, (start, word) in enumerate(starts):
+        stop = starts[number + 1][0] if number + 1 < len(starts) else float(time[-1])
+        if stop - start <= average:
+            raise MeasurementError(f"word {word:04b} held {stop - start:.3g} s, too short to average")
+        # the edge sample itself belongs to the next word
+        window = (time >= stop - average) & (time < stop)
+        if np.count_nonzero(window) < 2:
+            raise MeasurementError(f"word {word:04b}: too few samples to average")
+        mean = np.trapezoid(supply_current[window], time[window]) / (time[window][-1] - time[window][0])
+        results.append((word, float(mean)))
+    return results
+
+
+def available_power_dbm(emf_amplitude, source_ohm=SOURCE_OHM):
+    return 10 * np.log10(emf_amplitude ** 2 / (8 * source_ohm) / 1e-3)
+
+
+def gain_db(time, source, output, frequency, centre, cycles=WINDOW_CYCLES, load_ohm=SOURCE_OHM):
+    """Transducer gain and available input power from one transient."""
+    emf = abs(phasor(time, source, frequency, centre, cycles))
+    out = abs(phasor(time, output, frequency, centre, cycles))
+    input_dbm = available_power_dbm(emf)
+    output_dbm = 10 * np.log10(out ** 2 / (2 * load_ohm) / 1e-3)
+    return float(input_dbm), float(output_dbm - input_dbm)
+
+
+def input_p1db(points):
+    """Input power at which gain has fallen 1 dB below its small-signal value.
+
+    points are (input dBm, gain dB); the lowest power sets the small-signal gain.
+    """
+    if len(points) < 3:
+        raise MeasurementError("need at least three power points")
+    ordered = sorted(points)
+    small_signal = ordered[0][1]
+    for (power_low, gain_low), (power_high, gain_high) in zip(ordered, ordered[1:]):
+        drop_low = small_signal - gain_low
+        drop_high = small_signal - gain_high
+        if drop_high >= 1.0:
+            if drop_low >= 1.0:
+                return power_low
+            fraction = (1.0 - drop_low) / (drop_high - drop_low)
+            return power_low + fraction * (power_high - power_low)
+    raise MeasurementError(f"gain never falls 1 dB up to {ordered[-1][0]:.1f} dBm")

@@ -1,0 +1,20 @@
+* written for tests/test_netlist.py: a T section whose middle node returns
+* to vss only through its shunt switch, which is on in word 0 alone
+.subckt tee_core in out mid tap hp lp vss
+xm1  mid  g1  tap  vss  sg13_lv_nmos  w=10u  l=0.13u  ng=2
+xr1  hp   g1  vss  rppd  w=0.5u  l=4.65u  b=0
+xc1  in   mid  cap_cmim  w=5u  l=5u
+xc2  mid  out  cap_cmim  w=5u  l=5u
+.ends tee_core
+
+.subckt tee in out hp lp vss
+xcore  in out mid tap hp lp vss tee_core
+xlin   in   vss  ind_q15  inductance=5n
+xlout  out  vss  ind_q15  inductance=5n
+xltap  tap  vss  ind_q15  inductance=1n
+.ends tee
+
+.subckt top rfin rfout b0 vdd vss
+xbit  rfin rfout hp0 lp0 vss tee
+xdrv  b0 hp0 lp0 vdd vss drv
+.ends top

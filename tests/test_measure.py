@@ -1,0 +1,237 @@
+# ============================================================================
+#  test_measure.py         tests of the measurement package
+# ============================================================================
+
+import os
+import shutil
+
+import numpy as np
+import pytest
+import skrf
+
+from lasquad_measure import MeasurementError, __main__ as cli
+from lasquad_measure import sparams, transient
+from lasquad_measure.demod import phasor, read_columns, word_edges
+from lasquad_measure.touchstone import band_grid, read_states, read_two_port
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+STATES = os.path.join(CASES, "states")
+F0 = 12.2e9
+
+
+def run_cli(capsys, *arguments):
+    code = cli.main(list(arguments))
+    return code, capsys.readouterr().out
+
+
+def figures_of(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+# ----------------------------------------------------------------------------
+#  S-parameter figures
+# ----------------------------------------------------------------------------
+
+def test_known_state_errors(capsys):
+    code, out = run_cli(capsys, "chain", "--dir", STATES)
+    assert code == 0
+    values = figures_of(out)
+    assert values["worst_state_error_deg"] == pytest.approx(6.0, abs=1e-3)
+    assert values["rms_phase_error_deg"] == pytest.approx(np.sqrt((16 + 36) / 15), abs=1e-3)
+    assert values["mean_insertion_loss_db"] == pytest.approx(8.0 - 0.5 / 16, abs=1e-3)
+    assert values["min_return_loss_db"] == pytest.approx(20.0, abs=1e-3)
+    gains = np.full(16, -8.0)
+    gains[5] += 0.5
+    assert values["rms_amplitude_error_db"] == pytest.approx(np.std(gains), abs=1e-4)
+
+
+def test_sign_of_state_error():
+    states = read_states(STATES, "state_{:04b}.s2p", 16, band_grid())
+    errors = sparams.state_phase_errors(states)
+    assert errors[3, 10] == pytest.approx(4.0, abs=1e-3)
+    assert errors[9, 10] == pytest.approx(-6.0, abs=1e-3)
+
+
+def synthetic_states(errors):
+    """16 matched states with the given phase errors in degrees, by state."""
+    frequency = skrf.Frequency.from_f(band_grid(), unit="hz")
+    states = []
+    for number in range(16):
+        s21 = np.exp(1j * np.radians(-number * 22.5 + errors.get(number, 0.0))) * np.ones(len(band_grid()))
+        matrix = np.zeros((len(band_grid()), 2, 2), dtype=complex)
+        matrix[:, 1, 0] = matrix[:, 0, 1] = 0.5 * s21
+        matrix[:, 0, 0] = matrix[:, 1, 1] = 0.05
+        states.append(skrf.Network(frequency=frequency, s=matrix))
+    return states
+
+
+@pytest.mark.parametrize("errors", [{3: 4.0, 9: -6.0}, {3: -6.0, 9: 4.0}, {3: 6.0, 9: -4.0}])
+def test_worst_state_in_both_orders(errors):
+    figures = sparams.chain_figures(synthetic_states(errors))
+    assert figures["worst_state_error_deg"] == pytest.approx(6.0, abs=1e-6)
+
+
+def test_states_read_in_reverse_give_same_figures():
+    forward = read_states(STATES, "state_{:04b}.s2p", 16, band_grid())
+    paths = [os.path.join(STATES, f"state_{number:04b}.s2p") for number in reversed(range(16))]
+    backward = [read_two_port(path, band_grid()) for path in paths][::-1]
+    assert sparams.chain_figures(forward) == sparams.chain_figures(backward)
+
+
+def test_truncated_file_fails(capsys):
+    code, out = run_cli(capsys, "chain", "--dir", os.path.join(CASES, "truncated"))
+    assert code != 0
+    assert " = " not in out
+
+
+def test_short_grid_fails():
+    with pytest.raises(MeasurementError):
+        read_two_port(os.path.join(CASES, "short_grid.s2p"), band_grid())
+
+
+def test_missing_state_fails(tmp_path, capsys):
+    for number in range(15):
+        shutil.copy(os.path.join(STATES, f"state_{number:04b}.s2p"), tmp_path)
+    code, out = run_cli(capsys, "chain", "--dir", str(tmp_path))
+    assert code != 0
+    assert " = " not in out
+
+
+def test_bit_shift_error_and_sign():
+    states = read_states(STATES, "state_{:04b}.s2p", 16, band_grid())
+    # states 0 and 8 differ by 180 degrees, states 0 and 3 by 67.5 less 4
+    figures = sparams.bit_figures(states[0], states[8], 180.0)
+    assert figures["phase_error_deg"] == pytest.approx(0.0, abs=1e-3)
+    figures = sparams.bit_figures(states[0], states[3], 67.5)
+    assert figures["phase_error_deg"] == pytest.approx(-4.0, abs=1e-3)
+    figures = sparams.bit_figures(states[0], states[5], 112.5)
+    assert figures["loss_hp_db"] - figures["loss_lp_db"] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_shift_about_180_does_not_fold():
+    shifts = sparams.shift_about_180(np.array([179.5, -179.5]), np.array([0.0, 0.0]))
+    assert list(shifts) == pytest.approx([179.5, 180.5])
+    assert np.std(shifts, ddof=1) == pytest.approx(0.71, abs=0.005)
+
+
+# ----------------------------------------------------------------------------
+#  Demodulation and transients
+# ----------------------------------------------------------------------------
+
+def uniform_time(stop, step=1e-12):
+    return np.arange(0.0, stop, step)
+
+
+def test_demodulated_sine_of_known_phase():
+    time = uniform_time(5e-9)
+    signal = 0.3 * np.cos(2 * np.pi * F0 * time + np.radians(-37.0))
+    value = phasor(time, signal, F0, 2.5e-9)
+    assert abs(value) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(value, deg=True) == pytest.approx(-37.0, abs=0.05)
+
+
+def word_waveforms(time, schedule, vdd=1.2):
+    """Bit levels for a schedule of (start time, word)."""
+    bits = [np.zeros(len(time)) for _ in range(4)]
+    for start, word in schedule:
+        for bit in range(4):
+            bits[bit][time >= start] = vdd * ((word >> bit) & 1)
+    return bits
+
+
+def test_word_edges_time_and_word():
+    time = uniform_time(10e-9, 10e-12)
+    bits = word_waveforms(time, [(0.0, 0b0111), (4e-9, 0b1000)])
+    first, edges = word_edges(time, bits, 0.6)
+    assert first == 0b0111
+    assert len(edges) == 1
+    assert edges[0][0] == pytest.approx(4e-9, abs=11e-12)
+    assert edges[0][1] == 0b1000
+
+
+@pytest.mark.parametrize("step_after_edge, expected", [(19e-9, 0.0), (21e-9, 30.0)])
+def test_phase_step_of_known_time(step_after_edge, expected):
+    time = uniform_time(30e-9, 2e-12)
+    edge = 2e-9
+    bits = word_waveforms(time, [(0.0, 0b0111), (edge, 0b1000)])
+    final = -50.0
+    phase = np.where(time < edge + step_after_edge, final - 30.0, final)
+    source = np.cos(2 * np.pi * F0 * time)
+    output = 0.4 * np.cos(2 * np.pi * F0 * time + np.radians(phase))
+    results = transient.settle_errors(time, source, output, bits, 0.6, F0, {0b1000: final})
+    assert len(results) == 1
+    assert results[0][2] == pytest.approx(-expected, abs=0.05)
+
+
+def test_idle_worst_word_in_both_orders():
+    time = uniform_time(160e-9, 0.1e-9)
+    schedule = [(index * 10e-9, word) for index, word in enumerate(range(16))]
+    bits = word_waveforms(time, schedule)
+    for large_word, small_word in ((4, 11), (11, 4)):
+        current = np.full(len(time), 0.2e-6)
+        for start, word in schedule:
+            window = (time >= start) & (time < start + 10e-9)
+            if word == large_word:
+                current[window] = 0.9e-6
+            elif word == small_word:
+                current[window] = 0.5e-6
+        results = dict(transient.idle_currents(time, current, bits, 0.6))
+        worst = max(results, key=lambda word: abs(results[word]))
+        assert worst == large_word
+        assert results[worst] == pytest.approx(0.9e-6, rel=1e-6)
+        assert results[small_word] == pytest.approx(0.5e-6, rel=1e-6)
+
+
+def test_idle_current_only_from_the_last_stretch():
+    # a charging spike at the start of a word must not count
+    time = uniform_time(40e-9, 0.05e-9)
+    bits = word_waveforms(time, [(0.0, 0), (20e-9, 1)])
+    current = np.where((time > 20e-9) & (time < 22e-9), 1e-3, 0.1e-6)
+    results = transient.idle_currents(time, current, bits, 0.6)
+    assert [value for _, value in results] == pytest.approx([0.1e-6, 0.1e-6], rel=1e-6)
+
+
+def test_p1db_of_known_curve_in_both_orders():
+    # gain falls 0.25 dB per dB above 0 dBm, so 1 dB down at +4 dBm
+    powers = np.arange(-10.0, 12.0, 2.0)
+    points = [(power, -9.0 - 0.25 * max(power, 0.0)) for power in powers]
+    assert transient.input_p1db(points) == pytest.approx(4.0, abs=1e-9)
+    assert transient.input_p1db(points[::-1]) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_p1db_without_compression_fails():
+    with pytest.raises(MeasurementError):
+        transient.input_p1db([(power, -9.0) for power in range(-10, 10, 2)])
+
+
+def test_gain_from_transient():
+    time = uniform_time(3e-9)
+    emf = np.sqrt(8 * 50 * 1e-3)              # 0 dBm available
+    source = emf * np.cos(2 * np.pi * F0 * time)
+    output = 0.5 * emf / 2 * np.cos(2 * np.pi * F0 * time + 1.0)   # -6 dB
+    power, gain = transient.gain_db(time, source, output, F0, 2e-9)
+    assert power == pytest.approx(0.0, abs=0.01)
+    assert gain == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_garbled_transient_fails():
+    with pytest.raises(MeasurementError):
+        read_columns(os.path.join(CASES, "garbled_settle.txt"), ["time", "v(src)"])
+
+
+def test_missing_transient_fails(tmp_path, capsys):
+    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd", "1.2")
+    assert code != 0
+    assert " = " not in out
+
+
+def test_cases_match_their_generator(tmp_path):
+    import importlib.util
+    specification = importlib.util.spec_from_file_location("make_cases", os.path.join(CASES, "make_cases.py"))
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    module.HERE = str(tmp_path)
+    module.main()
+    for name in ("states/state_0111.s2p", "truncated/state_1111.s2p", "short_grid.s2p", "garbled_settle.txt"):
+        with open(tmp_path / name) as fresh, open(os.path.join(CASES, name)) as committed:
+            assert fresh.read() == committed.read()
