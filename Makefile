@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 SIM_DIR   = build/signoff/lasquad.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all setup sweep bits test check clean
+.PHONY: all setup sweep bits plots test check clean
 
 all: sweep
 
@@ -61,3 +61,11 @@ check: test
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+#  Datasheet plots
+# ----------------------------------------------------------------------------
+# Generated from the tt sweep and committed under doc/plots.
+
+plots: sweep
+	$(VENV)/bin/python -m lasquad_measure.plots $(call SIM_DIR,sparams) doc/plots "schematic, $(CORNER)"

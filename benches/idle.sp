@@ -13,7 +13,7 @@ Lasquad static driver current in every word
 .include spice/lasquad.spice
 
 .option method=gear reltol=1e-4
-.param hold=30n
+.param hold=20n
 
 * RF ports as 50 ohm terminations
 rport1  rfin   0  50
@@ -37,7 +37,7 @@ xdut  rfin rfout b3 b2 b1 b0 vdd 0 lasquad
 set wr_singlescale
 set wr_vecnames
 save i(vdd) v(b0) v(b1) v(b2) v(b3)
-tran 20p 480n 0 100p
+tran 20p 320n 0 100p
 wrdata idle.txt i(vdd) v(b0) v(b1) v(b2) v(b3)
 .endc
 

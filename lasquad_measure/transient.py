@@ -11,6 +11,7 @@ from .sparams import wrap_deg
 SETTLE_DELAY_S  = 20e-9
 WINDOW_CYCLES   = 10
 IDLE_AVERAGE_S  = 5e-9
+EDGE_GUARD_S    = 1e-9
 SOURCE_OHM      = 50.0
 
 
@@ -43,9 +44,11 @@ def transfer_phase_deg(time, source, output, frequency, centre, cycles=WINDOW_CY
     return float(np.angle(ratio, deg=True))
 
 
-def idle_currents(time, supply_current, bits, threshold, average=IDLE_AVERAGE_S):
+def idle_currents(time, supply_current, bits, threshold, average=IDLE_AVERAGE_S, guard=EDGE_GUARD_S):
     """Mean supply current over the last stretch of every held word.
 
+    A word's edge is found where a pin crosses threshold, half-way up its
+    ramp, so the window stops guard earlier to keep the start of the ramp out.
     Returns [(word, mean current in A)] in the order the words were held.
     """
     first_word, edges = word_edges(time, bits, threshold)
@@ -53,10 +56,11 @@ def idle_currents(time, supply_current, bits, threshold, average=IDLE_AVERAGE_S)
     results = []
     for number, (start, word) in enumerate(starts):
         stop = starts[number + 1][0] if number + 1 < len(starts) else float(time[-1])
+        if number + 1 < len(starts):
+            stop -= guard
         if stop - start <= average:
             raise MeasurementError(f"word {word:04b} held {stop - start:.3g} s, too short to average")
-        # the edge sample itself belongs to the next word
-        window = (time >= stop - average) & (time < stop)
+        window = (time >= stop - average) & (time <= stop)
         if np.count_nonzero(window) < 2:
             raise MeasurementError(f"word {word:04b}: too few samples to average")
         mean = np.trapezoid(supply_current[window], time[window]) / (time[window][-1] - time[window][0])

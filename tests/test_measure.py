@@ -183,10 +183,11 @@ def test_idle_worst_word_in_both_orders():
 
 
 def test_idle_current_only_from_the_last_stretch():
-    # a charging spike at the start of a word must not count
-    time = uniform_time(40e-9, 0.05e-9)
+    # the charging spike at an edge starts before the pin crosses half-way,
+    # and it must not count in either word
+    time = uniform_time(40e-9, 0.01e-9)
     bits = word_waveforms(time, [(0.0, 0), (20e-9, 1)])
-    current = np.where((time > 20e-9) & (time < 22e-9), 1e-3, 0.1e-6)
+    current = np.where((time > 19.95e-9) & (time < 22e-9), 1e-3, 0.1e-6)
     results = transient.idle_currents(time, current, bits, 0.6)
     assert [value for _, value in results] == pytest.approx([0.1e-6, 0.1e-6], rel=1e-6)
 
