@@ -54,7 +54,7 @@ check: test
 	  cat $$log; \
 	  verdict=$$(tail -n 1 $$log); \
 	  case "$$verdict" in \
-	    "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    "SIGNOFF PASS "*|"SIGNOFF OPEN "*) ;; \
 	    *) echo "$$config: '$$verdict' (exit $$status)"; exit 1 ;; \
 	  esac; \
 	done

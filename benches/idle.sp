@@ -2,9 +2,10 @@ Lasquad static driver current in every word
 * ============================================================================
 *  idle.sp                 driver supply current through all 16 words
 * ============================================================================
-* The word counts from 0000 to 1111, one word every hold. hold is 15 gate
-* time constants of the largest switch, so the current averaged over the last
-* 5 ns of each word holds no gate-charging current.
+* The word counts from 0000 to 1111, one word every hold. A hold of 20 ns is
+* over 15 gate time constants of the largest switch (0.76 ns for the 280 um
+* series switch of the 180 degree bit at tt), so the current averaged over
+* the last 5 ns of each word holds no gate-charging current.
 
 .include spice/bit22.spice
 .include spice/bit45.spice

@@ -6,7 +6,9 @@ Design failures
 ===============
 
 Each failure met while building the first cut of the chain is kept below
-with its cause and its fix.
+with its cause and its fix. The figures of section 1 come from ngspice
+S-parameter runs of each bit alone with its driver and 50 ohm ports, made
+while the bit was centred, at tt unless a corner is named.
 
 1. Circuit
 ----------
