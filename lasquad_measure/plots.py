@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import STATES  # noqa: E402
+from . import LSB_DEG, STATES  # noqa: E402
 from . import sparams  # noqa: E402
 from .touchstone import band_grid, read_states  # noqa: E402
 
@@ -20,16 +20,14 @@ from .touchstone import band_grid, read_states  # noqa: E402
 def main(run_folder, output_folder, label):
     states = read_states(run_folder, "state_{:04b}.s2p", STATES, band_grid())
     frequency = states[0].f / 1e9
-    reference = sparams.s21_phase_deg(states[0])
+    errors = sparams.state_phase_errors(states)
     os.makedirs(output_folder, exist_ok=True)
 
     # relative phase
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
-    for word, network in enumerate(states):
-        shift = -sparams.wrap_deg(sparams.s21_phase_deg(network) - reference - 1e-9)
-        shift = np.where(shift < -1, shift + 360, shift)
-        axis.plot(frequency, shift, color="tab:blue", linewidth=1)
-        axis.axhline(word * 22.5, color="0.8", linewidth=0.5)
+    for word in range(STATES):
+        axis.plot(frequency, word * LSB_DEG - errors[word], color="tab:blue", linewidth=1)
+        axis.axhline(word * LSB_DEG, color="0.8", linewidth=0.5)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("phase lag from word 0000 (deg)")
     axis.set_title(f"Relative phase, 16 words, {label}")

@@ -55,9 +55,10 @@ def idle_currents(time, supply_current, bits, threshold, average=IDLE_AVERAGE_S,
     starts = [(float(time[0]), first_word)] + edges
     results = []
     for number, (start, word) in enumerate(starts):
-        stop = starts[number + 1][0] if number + 1 < len(starts) else float(time[-1])
         if number + 1 < len(starts):
-            stop -= guard
+            stop = starts[number + 1][0] - guard
+        else:
+            stop = float(time[-1])
         if stop - start <= average:
             raise MeasurementError(f"word {word:04b} held {stop - start:.3g} s, too short to average")
         window = (time >= stop - average) & (time <= stop)
