@@ -5,8 +5,9 @@
 PYTHON   ?= python3
 VENV     := .venv
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER   ?= tt
-SIM_DIR   = build/signoff/lasquad.sim.$(1)/spec/$(1)/$(CORNER)
+CORNER   ?=
+SIM_DIR   = build/signoff/lasquad.sim.$(1)/spec/$(1)/$(or $(CORNER),tt)
+TABLE     = $(VENV)/bin/python -m lasquad_measure table --dir build/signoff/lasquad.sim.$(1)/spec/$(1) --figures
 
 .PHONY: all setup sweep bits plots test check clean
 
@@ -29,12 +30,19 @@ $(VENV)/.installed: pyproject.toml
 # ----------------------------------------------------------------------------
 
 sweep: setup
-	signoff sim signoff/lasquad.toml sparams --corner $(CORNER)
+	signoff sim signoff/lasquad.toml sparams --corner $(or $(CORNER),tt)
 	@cat $(call SIM_DIR,sparams)/post.log
 
+# Every corner and crossing unless CORNER names one. The cascade columns are
+# the chain built from the bits' own two-ports.
+BIT_NAMES = bit22 bit45 bit90 bit180
+
 bits: setup
-	signoff sim signoff/lasquad.toml bits --corner $(CORNER)
-	@cat $(call SIM_DIR,bits)/post.log
+	signoff sim signoff/lasquad.toml bits $(if $(CORNER),--corner $(CORNER)) > /dev/null
+	@$(call TABLE,bits) $(foreach bit,$(BIT_NAMES),$(bit)_phase_error_deg) \
+	  cascade_worst_state_error_deg cascade_rms_phase_error_deg cascade_min_return_loss_db
+	@$(call TABLE,bits) $(foreach bit,$(BIT_NAMES),$(bit)_return_loss_hp_db $(bit)_return_loss_lp_db)
+	@$(call TABLE,bits) $(foreach bit,$(BIT_NAMES),$(bit)_loss_difference_db) cascade_mean_insertion_loss_db
 
 # ----------------------------------------------------------------------------
 #  Checks
@@ -68,4 +76,4 @@ clean:
 # Generated from the tt sweep and committed under doc/plots.
 
 plots: sweep
-	$(VENV)/bin/python -m lasquad_measure.plots $(call SIM_DIR,sparams) doc/plots "schematic, $(CORNER)"
+	$(VENV)/bin/python -m lasquad_measure.plots $(call SIM_DIR,sparams) doc/plots "schematic, $(or $(CORNER),tt)"

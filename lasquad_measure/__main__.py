@@ -15,6 +15,7 @@ import numpy as np
 
 from . import CENTRE_HZ, STATES, MeasurementError
 from . import sparams, transient
+from .cascade import cascade_figures
 from .demod import read_columns, word_edges
 from .touchstone import band_grid, read_states, read_two_port
 
@@ -56,11 +57,44 @@ def chain(arguments):
 
 def bits(arguments):
     lines = []
+    blocks = {}
     for bit, nominal in BITS.items():
-        high_pass = read_two_port(os.path.join(arguments.dir, f"{bit}_hp.s2p"), band_grid())
-        low_pass = read_two_port(os.path.join(arguments.dir, f"{bit}_lp.s2p"), band_grid())
-        for name, value in sparams.bit_figures(high_pass, low_pass, nominal).items():
+        for state in ("hp", "lp"):
+            blocks[(bit, state)] = read_two_port(os.path.join(arguments.dir, f"{bit}_{state}.s2p"), band_grid())
+        for name, value in sparams.bit_figures(blocks[(bit, "hp")], blocks[(bit, "lp")], nominal).items():
             lines.append(figure(f"{bit}_{name}", value))
+    for name, value in cascade_figures(blocks).items():
+        lines.append(figure(f"cascade_{name}", value))
+    return lines
+
+
+def short_name(name):
+    for suffix in ("_error_deg", "_loss_db", "_db", "_deg"):
+        if name.endswith(suffix):
+            name = name[: -len(suffix)]
+            break
+    return name.replace("cascade_", "chain_").replace("return_loss_", "rl_").replace("_difference", "_diff")
+
+
+def table(arguments):
+    """One row a corner folder of a bench run, from the figures in its post.log."""
+    corners = sorted(name for name in os.listdir(arguments.dir)
+                     if os.path.isfile(os.path.join(arguments.dir, name, "post.log")))
+    if not corners:
+        raise MeasurementError(f"no corner folder with a post.log in {arguments.dir}")
+    rows = {}
+    for corner in corners:
+        with open(os.path.join(arguments.dir, corner, "post.log")) as handle:
+            values = dict(line.split(" = ", 1) for line in handle.read().splitlines() if " = " in line)
+        missing = [name for name in arguments.figures if name not in values]
+        if missing:
+            raise MeasurementError(f"{corner}: no figure {', '.join(missing)}")
+        rows[corner] = [float(values[name]) for name in arguments.figures]
+    headers = [short_name(name) for name in arguments.figures]
+    width = max(len(header) for header in headers) + 2
+    lines = ["corner".ljust(18) + "".join(header.rjust(width) for header in headers)]
+    for corner, values in rows.items():
+        lines.append(corner.ljust(18) + "".join(f"{value:{width}.2f}" for value in values))
     return lines
 
 
@@ -125,7 +159,7 @@ def p1db(arguments):
     return lines + [figure("input_p1db_dbm", min(compression.values()))]
 
 
-COMMANDS = {"chain": chain, "bits": bits, "bit180": bit180, "settle": settle, "idle": idle, "p1db": p1db}
+COMMANDS = {"chain": chain, "bits": bits, "table": table, "bit180": bit180, "settle": settle, "idle": idle, "p1db": p1db}
 
 
 def main(argv=None):
@@ -134,6 +168,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--words", nargs="+", default=["0000", "1111"])
+    parser.add_argument("--figures", nargs="+", default=[])
     arguments = parser.parse_args(argv)
     try:
         lines = COMMANDS[arguments.command](arguments)

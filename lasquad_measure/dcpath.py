@@ -1,10 +1,10 @@
 # ============================================================================
 #  dcpath.py               DC return of every RF node, per word
 # ============================================================================
-# Every node of the RF path must reach vss through inductors and on-state
-# switches in every control word. Capacitors never carry the return, and
-# resistors are not counted either, so that no node is slower than the gate
-# network.
+# Every node of the RF path must reach vss through inductors, on-state
+# switches or shunt rppd returns in every control word. Capacitors never
+# carry the return, and gate resistors belong to the gate network, not to
+# the RF path.
 
 import itertools
 import os
@@ -80,8 +80,11 @@ def flatten(subcircuits, top):
 
 
 def gate_levels(devices, word, word_pins, ground):
-    """Logic level of every net that a driver output reaches through resistors."""
-    levels = {ground: 0}
+    """Logic level of every net that a driver output reaches through resistors.
+
+    Ground is no source here, so a shunt return resistor stays an RF device.
+    """
+    levels = {}
     for cell, nodes in devices:
         if cell in DRIVER_CELLS:
             pin, high_pass, low_pass = nodes[0], nodes[1], nodes[2]
@@ -97,7 +100,7 @@ def gate_levels(devices, word, word_pins, ground):
             if cell in RESISTOR_CELLS:
                 first, second = nodes[0], nodes[1]
                 for source, target in ((first, second), (second, first)):
-                    if source in levels and target not in levels:
+                    if source in levels and target not in levels and target != ground:
                         levels[target] = levels[source]
                         changed = True
     return levels
@@ -124,6 +127,9 @@ def floating_nodes(devices, word, word_pins, ground="vss"):
             join(nodes[0], nodes[1])
             rf_nodes.update(nodes[:2])
         elif cell in CAPACITOR_CELLS:
+            rf_nodes.update(nodes[:2])
+        elif cell in RESISTOR_CELLS and nodes[0] not in levels and nodes[1] not in levels:
+            join(nodes[0], nodes[1])
             rf_nodes.update(nodes[:2])
         elif cell in SWITCH_MODELS:
             drain, gate, source = nodes[0], nodes[1], nodes[2]

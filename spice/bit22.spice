@@ -7,18 +7,18 @@
 xcore     left  right  tap1  tap2  hp  lp  vss  bit22_core
 
 * series inductors
-xl1       in     left   ind_q15  inductance=175p
-xl2       right  out    ind_q15  inductance=175p
+xl1       in     left  vss   ind_q15  inductance=175p
+xl2       right  out  vss    ind_q15  inductance=175p
 
 * tap inductors
-xl3       left   tap1   ind_q15  inductance=5020p
-xl4       right  tap2   ind_q15  inductance=2415p
+xl3       left   tap1  vss   ind_q15  inductance=5020p
+xl4       right  tap2  vss   ind_q15  inductance=2415p
 
 * low-pass DC return
 * The low-pass state has no switch to ground, so xl5 returns the whole path
 * at tap1. It is tuned out with the tap capacitance, and xl3 and xl4 differ
 * for it.
-xl5       tap1   vss    ind_q15  inductance=9420p
+xl5       tap1   vss  vss    ind_q15  inductance=9420p
 
 * port wire loads
 cwire_in  in   vss  10f   ; estimate, half of the inter-bit net

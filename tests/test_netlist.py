@@ -34,3 +34,9 @@ def test_unknown_cell_fails(tmp_path):
     netlist.write_text(".subckt top rfin rfout b0 vdd vss\nxbit rfin rfout hp lp vss missing_bit\n.ends top\n")
     with pytest.raises(MeasurementError):
         check_all_words([str(netlist)], "top", {"b0": 0})
+
+
+def test_shunt_rppd_is_a_return_and_a_gate_resistor_is_not():
+    result = check_all_words([os.path.join(CASES, "resistor_return.spice")], "top", {"b0": 0})
+    # xrr returns mid in both words; side hangs on a driver net through xrg
+    assert result == {0: ["xbit.xcore.side"], 1: ["xbit.xcore.side"]}

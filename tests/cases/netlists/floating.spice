@@ -9,9 +9,9 @@ xc2  mid  out  cap_cmim  w=5u  l=5u
 
 .subckt tee in out hp lp vss
 xcore  in out mid tap hp lp vss tee_core
-xlin   in   vss  ind_q15  inductance=5n
-xlout  out  vss  ind_q15  inductance=5n
-xltap  tap  vss  ind_q15  inductance=1n
+xlin   in   vss  vss  ind_q15  inductance=5n
+xlout  out  vss  vss  ind_q15  inductance=5n
+xltap  tap  vss  vss  ind_q15  inductance=1n
 .ends tee
 
 .subckt top rfin rfout b0 vdd vss
