@@ -13,11 +13,11 @@ import re
 from . import MeasurementError
 
 SWITCH_MODELS = {"sg13_lv_nmos"}
-INDUCTOR_CELLS = {"ind_q15"}
+INDUCTOR_CELLS = {"ind_q15", "l"}
 CAPACITOR_CELLS = {"cap_cmim"}
 RESISTOR_CELLS = {"rppd"}
 DRIVER_CELLS = {"drv"}
-LEAF_CELLS = SWITCH_MODELS | INDUCTOR_CELLS | CAPACITOR_CELLS | RESISTOR_CELLS | DRIVER_CELLS | {"sg13_lv_pmos", "c", "r", "l"}
+LEAF_CELLS = SWITCH_MODELS | INDUCTOR_CELLS | CAPACITOR_CELLS | RESISTOR_CELLS | DRIVER_CELLS | {"sg13_lv_pmos", "c", "r"}
 
 
 def read_subcircuits(paths):
