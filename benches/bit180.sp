@@ -3,6 +3,7 @@ Lasquad 180 degree bit at 12.2 GHz
 *  bit180.sp               180 degree bit with its driver, both states
 * ============================================================================
 
+.include spice/ind_q15.spice
 .include spice/bit180.spice
 
 .csparam Rbase=50

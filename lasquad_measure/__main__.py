@@ -21,6 +21,7 @@ from .touchstone import band_grid, read_states, read_two_port
 
 BITS = {"bit22": 22.5, "bit45": 45.0, "bit90": 90.0, "bit180": 180.0}
 WORD_COLUMNS = ["v(b0)", "v(b1)", "v(b2)", "v(b3)"]
+POWER_STEPS = 16                  # -10 to +20 dBm in 2 dB steps, as the p1db deck sweeps
 
 
 def figure(name, value):
@@ -154,6 +155,8 @@ def p1db(arguments):
     for word in arguments.words:
         if word not in groups:
             raise MeasurementError(f"no power sweep of word {word}")
+        if len(groups[word]) != POWER_STEPS:
+            raise MeasurementError(f"word {word}: {len(groups[word])} power points, expected {POWER_STEPS}")
     compression = {word: transient.input_p1db(groups[word]) for word in arguments.words}
     lines = [f"word {word}: input P1dB {value:.2f} dBm" for word, value in compression.items()]
     return lines + [figure("input_p1db_dbm", min(compression.values()))]

@@ -4,7 +4,23 @@
 
 import numpy as np
 
-from . import CENTRE_HZ, LSB_DEG, MeasurementError
+from . import CENTRE_HZ, LSB_DEG, STATES, MeasurementError
+
+
+def finite(figures):
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"figure {name} is {value}")
+    return figures
+
+
+def by_word(states):
+    """A list of networks in word order, from a list or from a mapping of word to network."""
+    if isinstance(states, dict):
+        if sorted(states) != list(range(len(states))):
+            raise MeasurementError(f"words {sorted(states)} are not 0 to {len(states) - 1}")
+        return [states[word] for word in range(len(states))]
+    return list(states)
 
 
 def wrap_deg(angle):
@@ -39,6 +55,7 @@ def state_phase_errors(states):
 
     Returns an array [state, frequency] in degrees.
     """
+    states = by_word(states)
     if len(states) < 2:
         raise MeasurementError("need the reference state and at least one shifted state")
     reference = s21_phase_deg(states[0])
@@ -52,7 +69,13 @@ def state_phase_errors(states):
 
 
 def chain_figures(states):
-    """The figures of the S-parameter bench for a set of 16 states."""
+    """The figures of the S-parameter bench for a set of 16 states.
+
+    states is a list in word order or a mapping of word to network.
+    """
+    states = by_word(states)
+    if len(states) != STATES:
+        raise MeasurementError(f"{len(states)} states, expected {STATES}")
     errors = state_phase_errors(states)
     gains = np.array([s21_db(network) for network in states])
     centre = centre_index(states[0])
@@ -62,13 +85,13 @@ def chain_figures(states):
     rms_amplitude = np.sqrt(np.mean(amplitude ** 2, axis=0))
     return_loss = np.array([return_loss_db(network) for network in states])
 
-    return {
+    return finite({
         "rms_phase_error_deg":    float(rms_phase.max()),
         "rms_amplitude_error_db": float(rms_amplitude.max()),
         "mean_insertion_loss_db": float(-gains[:, centre].mean()),
         "min_return_loss_db":     float(return_loss.min()),
         "worst_state_error_deg":  float(np.abs(errors[:, centre]).max()),
-    }
+    })
 
 
 def bit_figures(high_pass, low_pass, nominal_deg):
@@ -77,14 +100,14 @@ def bit_figures(high_pass, low_pass, nominal_deg):
     centre = centre_index(high_pass)
     loss_high = -s21_db(high_pass)
     loss_low = -s21_db(low_pass)
-    return {
+    return finite({
         "phase_error_deg":   float(shift[np.argmax(np.abs(shift))]),
         "loss_hp_db":        float(loss_high[centre]),
         "loss_lp_db":        float(loss_low[centre]),
         "loss_difference_db": float(np.abs(loss_high - loss_low).max()),
         "return_loss_hp_db": float(return_loss_db(high_pass).min()),
         "return_loss_lp_db": float(return_loss_db(low_pass).min()),
-    }
+    })
 
 
 def shift_about_180(high_pass_deg, low_pass_deg):

@@ -36,12 +36,16 @@ def test_known_state_errors(capsys):
     code, out = run_cli(capsys, "chain", "--dir", STATES)
     assert code == 0
     values = figures_of(out)
+    # state 9 at 12.2 GHz; 11.7 GHz would give 9 degrees
     assert values["worst_state_error_deg"] == pytest.approx(6.0, abs=1e-3)
-    assert values["rms_phase_error_deg"] == pytest.approx(np.sqrt((16 + 36) / 15), abs=1e-3)
+    # worst at 11.7 GHz, where states 3 and 9 are 2 and -9 degrees off
+    assert values["rms_phase_error_deg"] == pytest.approx(np.sqrt(85 / 15), abs=1e-3)
     assert values["mean_insertion_loss_db"] == pytest.approx(8.0 - 0.5 / 16, abs=1e-3)
-    assert values["min_return_loss_db"] == pytest.approx(20.0, abs=1e-3)
-    gains = np.full(16, -8.0)
-    gains[5] += 0.5
+    # output port at 12.7 GHz, |S22| = 0.2, while S11 alone gives 20 dB
+    assert values["min_return_loss_db"] == pytest.approx(-20 * np.log10(0.2), abs=1e-3)
+    # state 5 is 1 dB above the rest at 12.7 GHz
+    gains = np.zeros(16)
+    gains[5] = 1.0
     assert values["rms_amplitude_error_db"] == pytest.approx(np.std(gains), abs=1e-4)
 
 
@@ -50,6 +54,7 @@ def test_sign_of_state_error():
     errors = sparams.state_phase_errors(states)
     assert errors[3, 10] == pytest.approx(4.0, abs=1e-3)
     assert errors[9, 10] == pytest.approx(-6.0, abs=1e-3)
+    assert errors[9, 0] == pytest.approx(-9.0, abs=1e-3)
 
 
 def synthetic_states(errors):
@@ -71,11 +76,25 @@ def test_worst_state_in_both_orders(errors):
     assert figures["worst_state_error_deg"] == pytest.approx(6.0, abs=1e-6)
 
 
-def test_states_read_in_reverse_give_same_figures():
+def test_states_fed_in_reverse_give_same_figures():
     forward = read_states(STATES, "state_{:04b}.s2p", 16, band_grid())
-    paths = [os.path.join(STATES, f"state_{number:04b}.s2p") for number in reversed(range(16))]
-    backward = [read_two_port(path, band_grid()) for path in paths][::-1]
-    assert sparams.chain_figures(forward) == sparams.chain_figures(backward)
+    backward = {}
+    for word in reversed(range(16)):
+        backward[word] = read_two_port(os.path.join(STATES, f"state_{word:04b}.s2p"), band_grid())
+    assert list(backward)[0] == 15
+    assert sparams.chain_figures(backward) == sparams.chain_figures(forward)
+    # the words must follow their networks: swapping two changes the figures
+    swapped = dict(backward)
+    swapped[3], swapped[9] = backward[9], backward[3]
+    assert sparams.chain_figures(swapped) != sparams.chain_figures(forward)
+
+
+@pytest.mark.parametrize("count", [15, 17])
+def test_other_state_counts_fail(count):
+    states = read_states(STATES, "state_{:04b}.s2p", 16, band_grid())
+    states = (states + states)[:count]
+    with pytest.raises(MeasurementError):
+        sparams.chain_figures(states)
 
 
 def test_truncated_file_fails(capsys):
@@ -84,9 +103,26 @@ def test_truncated_file_fails(capsys):
     assert " = " not in out
 
 
-def test_short_grid_fails():
+@pytest.mark.parametrize("name", ["short_grid.s2p", "cut_exponent.s2p", "no_data.s2p", "active.s2p"])
+def test_bad_touchstone_fails(name):
     with pytest.raises(MeasurementError):
-        read_two_port(os.path.join(CASES, "short_grid.s2p"), band_grid())
+        read_two_port(os.path.join(CASES, name), band_grid())
+
+
+def test_zero_transmission_prints_no_figure(tmp_path, capsys):
+    for number in range(16):
+        shutil.copy(os.path.join(STATES, f"state_{number:04b}.s2p"), tmp_path)
+    shutil.copy(os.path.join(CASES, "zero_s21.s2p"), tmp_path / "state_0000.s2p")
+    code, out = run_cli(capsys, "chain", "--dir", str(tmp_path))
+    assert code != 0
+    assert " = " not in out
+
+
+def test_other_reference_impedance_is_renormalised():
+    reference = read_two_port(os.path.join(STATES, "state_0011.s2p"), band_grid())
+    other = read_two_port(os.path.join(CASES, "state_0011_100ohm.s2p"), band_grid())
+    assert np.allclose(other.z0, 50.0)
+    assert np.allclose(other.s, reference.s, atol=1e-5)
 
 
 def test_missing_state_fails(tmp_path, capsys):
@@ -99,13 +135,15 @@ def test_missing_state_fails(tmp_path, capsys):
 
 def test_bit_shift_error_and_sign():
     states = read_states(STATES, "state_{:04b}.s2p", 16, band_grid())
-    # states 0 and 8 differ by 180 degrees, states 0 and 3 by 67.5 less 4
+    # states 0 and 8 differ by 180 degrees, states 0 and 3 by 67.5 less 2 to 6
     figures = sparams.bit_figures(states[0], states[8], 180.0)
     assert figures["phase_error_deg"] == pytest.approx(0.0, abs=1e-3)
     figures = sparams.bit_figures(states[0], states[3], 67.5)
-    assert figures["phase_error_deg"] == pytest.approx(-4.0, abs=1e-3)
+    assert figures["phase_error_deg"] == pytest.approx(-6.0, abs=1e-3)
     figures = sparams.bit_figures(states[0], states[5], 112.5)
     assert figures["loss_hp_db"] - figures["loss_lp_db"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["loss_difference_db"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["return_loss_hp_db"] == pytest.approx(-20 * np.log10(0.2), abs=1e-3)
 
 
 def test_shift_about_180_does_not_fold():
@@ -233,6 +271,36 @@ def test_cases_match_their_generator(tmp_path):
     specification.loader.exec_module(module)
     module.HERE = str(tmp_path)
     module.main()
-    for name in ("states/state_0111.s2p", "truncated/state_1111.s2p", "short_grid.s2p", "garbled_settle.txt"):
+    for name in ("states/state_0111.s2p", "truncated/state_1111.s2p", "short_grid.s2p", "garbled_settle.txt",
+                 "cut_exponent.s2p", "no_data.s2p", "zero_s21.s2p", "active.s2p", "state_0011_100ohm.s2p"):
         with open(tmp_path / name) as fresh, open(os.path.join(CASES, name)) as committed:
             assert fresh.read() == committed.read()
+
+
+def write_power_sweep(folder, words=("0000", "1111")):
+    """p1db records whose gain falls 0.25 dB per dB above +4 and +2 dBm."""
+    time = uniform_time(3e-9, 2e-12)
+    for word, knee in zip(words, (4.0, 2.0)):
+        for step in range(0, 31, 2):
+            power = step - 10.0
+            emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
+            gain_db = -9.0 - 0.25 * max(power - knee + 4.0, 0.0)
+            output = emf / 2 * 10 ** (gain_db / 20)
+            columns = np.column_stack([time, emf * np.cos(2 * np.pi * F0 * time),
+                                       output * np.cos(2 * np.pi * F0 * time - 0.7)])
+            np.savetxt(folder / f"p1db_{word}_{step}.txt", columns, header="time v(src) v(rfout)", comments=" ")
+
+
+def test_p1db_command_takes_the_lower_word(tmp_path, capsys):
+    write_power_sweep(tmp_path)
+    code, out = run_cli(capsys, "p1db", "--dir", str(tmp_path))
+    assert code == 0
+    assert figures_of(out)["input_p1db_dbm"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_p1db_with_a_power_point_missing_fails(tmp_path, capsys):
+    write_power_sweep(tmp_path)
+    os.remove(tmp_path / "p1db_1111_12.txt")
+    code, out = run_cli(capsys, "p1db", "--dir", str(tmp_path))
+    assert code != 0
+    assert " = " not in out

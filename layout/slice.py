@@ -1,0 +1,294 @@
+# ============================================================================
+#  slice.py                draws bit180_core and drv from the kit PCells
+# ============================================================================
+# Usage: $PYTHON_EXE layout/slice.py OUTPUT_FOLDER
+#
+# Every device size comes from the cell's schematic netlist in spice/, so a
+# re-centring of the schematic is drawn again by rerunning this script.
+
+import os
+import re
+import sys
+
+ROOT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path.append(os.path.join(ROOT, "python"))
+sys.path.append(os.path.join(ROOT, "python/pycell4klayout-api/source/python"))
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+HERE = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ----------------------------------------------------------------------------
+#  Layers and rules (nm)
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+PIN_PURPOSE = 2
+TEXT_PURPOSE = 25
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+# cut size, cut space, lower enclosure, upper enclosure
+CUT_RULES = {
+    "Via1": (190, 220, 50, 50), "Via2": (190, 220, 50, 50), "Via3": (190, 220, 50, 50),
+    "Via4": (190, 220, 50, 50), "TopVia1": (420, 420, 100, 420), "TopVia2": (900, 1060, 500, 500),
+}
+GATE_PITCH_EXTRA = 380            # contact strip and spacings beside each finger
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    value = float(match.group(1))
+    suffix = match.group(2).lower()
+    return value * scale.get(suffix[:1], 1.0) if suffix else value
+
+
+# ----------------------------------------------------------------------------
+#  Schematic reading
+# ----------------------------------------------------------------------------
+
+def read_devices(cell):
+    """Instances of a subcircuit: name -> (nodes, model, {parameter: metres})."""
+    path = os.path.join(HERE, "spice", f"{cell}.spice")
+    devices, ports, inside = {}, None, False
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split(";", 1)[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            if words[0].lower() == ".subckt" and words[1] == cell:
+                ports, inside = words[2:], True
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and words[0][0].lower() == "x":
+                nodes = [word for word in words[1:] if "=" not in word]
+                parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                devices[words[0]] = (nodes[:-1], nodes[-1],
+                                     {key: spice_number(value) for key, value in parameters.items()
+                                      if key in ("w", "l", "ng", "b")})
+            elif inside and words[0][0].lower() in "crl":
+                raise ValueError(f"{path}: ideal element {words[0]} cannot be drawn")
+    if ports is None:
+        raise ValueError(f"{path}: no subcircuit {cell}")
+    return ports, devices
+
+
+# ----------------------------------------------------------------------------
+#  Drawing helpers
+# ----------------------------------------------------------------------------
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        rect = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.cell.shapes(self.index[layer]).insert(rect)
+        return rect
+
+    def place(self, name, parameters, trans):
+        device = self.layout.create_cell(name, "SG13_dev", parameters)
+        self.cell.insert(db.CellInstArray(device.cell_index(), trans))
+        return device.bbox().transformed(trans)
+
+    def cuts(self, cut, rect):
+        """Fill rect (the cut area) with an array of cuts on the grid of the rule."""
+        size, space, _, _ = CUT_RULES[cut]
+        count_x = max(1, (rect.width() + space) // (size + space))
+        count_y = max(1, (rect.height() + space) // (size + space))
+        used_x = count_x * size + (count_x - 1) * space
+        used_y = count_y * size + (count_y - 1) * space
+        x0 = rect.left + (rect.width() - used_x) // 2
+        y0 = rect.bottom + (rect.height() - used_y) // 2
+        for i in range(count_x):
+            for j in range(count_y):
+                x = x0 + i * (size + space)
+                y = y0 + j * (size + space)
+                self.box(cut, x, y, x + size, y + size)
+
+    def via(self, lower, upper, rect):
+        """Cuts and landing metal from metal lower up to metal upper over rect."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        for level in range(first, last):
+            cut = CUTS[level]
+            size, _, low_enclosure, high_enclosure = CUT_RULES[cut]
+            margin = max(low_enclosure, high_enclosure)
+            inner = rect.enlarged(-margin, -margin)
+            if inner.width() < size or inner.height() < size:
+                centre = rect.center()
+                inner = db.Box(centre.x - size // 2, centre.y - size // 2, centre.x + size // 2, centre.y + size // 2)
+            self.cuts(cut, inner)
+            for metal, enclosure in ((METALS[level], low_enclosure), (METALS[level + 1], high_enclosure)):
+                grown = inner.enlarged(enclosure, enclosure)
+                self.box(metal, grown.left, grown.bottom, grown.right, grown.top)
+                self.box(metal, rect.left, rect.bottom, rect.right, rect.top)
+
+    def label(self, metal, rect, text):
+        layer, _ = LAYERS[metal]
+        pin = self.layout.layer(layer, PIN_PURPOSE)
+        self.cell.shapes(pin).insert(rect)
+        label = self.layout.layer(layer, TEXT_PURPOSE)
+        self.cell.shapes(label).insert(db.Text(text, db.Trans(rect.center())))
+        self.cell.shapes(self.index[metal]).insert(db.Text(text, db.Trans(rect.center())))
+
+
+def mos(canvas, kind, parameters, x, y, mirror=False):
+    """A multi-finger MOS with its gates joined above the active.
+
+    Returns the terminal rectangles: gate on Metal1 above, source on Metal1
+    below (even strips), drain on Metal2 across the active (odd strips).
+    Mirrored devices have gate below and source above.
+    """
+    width, length, fingers = um(parameters["w"] * 1e6), um(parameters["l"] * 1e6), int(parameters["ng"])
+    finger = width // fingers
+    pitch = length + GATE_PITCH_EXTRA
+    trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, db.Vector(x, y))
+    shapes = []
+
+    def local(layer, x0, y0, x1, y1):
+        shapes.append((layer, db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
+        return shapes[-1][1]
+
+    canvas.place(kind, {"w": f"{parameters['w'] * 1e6:.4g}u", "l": f"{parameters['l'] * 1e6:.4g}u",
+                        "ng": str(fingers)}, trans)
+
+    # joined gates
+    poly_left = 340
+    poly_right = 340 + (fingers - 1) * pitch + length
+    if poly_right - poly_left < 300:
+        centre = (poly_left + poly_right) // 2
+        poly_left, poly_right = centre - 150, centre + 150
+    local("GatPoly", poly_left, finger + 100, poly_right, finger + 460)
+    contact_x = poly_left + 70
+    while contact_x + 160 <= poly_right - 70:
+        local("Cont", contact_x, finger + 230, contact_x + 160, finger + 390)
+        contact_x += 340
+    gate = local("Metal1", poly_left + 20, finger + 180, poly_right - 20, finger + 440)
+
+    # source strips down to a bar
+    strips = [70 + index * pitch for index in range(fingers + 1)]
+    for strip in strips[0::2]:
+        local("Metal1", strip, -180, strip + 160, 0)
+    source = local("Metal1", strips[0], -580, strips[-1 if fingers % 2 == 0 else -2] + 160, -180)
+
+    # drain strips up to Metal2
+    via_low, via_high = (finger - 190) // 2, (finger + 190) // 2
+    if finger >= 800:
+        via_low, via_high = 100, finger - 100
+    drains = strips[1::2]
+    for strip in drains:
+        centre = strip + 80
+        local("Metal1", centre - 145, via_low - 50 if via_low >= 50 else 0, centre + 145,
+              via_high + 50 if via_high + 50 <= finger else finger)
+        column = db.Box(centre - 95, via_low, centre + 95, via_high)
+        size, space, _, _ = CUT_RULES["Via1"]
+        count = max(1, (column.height() + space) // (size + space))
+        start = column.bottom + (column.height() - (count * size + (count - 1) * space)) // 2
+        for index in range(count):
+            local("Via1", centre - 95, start + index * (size + space), centre + 95, start + index * (size + space) + size)
+    drain = local("Metal2", drains[0] + 80 - 145, via_low - 50, drains[-1] + 80 + 145, via_high + 50)
+
+    for layer, rect in shapes:
+        placed = rect.transformed(trans)
+        canvas.box(layer, placed.left, placed.bottom, placed.right, placed.top)
+    return {name: rect.transformed(trans) for name, rect in (("g", gate), ("s", source), ("d", drain))}
+
+
+def connect(canvas, layer, first, second, width=400):
+    """An L-shaped wire between two rectangles on one layer, horizontal first."""
+    a, b = first.center(), second.center()
+    half = width // 2
+    canvas.box(layer, min(a.x, b.x) - half, a.y - half, max(a.x, b.x) + half, a.y + half)
+    canvas.box(layer, b.x - half, min(a.y, b.y) - half, b.x + half, max(a.y, b.y) + half)
+
+
+# ----------------------------------------------------------------------------
+#  Driver slice
+# ----------------------------------------------------------------------------
+
+DRIVER_STAGES = [("xnin", "xpin"), ("xnlp", "xplp"), ("xnhp", "xphp")]
+STAGE_PITCH = 3600
+PMOS_TOP = 5600
+
+
+def draw_drv(layout):
+    ports, devices = read_devices("drv")
+    cell = layout.create_cell("drv")
+    canvas = Canvas(layout, cell)
+    stages = []
+    for number, (nmos_name, pmos_name) in enumerate(DRIVER_STAGES):
+        x = 1500 + number * STAGE_PITCH
+        nmos = mos(canvas, "nmos", devices[nmos_name][2], x, 0)
+        pmos = mos(canvas, "pmos", devices[pmos_name][2], x, PMOS_TOP, mirror=True)
+        stages.append((nmos, pmos, x))
+
+    # rails
+    right = 1500 + len(DRIVER_STAGES) * STAGE_PITCH
+    vss = canvas.box("Metal1", 0, -1400, right, -580)
+    vdd = canvas.box("Metal1", 0, PMOS_TOP + 580, right, PMOS_TOP + 1400)
+    for nmos, pmos, _ in stages:
+        canvas.box("Metal1", nmos["s"].left, -1000, nmos["s"].right, nmos["s"].bottom)
+        canvas.box("Metal1", pmos["s"].left, pmos["s"].top, pmos["s"].right, PMOS_TOP + 1000)
+
+    # taps under the rails
+    tap_length = f"{(right - 400) / 1000:.2f}u"
+    canvas.place("ptap1", {"w": tap_length, "l": "0.6u"}, db.Trans(db.Vector(200, -1300)))
+    canvas.place("ntap1", {"w": tap_length, "l": "1u"}, db.Trans(db.Vector(200, PMOS_TOP + 500)))
+    canvas.box("NWell", -300, 2400, right + 300, PMOS_TOP + 1700)
+
+    # gates and drains of each stage
+    inputs, outputs = [], []
+    for nmos, pmos, x in stages:
+        gate_x = x - 700
+        canvas.box("Metal1", gate_x, nmos["g"].bottom, gate_x + 400, pmos["g"].top)
+        canvas.box("Metal1", gate_x, nmos["g"].bottom, nmos["g"].right, nmos["g"].top)
+        canvas.box("Metal1", gate_x, pmos["g"].bottom, pmos["g"].right, pmos["g"].top)
+        drain_x = nmos["d"].right - 290
+        canvas.box("Metal2", drain_x, nmos["d"].bottom, drain_x + 290, pmos["d"].top)
+        inputs.append(db.Box(gate_x, 2500, gate_x + 400, 2900))
+        outputs.append(db.Box(drain_x, 2500, drain_x + 290, 2900))
+
+    # stage to stage
+    for source, target in zip(outputs[:-1], inputs[1:]):
+        canvas.box("Metal2", source.left, source.bottom, target.right, source.top)
+        canvas.via("Metal1", "Metal2", target)
+
+    # ports
+    named = {"b": ("Metal1", inputs[0]), "lp": ("Metal2", outputs[1]), "hp": ("Metal2", outputs[2]),
+             "vdd": ("Metal1", vdd), "vss": ("Metal1", vss)}
+    if sorted(named) != sorted(ports):
+        raise ValueError(f"drv ports {ports} are not the drawn {sorted(named)}")
+    for name, (metal, rect) in named.items():
+        canvas.label(metal, rect, name)
+    return cell
+
+
+def main(output):
+    os.makedirs(output, exist_ok=True)
+    for name, draw in (("drv", draw_drv),):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        layout.technology_name = "sg13g2"
+        layout.write(os.path.join(output, f"{name}.gds"), db.SaveLayoutOptions())
+        print(f"{name}: {cell.bbox().width() / 1000:.2f} x {cell.bbox().height() / 1000:.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, "build", "layout"))
