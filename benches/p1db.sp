@@ -46,6 +46,14 @@ foreach state 0 1
     wrdata p1db_{$state}{$state}{$state}{$state}_{$offset}.txt v(src) v(rfout)
   end
 end
+
+* every node at +4 dBm in word 1111, for the off-switch swing
+alterparam word=1
+alterparam step=14
+reset
+save all
+tran 2p 3n 0 2p
+wrdata swing_1111.txt all
 .endc
 
 .end

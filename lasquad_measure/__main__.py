@@ -16,11 +16,13 @@ import numpy as np
 from . import CENTRE_HZ, STATES, MeasurementError
 from . import sparams, transient
 from .cascade import cascade_figures
+from .dcpath import SWITCH_MODELS, flatten, gate_levels, read_subcircuits
 from .demod import read_columns, word_edges
 from .touchstone import band_grid, read_states, read_two_port
 
 BITS = {"bit22": 22.5, "bit45": 45.0, "bit90": 90.0, "bit180": 180.0}
 WORD_COLUMNS = ["v(b0)", "v(b1)", "v(b2)", "v(b3)"]
+WORD_PINS = {"b0": 0, "b1": 1, "b2": 2, "b3": 3}
 POWER_STEPS = 16                  # -10 to +20 dBm in 2 dB steps, as the p1db deck sweeps
 
 
@@ -159,7 +161,40 @@ def p1db(arguments):
             raise MeasurementError(f"word {word}: {len(groups[word])} power points, expected {POWER_STEPS}")
     compression = {word: transient.input_p1db(groups[word]) for word in arguments.words}
     lines = [f"word {word}: input P1dB {value:.2f} dBm" for word, value in compression.items()]
-    return lines + [figure("input_p1db_dbm", min(compression.values()))]
+    netlists = arguments.netlist or sorted(glob.glob(os.path.join("spice", "*.spice")))
+    swings = off_switch_swings(os.path.join(arguments.dir, "swing_1111.txt"), netlists, arguments.top, 0b1111)
+    lines += [f"off switch {name} at +4 dBm in 1111: vds {low:+.3f} to {high:+.3f} V" for name, low, high in swings]
+    peak = max(max(-low, high) for _, low, high in swings)
+    return lines + [figure("input_p1db_dbm", min(compression.values())), figure("off_switch_vds_peak_v", peak)]
+
+
+def off_switch_swings(path, netlists, top, word):
+    """Drain-source range of every switch that is off in word, over the last nanosecond."""
+    devices = flatten(read_subcircuits(netlists), top)
+    levels = gate_levels(devices, word, WORD_PINS, "vss")
+    with open(path) as handle:
+        header = handle.readline().split()
+    names = {"rfin": "rfin", "rfout": "rfout"}
+    wanted = set()
+    off = []
+    for cell, nodes in devices:
+        if cell in SWITCH_MODELS and levels.get(nodes[1]) == 0:
+            terminals = [names.get(node, node if node == "vss" else f"xdut.{node}") for node in (nodes[0], nodes[2])]
+            wanted.update(terminal for terminal in terminals if terminal != "vss")
+            off.append((nodes[0], terminals))
+    if not off:
+        raise MeasurementError(f"no switch is off in word {word:04b}")
+    missing = sorted(name for name in wanted if name not in header)
+    if missing:
+        raise MeasurementError(f"{path}: no column for {', '.join(missing)}")
+    columns = read_columns(path, ["time"] + sorted(wanted))
+    window = columns["time"] >= columns["time"][-1] - 1e-9
+    swings = []
+    for drain, (first, second) in off:
+        vds = (columns[first] if first != "vss" else 0.0) - (columns[second] if second != "vss" else 0.0)
+        vds = np.broadcast_to(vds, columns["time"].shape)[window]
+        swings.append((drain, float(vds.min()), float(vds.max())))
+    return swings
 
 
 COMMANDS = {"chain": chain, "bits": bits, "table": table, "bit180": bit180, "settle": settle, "idle": idle, "p1db": p1db}
@@ -172,6 +207,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--words", nargs="+", default=["0000", "1111"])
     parser.add_argument("--figures", nargs="+", default=[])
+    parser.add_argument("--netlist", nargs="+", default=[])
+    parser.add_argument("--top", default="lasquad")
     arguments = parser.parse_args(argv)
     try:
         lines = COMMANDS[arguments.command](arguments)

@@ -47,6 +47,13 @@ def test_known_state_errors(capsys):
     gains = np.zeros(16)
     gains[5] = 1.0
     assert values["rms_amplitude_error_db"] == pytest.approx(np.std(gains), abs=1e-4)
+    assert values["lag_1111_deg"] == pytest.approx(337.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("error, lag", [(3.0, 334.5), (-25.0, 362.5)])
+def test_lag_of_word_1111_does_not_fold(error, lag):
+    figures = sparams.chain_figures(synthetic_states({15: error}))
+    assert figures["lag_1111_deg"] == pytest.approx(lag, abs=1e-6)
 
 
 def test_sign_of_state_error():
@@ -291,16 +298,42 @@ def write_power_sweep(folder, words=("0000", "1111")):
             np.savetxt(folder / f"p1db_{word}_{step}.txt", columns, header="time v(src) v(rfout)", comments=" ")
 
 
+TEE = ["--netlist", os.path.join(CASES, "netlists", "floating.spice"), "--top", "top"]
+
+
+def write_swing(folder, columns=("xdut.xbit.mid", "xdut.xbit.tap")):
+    """Every node of the tee in word 1111, where its switch xm1 is off."""
+    time = uniform_time(3e-9, 2e-12)
+    tone = np.sin(2 * np.pi * F0 * time)
+    waves = {"xdut.xbit.mid": 0.1 + 0.8 * tone, "xdut.xbit.tap": 0.2 * tone, "rfin": 0.5 * tone}
+    data = np.column_stack([time] + [waves[name] for name in columns])
+    np.savetxt(folder / "swing_1111.txt", data, header=" ".join(("time",) + tuple(columns)), comments=" ")
+
+
 def test_p1db_command_takes_the_lower_word(tmp_path, capsys):
     write_power_sweep(tmp_path)
-    code, out = run_cli(capsys, "p1db", "--dir", str(tmp_path))
+    write_swing(tmp_path)
+    code, out = run_cli(capsys, "p1db", "--dir", str(tmp_path), *TEE)
     assert code == 0
-    assert figures_of(out)["input_p1db_dbm"] == pytest.approx(2.0, abs=0.05)
+    values = figures_of(out)
+    assert values["input_p1db_dbm"] == pytest.approx(2.0, abs=0.05)
+    # vds of xm1 is 0.1 + 0.6 sin, so -0.5 to +0.7 V
+    assert values["off_switch_vds_peak_v"] == pytest.approx(0.7, abs=0.01)
+    assert "vds -0.500 to +0.700 V" in out
 
 
 def test_p1db_with_a_power_point_missing_fails(tmp_path, capsys):
     write_power_sweep(tmp_path)
+    write_swing(tmp_path)
     os.remove(tmp_path / "p1db_1111_12.txt")
-    code, out = run_cli(capsys, "p1db", "--dir", str(tmp_path))
+    code, out = run_cli(capsys, "p1db", "--dir", str(tmp_path), *TEE)
+    assert code != 0
+    assert " = " not in out
+
+
+def test_swing_without_a_switch_node_fails(tmp_path, capsys):
+    write_power_sweep(tmp_path)
+    write_swing(tmp_path, columns=("xdut.xbit.mid", "rfin"))
+    code, out = run_cli(capsys, "p1db", "--dir", str(tmp_path), *TEE)
     assert code != 0
     assert " = " not in out
