@@ -9,7 +9,7 @@ CORNER   ?=
 SIM_DIR   = build/signoff/lasquad.sim.$(1)/spec/$(1)/$(or $(CORNER),tt)
 TABLE     = $(VENV)/bin/python -m lasquad_measure table --dir build/signoff/lasquad.sim.$(1)/spec/$(1) --figures
 
-.PHONY: all setup sweep bits plots test check clean
+.PHONY: all setup sweep bits sensitivity layout plots test check clean
 
 all: sweep
 
@@ -43,6 +43,21 @@ bits: setup
 	  cascade_worst_state_error_deg cascade_rms_phase_error_deg cascade_min_return_loss_db
 	@$(call TABLE,bits) $(foreach bit,$(BIT_NAMES),$(bit)_return_loss_hp_db $(bit)_return_loss_lp_db)
 	@$(call TABLE,bits) $(foreach bit,$(BIT_NAMES),$(bit)_loss_difference_db) cascade_mean_insertion_loss_db
+
+# 2 fF on one core node at a time, and half again each ground estimate
+sensitivity: setup
+	signoff sim signoff/lasquad.toml sensitivity --corner $(or $(CORNER),tt) > /dev/null
+	@cat $(call SIM_DIR,sensitivity)/command.log
+
+# ----------------------------------------------------------------------------
+#  Layout
+# ----------------------------------------------------------------------------
+# The drawn 180 degree core and driver slice, from the schematic's sizes.
+
+PYTHON_EXE ?= /opt/eda/bin/python
+
+layout:
+	$(PYTHON_EXE) layout/slice.py build/layout
 
 # ----------------------------------------------------------------------------
 #  Checks
