@@ -36,8 +36,8 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 # cut size, cut space, lower enclosure, upper enclosure
 CUT_RULES = {
-    "Via1": (190, 220, 50, 50), "Via2": (190, 220, 50, 50), "Via3": (190, 220, 50, 50),
-    "Via4": (190, 220, 50, 50), "TopVia1": (420, 420, 100, 420), "TopVia2": (900, 1060, 500, 500),
+    "Via1": (190, 290, 50, 50), "Via2": (190, 290, 50, 50), "Via3": (190, 290, 50, 50),
+    "Via4": (190, 290, 50, 50), "TopVia1": (420, 420, 100, 420), "TopVia2": (900, 1060, 500, 500),
 }
 GATE_PITCH_EXTRA = 380            # contact strip and spacings beside each finger
 
@@ -60,9 +60,9 @@ def spice_number(text):
 #  Schematic reading
 # ----------------------------------------------------------------------------
 
-def read_devices(cell):
+def read_devices(cell, path=None):
     """Instances of a subcircuit: name -> (nodes, model, {parameter: metres})."""
-    path = os.path.join(HERE, "spice", f"{cell}.spice")
+    path = path or os.path.join(HERE, "spice", f"{cell}.spice")
     devices, ports, inside = {}, None, False
     with open(path) as handle:
         for raw in handle:
@@ -188,9 +188,11 @@ def mos(canvas, kind, parameters, x, y, mirror=False):
     source = local("Metal1", strips[0], -580, strips[-1 if fingers % 2 == 0 else -2] + 160, -180)
 
     # drain strips up to Metal2
+    # The Metal2 bar crosses every source strip, so it is kept to a narrow
+    # band across the middle of the fingers to hold its overlap down.
     via_low, via_high = (finger - 190) // 2, (finger + 190) // 2
-    if finger >= 800:
-        via_low, via_high = 100, finger - 100
+    if finger >= 1600:
+        via_low, via_high = finger // 2 - 340, finger // 2 + 340
     drains = strips[1::2]
     for strip in drains:
         centre = strip + 80
@@ -279,9 +281,214 @@ def draw_drv(layout):
     return cell
 
 
+# ----------------------------------------------------------------------------
+#  180 degree core
+# ----------------------------------------------------------------------------
+# Mirrored pairs (names ending in 1 and 2) sit at one x, the first above the
+# signal axis and the second mirrored below it. Every net runs as one Metal4
+# track in the channel along the axis, and each terminal drops a Metal3 stub
+# to its track. The lower row taps its terminals half a column to the right,
+# so that no two stubs share a column in the channel.
+
+DEVICE_GAP      = 2000
+CHANNEL_CLEAR   = 2500
+TRACK_SPACE     = 800
+COLUMN_SHIFT    = 1200
+STUB_WIDTH      = 500
+TRACK_WIDTH     = {"vss": 4000, "default": 1000, "control": 500}
+
+
+def mos_terminals(canvas, parameters, trans):
+    drawn = mos(canvas, "nmos", parameters, trans.disp.x, trans.disp.y, mirror=trans.is_mirror())
+    inverse = trans.inverted()
+    gate, source, drain = (drawn[key].transformed(inverse) for key in ("g", "s", "d"))
+    left, right = source.left, max(source.right, drain.right)
+    columns = {"g": left + 300, "d": (left + right) // 2, "s": right - 300}
+    finger = gate.bottom - 180
+    pads = {
+        "g": ("Metal1", db.Box(columns["g"] - 300, finger + 180, columns["g"] + 300, finger + 780)),
+        "d": ("Metal2", db.Box(columns["d"] - 300, drain.bottom, columns["d"] + 300, drain.top)),
+        "s": ("Metal1", db.Box(columns["s"] - 300, source.bottom, columns["s"] + 300, source.top)),
+    }
+    return pads
+
+
+def mim_terminals(canvas, parameters, trans):
+    """The bottom plate tapped beside the MIM, the top plate led out on TopMetal1."""
+    device = canvas.layout.create_cell("cmim", "SG13_dev", {"w": f"{parameters['w'] * 1e6:.4g}u",
+                                                           "l": f"{parameters['l'] * 1e6:.4g}u"})
+    canvas.cell.insert(db.CellInstArray(device.cell_index(), trans))
+    plate = device.bbox_per_layer(canvas.index["TopMetal1"])
+    bottom = device.bbox_per_layer(canvas.index["Metal5"])
+    minus = db.Box(bottom.left, bottom.bottom - 1500, bottom.left + 1600, bottom.bottom)
+    plus = db.Box(plate.right - 1700, bottom.bottom - 2300, plate.right, bottom.bottom - 600)
+    if plus.left - minus.right < 300:
+        raise ValueError(f"MIM of {parameters['w'] * 1e6:.3g} um is too narrow for both taps")
+    shapes = [("Metal5", minus), ("Metal5", plus),
+              ("TopMetal1", db.Box(plus.left, plus.bottom, plus.right, plate.bottom + 600))]
+    for layer, rect in shapes:
+        placed = rect.transformed(trans)
+        canvas.box(layer, placed.left, placed.bottom, placed.right, placed.top)
+    canvas.via("Metal5", "TopMetal1", plus.transformed(trans))
+    return {"plus": ("Metal5", plus), "minus": ("Metal5", db.Box(minus.left, minus.bottom, minus.right, minus.bottom + 1000))}
+
+
+def rppd_terminals(canvas, parameters, trans):
+    length = um(parameters["l"] * 1e6)
+    canvas.place("rppd", {"w": f"{parameters['w'] * 1e6:.4g}u", "l": f"{parameters['l'] * 1e6:.4g}u",
+                          "b": str(int(parameters.get("b", 0)))}, trans)
+    shapes = [("Metal1", db.Box(-50, -730, 550, -130)),
+              ("Metal1", db.Box(-50, length + 130, 2950, length + 730))]
+    for layer, rect in shapes:
+        placed = rect.transformed(trans)
+        canvas.box(layer, placed.left, placed.bottom, placed.right, placed.top)
+    return {"1": ("Metal1", db.Box(-50, -730, 550, -130)),
+            "2": ("Metal1", db.Box(2350, length + 130, 2950, length + 730))}
+
+
+def tap_terminals(canvas, height, trans):
+    canvas.place("ptap1", {"w": "1u", "l": f"{height / 1000:.3f}u"}, trans)
+    pad = db.Box(80, -600, 920, 0)
+    placed = db.Box(80, -600, 920, height - 30).transformed(trans)
+    canvas.box("Metal1", placed.left, placed.bottom, placed.right, placed.top)
+    return {"vss": ("Metal1", pad)}
+
+
+DRAWERS = {"sg13_lv_nmos": (mos_terminals, ("d", "g", "s", "b")),
+           "cap_cmim": (mim_terminals, ("plus", "minus")),
+           "rppd": (rppd_terminals, ("1", "2", "bn"))}
+
+
+def local_extent(model, parameters):
+    """Width and height of a device in its own frame, channel side at y = 0."""
+    if model == "sg13_lv_nmos":
+        fingers = int(parameters["ng"])
+        finger = um(parameters["w"] * 1e6) // fingers
+        width = fingers * (um(parameters["l"] * 1e6) + GATE_PITCH_EXTRA) + 300
+        return width, 580, finger + 780
+    if model == "cap_cmim":
+        width, length = um(parameters["w"] * 1e6), um(parameters["l"] * 1e6)
+        return width + 1200, 2900, length + 600
+    if model == "rppd":
+        return 3000, 730, um(parameters["l"] * 1e6) + 730
+    raise ValueError(f"no drawing for {model}")
+
+
+def pairs_of(devices):
+    """Devices in netlist order as (upper, lower) pairs; a lone device has no lower."""
+    order, seen = [], set()
+    for name in devices:
+        if name in seen:
+            continue
+        seen.add(name)
+        partner = None
+        if name.endswith("1") and name[:-1] + "2" in devices:
+            partner = name[:-1] + "2"
+            first, second = devices[name], devices[partner]
+            if first[1] != second[1] or first[2] != second[2]:
+                raise ValueError(f"{name} and {partner} differ, so they cannot be drawn as a mirrored pair")
+            seen.add(partner)
+        order.append((name, partner))
+    return order
+
+
+def draw_core(layout, cell_name="bit180_core", path=None):
+    ports, devices = read_devices(cell_name, path)
+    cell = layout.create_cell(cell_name)
+    canvas = Canvas(layout, cell)
+
+    # nets and their tracks
+    nets = []
+    for nodes, model, _ in devices.values():
+        for node in nodes:
+            if node not in nets:
+                nets.append(node)
+    first_seen = list(nets)
+    nets.sort(key=lambda net: (net != "vss", net not in ports, first_seen.index(net)))
+    controls = {node for nodes, model, _ in devices.values() if model == "rppd" for node in nodes[:2]
+                if node not in ("vss",)} | {nodes[1] for nodes, model, _ in devices.values() if model == "sg13_lv_nmos"}
+    controls -= {node for nodes, model, _ in devices.values() if model == "cap_cmim" for node in nodes}
+    widths = {net: TRACK_WIDTH["vss"] if net == "vss" else
+              TRACK_WIDTH["control"] if net in controls else TRACK_WIDTH["default"] for net in nets}
+    height = sum(widths.values()) + TRACK_SPACE * (len(nets) + 1)
+    tracks, y = {}, height // 2
+    for net in nets:
+        y -= TRACK_SPACE + widths[net] // 2
+        tracks[net] = y
+        y -= widths[net] // 2
+    base = height // 2 + CHANNEL_CLEAR
+
+    # devices, with a substrate tap before every switch pair and at the end
+    stubs = {net: [] for net in nets}
+    x = 0
+    tall = max(local_extent(model, parameters)[2] for _, model, parameters in devices.values())
+
+    def tap(x_position):
+        for mirror in (False, True):
+            trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0,
+                             db.Vector(x_position, -(base + 600) if mirror else base + 600))
+            pads = tap_terminals(canvas, tall - 600, trans)
+            add_stub("vss", pads["vss"], trans, mirror)
+
+    def add_stub(net, pad, trans, mirror):
+        metal, rect = pad
+        placed = rect.transformed(trans)
+        canvas.box(metal, placed.left, placed.bottom, placed.right, placed.top)
+        if metal != "Metal3":
+            if METALS.index(metal) < METALS.index("Metal3"):
+                canvas.via(metal, "Metal3", placed)
+            else:
+                canvas.via("Metal3", metal, placed)
+        stubs[net].append((placed.center().x, placed.center().y))
+
+    for upper, lower in pairs_of(devices):
+        nodes, model, parameters = devices[upper]
+        if model not in DRAWERS:
+            raise ValueError(f"{upper}: no drawing for {model}")
+        drawer, terminal_names = DRAWERS[model]
+        width, below, _ = local_extent(model, parameters)
+        if model == "sg13_lv_nmos":
+            tap(x)
+            x += 1000 + DEVICE_GAP
+        for name, mirror, shift in ((upper, False, 0), (lower, True, COLUMN_SHIFT)):
+            if name is None:
+                continue
+            nodes = devices[name][0]
+            origin_y = -(base + below) if mirror else base + below
+            trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, db.Vector(x + 600 + shift, origin_y))
+            pads = drawer(canvas, parameters, trans)
+            for terminal, node in zip(terminal_names, nodes):
+                if terminal in ("b", "bn"):
+                    if node != "vss":
+                        raise ValueError(f"{name}: body {node} is not vss")
+                    continue
+                add_stub(node, pads[terminal], trans, mirror)
+        x += width + COLUMN_SHIFT + DEVICE_GAP
+    tap(x)
+
+    # channel
+    for net, points in stubs.items():
+        if not points:
+            continue
+        half = widths[net] // 2
+        track_y = tracks[net]
+        low = min(point[0] for point in points) - STUB_WIDTH
+        high = max(point[0] for point in points) + STUB_WIDTH
+        track = canvas.box("Metal4", low, track_y - half, high, track_y + half)
+        for column, pad_y in points:
+            canvas.box("Metal3", column - STUB_WIDTH // 2, min(pad_y, track_y), column + STUB_WIDTH // 2, max(pad_y, track_y))
+            canvas.via("Metal3", "Metal4", db.Box(column - STUB_WIDTH // 2, track_y - half, column + STUB_WIDTH // 2, track_y + half))
+        if net in ports:
+            canvas.label("Metal4", db.Box(low, track_y - half, low + 2 * STUB_WIDTH, track_y + half), net)
+    missing = [port for port in ports if not stubs.get(port)]
+    if missing:
+        raise ValueError(f"{cell_name}: ports {missing} reach no device")
+    return cell
+
+
 def main(output):
     os.makedirs(output, exist_ok=True)
-    for name, draw in (("drv", draw_drv),):
+    for name, draw in (("bit180_core", draw_core), ("drv", draw_drv)):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
