@@ -9,7 +9,7 @@ CORNER   ?=
 SIM_DIR   = build/signoff/lasquad.sim.$(1)/spec/$(1)/$(or $(CORNER),tt)
 TABLE     = $(VENV)/bin/python -m lasquad_measure table --dir build/signoff/lasquad.sim.$(1)/spec/$(1) --figures
 
-.PHONY: all setup sweep bits sensitivity layout plots test check clean
+.PHONY: all setup sweep bits sensitivity layout layout-plots plots test check clean
 
 all: sweep
 
@@ -59,6 +59,9 @@ PYTHON_EXE ?= /opt/eda/bin/python
 layout:
 	$(PYTHON_EXE) layout/slice.py build/layout
 
+layout-plots: layout
+	$(PYTHON_EXE) layout/picture.py build/layout doc/plots bit180_core drv
+
 # ----------------------------------------------------------------------------
 #  Checks
 # ----------------------------------------------------------------------------
@@ -67,7 +70,7 @@ test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 # A run passes only when its last line is SIGNOFF PASS or SIGNOFF OPEN.
-check: test
+check: test layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
