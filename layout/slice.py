@@ -40,6 +40,7 @@ CUT_RULES = {
     "Via4": (190, 290, 50, 50), "TopVia1": (420, 420, 100, 420), "TopVia2": (900, 1060, 500, 500),
 }
 GATE_PITCH_EXTRA = 380            # contact strip and spacings beside each finger
+GRID = 5                          # manufacturing grid
 
 
 def um(value):
@@ -98,11 +99,14 @@ class Canvas:
         self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
     def box(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (GRID * round(value / GRID) for value in (x0, y0, x1, y1))
         rect = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
         self.cell.shapes(self.index[layer]).insert(rect)
         return rect
 
     def place(self, name, parameters, trans):
+        if trans.disp.x % GRID or trans.disp.y % GRID:
+            raise ValueError(f"{name} placed off the {GRID} nm grid at {trans.disp}")
         device = self.layout.create_cell(name, "SG13_dev", parameters)
         self.cell.insert(db.CellInstArray(device.cell_index(), trans))
         return device.bbox().transformed(trans)
@@ -114,8 +118,8 @@ class Canvas:
         count_y = max(1, (rect.height() + space) // (size + space))
         used_x = count_x * size + (count_x - 1) * space
         used_y = count_y * size + (count_y - 1) * space
-        x0 = rect.left + (rect.width() - used_x) // 2
-        y0 = rect.bottom + (rect.height() - used_y) // 2
+        x0 = GRID * ((rect.left + (rect.width() - used_x) // 2) // GRID)
+        y0 = GRID * ((rect.bottom + (rect.height() - used_y) // 2) // GRID)
         for i in range(count_x):
             for j in range(count_y):
                 x = x0 + i * (size + space)
@@ -144,8 +148,9 @@ class Canvas:
         pin = self.layout.layer(layer, PIN_PURPOSE)
         self.cell.shapes(pin).insert(rect)
         label = self.layout.layer(layer, TEXT_PURPOSE)
-        self.cell.shapes(label).insert(db.Text(text, db.Trans(rect.center())))
-        self.cell.shapes(self.index[metal]).insert(db.Text(text, db.Trans(rect.center())))
+        centre = db.Vector(GRID * (rect.center().x // GRID), GRID * (rect.center().y // GRID))
+        self.cell.shapes(label).insert(db.Text(text, db.Trans(centre)))
+        self.cell.shapes(self.index[metal]).insert(db.Text(text, db.Trans(centre)))
 
 
 def mos(canvas, kind, parameters, x, y, mirror=False):
@@ -315,6 +320,8 @@ def mos_terminals(canvas, parameters, trans):
 
 def mim_terminals(canvas, parameters, trans):
     """The bottom plate tapped beside the MIM, the top plate led out on TopMetal1."""
+    if trans.disp.x % GRID or trans.disp.y % GRID:
+        raise ValueError(f"MIM placed off the {GRID} nm grid at {trans.disp}")
     device = canvas.layout.create_cell("cmim", "SG13_dev", {"w": f"{parameters['w'] * 1e6:.4g}u",
                                                            "l": f"{parameters['l'] * 1e6:.4g}u"})
     canvas.cell.insert(db.CellInstArray(device.cell_index(), trans))
@@ -416,7 +423,7 @@ def draw_core(layout, cell_name="bit180_core", path=None):
         y -= TRACK_SPACE + widths[net] // 2
         tracks[net] = y
         y -= widths[net] // 2
-    base = height // 2 + CHANNEL_CLEAR
+    base = GRID * ((height // 2 + CHANNEL_CLEAR) // GRID)
 
     # devices, with a substrate tap before every switch pair and at the end
     stubs = {net: [] for net in nets}
