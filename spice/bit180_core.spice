@@ -2,61 +2,69 @@
 *  bit180_core.spice       180 degree embedded-switch bit, switches and MIMs
 * ============================================================================
 
-* Realised split per arm at 12.2 GHz, tt (capacitance in fF)
+* Realised split per arm at tt (capacitance in fF, Ron in ohm, resonance in
+* GHz at the wcs MIM corner). C' is the MIM, the switch Coff and the finger
+* fringe. The junction is the sum of both terminals of the arm's switches.
 *
-*   arm             switch            Ron (ohm)  MIM    Coff   fringe  C'     junction
-*   series (2)      280u ng=56        2.2        156.2  36.1   8.4     200.7  69.9 at in, 71.6 at series1
-*   end shunt (2)   54u ng=12         11.6       31.1   7.1    1.6     53.7   13.9, inside C'
-*   middle shunt    2 x 104u ng=20    3.0        96.6   27.3   6.2     182.4  52.3, inside C'
-*
-* The shunt switches have their sources on vss, so the drain junction is
-* counted inside C' and the source junction is shorted.
+*   arm            MIM    Coff   fringe  C'     MIM share  junction  winding  switch       Ron   resonance
+*   series (2)     147.1   10.5    2.4   160.0    92 %      20.8      20.4    80u ng=16     7.8  16.4
+*   end shunt (2)   51.7    9.2    2.1    63.0    82 %      18.2      27.0    70u ng=14     8.9  16.4
+*   middle shunt    68.1   11.8    2.7    82.5    82 %      23.5      23.1    2 x 45u ng=9  6.9  16.6
 
 .subckt bit180_core in out series1 series2 shunt1 shunt2 shunt_mid hp lp vss
 
-* Every switch carries pre_layout=0 to match the extracted device. Extraction
-* adds the drawn finger fringe in place of the pre-layout overlap allowance, so
-* the cf capacitors hold an estimate of it at 0.03 fF per um of width.
+* Every switch carries pre_layout=0 to match the extracted device. The cf
+* capacitors stand in for the drawn finger fringe at 0.03 fF per um of width.
 
 * series arms, on in low-pass
-xms1  in   gs1  series1  vss  sg13_lv_nmos  w=280u  l=0.13u  ng=56  pre_layout=0   ; 2.2 ohm keeps the low-pass loss near the high-pass loss
-xms2  out  gs2  series2  vss  sg13_lv_nmos  w=280u  l=0.13u  ng=56  pre_layout=0   ; mirror of xms1
-xrs1  lp   gs1  vss      rppd           w=0.5u  l=4.65u  b=0
-xrs2  lp   gs2  vss      rppd           w=0.5u  l=4.65u  b=0
-xcs1  in   series1       cap_cmim       w=10.15u  l=10.15u          ; 156 fF, C' of 201 fF with Coff and fringe
-xcs2  out  series2       cap_cmim       w=10.15u  l=10.15u          ; mirror of xcs1
-cfs1  in   series1  8.4f                                            ; estimate, finger fringe of xms1
-cfs2  out  series2  8.4f                                            ; estimate, finger fringe of xms2
+xms1  series1   gs1  mid       vss  sg13_lv_nmos  w=80u  l=0.13u  ng=16  pre_layout=0  ; 7.8 ohm, kept narrow for its junction load on mid
+xms2  series2   gs2  mid       vss  sg13_lv_nmos  w=80u  l=0.13u  ng=16  pre_layout=0  ; mirror of xms1
+xrs1  lp        gs1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.37 ns at ss_hot
+xrs2  lp        gs2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.37 ns at ss_hot
+xcs1  series1   mid                      cap_cmim  w=9.85u  l=9.85u  ; 147 fF of the 160 fF C'
+xcs2  series2   mid                      cap_cmim  w=9.85u  l=9.85u  ; mirror of xcs1
+cfs1  series1   mid                      2.4f  ; estimate, finger fringe
+cfs2  series2   mid                      2.4f  ; estimate, finger fringe
 
 * end shunt arms, on in high-pass
-xme1  shunt1  gh1  vss  vss  sg13_lv_nmos  w=54u  l=0.13u  ng=12  pre_layout=0     ; switch gives 23 fF of the 54 fF C'
-xme2  shunt2  gh2  vss  vss  sg13_lv_nmos  w=54u  l=0.13u  ng=12  pre_layout=0     ; mirror of xme1
-xre1  hp      gh1  vss       rppd           w=0.5u  l=4.65u  b=0
-xre2  hp      gh2  vss       rppd           w=0.5u  l=4.65u  b=0
-xce1  shunt1  vss            cap_cmim       w=4.5u  l=4.5u                ; 31 fF completes C'
-xce2  shunt2  vss            cap_cmim       w=4.5u  l=4.5u                ; mirror of xce1
-cfe1  shunt1  vss  1.6f                                                   ; estimate, finger fringe of xme1
-cfe2  shunt2  vss  1.6f                                                   ; estimate, finger fringe of xme2
+* Each arm is turned round: C' sits at the port and the inductor goes from
+* shunt1 to vss, so its winding and the source junction lie across the
+* inductor and not inside C'.
+xme1  in        ge1  shunt1    vss  sg13_lv_nmos  w=70u  l=0.13u  ng=14  pre_layout=0  ; 8.9 ohm, 11 fF of C' from the switch
+xme2  out       ge2  shunt2    vss  sg13_lv_nmos  w=70u  l=0.13u  ng=14  pre_layout=0  ; mirror of xme1
+xre1  hp        ge1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.32 ns at ss_hot
+xre2  hp        ge2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.32 ns at ss_hot
+xce1  in        shunt1                   cap_cmim  w=5.82u  l=5.82u  ; 52 fF of the 63 fF C'
+xce2  out       shunt2                   cap_cmim  w=5.82u  l=5.82u  ; mirror of xce1
+cfe1  in        shunt1                   2.1f  ; estimate, finger fringe
+cfe2  out       shunt2                   2.1f  ; estimate, finger fringe
 
 * middle shunt arm, on in high-pass
-* The middle switch and MIM are split into equal halves, one either side of
-* the signal axis, so that the layout stays mirrored.
-xmm1  shunt_mid  gh3  vss  vss  sg13_lv_nmos  w=104u  l=0.13u  ng=20  pre_layout=0   ; 6.0 ohm, 3.0 ohm and 86 fF of C' as a pair
-xmm2  shunt_mid  gh4  vss  vss  sg13_lv_nmos  w=104u  l=0.13u  ng=20  pre_layout=0   ; mirror of xmm1
-xrm1  hp         gh3  vss       rppd           w=0.5u  l=4.65u  b=0
-xrm2  hp         gh4  vss       rppd           w=0.5u  l=4.65u  b=0
-xcm1  shunt_mid  vss            cap_cmim       w=5.62u  l=5.62u               ; 48 fF, half of the MIM share
-xcm2  shunt_mid  vss            cap_cmim       w=5.62u  l=5.62u               ; mirror of xcm1
-cfm1  shunt_mid  vss  3.1f                                                    ; estimate, finger fringe of xmm1
-cfm2  shunt_mid  vss  3.1f                                                    ; estimate, finger fringe of xmm2
+* Turned round like the end arms and split into equal halves, one either
+* side of the signal axis.
+xmm1  mid       gm1  shunt_mid vss  sg13_lv_nmos  w=45u  l=0.13u  ng=9   pre_layout=0  ; 13.8 ohm, 6.9 ohm as a pair
+xmm2  mid       gm2  shunt_mid vss  sg13_lv_nmos  w=45u  l=0.13u  ng=9   pre_layout=0  ; mirror of xmm1
+xrm1  hp        gm1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.21 ns at ss_hot
+xrm2  hp        gm2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.21 ns at ss_hot
+xcm1  mid       shunt_mid                cap_cmim  w=4.71u  l=4.71u  ; half of the 68 fF MIM share
+xcm2  mid       shunt_mid                cap_cmim  w=4.71u  l=4.71u  ; mirror of xcm1
+cfm1  mid       shunt_mid                1.3f  ; estimate, finger fringe
+cfm2  mid       shunt_mid                1.3f  ; estimate, finger fringe
+
+* DC returns
+* In low-pass every shunt switch is off and the ports, series nodes and mid
+* have no other path to vss. 11.3 kohm each at tt, 10.2 kohm at bcs.
+xrd1  in        vss  vss       rppd  w=0.5u  l=22u    b=0  ; 10 kohm or more at every corner
+xrd2  out       vss  vss       rppd  w=0.5u  l=22u    b=0  ; as xrd1
 
 * wire loads
-cw_in         in         vss  2f    ; estimate
-cw_out        out        vss  2f    ; estimate
-cw_series1    series1    vss  2f    ; estimate
-cw_series2    series2    vss  2f    ; estimate
-cw_shunt1     shunt1     vss  2f    ; estimate
-cw_shunt2     shunt2     vss  2f    ; estimate
-cw_shunt_mid  shunt_mid  vss  2f    ; estimate
+cw1   in        vss  2.5f  ; estimate, 30 um TopMetal2 pin strap at 0.08 fF/um
+cw2   out       vss  2.5f  ; estimate, 30 um TopMetal2 pin strap at 0.08 fF/um
+cw3   series1   vss  2.2f  ; estimate, 20 um TopMetal1 strap at 0.11 fF/um
+cw4   series2   vss  2.2f  ; estimate, 20 um TopMetal1 strap at 0.11 fF/um
+cw5   shunt1    vss  1.6f  ; estimate, 15 um TopMetal1 strap at 0.11 fF/um
+cw6   shunt2    vss  1.6f  ; estimate, 15 um TopMetal1 strap at 0.11 fF/um
+cw7   mid       vss  3.3f  ; estimate, 40 um TopMetal2 strap at 0.08 fF/um
+cw8   shunt_mid vss  3.3f  ; estimate, 30 um TopMetal1 strap at 0.11 fF/um
 
 .ends bit180_core

@@ -4,21 +4,21 @@
 
 .subckt bit22 in out hp lp vss
 
-xcore     left  right  tap1  tap2  hp  lp  vss  bit22_core
+xcore     left  right  tap1  tap2  hp  vcore  bit22_core
 
-* series inductors
-xl1       in     left  vss   ind_q15  inductance=175p
-xl2       right  out  vss    ind_q15  inductance=175p
+* line and port inductors
+xl1       in     left   vss  ind_q15  inductance=65p
+xl2       right  out    vss  ind_q15  inductance=65p
+xl3       left   right  vss  ind_q15  inductance=647p
 
 * tap inductors
-xl3       left   tap1  vss   ind_q15  inductance=5020p
-xl4       right  tap2  vss   ind_q15  inductance=2415p
+xl4       tap1   vcore  vss  ind_q15  inductance=1268p
+xl5       tap2   vcore  vss  ind_q15  inductance=1268p
 
-* low-pass DC return
-* The low-pass state has no switch to ground, so xl5 returns the whole path
-* at tap1. It is tuned out with the tap capacitance, and xl3 and xl4 differ
-* for it.
-xl5       tap1   vss  vss    ind_q15  inductance=9420p
+* ground return
+* The core ground is named vcore because ngspice reads a node called gnd as
+* node 0, which would short this estimate.
+lgnd      vcore  vss    16p   ; estimate, 40 um of core ground strap and tap leads at 0.4 pH/um
 
 * port wire loads
 cwire_in  in   vss  10f   ; estimate, half of the inter-bit net

@@ -4,22 +4,29 @@
 
 .subckt bit90 in out hp lp vss
 
-xcore  in  out  series1  series2  middle  shunt  hp  lp  vss  bit90_core
+xcore  in  out  series1  series2  shunt1  shunt2  hp  lp  vss  bit90_core
 
-* series inductors
-xls1   in      series1  vss  ind_q15  inductance=566p
-xls2   out     series2  vss  ind_q15  inductance=566p
+* series arm
+xls1   in       series1  vss  ind_q15  inductance=265p
+xls2   series2  out      vss  ind_q15  inductance=265p
 
-* shunt inductor
-xlp    middle  shunt  vss    ind_q15  inductance=994p
+* shunt arms
+xlp1   shunt1   ground1  vss  ind_q15  inductance=995p
+xlp2   shunt2   ground2  vss  ind_q15  inductance=995p
 
 * port returns
-* The ports float in the hp state, so each gets its own return. Their
-* susceptance is absorbed into the match.
-xlr1   in      vss  vss      ind_q15  inductance=7n
-xlr2   out     vss  vss      ind_q15  inductance=7n
+* Both states leave the same excess capacitance at each port (windings,
+* junctions and wire), so a fixed inductor tunes it out. It is also the DC
+* return of the port in both states.
+xlr1   in       ground1  vss  ind_q15  inductance=1290p
+xlr2   out      ground2  vss  ind_q15  inductance=1290p
 
-* port wire estimates
+* ground returns
+* Each port's shunt and return inductors share one strap to the ground ring.
+lgnd1  ground1  vss  20p   ; estimate, 40 um TopMetal1 strap at 0.5 pH/um
+lgnd2  ground2  vss  20p   ; estimate, 40 um TopMetal1 strap at 0.5 pH/um
+
+* port wire loads
 cwire_in   in   vss  10f   ; estimate, half of the inter-bit net
 cwire_out  out  vss  10f   ; estimate, half of the inter-bit net
 
