@@ -177,11 +177,11 @@ def off_switch_swings(path, netlists, top, word):
     names = {"rfin": "rfin", "rfout": "rfout"}
     wanted = set()
     off = []
-    for cell, nodes in devices:
+    for cell, nodes, instance in devices:
         if cell in SWITCH_MODELS and levels.get(nodes[1]) == 0:
             terminals = [names.get(node, node if node == "vss" else f"xdut.{node}") for node in (nodes[0], nodes[2])]
             wanted.update(terminal for terminal in terminals if terminal != "vss")
-            off.append((nodes[0], terminals))
+            off.append((instance, terminals))
     if not off:
         raise MeasurementError(f"no switch is off in word {word:04b}")
     missing = sorted(name for name in wanted if name not in header)
@@ -190,10 +190,10 @@ def off_switch_swings(path, netlists, top, word):
     columns = read_columns(path, ["time"] + sorted(wanted))
     window = columns["time"] >= columns["time"][-1] - 1e-9
     swings = []
-    for drain, (first, second) in off:
+    for instance, (first, second) in off:
         vds = (columns[first] if first != "vss" else 0.0) - (columns[second] if second != "vss" else 0.0)
         vds = np.broadcast_to(vds, columns["time"].shape)[window]
-        swings.append((drain, float(vds.min()), float(vds.max())))
+        swings.append((instance, float(vds.min()), float(vds.max())))
     return swings
 
 

@@ -54,7 +54,7 @@ def read_subcircuits(paths):
 
 
 def flatten(subcircuits, top):
-    """Leaf devices of top, with nets named by their path: [(cell, nodes)]."""
+    """Leaf devices of top, with nets named by their path: [(cell, nodes, instance path)]."""
     if top not in subcircuits:
         raise MeasurementError(f"no subcircuit {top}")
     devices = []
@@ -70,7 +70,7 @@ def flatten(subcircuits, top):
                     raise MeasurementError(f"{prefix}{instance}: {len(resolved)} nodes for {len(inner_ports)} ports of {cell}")
                 walk(cell, dict(zip(inner_ports, resolved)), f"{prefix}{instance}.")
             elif cell in LEAF_CELLS:
-                devices.append((cell, resolved))
+                devices.append((cell, resolved, prefix + instance))
             else:
                 raise MeasurementError(f"{prefix}{instance}: no subcircuit or known device {cell}")
 
@@ -85,7 +85,7 @@ def gate_levels(devices, word, word_pins, ground):
     Ground is no source here, so a shunt return resistor stays an RF device.
     """
     levels = {}
-    for cell, nodes in devices:
+    for cell, nodes, _ in devices:
         if cell in DRIVER_CELLS:
             pin, high_pass, low_pass = nodes[0], nodes[1], nodes[2]
             if pin not in word_pins:
@@ -96,7 +96,7 @@ def gate_levels(devices, word, word_pins, ground):
     changed = True
     while changed:
         changed = False
-        for cell, nodes in devices:
+        for cell, nodes, _ in devices:
             if cell in RESISTOR_CELLS:
                 first, second = nodes[0], nodes[1]
                 for source, target in ((first, second), (second, first)):
@@ -122,7 +122,7 @@ def floating_nodes(devices, word, word_pins, ground="vss"):
         parent[find(first)] = find(second)
 
     rf_nodes = set()
-    for cell, nodes in devices:
+    for cell, nodes, _ in devices:
         if cell in INDUCTOR_CELLS:
             join(nodes[0], nodes[1])
             rf_nodes.update(nodes[:2])

@@ -319,7 +319,7 @@ def test_p1db_command_takes_the_lower_word(tmp_path, capsys):
     assert values["input_p1db_dbm"] == pytest.approx(2.0, abs=0.05)
     # vds of xm1 is 0.1 + 0.6 sin, so -0.5 to +0.7 V
     assert values["off_switch_vds_peak_v"] == pytest.approx(0.7, abs=0.01)
-    assert "vds -0.500 to +0.700 V" in out
+    assert "off switch xbit.xcore.xm1 at +4 dBm in 1111: vds -0.500 to +0.700 V" in out
 
 
 def test_p1db_with_a_power_point_missing_fails(tmp_path, capsys):
