@@ -11,7 +11,8 @@ Design review
 The plan was read by reviewers who had no part in it, working concrete cases
 by hand. Each finding below gives the failing case, its severity, the fix and
 the test or run that covers it. Cover marked *later* belongs to a part that is
-not built yet and stands in ``signoff/pending``.
+not built yet and stands in ``signoff/pending``. Section 2 holds the findings
+on the first cut of the chain and on the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +118,130 @@ not built yet and stands in ``signoff/pending``.
        and prints the largest error over all edges
      - ``settle`` at four corners (row ``settling``);
        ``test_phase_step_of_known_time``
+
+2. Findings on the first cut and the revised plan
+-------------------------------------------------
+
+The landed first cut was simulated at its corners, at the crossings of MOS
+against MIM corners and with added parasitics, and the revised plan was
+checked against those figures. Each finding gives its failing case, the fix
+made at its cause and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The 90 degree bit's series arm resonated at 13.5 GHz, so the MIM
+       corner moved its net element by about 50 percent; ff switches with
+       wcs MIMs at -40 C and 1.08 V gave a worst state of 12.43 degrees
+     - Serious
+     - Every embedded arm resonates at 16.4 GHz or above at wcs (each core
+       file tables its arms); series and shunt arms take alike MIM
+       fractions; eight crossings are corners of ``signoff/lasquad.toml``
+     - Every row at the eight crossings in CI; ``make bits`` at all twelve
+       corners
+   * - D2
+     - 10 fF on the end shunts moved the 180 degree bit 7.5 degrees, and
+       20 pH of ground moved it 3.2 degrees
+     - Serious
+     - Shunt arms turned round, so the winding and source junction sit
+       across the inductor; floorplan wire estimates in the schematic;
+       ground and lead inductance estimates in every wrapper; the drawn
+       core is extracted and re-centred on its MIM sizes
+     - ``make sensitivity`` (table in ``doc/sensitivity.rst``); the chain
+       with the extracted core at every corner
+   * - D3
+     - The chain read 11.58 dB of return loss while every bit alone had
+       18.4 dB or more, because high-pass reflections lined up
+     - Serious
+     - Each bit's match is judged through the T-matrix cascade of the block
+       runs at every corner, and the bit order is chosen on that cascade
+     - ``return_loss`` at every corner; cascade columns of ``make bits``;
+       ``test_reflections_between_bits_interact``
+   * - D4
+     - With 2 fF/nH of winding capacitance the chain failed at tt, and the
+       22.5 degree bit's 9.42 nH return formed a tank at 12.2 GHz
+     - Serious
+     - ``ind_q15`` is a pi model with the winding capacitance of a
+       TopMetal2 spiral at each terminal; every bit was rebuilt around it
+       with no inductor above 1.3 nH, and multi-nH returns became rppd
+     - Every row; ``make sensitivity``;
+       ``test_winding_estimate_of_known_spirals``
+   * - D5
+     - At +4 dBm in word 1111 an off drain swung from -0.80 to +1.07 V
+     - Moderate
+     - Higher arm resonances; the p1db bench prints the drain-source range
+       of every off switch and its peak
+     - ``p1db`` at tt (``off_switch_vds_peak_v``);
+       ``test_p1db_command_takes_the_lower_word``
+   * - P1
+     - Series arms at 80 percent MIM against half-switch shunts moved the
+       180 degree bit 4.3 degrees at ss_cold
+     - Serious
+     - As D1
+     - As D1
+   * - P2
+     - A flat 22 dB return-loss share per bit holds only within about
+       3 percent of centre C'
+     - Serious
+     - As D3
+     - As D3
+   * - P3
+     - The 180 degree bit's end-shunt C' is fixed near 54 fF, so 10 fF moves
+       it about 3.75 degrees a side
+     - Serious
+     - The end shunts are turned round and keep their winding out of C';
+       the 2 fF figure of every node is measured, and the drawn core is
+       re-centred on its extraction
+     - ``make sensitivity``; the extracted chain at every corner
+   * - P4
+     - One inductor sets both states of an arm, so the wrapper's inductors
+       cannot re-centre a bit after extraction
+     - Serious
+     - Re-centring is done on the MIM sizes of ``spice/bit180_core.spice``,
+       which the layout script reads, so a re-centring is a schematic
+       change and a redraw
+     - ``signoff/bit180_slice.toml`` (LVS of the redrawn core); the
+       extracted chain at every corner
+   * - P5
+     - The planted capacitor fault patched ``bit180_core``, which the chain
+       stops simulating once the extracted core is used
+     - Serious
+     - The fault now undersizes a MIM of the 90 degree bit, which stays
+       schematic
+     - ``faults`` in CI (``spec:states_typical``)
+   * - M1
+     - A Touchstone set written with ``R 100`` gave the figures of a 50 ohm
+       set
+     - Serious
+     - Sets of another reference impedance are renormalised to 50 ohm
+     - ``test_other_reference_impedance_is_renormalised``
+   * - M2
+     - \|S21\| = 0 printed an infinite loss with exit 0, a number cut to
+       ``5.213093e-0`` was read, a power sweep with a point missing passed,
+       15 or 17 states were taken, and an option line with no data ended in
+       a traceback
+     - Serious
+     - Non-finite figures, \|S\| above 1, numbers written in other digits
+       than the rest, missing power points, any count of states but 16 and
+       a file with no data are refused with a one-line message
+     - ``test_bad_touchstone_fails``,
+       ``test_zero_transmission_prints_no_figure``,
+       ``test_other_state_counts_fail``,
+       ``test_p1db_with_a_power_point_missing_fails``
+   * - M3
+     - The tests' data were reciprocal, alike at both ports and flat, so
+       using S12, one port, max for min, a band mean or 11.7 GHz all passed,
+       and the reverse-order test reversed its list twice
+     - Moderate
+     - Non-reciprocal, unequal-port, frequency-dependent cases on which
+       each slip moves a figure; the states are fed as a mapping in reverse
+       order, and swapping two words must change the figures
+     - ``test_known_state_errors``, ``test_bit_shift_error_and_sign``,
+       ``test_states_fed_in_reverse_give_same_figures``

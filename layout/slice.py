@@ -144,6 +144,7 @@ class Canvas:
                 self.box(metal, rect.left, rect.bottom, rect.right, rect.top)
 
     def label(self, metal, rect, text):
+        rect = db.Box(*(GRID * round(value / GRID) for value in (rect.left, rect.bottom, rect.right, rect.top)))
         layer, _ = LAYERS[metal]
         pin = self.layout.layer(layer, PIN_PURPOSE)
         self.cell.shapes(pin).insert(rect)
@@ -327,7 +328,7 @@ def mim_terminals(canvas, parameters, trans):
     canvas.cell.insert(db.CellInstArray(device.cell_index(), trans))
     plate = device.bbox_per_layer(canvas.index["TopMetal1"])
     bottom = device.bbox_per_layer(canvas.index["Metal5"])
-    minus = db.Box(bottom.left, bottom.bottom - 1500, bottom.left + 1600, bottom.bottom)
+    minus = db.Box(bottom.left - MIM_TAP_OUT, bottom.bottom - 1500, bottom.left + 300, bottom.bottom + 100)
     plus = db.Box(plate.right - 1700, bottom.bottom - 2300, plate.right, bottom.bottom - 600)
     if plus.left - minus.right < 300:
         raise ValueError(f"MIM of {parameters['w'] * 1e6:.3g} um is too narrow for both taps")
@@ -338,6 +339,9 @@ def mim_terminals(canvas, parameters, trans):
         canvas.box(layer, placed.left, placed.bottom, placed.right, placed.top)
     canvas.via("Metal5", "TopMetal1", plus.transformed(trans))
     return {"plus": ("Metal5", plus), "minus": ("Metal5", db.Box(minus.left, minus.bottom, minus.right, minus.bottom + 1000))}
+
+
+MIM_TAP_OUT = 1300                # bottom-plate tap left of the plate, clear of the top-plate lead
 
 
 def rppd_terminals(canvas, parameters, trans):
@@ -375,7 +379,7 @@ def local_extent(model, parameters):
         return width, 580, finger + 780
     if model == "cap_cmim":
         width, length = um(parameters["w"] * 1e6), um(parameters["l"] * 1e6)
-        return width + 1200, 2900, length + 600
+        return width + 1200 + MIM_TAP_OUT, 2900, length + 600
     if model == "rppd":
         return 3000, 730, um(parameters["l"] * 1e6) + 730
     raise ValueError(f"no drawing for {model}")
@@ -412,6 +416,18 @@ def draw_core(layout, cell_name="bit180_core", path=None):
                 nets.append(node)
     first_seen = list(nets)
     nets.sort(key=lambda net: (net != "vss", net not in ports, first_seen.index(net)))
+
+    # Each gate net joins one rppd to one switch gate. It is wired above the
+    # row, beside its switch, and kept out of the channel, because a gate
+    # track there loads the off switch with capacitance to vss.
+    gates = {nodes[1]: name for name, (nodes, model, _) in devices.items() if model == "sg13_lv_nmos"}
+    feeds = {nodes[1]: name for name, (nodes, model, _) in devices.items() if model == "rppd" and nodes[1] in gates}
+    uses = {}
+    for nodes, _, _ in devices.values():
+        for node in nodes:
+            uses[node] = uses.get(node, 0) + 1
+    local = {net for net in feeds if uses[net] == 2 and net not in ports}
+    nets = [net for net in nets if net not in local]
     controls = {node for nodes, model, _ in devices.values() if model == "rppd" for node in nodes[:2]
                 if node not in ("vss",)} | {nodes[1] for nodes, model, _ in devices.values() if model == "sg13_lv_nmos"}
     controls -= {node for nodes, model, _ in devices.values() if model == "cap_cmim" for node in nodes}
@@ -427,6 +443,7 @@ def draw_core(layout, cell_name="bit180_core", path=None):
 
     # devices, with a substrate tap before every switch pair and at the end
     stubs = {net: [] for net in nets}
+    local_points = {net: [] for net in local}
     x = 0
     tall = max(local_extent(model, parameters)[2] for _, model, parameters in devices.values())
 
@@ -446,9 +463,22 @@ def draw_core(layout, cell_name="bit180_core", path=None):
                 canvas.via(metal, "Metal3", placed)
             else:
                 canvas.via("Metal3", metal, placed)
-        stubs[net].append((placed.center().x, placed.center().y))
+        point = (placed.center().x, placed.center().y)
+        if net in local:
+            local_points[net].append((point, mirror))
+        else:
+            stubs[net].append(point)
 
-    for upper, lower in pairs_of(devices):
+    order = pairs_of(devices)
+    for switch_pair in [pair for pair in order if devices[pair[0]][1] == "sg13_lv_nmos"]:
+        feed = feeds.get(devices[switch_pair[0]][0][1])
+        if feed is None or devices[switch_pair[0]][0][1] not in local:
+            continue
+        feed_pair = next(pair for pair in order if pair[0] == feed)
+        order.remove(feed_pair)
+        order.insert(order.index(switch_pair), feed_pair)
+
+    for upper, lower in order:
         nodes, model, parameters = devices[upper]
         if model not in DRAWERS:
             raise ValueError(f"{upper}: no drawing for {model}")
@@ -462,7 +492,8 @@ def draw_core(layout, cell_name="bit180_core", path=None):
                 continue
             nodes = devices[name][0]
             origin_y = -(base + below) if mirror else base + below
-            trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, db.Vector(x + 600 + shift, origin_y))
+            left = 600 + (MIM_TAP_OUT if model == "cap_cmim" else 0)
+            trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, db.Vector(x + left + shift, origin_y))
             pads = drawer(canvas, parameters, trans)
             for terminal, node in zip(terminal_names, nodes):
                 if terminal in ("b", "bn"):
@@ -472,6 +503,18 @@ def draw_core(layout, cell_name="bit180_core", path=None):
                 add_stub(node, pads[terminal], trans, mirror)
         x += width + COLUMN_SHIFT + DEVICE_GAP
     tap(x)
+
+    # gate nets above the rows
+    far = base + tall + 1500
+    for net, points in local_points.items():
+        if len(points) != 2 or points[0][1] != points[1][1]:
+            raise ValueError(f"gate net {net} does not join one rppd and one gate in one row")
+        (first, mirror), (second, _) = points
+        level = -far if mirror else far
+        half = STUB_WIDTH // 2
+        for column, pad_y in (first, second):
+            canvas.box("Metal3", column - half, min(pad_y, level) - half, column + half, max(pad_y, level) + half)
+        canvas.box("Metal3", min(first[0], second[0]) - half, level - half, max(first[0], second[0]) + half, level + half)
 
     # channel
     for net, points in stubs.items():

@@ -4,28 +4,28 @@
 
 .subckt bit180 in out hp lp vss
 
-xcore  in  out  series1  series2  shunt1  shunt2  shunt_mid  hp  lp  vss  bit180_core
+xcore  in  out  series1  series2  shunt1  shunt2  mid  shunt_mid  ground1  ground2  ground3  hp  lp  vss  bit180_core
 
 * series arms
-xls1    in_lead     series1_lead  vss  ind_q15  inductance=520p
-xls2    out_lead    series2_lead  vss  ind_q15  inductance=520p
+xls1    in_lead     series1_lead  vss  ind_q15  inductance=424p
+xls2    out_lead    series2_lead  vss  ind_q15  inductance=424p
 llin    in          in_lead       10p  ; estimate, 15 um TopMetal2 lead at 0.7 pH/um
 llout   out         out_lead      10p  ; estimate, as llin
 lls1    series1     series1_lead  10p  ; estimate, as llin
 lls2    series2     series2_lead  10p  ; estimate, as llin
 
-* shunt arms, inductor to vss
-xle1    shunt1_lead     ground1  vss  ind_q15  inductance=785p
-xle2    shunt2_lead     ground2  vss  ind_q15  inductance=785p
-xlm     shunt_mid_lead  ground3  vss  ind_q15  inductance=625p
-lle1    shunt1     shunt1_lead     10p  ; estimate, as the series leads
-lle2    shunt2     shunt2_lead     10p  ; estimate, as the series leads
-llm     shunt_mid  shunt_mid_lead  10p  ; estimate, as the series leads
+* shunt arms
+xle1    in_shunt_lead   shunt1   vss  ind_q15  inductance=785p
+xle2    out_shunt_lead  shunt2   vss  ind_q15  inductance=785p
+lle1    in         in_shunt_lead   10p  ; estimate, as the series leads
+lle2    out        out_shunt_lead  10p  ; estimate, as the series leads
+xlm     mid_shunt_lead  shunt_mid  vss  ind_q15  inductance=665p
+llm     mid        mid_shunt_lead  10p  ; estimate, as the series leads
 
 * ground returns
-lg1     ground1  vss  20p  ; estimate, via stack and 25 um of ground strap at 0.7 pH/um
-lg2     ground2  vss  20p  ; estimate, as lg1
-lg3     ground3  vss  20p  ; estimate, as lg1
+lgnd1   ground1  vss  20p  ; estimate, via stack and 25 um of ground strap at 0.7 pH/um
+lgnd2   ground2  vss  20p  ; estimate, as lgnd1
+lgnd3   ground3  vss  20p  ; estimate, as lgnd1
 
 * port wire loads
 cwire_in   in   vss  10f  ; estimate, half of the inter-bit net

@@ -1,5 +1,5 @@
 * ============================================================================
-*  bit45_core.spice        45 degree loaded-line bit, switches and MIMs
+*  bit45_core.spice       45 degree loaded-line bit, switches and MIMs
 * ============================================================================
 * Each end of the line is loaded by a fixed MIM and a tap arm. In hp the tap
 * switch is on and the tap inductor pulls the end susceptance down; in lp the
@@ -9,30 +9,32 @@
 *
 * Realised split per tap arm at tt (fF unless stated)
 *
-*   arm    MIM   Coff  junction   winding   C'    width  Ron       wcs res
-*   tap1   16.4  19.6  27.8 x 2   26.3      36.0  105u   5.9 ohm   18.8 GHz
-*   tap2   16.4  19.6  27.8 x 2   26.3      36.0  105u   5.9 ohm   18.8 GHz
+*   arm    MIM    Coff   junction   winding   C'     width   Ron        wcs res, even / odd
+*   tap1   8.1    21.4   31.3 x 2   16.5      29.5   115u    5.4 ohm    17.1 / 28.3 GHz
+*   tap2   8.1    21.4   31.3 x 2   16.5      29.5   115u    5.4 ohm    17.1 / 28.3 GHz
 *
 * Junction is per terminal, one at the line end and one at the tap node.
-* The MIM is 46 percent of C'. The junction and winding at the tap node sit
+* The MIM is 27 percent of C'. The junction and winding at the tap node sit
 * across the tap inductor, so they count in the resonance but not in C'.
-* The end MIMs xcf1 and xcf2 (247 fF) load both states alike.
+* In the even mode the arm resonates with the tap inductor plus twice the
+* shared return, in the odd mode with the tap inductor alone.
+* The end MIMs xcf1 and xcf2 (165 fF) load both states alike.
 
 .subckt bit45_core left right tap1 tap2 hp vss
 
 * tap arm 1
-xm1   left   g1    tap1  vss  sg13_lv_nmos  w=105u l=0.13u  ng=21  ; Ron sets the hp loss against the lp loss
+xm1   left   g1    tap1  vss  sg13_lv_nmos  w=115u l=0.13u  ng=23 ; Ron sets the hp loss against the lp loss
 xrg1  hp     g1    vss        rppd      w=0.5u   l=4.65u   b=0    ; 2.5 kohm gate feed, tau 0.5 ns
-xct1  left   tap1             cap_cmim  w=3.25u  l=3.25u          ; 16.4 fF, plate below the kit's 7 um minimum
-xrb1  left   tap1  vss        rppd      w=1u     l=3.29u   b=0    ; 0.9 kohm, DC return of left and lp loss trim
-xcf1  left   vss              cap_cmim  w=12.79u l=12.79u         ; 247 fF end load, sets the line's shunt C
+xct1  left   tap1             cap_cmim  w=2.27u  l=2.27u          ; 8.1 fF, plate below the kit's 7 um minimum
+xrb1  left   tap1  vss        rppd      w=1u     l=4.83u   b=0    ; 1.3 kohm, DC return of left and lp loss trim
+xcf1  left   vss              cap_cmim  w=10.45u l=10.45u         ; 165 fF end load, sets the line's shunt C
 
 * tap arm 2
-xm2   right  g2    tap2  vss  sg13_lv_nmos  w=105u l=0.13u  ng=21  ; as xm1
+xm2   right  g2    tap2  vss  sg13_lv_nmos  w=115u l=0.13u  ng=23 ; as xm1
 xrg2  hp     g2    vss        rppd      w=0.5u   l=4.65u   b=0    ; as xrg1
-xct2  right  tap2             cap_cmim  w=3.25u  l=3.25u          ; as xct1
-xrb2  right  tap2  vss        rppd      w=1u     l=3.29u   b=0    ; as xrb1
-xcf2  right  vss              cap_cmim  w=12.79u l=12.79u         ; as xcf1
+xct2  right  tap2             cap_cmim  w=2.27u  l=2.27u          ; as xct1
+xrb2  right  tap2  vss        rppd      w=1u     l=4.83u   b=0    ; as xrb1
+xcf2  right  vss              cap_cmim  w=10.45u l=10.45u         ; as xcf1
 
 * wire loads
 cwl   left   vss  4f   ; estimate, 30 um of 6 um TopMetal1 strap to MIM and switch

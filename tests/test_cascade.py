@@ -52,12 +52,11 @@ def test_reflections_between_bits_interact():
     admittance = 0.4j
     shunt = two_port(-admittance / (2 + admittance), 2 / (2 + admittance))
     blocks = matched_blocks()
-    blocks[("bit45", "hp")] = shunt
-    blocks[("bit180", "hp")] = shunt
-    network = word_network(blocks, 0)
     first, second = CHAIN_ORDER[0][0], CHAIN_ORDER[1][0]
-    assert (first, second) == ("bit45", "bit180")
-    pair = blocks[("bit45", "hp")] ** blocks[("bit180", "hp")]
+    blocks[(first, "hp")] = shunt
+    blocks[(second, "hp")] = shunt
+    network = word_network(blocks, 0)
+    pair = blocks[(first, "hp")] ** blocks[(second, "hp")]
     assert pair.s[0, 1, 0] == pytest.approx(2 / (2 + 2 * admittance), abs=1e-12)
     assert pair.s[0, 0, 0] == pytest.approx(-2 * admittance / (2 + 2 * admittance), abs=1e-12)
     assert abs(network.s[0, 0, 0]) == pytest.approx(abs(2 * admittance / (2 + 2 * admittance)), abs=1e-3)
