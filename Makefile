@@ -94,4 +94,4 @@ clean:
 # Generated from the tt sweep and committed under doc/plots.
 
 plots: sweep
-	$(VENV)/bin/python -m lasquad_measure.plots $(call SIM_DIR,sparams) doc/plots "schematic, $(or $(CORNER),tt)"
+	$(VENV)/bin/python -m lasquad_measure.plots $(call SIM_DIR,sparams) doc/plots "180 degree slice extracted, $(or $(CORNER),tt)"

@@ -5,10 +5,12 @@
 Design failures
 ===============
 
-Each failure met while building the first cut of the chain is kept below
-with its cause and its fix. The figures of section 1 come from ngspice
-S-parameter runs of each bit alone with its driver and 50 ohm ports, made
-while the bit was centred, at tt unless a corner is named.
+Each failure met while building the chain is kept below with its cause and
+its fix. The figures of sections 1 and 3 come from ngspice S-parameter runs
+of each bit alone with its driver and 50 ohm ports (``make bits`` or the same
+deck in a design loop), at tt unless a corner is named. Section 1 covers the
+first cut, section 3 the rebuild for winding capacitance and the crossings,
+and section 4 the drawn 180 degree slice.
 
 1. Circuit
 ----------
@@ -91,3 +93,104 @@ while the bit was centred, at tt unless a corner is named.
    Before the bit files existed the DC-return test passed, because an
    instance of an unknown subcircuit was taken as a leaf with no RF nodes.
    An unknown cell now fails the check (``test_unknown_cell_fails``).
+
+3. Bits rebuilt for winding capacitance and the crossings
+---------------------------------------------------------
+
+3.1 Winding capacitance detunes every bit
+   With the winding capacitance of a TopMetal2 spiral at each inductor
+   terminal, the first-cut bits read -44, -41, +14 and +53 degrees of
+   phase-shift error at tt with 4 to 12 dB of return loss. The multi-nH tap
+   and return inductors formed tanks near the band. Every bit was rebuilt
+   around the new ``ind_q15`` with no inductor above 1.3 nH and rppd returns
+   in place of multi-nH ones.
+
+3.2 180 degree bit, winding inside the end-shunt C'
+   With the inductor at the port, about 43 fF of winding sat inside an end
+   shunt C' of about 54 fF. Turning the shunt arms round (C' at the port, the
+   inductor to vss) moved it out of C' and cut the 2 fF sensitivity of those
+   nodes to 0.11 to 0.18 degree, but the shift then tilted by 7.5 degrees
+   across the band and reached 8.5 degrees at ff_cold and ss_hot. The arms
+   were turned back, each shunt switch and MIM return to vss through its own
+   core ground port and ground estimate, and the sizes were set by a minimax
+   search over all twelve corners (worst 3.91 degrees on the schematic).
+
+3.3 180 degree bit, plan rules against the corners
+   With alike MIM fractions in series and shunt arms and every arm at
+   16.4 GHz or above at wcs, the best minimax design left 7.7 degrees over
+   the corners, because a change of the series element moves the shift more
+   than the same change of a shunt element. The bit now takes 74 percent of
+   its series C' from MIM against 22 to 26 percent in the shunt arms, where
+   junction and winding fill most of C', and its series arm sits at 16.4 GHz
+   at wcs after re-centring (15.7 GHz before).
+
+3.4 90 degree bit, embedded T under the resonance rule
+   With every arm at 16.4 GHz or above, junction and winding capacitance
+   landed on the ports and series nodes, two series Ron sat in the low-pass
+   path, and no sizing of the T passed about 11 dB of return loss. The bit
+   became an embedded pi, with a fixed 1.15 nH return at each port that tunes
+   out the capacitance common to both states. A fixed 62 fF MIM bridging the
+   series arm cut the corner spread from 5.5 to 4.9 degrees, and separate
+   ground straps for the shunt and return inductors cut the ground
+   sensitivity from 1.05 to 0.23 degree.
+
+3.5 Small bits, single-switch embedded T
+   The centre switch's junction filled the low-pass shunt budget and the
+   high-pass series MIM carried about 2 degrees of MIM corner with no
+   low-pass MIM to balance it, so the T reached only about 13 dB of return
+   loss. Both small bits became loaded lines with a switched tap arm at each
+   end. A shared inductor under both tap arms cut the in-band tilt at the
+   wcs corners from about 1 degree to 0.15 degree.
+
+3.6 Ground estimate named gnd
+   A wrapper node named ``gnd`` was read by ngspice as node 0, which shorted
+   the ground-return estimate, so its sensitivity read 0.000 degree. The
+   node was renamed ``vcore``, and the bits were re-centred with the
+   estimate in place (1.1 to 1.6 degrees of shift).
+
+3.7 Bits short of their shares
+   The switch corner (off capacitance, junction and Ron, which move together
+   with temperature) sets most of what is left. The 90 and 180 degree bits
+   meet their phase shares at every corner and crossing. The 45 and
+   22.5 degree bits reach 1.82 and 1.28 degrees against shares of 1.5 and
+   1.0, and the chain holds its limits with those errors. Section 5 of the
+   README lists every share still missed.
+
+4. Drawn 180 degree slice
+-------------------------
+
+4.1 DRC of the first drawing
+   Separate ntap1 cells under the driver's supply rail broke NBL.a and NBL.b
+   (their buried-layer pieces were 0.9 um apart), so one long ntap1 and one
+   long ptap1 are drawn. Via arrays of more than three by three broke
+   V3.b1 and V4.b1, so every cut array uses the 0.29 um space. The top-plate
+   lead of a MIM assumed a 35 nm plate inset that small PCell MIMs do not
+   have (TM1.b), so the lead is now placed from the PCell's own TopMetal1
+   box. Coordinates computed from centres fell off the 5 nm grid, so every
+   shape and label is snapped and every placement checked.
+
+4.2 Drain strap across the fingers
+   A Metal2 drain bar across the whole finger height put 44 fF between the
+   terminals of a 280 um switch. A narrow bar across the middle cut that to
+   34 fF. The rest is the finger metal itself, about 0.12 fF per um of
+   width, four times the 0.03 fF/um fringe estimate of the first cut, so the
+   schematic's fringe estimates were raised to 0.12 fF/um before extraction.
+
+4.3 Shift from schematic to extracted core
+   The first extraction moved the bit by +16 degrees at tt (phase-shift
+   error +1.83 on the schematic, +17.76 extracted) and raised its loss
+   difference from 0.37 to 1.59 dB. Split by parts at tt, the extracted
+   devices alone moved it +1.3 degrees and the extracted wiring +11.8
+   degrees. Gate tracks in the routing channel put about 12 fF from each
+   series gate to vss, so every gate net is now wired beside its switch
+   (9.5 fF left, most of it in the gate poly and strap), which brought the
+   shift to +15 degrees.
+
+4.4 Re-centring on the extraction
+   Re-centring on the MIM sizes alone reached 7.8 degrees over the twelve
+   corners with a 1.8 dB loss difference. With the three inductor values of
+   the wrapper free as well, the extracted bit reached 3.9 degrees and
+   0.48 dB, with 11.0 dB of return loss in place of 14.2 dB on the
+   schematic. The MIM sides moved by +2.6 to +5.8 percent and the
+   inductors by -10 to -16 percent. The lower return loss of the drawn bit
+   is why the bit order was chosen again on the cascade (README, section 1).

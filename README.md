@@ -1,17 +1,17 @@
 # Lasquad
 
-Lasquad is a 4-bit passive phase shifter IP for the 11.7 to 12.7 GHz receive channel of an imaging radar, in the IHP SG13G2 open PDK. Four embedded-switch high-pass/low-pass bits (22.5, 45, 90 and 180 degrees) are cascaded between two 50 ohm ports. In every bit the off-state capacitance of the sg13_lv nMOS switches is a filter element, not a parasitic. A CMOS driver slice per bit sets each switch gate through its own 2.5 kohm rppd resistor, and the 4-bit control word is a pin. Inductors are lumped models with a Q of 15 at 12.2 GHz, kept outside the cores that will be drawn.
+Lasquad is a 4-bit passive phase shifter IP for the 11.7 to 12.7 GHz receive channel of an imaging radar, in the IHP SG13G2 open PDK. Four embedded-switch high-pass/low-pass bits (22.5, 45, 90 and 180 degrees) are cascaded between two 50 ohm ports. In every bit the off-state capacitance of the sg13_lv nMOS switches is a filter element, not a parasitic. A CMOS driver slice per bit sets each switch gate through its own 2.5 kohm rppd resistor, and the 4-bit control word is a pin. Inductors are lumped models with a Q of 15 at 12.2 GHz, kept outside the drawn cores.
 
 ## 1. Block diagram
 
-The 180 degree bit sits in the middle, between bits that are well matched in both states. Bit k is high-pass when b_k is 0 and low-pass when it is 1, so word 0000 is the reference state and word n lags it by n x 22.5 degrees.
+Bit k is high-pass when b_k is 0 and low-pass when it is 1, so word 0000 is the reference state and word n lags it by n x 22.5 degrees. The bit order is the one that gives the highest return loss in the T-matrix cascade of the bits' own runs over every corner and crossing (11.40 dB against 9.45 dB for the earlier order bit45, bit180, bit90, bit22, from the runs of `make bits`).
 
 ```
-            b1          b3          b2          b0
+            b2          b0          b3          b1
             |           |           |           |
          [drv]       [drv]       [drv]       [drv]
           hp lp       hp lp       hp lp       hp lp
-rfin --[ bit45 ]---[ bit180 ]---[ bit90 ]---[ bit22 ]-- rfout
+rfin --[ bit90 ]---[ bit22 ]---[ bit180 ]---[ bit45 ]-- rfout
 ```
 
 The macro `lasquad` (spice/lasquad.spice) has the following ports.
@@ -23,34 +23,75 @@ The macro `lasquad` (spice/lasquad.spice) has the following ports.
 | vdd | supply | Driver supply, 1.08 to 1.32 V |
 | vss | supply | Ground and substrate |
 
+Each inductor is a lumped pi model with a Q of 15 at 12.2 GHz and the winding capacitance of an octagonal TopMetal2 spiral at each terminal (spice/ind_q15.spice, `python -m lasquad_measure.spiral` for the geometry). The 180 degree core (`bit180_core`) and the driver slice (`drv`) are drawn by layout/slice.py from the kit's PCells, with every size read from their netlists, and the chain is simulated with both extracted.
+
 ## 2. Results
 
-The table below holds the worst figure over the four corners (tt, ss_cold, ss_hot, ff_cold) from one run of `signoff run signoff/lasquad.toml` on the schematic chain of this revision, with every block on transistors. The 180 degree bit is not drawn yet, so no figure comes from an extracted layout.
+The chain is judged at the four locked corners and at eight crossings of MOS against MIM corners, which are corners of signoff/lasquad.toml, so every row holds at all twelve.
+
+| Crossing | Process | vdd | Temperature | Passives |
+|---|---|---|---|---|
+| ff_wcs_cold_low | ff | 1.08 V | -40 C | wcs |
+| ff_wcs_cold_high | ff | 1.32 V | -40 C | wcs |
+| fs_wcs_cold_low | fs | 1.08 V | -40 C | wcs |
+| ff_wcs_hot_low | ff | 1.08 V | 105 C | wcs |
+| ss_bcs_hot_low | ss | 1.08 V | 105 C | bcs |
+| ss_bcs_cold_low | ss | 1.08 V | -40 C | bcs |
+| ss_bcs_typ | ss | 1.20 V | 27 C | bcs |
+| ff_hot_low | ff | 1.08 V | 105 C | bcs |
+
+The first cut failed the state and return-loss rows at ff_wcs_cold_low and the return-loss row at ff_wcs_cold_high, and came within 1 degree or 1 dB of a limit at the others. All eight are kept.
+
+The table below holds the worst figure over the twelve corners from one run of `signoff run signoff/lasquad.toml`, with `bit180_core` and `drv` extracted from their layout and the other bits on their schematic. The sign-off tool labels these figures "on the schematic", because part of the chain stays schematic; its notes list the extracted cells. The 180 degree slice alone is judged by `signoff run signoff/bit180_slice.toml` (DRC, LVS and extraction of both cells, and the extracted bit's mismatch), which ends in SIGNOFF PASS. Every figure by corner is in doc/results.rst.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Worst state error at 12.2 GHz, tt | 11.25 deg max | 1.87 deg | tt |
-| Worst state error at 12.2 GHz | 11.25 deg max | 8.67 deg | ss_cold |
-| RMS phase error, 11.7 to 12.7 GHz | 10 deg max | 6.57 deg | ff_cold |
-| RMS amplitude error, 11.7 to 12.7 GHz | 1.0 dB max | 0.51 dB | ss_hot |
-| Mean insertion loss at 12.2 GHz | 15 dB max | 5.84 dB | ss_hot |
-| Input and output return loss | 10 dB min | 11.58 dB | ss_cold |
-| Sigma of the 180 degree bit's shift, 30 mismatch samples | 1.5 deg max | 0.086 deg | tt |
-| Phase distance from final value 20 ns after a word edge | 5 deg max | 1.37 deg | ss_hot |
-| Static driver supply current, worst word | 1 uA max | 0.044 uA | tt |
-| Input P1dB, stretch | +8 dBm min | +4.26 dBm (missed) | tt |
-| RMS phase error at tt, stretch | 6 deg max | 2.13 deg | tt |
+| Worst state error at 12.2 GHz, tt | 11.25 deg max | 1.18 deg | tt |
+| Worst state error at 12.2 GHz | 11.25 deg max | 4.82 deg | ss_bcs_hot_low |
+| Worst state error, 20 mismatch samples of the chain | 11.25 deg max | 1.32 deg | tt |
+| RMS phase error, 11.7 to 12.7 GHz | 10 deg max | 4.01 deg | ff_cold |
+| RMS amplitude error, 11.7 to 12.7 GHz | 1.0 dB max | 0.41 dB | ff_hot_low |
+| Mean insertion loss at 12.2 GHz | 15 dB max | 7.35 dB | ss_bcs_hot_low |
+| Input and output return loss | 10 dB min | 11.40 dB | ff_cold |
+| Sigma of the extracted 180 degree bit's shift, 30 mismatch samples | 1.5 deg max | 0.040 deg | tt |
+| Phase distance from final value 20 ns after a word edge | 5 deg max | 1.55 deg | ss_hot |
+| Static driver supply current, worst word | 1 uA max | 0.033 uA | tt |
+| Sigma of word 1111's lag from word 0000, 20 samples, stretch | 1.5 deg max | 0.065 deg | tt |
+| Input P1dB, stretch | +8 dBm min | +6.21 dBm (missed) | tt |
+| RMS phase error at tt, stretch | 6 deg max | 1.50 deg | tt |
 
-The settling figure includes the offset of the 1 ps gear transient against the `.sp` of the same word, about 1.2 degrees at tt, which the bench prints before every edge. The model, the control register and its flow are not built yet, so their rows stand in signoff/pending with every other open item.
+The settling figure includes the offset of the 1 ps gear transient against the `.sp` of the same word, about 1.4 degrees, which the bench prints before every edge. The model, the control register and its flow are not built yet, so their rows stand in signoff/pending with every other open item.
 
-The plots below come from `make plots` (schematic, tt) and are committed with their generator, lasquad_measure/plots.py.
+The design aims at 2 degrees of margin on the state and RMS phase rows and 1.5 dB on return loss at the worst corner. The phase rows keep 6.4 and 6.0 degrees. Return loss keeps 1.40 dB at ff_cold, 0.10 dB short of the aim, because the drawn 180 degree bit alone has 11.0 to 11.8 dB of return loss against 14.2 dB on its schematic (doc/design_failures.rst, section 4).
 
-![Relative phase of the 16 words](doc/plots/phase.png)
-![Insertion and return loss of the 16 words](doc/plots/loss.png)
+## 3. Bits and their shares
 
-## 3. Use
+Each bit is held to a share of the error budget at every corner and crossing across the band (`make bits`). The shares still missed are listed below and stand in signoff/pending. The chain rows of section 2 hold with them, because the bits' errors at 12.2 GHz and their signs at each corner do not add up to the worst case of the budget.
 
-Two commands cover the work. `make` sets up the Python environment and runs the main job, the 16-word S-parameter sweep at tt, printing the results table. `make check` runs the measurement tests and `signoff run` on every configuration in signoff/, and fails when a run ends in SIGNOFF FAIL or SIGNOFF ERROR. `make bits CORNER=ss_hot` runs each bit alone with its driver and prints its phase-shift error, loss and both states' return loss across the band.
+| Bit | Share missed | Worst | Corner |
+|---|---|---|---|
+| 180 | phase-shift error 4.0 deg | 4.06 deg | ff_cold |
+| 45 | phase-shift error 1.5 deg | 1.82 deg | ff_wcs_cold_high |
+| 22.5 | phase-shift error 1.0 deg | 1.28 deg | ff_wcs_cold_high |
+| 22.5 | HP/LP loss difference 0.2 dB | 0.22 dB | ss_hot |
+
+Two rules of the plan are not kept by the 180 degree bit. Its shunt arms take 22 to 26 percent of their C' from MIM against 74 percent in its series arms, because the shunt switches' junctions and the inductor windings fill most of those C', and its series arm resonates at 16.4 GHz at wcs, on the limit. With alike MIM fractions and every arm above 16.4 GHz the best design found was 7.7 degrees off its share over the corners. Adding 2 fF to any core node moves a bit's shift by at most 0.67 degree, and half again every ground estimate by at most 0.72 degree (`make sensitivity`).
+
+## 4. Use
+
+Two commands cover the work. `make` sets up the Python environment and runs the main job, the 16-word S-parameter sweep at tt, printing the results table. `make check` draws the slice, runs the measurement tests and `signoff run` on every configuration in signoff/, and fails unless every run ends in SIGNOFF PASS or SIGNOFF OPEN. Only a run whose last line is SIGNOFF PASS is signed off.
+
+The other targets are tools of the design work.
+
+| Target | Does |
+|---|---|
+| `make bits` | Each bit alone with its driver at every corner and crossing (or `CORNER=name`), with its phase-shift error, return loss, loss difference and the chain cascade of the bit runs |
+| `make sensitivity` | The change of each bit's shift for 2 fF on one core node at a time and for half again its ground estimates |
+| `make layout` | build/layout/bit180_core.gds and drv.gds from their netlists |
+| `make layout-plots` | The PNG views of the drawn cells in doc/plots |
+| `make plots` | The phase and loss plots in doc/plots from the tt sweep |
+
+doc/results.rst is written by `python doc/make_tables.py` from the runs of `signoff run signoff/lasquad.toml`, `make bits` and `make sensitivity`.
 
 The project needs these tools on the machine:
 
@@ -58,16 +99,26 @@ The project needs these tools on the machine:
 |---|---|
 | signoff | The sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list |
 | ngspice 45 | Simulation, with the PDK's OSDI models |
-| IHP SG13G2 PDK | Under $PDK_ROOT/ihp-sg13g2 |
+| IHP SG13G2 PDK | Under $PDK_ROOT/ihp-sg13g2, with its KLayout PCells |
+| KLayout Python module | In $PYTHON_EXE, for the layout script and its views |
+| Magic and netgen | Extraction and LVS, run by signoff |
 | Python 3 | numpy, scikit-rf, matplotlib and pytest from PyPI, in .venv |
 
-## 4. Files
+## 5. Files
 
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a file: four bit cores, their wrappers, drv, ind_q15 and the top netlist |
+| layout/ | The slice layout script and its PNG views |
 | benches/ | ngspice decks: sparams, bit180, settle, idle, p1db and bits |
-| lasquad_measure/ | Measurement package that reduces Touchstone sets and transients to figures |
+| lasquad_measure/ | Measurement package that reduces Touchstone sets and transients to figures, the cascade, the sensitivity run and the winding estimate |
 | tests/ | pytest tests, their generated inputs in tests/cases and planted faults in tests/faults |
-| signoff/ | The locked limits, the configuration and the pending list |
-| doc/ | Design review table, design failures and plots |
+| signoff/ | The locked limits, the two configurations and the pending list |
+| doc/ | Design review table, design failures, results by corner and plots |
+
+The plots below come from `make plots` (tt) and `make layout-plots`, and are committed with their generators, lasquad_measure/plots.py and layout/picture.py.
+
+![Relative phase of the 16 words](doc/plots/phase.png)
+![Insertion and return loss of the 16 words](doc/plots/loss.png)
+![Drawn 180 degree core](doc/plots/layout_bit180_core.png)
+![Drawn driver slice](doc/plots/layout_drv.png)
