@@ -118,10 +118,9 @@ def with_ground_scaled(text):
 
     def scale(match):
         changed.append(match.group(1))
-        value = match.group(4)
-        return f"{match.group(1)}{match.group(2)}{{{GROUND_SCALE}*{value}}}"
+        return f"{match.group(1)}{match.group(2)}{{{GROUND_SCALE}*{match.group(3)}}}"
 
-    pattern = re.compile(rf"^({GROUND_PREFIX}\w*)(\s+\S+\s+\S+\s+)()(\S+)", re.MULTILINE | re.IGNORECASE)
+    pattern = re.compile(rf"^({GROUND_PREFIX}\w*)(\s+\S+\s+\S+\s+)(\S+)", re.MULTILINE | re.IGNORECASE)
     result = pattern.sub(scale, text)
     return result, changed
 

@@ -218,14 +218,6 @@ def mos(canvas, kind, parameters, x, y, mirror=False):
     return {name: rect.transformed(trans) for name, rect in (("g", gate), ("s", source), ("d", drain))}
 
 
-def connect(canvas, layer, first, second, width=400):
-    """An L-shaped wire between two rectangles on one layer, horizontal first."""
-    a, b = first.center(), second.center()
-    half = width // 2
-    canvas.box(layer, min(a.x, b.x) - half, a.y - half, max(a.x, b.x) + half, a.y + half)
-    canvas.box(layer, b.x - half, min(a.y, b.y) - half, b.x + half, max(a.y, b.y) + half)
-
-
 # ----------------------------------------------------------------------------
 #  Driver slice
 # ----------------------------------------------------------------------------
@@ -302,6 +294,7 @@ TRACK_SPACE     = 800
 COLUMN_SHIFT    = 1200
 STUB_WIDTH      = 500
 TRACK_WIDTH     = {"vss": 4000, "default": 1000, "control": 500}
+MIM_TAP_OUT     = 1300            # bottom-plate tap left of the plate, clear of the top-plate lead
 
 
 def mos_terminals(canvas, parameters, trans):
@@ -340,8 +333,6 @@ def mim_terminals(canvas, parameters, trans):
     canvas.via("Metal5", "TopMetal1", plus.transformed(trans))
     return {"plus": ("Metal5", plus), "minus": ("Metal5", db.Box(minus.left, minus.bottom, minus.right, minus.bottom + 1000))}
 
-
-MIM_TAP_OUT = 1300                # bottom-plate tap left of the plate, clear of the top-plate lead
 
 
 def rppd_terminals(canvas, parameters, trans):
