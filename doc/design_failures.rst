@@ -153,7 +153,7 @@ and section 4 the drawn 180 degree slice.
    with temperature) sets most of what is left. The 90 and 180 degree bits
    meet their phase shares at every corner and crossing. The 45 and
    22.5 degree bits reach 1.82 and 1.28 degrees against shares of 1.5 and
-   1.0, and the chain holds its limits with those errors. Section 5 of the
+   1.0, and the chain holds its limits with those errors. Section 3 of the
    README lists every share still missed.
 
 4. Drawn 180 degree slice
@@ -178,7 +178,7 @@ and section 4 the drawn 180 degree slice.
 
 4.3 Shift from schematic to extracted core
    The first extraction moved the bit by +16 degrees at tt (phase-shift
-   error +1.83 on the schematic, +17.76 extracted) and raised its loss
+   error +1.83 on the schematic, +17.76 extracted, from the bits deck at tt) and raised its loss
    difference from 0.37 to 1.59 dB. Split by parts at tt, the extracted
    devices alone moved it +1.3 degrees and the extracted wiring +11.8
    degrees. Gate tracks in the routing channel put about 12 fF from each
