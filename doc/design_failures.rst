@@ -178,8 +178,8 @@ and section 4 the drawn 180 degree slice.
 
 4.3 Shift from schematic to extracted core
    The first extraction moved the bit by +16 degrees at tt (phase-shift
-   error +1.83 on the schematic, +17.76 extracted, from the bits deck at tt) and raised its loss
-   difference from 0.37 to 1.59 dB. Split by parts at tt, the extracted
+   error +1.83 on the schematic, +17.76 extracted, both from the bits deck
+   at tt) and raised its loss difference from 0.37 to 1.59 dB. Split by parts at tt, the extracted
    devices alone moved it +1.3 degrees and the extracted wiring +11.8
    degrees. Gate tracks in the routing channel put about 12 fF from each
    series gate to vss, so every gate net is now wired beside its switch
