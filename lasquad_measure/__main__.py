@@ -172,22 +172,17 @@ def off_switch_swings(path, netlists, top, word):
     """Drain-source range of every switch that is off in word, over the last nanosecond."""
     devices = flatten(read_subcircuits(netlists), top)
     levels = gate_levels(devices, word, WORD_PINS, "vss")
-    with open(path) as handle:
-        header = handle.readline().split()
-    names = {"rfin": "rfin", "rfout": "rfout"}
-    wanted = set()
-    off = []
-    for cell, nodes, instance in devices:
-        if cell in SWITCH_MODELS and levels.get(nodes[1]) == 0:
-            terminals = [names.get(node, node if node == "vss" else f"xdut.{node}") for node in (nodes[0], nodes[2])]
-            wanted.update(terminal for terminal in terminals if terminal != "vss")
-            off.append((instance, terminals))
+
+    # the bench's own nets keep their names, the macro's inner ones sit under xdut
+    def column(node):
+        return node if node in ("vss", "rfin", "rfout") else f"xdut.{node}"
+
+    off = [(instance, (column(nodes[0]), column(nodes[2]))) for cell, nodes, instance in devices
+           if cell in SWITCH_MODELS and levels.get(nodes[1]) == 0]
     if not off:
         raise MeasurementError(f"no switch is off in word {word:04b}")
-    missing = sorted(name for name in wanted if name not in header)
-    if missing:
-        raise MeasurementError(f"{path}: no column for {', '.join(missing)}")
-    columns = read_columns(path, ["time"] + sorted(wanted))
+    wanted = sorted({terminal for _, terminals in off for terminal in terminals if terminal != "vss"})
+    columns = read_columns(path, ["time"] + wanted)
     window = columns["time"] >= columns["time"][-1] - 1e-9
     swings = []
     for instance, (first, second) in off:

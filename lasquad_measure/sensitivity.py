@@ -58,7 +58,7 @@ wrs2p {name}_lp.s2p
 
 
 def subcircuit_lines(text, name):
-    """Start and end line numbers of a subcircuit, continuation lines joined."""
+    """The text's lines, with the line numbers of a subcircuit's .subckt and .ends."""
     lines = text.split("\n")
     start = end = None
     for number, line in enumerate(lines):

@@ -85,9 +85,8 @@ def chain_figures(states):
     rms_amplitude = np.sqrt(np.mean(amplitude ** 2, axis=0))
     return_loss = np.array([return_loss_db(network) for network in states])
 
-    lag = wrap_deg(s21_phase_deg(states[0])[centre] - s21_phase_deg(states[-1])[centre] - (STATES - 1) * LSB_DEG)
     return finite({
-        "lag_1111_deg":           float(lag + (STATES - 1) * LSB_DEG),
+        "lag_1111_deg":           float((STATES - 1) * LSB_DEG - errors[-1, centre]),
         "rms_phase_error_deg":    float(rms_phase.max()),
         "rms_amplitude_error_db": float(rms_amplitude.max()),
         "mean_insertion_loss_db": float(-gains[:, centre].mean()),
