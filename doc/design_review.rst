@@ -57,15 +57,17 @@ on the first cut of the chain and on the revised plan.
      - Serious
      - Corner error budgeted with that factor, C' takes a share from the
        switch off-capacitance
-     - ``sparams`` at ss_cold, ss_hot and ff_cold; crossings run *later*;
+     - ``sparams`` at ss_cold, ss_hot, ff_cold and the eight crossings;
        per-bit corner figures from the model bench *later*
    * - R6
      - Extraction sets pre_layout=0 and moves the 180 degree bit by up to
        7.5 degrees at ff_cold
      - Serious
-     - The schematic switches of ``bit180_core`` already carry pre_layout=0;
-       re-centring on the first extraction *later*
-     - ``bit180`` and ``sparams`` with the extracted core *later*
+     - The schematic switches of ``bit180_core`` carry pre_layout=0; the
+       drawn core was extracted and re-centred on its MIM sizes and the
+       wrapper's inductors
+     - ``bit180`` and ``sparams`` with the extracted core at every corner;
+       ``bit180_slice`` (extracted bit alone)
    * - R7
      - Carrying the small bits' series capacitance in switch off-capacitance
        needs switches of several millimetres and gate constants near 26 ns
