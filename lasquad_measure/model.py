@@ -1,0 +1,452 @@
+# ============================================================================
+#  model.py                model bench: blocks, model and chain
+# ============================================================================
+# Usage: python -m lasquad_measure.model (as the command of a bench listing
+# the bit cores, drv and ind_q15, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+# SIGNOFF_DIR and SIGNOFF_VDD set)
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from . import BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, STATES, MeasurementError
+from .dcpath import SWITCH_MODELS, read_subcircuits
+from .demod import read_columns
+from .sparams import bit_figures, centre_index, wrap_deg
+from .touchstone import band_grid, read_two_port
+
+# bit, word bit and nominal shift
+BITS = [("bit22", 0, 22.5), ("bit45", 1, 45.0), ("bit90", 2, 90.0), ("bit180", 3, 180.0)]
+WRAPPERS = ["bit22", "bit45", "bit90", "bit180"]
+MODEL_SOURCES = ["model/lasquad_model.sv", "model/model_sweep.sv"]
+MODEL_TOP = "model_sweep"
+EDGE_WORDS = ["1000", "0111", "0000", "1111", "0000"]
+
+# gate transient: word pin up at GATE_RISE_S, down at GATE_FALL_S
+EDGE_S = 100e-12
+GATE_RISE_S = 1e-9
+GATE_FALL_S = 31e-9
+GATE_STOP_S = 61e-9
+GATE_FRACTION = 1 - np.exp(-1)
+GATE_MIN_SWING = 0.5              # of vdd
+
+# ----------------------------------------------------------------------------
+#  Decks
+# ----------------------------------------------------------------------------
+
+def includes(header, cells, root, names):
+    lines = [f".include {header}", f".include {cells}"]
+    lines += [f".include {os.path.join(root, 'spice', name + '.spice')}" for name in names]
+    return "\n".join(lines)
+
+
+def sweep_command(name):
+    return f"sp lin {BAND_POINTS} {BAND_START_HZ:.6g} {BAND_STOP_HZ:.6g}\nwrs2p {name}"
+
+
+def block_deck(header, cells, root):
+    """Each bit wrapper with its drv, both states, one bit placed at a time."""
+    runs = []
+    for bit, _, _ in BITS:
+        for state, level in (("hp", 0), ("lp", 1)):
+            runs.append(f"alterparam bit={bit[3:]}\nalterparam word={level}\nreset\n{sweep_command(f'{bit}_{state}.s2p')}")
+    branches = "\n".join(f".{'if' if number == 0 else 'elseif'} (bit == {bit[3:]})\n"
+                         f"xbit  in  out  hp  lp  0  {bit}" for number, (bit, _, _) in enumerate(BITS))
+    return f"""Lasquad model bench, bit blocks
+{includes(header, cells, root, WRAPPERS)}
+
+.csparam Rbase=50
+.param bit=22 word=0
+
+vport1  in     0  dc 0  ac 1  portnum 1  z0 50
+vport2  out    0  dc 0  ac 1  portnum 2  z0 50
+vword   sword  0  {{word*vdd}}
+rword   sword  b  50
+vdd     vdd    0  {{vdd}}
+
+xdrv  b  hp  lp  vdd  0  drv
+{branches}
+.endif
+
+.control
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def gate_deck(header, cells, root, probes):
+    """Every bit with its drv, word pins stepped up and down together."""
+    blocks = []
+    for bit, _, _ in BITS:
+        blocks.append(f"""rword_{bit}  sword      b_{bit}    50
+rin_{bit}    in_{bit}   0          50
+rout_{bit}   out_{bit}  0          50
+xdrv_{bit}   b_{bit}    hp_{bit}   lp_{bit}  vdd  0  drv
+x{bit}       in_{bit}   out_{bit}  hp_{bit}  lp_{bit}  0  {bit}
+""")
+    saved = " ".join(probe for bit in probes for probe in probes[bit])
+    rise, fall = GATE_RISE_S, GATE_FALL_S
+    return f"""Lasquad model bench, gate transients
+{includes(header, cells, root, WRAPPERS)}
+
+.option method=gear reltol=1e-4
+
+vword  sword  0  pwl(0 0  {rise:.4g} 0  {rise + EDGE_S:.4g} {{vdd}}  {fall:.4g} {{vdd}}  {fall + EDGE_S:.4g} 0)
+vdd    vdd    0  {{vdd}}
+
+{chr(10).join(blocks)}
+.control
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran 50p {GATE_STOP_S:.4g}
+wrdata gates.txt {saved}
+.endc
+.end
+"""
+
+
+def chain_deck(header, cells, root):
+    """The transistor chain in all 16 words."""
+    runs = []
+    for word in range(STATES):
+        pins = "\n".join(f"alterparam w{bit}={(word >> bit) & 1}" for bit in (3, 2, 1, 0))
+        runs.append(f"{pins}\nreset\n{sweep_command(f'state_{word:04b}.s2p')}")
+    return f"""Lasquad model bench, transistor chain
+{includes(header, cells, root, WRAPPERS + ['lasquad'])}
+
+.csparam Rbase=50
+.param w3=0 w2=0 w1=0 w0=0
+
+vport1  rfin   0   dc 0  ac 1  portnum 1  z0 50
+vport2  rfout  0   dc 0  ac 1  portnum 2  z0 50
+vw3     s3     0   {{w3*vdd}}
+vw2     s2     0   {{w2*vdd}}
+vw1     s1     0   {{w1*vdd}}
+vw0     s0     0   {{w0*vdd}}
+rw3     s3     b3  50
+rw2     s2     b2  50
+rw1     s1     b1  50
+rw0     s0     b0  50
+vdd     vdd    0   {{vdd}}
+
+xdut  rfin rfout b3 b2 b1 b0 vdd 0 lasquad
+
+.control
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def run_spice(folder, name, text):
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0 or "error" in output.lower():
+        raise MeasurementError(f"ngspice failed on {deck}")
+
+
+# ----------------------------------------------------------------------------
+#  Gate time constants
+# ----------------------------------------------------------------------------
+
+def gate_probes(netlist, root):
+    """Vectors of every switch gate of each bit's core, as the gate deck names them."""
+    cells = read_subcircuits([netlist])
+    probes = {}
+    for bit, _, _ in BITS:
+        core = f"{bit}_core"
+        wrapper = read_subcircuits([os.path.join(root, "spice", f"{bit}.spice")])
+        if bit not in wrapper or core not in cells:
+            raise MeasurementError(f"no subcircuit {bit} or {core}")
+        instances = [instance for instance, _, cell in wrapper[bit][1] if cell == core]
+        if len(instances) != 1:
+            raise MeasurementError(f"{bit} holds {len(instances)} instances of {core}, expected 1")
+        ports, devices = cells[core]
+        gates = sorted({nodes[1].lower() for _, nodes, cell in devices if cell in SWITCH_MODELS})
+        if not gates:
+            raise MeasurementError(f"{core} has no switch")
+        for gate in gates:
+            if gate in (port.lower() for port in ports):
+                raise MeasurementError(f"switch gate {gate} of {core} is a port, not a node behind its gate resistor")
+        probes[bit] = [f"v(x{bit}.{instances[0].lower()}.{gate})" for gate in gates]
+    return probes
+
+
+def crossing_delay(time, voltage, edge, stop, fraction=GATE_FRACTION, min_swing=0.0):
+    """Time from edge until voltage has covered fraction of its swing up to stop."""
+    before = time < edge
+    window = (time >= edge) & (time <= stop)
+    if not np.any(before) or np.count_nonzero(window) < 2:
+        raise MeasurementError(f"no samples either side of the edge at {edge:.4g} s")
+    initial = voltage[before][-1]
+    final = voltage[window][-1]
+    swing = final - initial
+    if abs(swing) < min_swing:
+        raise MeasurementError(f"the gate moves {abs(swing):.3g} V after the edge at {edge:.4g} s")
+    progress = (voltage[window] - initial) / swing
+    reached = np.nonzero(progress >= fraction)[0]
+    if len(reached) == 0 or reached[0] == 0:
+        raise MeasurementError(f"no clean crossing after the edge at {edge:.4g} s")
+    index = reached[0]
+    times = time[window]
+    t0, t1 = times[index - 1], times[index]
+    p0, p1 = progress[index - 1], progress[index]
+    return float(t0 + (fraction - p0) * (t1 - t0) / (p1 - p0) - edge)
+
+
+def time_constants(path, probes, vdd):
+    """{bit: (into high-pass, into low-pass)} in seconds, the slowest gate of each."""
+    columns = read_columns(path, ["time"] + [probe for bit in probes for probe in probes[bit]])
+    time = columns["time"]
+    rise = GATE_RISE_S + 0.5 * EDGE_S
+    fall = GATE_FALL_S + 0.5 * EDGE_S
+    results = {}
+    for bit, vectors in probes.items():
+        into_lp = max(crossing_delay(time, columns[vector], rise, GATE_FALL_S, min_swing=GATE_MIN_SWING * vdd)
+                      for vector in vectors)
+        into_hp = max(crossing_delay(time, columns[vector], fall, GATE_STOP_S, min_swing=GATE_MIN_SWING * vdd)
+                      for vector in vectors)
+        results[bit] = (into_hp, into_lp)
+    return results
+
+
+# ----------------------------------------------------------------------------
+#  Block file and the model
+# ----------------------------------------------------------------------------
+
+def write_block_file(path, blocks, taus):
+    """blocks maps (word bit, 'hp' or 'lp') to a two-port, taus a word bit to (into hp, into lp) in s."""
+    lines = ["lasquad_blocks", f"points {len(blocks[(0, 'hp')].f)}"]
+    for word_bit in range(4):
+        into_hp, into_lp = taus[word_bit]
+        lines.append(f"block {word_bit} tau_hp_ns {into_hp * 1e9:.6e} tau_lp_ns {into_lp * 1e9:.6e}")
+        for state in ("hp", "lp"):
+            network = blocks[(word_bit, state)]
+            lines.append(state)
+            for hz, s in zip(network.f, network.s):
+                values = [hz] + [part for term in (s[0, 0], s[1, 0], s[0, 1], s[1, 1]) for part in (term.real, term.imag)]
+                lines.append(" ".join(f"{value:.12e}" for value in values))
+    lines.append("end")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def build_model(folder, root):
+    """Verilate the model and its sweep into folder; returns the program."""
+    objects = os.path.join(folder, "obj_dir")
+    sources = [os.path.join(root, source) for source in MODEL_SOURCES]
+    result = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "--top-module", MODEL_TOP,
+                             "--Mdir", objects] + sources, cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "verilator.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    program = os.path.join(objects, f"V{MODEL_TOP}")
+    if result.returncode != 0 or not os.path.isfile(program):
+        raise MeasurementError(f"Verilator build failed, see {os.path.join(folder, 'verilator.log')}")
+    return program
+
+
+def run_model(program, folder, block_file):
+    """Run the sweep; returns the paths of its S-parameter and edge records."""
+    sweep = os.path.join(folder, "model_sweep.txt")
+    edges = os.path.join(folder, "model_edges.txt")
+    for path in (sweep, edges):
+        if os.path.exists(path):
+            os.remove(path)
+    result = subprocess.run([program, f"+blocks={block_file}", f"+sweep={sweep}", f"+edges={edges}"],
+                            cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "model.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"the model stopped: {(result.stdout + result.stderr).strip()[-300:]}")
+    return sweep, edges
+
+
+def read_record(path, header, width):
+    """Rows of a model record that has exactly this header and ends in 'end'."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing model record {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0] != header.split():
+        raise MeasurementError(f"{path}: header is not '{header}'")
+    if lines[-1] != ["end"]:
+        raise MeasurementError(f"{path}: ends early")
+    rows = lines[1:-1]
+    for number, row in enumerate(rows, start=2):
+        if len(row) != width:
+            raise MeasurementError(f"{path}: line {number} has {len(row)} fields, expected {width}")
+    return rows
+
+
+def read_model_sweep(path, grid):
+    """{word: (s11, s21, s22)} as complex arrays over grid."""
+    rows = read_record(path, "word frequency_hz s11_re s11_im s21_re s21_im s22_re s22_im", 8)
+    if len(rows) != STATES * len(grid):
+        raise MeasurementError(f"{path}: {len(rows)} rows, expected {STATES * len(grid)}")
+    words = {}
+    for number, row in enumerate(rows):
+        word = int(row[0], 2)
+        values = np.array(row[1:], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{path}: non-finite value in word {row[0]}")
+        words.setdefault(word, []).append(values)
+    if sorted(words) != list(range(STATES)):
+        raise MeasurementError(f"{path}: words {sorted(words)}, expected 0 to {STATES - 1}")
+    results = {}
+    for word, values in words.items():
+        values = np.array(values)
+        if len(values) != len(grid) or not np.allclose(values[:, 0], grid, rtol=1e-9):
+            raise MeasurementError(f"{path}: word {word:04b} is not on the chain's frequency grid")
+        results[word] = tuple(values[:, column] + 1j * values[:, column + 1] for column in (1, 3, 5))
+    return results
+
+
+def read_model_edges(path):
+    """[(edge in ns, word, model phase, settled phase)] in degrees."""
+    rows = read_record(path, "edge_ns word phase_deg settled_deg", 4)
+    words = [row[1] for row in rows]
+    if words != EDGE_WORDS:
+        raise MeasurementError(f"{path}: edges to {words}, expected {EDGE_WORDS}")
+    return [(float(row[0]), int(row[1], 2), float(row[2]), float(row[3])) for row in rows]
+
+
+# ----------------------------------------------------------------------------
+#  Comparison
+# ----------------------------------------------------------------------------
+
+def compare(model_s21, chain_s21):
+    """Per-word differences of S21 and the worst of each.
+
+    Both are complex arrays in word order. Returns (rows, worst phase,
+    worst gain), a row being (model dB, model deg, chain dB, chain deg,
+    phase difference, gain difference).
+    """
+    model_s21 = np.asarray(model_s21, dtype=complex)
+    chain_s21 = np.asarray(chain_s21, dtype=complex)
+    if model_s21.shape != chain_s21.shape or model_s21.size == 0:
+        raise MeasurementError(f"{model_s21.size} model words against {chain_s21.size} chain words")
+    if np.any(model_s21 == 0) or np.any(chain_s21 == 0):
+        raise MeasurementError("S21 of zero has no phase")
+    model_db = 20 * np.log10(np.abs(model_s21))
+    chain_db = 20 * np.log10(np.abs(chain_s21))
+    model_deg = np.angle(model_s21, deg=True)
+    chain_deg = np.angle(chain_s21, deg=True)
+    phase = wrap_deg(model_deg - chain_deg)
+    gain = model_db - chain_db
+    rows = list(zip(model_db, model_deg, chain_db, chain_deg, phase, gain))
+    return rows, float(np.abs(phase).max()), float(np.abs(gain).max())
+
+
+def transition_error(edges):
+    """Largest phase distance of the model from the settled new word, 20 ns after an edge."""
+    if not edges:
+        raise MeasurementError("no edge in the model record")
+    return float(max(abs(wrap_deg(phase - settled)) for _, _, phase, settled in edges))
+
+
+def bit_budget(high_pass, low_pass, nominal, taus):
+    figures = bit_figures(high_pass, low_pass, nominal)
+    return {
+        "phase_error_deg":    figures["phase_error_deg"],
+        "loss_difference_db": figures["loss_difference_db"],
+        "mean_loss_db":       0.5 * (figures["loss_hp_db"] + figures["loss_lp_db"]),
+        "return_loss_db":     min(figures["return_loss_hp_db"], figures["return_loss_lp_db"]),
+        "tau_ns":             max(taus) * 1e9,
+    }
+
+
+def write_comparison(path, model, chain, grid):
+    lines = ["word frequency_hz model_db model_deg chain_db chain_deg"]
+    for word in range(STATES):
+        model_s21 = model[word][1]
+        chain_s21 = chain[word].s[:, 1, 0]
+        for point, hz in enumerate(grid):
+            lines.append(f"{word:04b} {hz:.6e} "
+                         f"{20 * np.log10(abs(model_s21[point])):.6f} {np.angle(model_s21[point], deg=True):.6f} "
+                         f"{20 * np.log10(abs(chain_s21[point])):.6f} {np.angle(chain_s21[point], deg=True):.6f}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+#  Bench
+# ----------------------------------------------------------------------------
+
+def figure(name, value):
+    return f"{name} = {value:.6g}"
+
+
+def bench(folder, header, netlist, vdd, root):
+    grid = band_grid()
+
+    # blocks and gate transients
+    run_spice(folder, "blocks", block_deck(header, netlist, root))
+    networks = {(bit, state): read_two_port(os.path.join(folder, f"{bit}_{state}.s2p"), grid)
+                for bit, _, _ in BITS for state in ("hp", "lp")}
+    probes = gate_probes(netlist, root)
+    run_spice(folder, "gates", gate_deck(header, netlist, root, probes))
+    taus = time_constants(os.path.join(folder, "gates.txt"), probes, vdd)
+
+    # transistor chain
+    run_spice(folder, "chain", chain_deck(header, netlist, root))
+    chain = [read_two_port(os.path.join(folder, f"state_{word:04b}.s2p"), grid) for word in range(STATES)]
+
+    # model
+    blocks = {(word_bit, state): networks[(bit, state)] for bit, word_bit, _ in BITS for state in ("hp", "lp")}
+    block_file = os.path.join(folder, "blocks.txt")
+    write_block_file(block_file, blocks, {word_bit: taus[bit] for bit, word_bit, _ in BITS})
+    program = build_model(folder, root)
+    sweep, edges_path = run_model(program, folder, block_file)
+    model = read_model_sweep(sweep, grid)
+    edges = read_model_edges(edges_path)
+
+    # comparison
+    centre = centre_index(chain[0])
+    rows, phase_error, gain_error = compare([model[word][1][centre] for word in range(STATES)],
+                                            [network.s[centre, 1, 0] for network in chain])
+    write_comparison(os.path.join(folder, "model_vs_chain.txt"), model, chain, grid)
+
+    lines = ["word   model dB  model deg   chain dB  chain deg   diff deg  diff dB   at 12.2 GHz"]
+    for word, (model_db, model_deg, chain_db, chain_deg, phase, gain) in enumerate(rows):
+        lines.append(f"{word:04b}  {model_db:8.3f}  {model_deg:9.3f}  {chain_db:8.3f}  {chain_deg:9.3f}  "
+                     f"{phase:+8.4f}  {gain:+8.5f}")
+    for edge_ns, word, phase, settled in edges:
+        lines.append(f"model edge at {edge_ns:.1f} ns to {word:04b}: {wrap_deg(phase - settled):+.4f} deg at 20 ns")
+    lines.append(figure("phase_error_deg", phase_error))
+    lines.append(figure("gain_error_db", gain_error))
+    lines.append(figure("transition_error_deg", transition_error(edges)))
+    for bit, _, nominal in BITS:
+        budget = bit_budget(networks[(bit, "hp")], networks[(bit, "lp")], nominal, taus[bit])
+        lines += [figure(f"{bit}_{name}", value) for name, value in budget.items()]
+    return lines
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        folder = os.environ["SIGNOFF_DIR"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    try:
+        lines = bench(folder, header, netlist, vdd, os.getcwd())
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
