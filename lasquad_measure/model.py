@@ -19,110 +19,110 @@ from .touchstone import band_grid, read_two_port
 
 # bit, word bit and nominal shift
 BITS = [("bit22", 0, 22.5), ("bit45", 1, 45.0), ("bit90", 2, 90.0), ("bit180", 3, 180.0)]
-WRAPPERS = ["bit22", "bit45", "bit90", "bit180"]
-MODEL_SOURCES = ["model/lasquad_model.sv", "model/model_sweep.sv"]
-MODEL_TOP = "model_sweep"
-EDGE_WORDS = ["1000", "0111", "0000", "1111", "0000"]
+WRAPPERS = [bit for bit, _, _ in BITS]
 
-# gate transient: word pin up at GATE_RISE_S, down at GATE_FALL_S
-EDGE_S = 100e-12
-GATE_RISE_S = 1e-9
-GATE_FALL_S = 31e-9
-GATE_STOP_S = 61e-9
-GATE_FRACTION = 1 - np.exp(-1)
+MODEL_SOURCES = ["model/lasquad_model.sv", "model/model_sweep.sv"]
+MODEL_TOP     = "model_sweep"
+EDGE_WORDS    = ["1000", "0111", "0000", "1111", "0000"]
+
+# gate transients, word pins up at GATE_RISE_S and down at GATE_FALL_S
+EDGE_S         = 100e-12
+GATE_RISE_S    = 1e-9
+GATE_FALL_S    = 31e-9
+GATE_STOP_S    = 61e-9
+GATE_FRACTION  = 1 - np.exp(-1)
 GATE_MIN_SWING = 0.5              # of vdd
 
 # ----------------------------------------------------------------------------
 #  Decks
 # ----------------------------------------------------------------------------
 
-def includes(header, cells, root, names):
-    lines = [f".include {header}", f".include {cells}"]
-    lines += [f".include {os.path.join(root, 'spice', name + '.spice')}" for name in names]
-    return "\n".join(lines)
-
-
-def sweep_command(name):
-    return f"sp lin {BAND_POINTS} {BAND_START_HZ:.6g} {BAND_STOP_HZ:.6g}\nwrs2p {name}"
-
-
-def block_deck(header, cells, root):
-    """Each bit wrapper with its drv, both states, one bit placed at a time."""
-    runs = []
-    for bit, _, _ in BITS:
-        for state, level in (("hp", 0), ("lp", 1)):
-            runs.append(f"alterparam bit={bit[3:]}\nalterparam word={level}\nreset\n{sweep_command(f'{bit}_{state}.s2p')}")
-    branches = "\n".join(f".{'if' if number == 0 else 'elseif'} (bit == {bit[3:]})\n"
-                         f"xbit  in  out  hp  lp  0  {bit}" for number, (bit, _, _) in enumerate(BITS))
-    return f"""Lasquad model bench, bit blocks
-{includes(header, cells, root, WRAPPERS)}
+BLOCK_DECK = """Lasquad model bench, bits alone
+{includes}
 
 .csparam Rbase=50
 .param bit=22 word=0
 
+* RF ports
 vport1  in     0  dc 0  ac 1  portnum 1  z0 50
 vport2  out    0  dc 0  ac 1  portnum 2  z0 50
+
+* control pin through 50 ohm
 vword   sword  0  {{word*vdd}}
 rword   sword  b  50
+
 vdd     vdd    0  {{vdd}}
 
 xdrv  b  hp  lp  vdd  0  drv
-{branches}
+.if (bit == 22)
+xbit  in  out  hp  lp  0  bit22
+.elseif (bit == 45)
+xbit  in  out  hp  lp  0  bit45
+.elseif (bit == 90)
+xbit  in  out  hp  lp  0  bit90
+.else
+xbit  in  out  hp  lp  0  bit180
 .endif
 
 .control
-{chr(10).join(runs)}
+foreach size 22 45 90 180
+  alterparam bit=$size
+  alterparam word=0
+  reset
+  {sweep}
+  wrs2p bit{{$size}}_hp.s2p
+
+  alterparam word=1
+  reset
+  {sweep}
+  wrs2p bit{{$size}}_lp.s2p
+end
 .endc
+
 .end
 """
 
-
-def gate_deck(header, cells, root, probes):
-    """Every bit with its drv, word pins stepped up and down together."""
-    blocks = []
-    for bit, _, _ in BITS:
-        blocks.append(f"""rword_{bit}  sword      b_{bit}    50
+GATE_STAGE = """* {bit}
+rword_{bit}  sword      b_{bit}    50
 rin_{bit}    in_{bit}   0          50
 rout_{bit}   out_{bit}  0          50
 xdrv_{bit}   b_{bit}    hp_{bit}   lp_{bit}  vdd  0  drv
 x{bit}       in_{bit}   out_{bit}  hp_{bit}  lp_{bit}  0  {bit}
-""")
-    saved = " ".join(probe for bit in probes for probe in probes[bit])
-    rise, fall = GATE_RISE_S, GATE_FALL_S
-    return f"""Lasquad model bench, gate transients
-{includes(header, cells, root, WRAPPERS)}
+"""
+
+GATE_DECK = """Lasquad model bench, gate transients
+{includes}
 
 .option method=gear reltol=1e-4
 
-vword  sword  0  pwl(0 0  {rise:.4g} 0  {rise + EDGE_S:.4g} {{vdd}}  {fall:.4g} {{vdd}}  {fall + EDGE_S:.4g} 0)
+* word pins through 50 ohm, 100 ps edges
+vword  sword  0  pwl(0 0  {rise:.4g} 0  {rise_end:.4g} {{vdd}}  {fall:.4g} {{vdd}}  {fall_end:.4g} 0)
+
 vdd    vdd    0  {{vdd}}
 
-{chr(10).join(blocks)}
+{stages}
 .control
 set wr_singlescale
 set wr_vecnames
-save {saved}
-tran 50p {GATE_STOP_S:.4g}
-wrdata gates.txt {saved}
+save {probes}
+tran 50p {stop:.4g}
+wrdata gates.txt {probes}
 .endc
+
 .end
 """
 
-
-def chain_deck(header, cells, root):
-    """The transistor chain in all 16 words."""
-    runs = []
-    for word in range(STATES):
-        pins = "\n".join(f"alterparam w{bit}={(word >> bit) & 1}" for bit in (3, 2, 1, 0))
-        runs.append(f"{pins}\nreset\n{sweep_command(f'state_{word:04b}.s2p')}")
-    return f"""Lasquad model bench, transistor chain
-{includes(header, cells, root, WRAPPERS + ['lasquad'])}
+CHAIN_DECK = """Lasquad model bench, transistor chain
+{includes}
 
 .csparam Rbase=50
 .param w3=0 w2=0 w1=0 w0=0
 
+* RF ports
 vport1  rfin   0   dc 0  ac 1  portnum 1  z0 50
 vport2  rfout  0   dc 0  ac 1  portnum 2  z0 50
+
+* word pins through 50 ohm
 vw3     s3     0   {{w3*vdd}}
 vw2     s2     0   {{w2*vdd}}
 vw1     s1     0   {{w1*vdd}}
@@ -131,15 +131,55 @@ rw3     s3     b3  50
 rw2     s2     b2  50
 rw1     s1     b1  50
 rw0     s0     b0  50
+
 vdd     vdd    0   {{vdd}}
 
 xdut  rfin rfout b3 b2 b1 b0 vdd 0 lasquad
 
 .control
-{chr(10).join(runs)}
+foreach k3 0 1
+  foreach k2 0 1
+    foreach k1 0 1
+      foreach k0 0 1
+        alterparam w3=$k3
+        alterparam w2=$k2
+        alterparam w1=$k1
+        alterparam w0=$k0
+        reset
+        {sweep}
+        wrs2p state_{{$k3}}{{$k2}}{{$k1}}{{$k0}}.s2p
+      end
+    end
+  end
+end
 .endc
+
 .end
 """
+
+SWEEP = f"sp lin {BAND_POINTS} {BAND_START_HZ:.6g} {BAND_STOP_HZ:.6g}"
+
+
+def includes(header, cells, root, names):
+    lines = [f".include {header}", f".include {cells}"]
+    lines += [f".include {os.path.join(root, 'spice', name + '.spice')}" for name in names]
+    return "\n".join(lines)
+
+
+def block_deck(header, cells, root):
+    return BLOCK_DECK.format(includes=includes(header, cells, root, WRAPPERS), sweep=SWEEP)
+
+
+def gate_deck(header, cells, root, probes):
+    stages = "\n".join(GATE_STAGE.format(bit=bit) for bit in WRAPPERS)
+    return GATE_DECK.format(includes=includes(header, cells, root, WRAPPERS), stages=stages,
+                            probes=" ".join(probe for bit in probes for probe in probes[bit]),
+                            rise=GATE_RISE_S, rise_end=GATE_RISE_S + EDGE_S,
+                            fall=GATE_FALL_S, fall_end=GATE_FALL_S + EDGE_S, stop=GATE_STOP_S)
+
+
+def chain_deck(header, cells, root):
+    return CHAIN_DECK.format(includes=includes(header, cells, root, WRAPPERS + ["lasquad"]), sweep=SWEEP)
 
 
 def run_spice(folder, name, text):
@@ -207,8 +247,11 @@ def time_constants(path, probes, vdd):
     """{bit: (into high-pass, into low-pass)} in seconds, the slowest gate of each."""
     columns = read_columns(path, ["time"] + [probe for bit in probes for probe in probes[bit]])
     time = columns["time"]
+
+    # edges timed half-way up the ramp
     rise = GATE_RISE_S + 0.5 * EDGE_S
     fall = GATE_FALL_S + 0.5 * EDGE_S
+
     results = {}
     for bit, vectors in probes.items():
         into_lp = max(crossing_delay(time, columns[vector], rise, GATE_FALL_S, min_swing=GATE_MIN_SWING * vdd)
