@@ -25,6 +25,17 @@ The macro `lasquad` (spice/lasquad.spice) has the following ports.
 
 Each inductor is a lumped pi model with a Q of 15 at 12.2 GHz and the winding capacitance of an octagonal TopMetal2 spiral at each terminal (spice/ind_q15.spice, `python -m lasquad_measure.spiral` for the geometry). The 180 degree core (`bit180_core`) and the driver slice (`drv`) are drawn by layout/slice.py from the kit's PCells, with every size read from their netlists, and the chain is simulated with both extracted.
 
+The real-number model (model/lasquad_model.sv) holds each bit's two-port in both states from block runs at the same corner, each bit wrapper with its own driver between 50 ohm ports. It cascades their T-matrices in chain order, so the reflections between bits are kept. After a word edge each changed bit moves exponentially from its old to its new two-port with the time constant of its slowest switch gate, evaluated every 100 ps. The `model` bench runs the blocks and the transistor chain, builds the model with Verilator and compares the two at 12.2 GHz. The module `lasquad_model` has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| b[3:0] | input | Control word |
+| phase_deg, gain_db | output real | S21 at 12.2 GHz at the present time |
+| settled | output | Every bit has reached the two-port of its present state |
+| +blocks=PATH | plusarg | Block file written by the `model` bench, read at time zero |
+
+A truncated or garbled block file stops the model with $fatal, so no default value ever stands in for a block.
+
 ## 2. Results
 
 The chain is judged at the four locked corners and at eight crossings of MOS against MIM corners, which are corners of signoff/lasquad.toml, so every row holds at all twelve.
@@ -60,7 +71,7 @@ The table below holds the worst figure over the twelve corners from one run of `
 | Input P1dB, stretch | +8 dBm min | +6.21 dBm (missed) | tt |
 | RMS phase error at tt, stretch | 6 deg max | 1.50 deg | tt |
 
-The settling figure includes the offset of the 1 ps gear transient against the `.sp` of the same word, about 1.4 degrees, which the bench prints before every edge. The model, the control register and its flow are not built yet, so their rows stand in signoff/pending with every other open item.
+The settling figure includes the offset of the 1 ps gear transient against the `.sp` of the same word, about 1.4 degrees, which the bench prints before every edge. The control register and its flow are not built yet, so their rows stand in signoff/pending with every other open item.
 
 The design aims at 2 degrees of margin on the state and RMS phase rows and 1.5 dB on return loss at the worst corner. The phase rows keep 6.4 and 6.0 degrees. Return loss keeps 1.40 dB at ff_cold, 0.10 dB short of the aim, because the drawn 180 degree bit alone has 11.0 to 11.8 dB of return loss against 14.2 dB on its schematic (doc/design_failures.rst, section 4).
 
@@ -99,6 +110,7 @@ The project needs these tools on the machine:
 |---|---|
 | signoff | The sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list |
 | ngspice 45 | Simulation, with the PDK's OSDI models |
+| Verilator 5.046 | The real-number model of the chain, built by the `model` bench |
 | IHP SG13G2 PDK | Under $PDK_ROOT/ihp-sg13g2, with its KLayout PCells |
 | KLayout Python module | In $PYTHON_EXE, for the layout script and its views |
 | Magic and netgen | Extraction and LVS, run by signoff |
@@ -111,7 +123,8 @@ The project needs these tools on the machine:
 | spice/ | One subcircuit a file: four bit cores, their wrappers, drv, ind_q15 and the top netlist |
 | layout/ | The slice layout script and its PNG views |
 | benches/ | ngspice decks: sparams, bit180, settle, idle, p1db and bits |
-| lasquad_measure/ | Measurement package that reduces Touchstone sets and transients to figures, the cascade, the sensitivity run and the winding estimate |
+| lasquad_measure/ | Measurement package that reduces Touchstone sets and transients to figures, the cascade, the sensitivity run, the model bench and the winding estimate |
+| model/ | Real-number SystemVerilog model of the chain and its sweep of words and edges |
 | tests/ | pytest tests, their generated inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | The locked limits, the two configurations and the pending list |
 | doc/ | Design review table, design failures, results by corner and plots |
