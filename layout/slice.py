@@ -529,13 +529,19 @@ def draw_core(layout, cell_name="bit180_core", path=None):
 
 def main(output):
     os.makedirs(output, exist_ok=True)
+    sizes = []
     for name, draw in (("bit180_core", draw_core), ("drv", draw_drv)):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
         layout.technology_name = "sg13g2"
         layout.write(os.path.join(output, f"{name}.gds"), db.SaveLayoutOptions())
-        print(f"{name}: {cell.bbox().width() / 1000:.2f} x {cell.bbox().height() / 1000:.2f} um")
+        sizes.append(f"{name}: {cell.bbox().width() / 1000:.2f} x {cell.bbox().height() / 1000:.2f} um")
+
+    # the datasheet reads the cell sizes from here
+    with open(os.path.join(output, "size.txt"), "w") as handle:
+        handle.write("\n".join(sizes) + "\n")
+    print("\n".join(sizes))
 
 
 if __name__ == "__main__":
