@@ -9,7 +9,7 @@ CORNER   ?=
 SIM_DIR   = build/signoff/lasquad.sim.$(1)/spec/$(1)/$(or $(CORNER),tt)
 TABLE     = $(VENV)/bin/python -m lasquad_measure table --dir build/signoff/lasquad.sim.$(1)/spec/$(1) --figures
 
-.PHONY: all setup sweep bits sensitivity layout layout-plots plots test check clean
+.PHONY: all setup sweep bits sensitivity layout layout-plots plots datasheet test check clean
 
 all: sweep
 
@@ -89,9 +89,20 @@ clean:
 	rm -rf build
 
 # ----------------------------------------------------------------------------
-#  Datasheet plots
+#  Datasheet
 # ----------------------------------------------------------------------------
-# Generated from the tt sweep and committed under doc/plots.
+# Tables and plots from the runs that make check and make sensitivity leave
+# in build/. Nothing is simulated here.
 
+RUN_DIR  = build/signoff/lasquad/spec
+RUN_NAME = signoff run signoff/lasquad.toml
+
+datasheet: setup
+	$(VENV)/bin/python doc/make_datasheet.py
+	$(VENV)/bin/python -m lasquad_measure.plots sweep $(RUN_DIR)/sparams/tt doc/plots "$(RUN_NAME), tt"
+	$(VENV)/bin/python -m lasquad_measure.plots model $(RUN_DIR)/model/tt/model_vs_chain.txt doc/plots "$(RUN_NAME), tt"
+	$(VENV)/bin/python -m lasquad_measure.plots budget build doc/plots "$(RUN_NAME)"
+
+# phase and loss of a new sweep at one corner
 plots: sweep
-	$(VENV)/bin/python -m lasquad_measure.plots $(call SIM_DIR,sparams) doc/plots "180 degree slice extracted, $(or $(CORNER),tt)"
+	$(VENV)/bin/python -m lasquad_measure.plots sweep $(call SIM_DIR,sparams) doc/plots "180 degree slice extracted, $(or $(CORNER),tt)"

@@ -1,0 +1,648 @@
+# ============================================================================
+#  make_datasheet.py       datasheet and README tables from the runs
+# ============================================================================
+# Writes every table between "<!-- generated: NAME -->" and
+# "<!-- end generated -->" in doc/datasheet.md and README.md from the runs
+# left in build/: `signoff run signoff/lasquad.toml`, `signoff run
+# signoff/bit180_slice.toml`, `make layout` and `make sensitivity`.
+# Usage: .venv/bin/python doc/make_datasheet.py [--build build] [--pending signoff/pending]
+
+import argparse
+import fnmatch
+import json
+import os
+import re
+import sys
+from dataclasses import dataclass
+
+from lasquad_measure import CENTRE_HZ, LSB_DEG, STATES, MeasurementError
+from lasquad_measure import sparams
+from lasquad_measure.results import BIT_DEGREES, BIT_SHARES, BITS, read_config, read_figures, read_values, worst
+from lasquad_measure.touchstone import band_grid, read_states
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIGS = ["lasquad", "bit180_slice"]
+LOCKED = "signoff/lasquad.limits.toml"
+OUTPUTS = ["doc/datasheet.md", "README.md"]
+
+# what each bench simulates
+SOURCES = {"sparams": "chain", "settle": "chain", "idle": "chain", "p1db": "chain",
+           "bit180": "slice", "model": "model", "ctrl": "RTL", "flow": "routed"}
+LOGIC_BENCHES = {"ctrl", "flow"}
+MODEL_FIGURES = [("phase_error_deg", "Phase error", "magnitude", "deg"),
+                 ("loss_difference_db", "HP/LP loss difference", "max", "dB"),
+                 ("mean_loss_db", "Mean loss", "max", "dB"),
+                 ("return_loss_db", "Return loss", "min", "dB")]
+CHAIN_COLUMNS = {"phase_error_deg": ("states", "chain worst state"),
+                 "loss_difference_db": ("amplitude_error", "chain RMS amplitude"),
+                 "mean_loss_db": ("insertion_loss", "chain loss"),
+                 "return_loss_db": ("return_loss", "chain return loss")}
+
+UNIT_DECIMALS = {"deg": 2, "dB": 2, "dBm": 2, "uA": 3, "ns": 3, "V": 3}
+
+SIZE_LINE = re.compile(r"(\w+): (\d+\.\d+) x (\d+\.\d+) um")
+P1DB_LINE = re.compile(r"word ([01]{4}): input P1dB ([-+]?\d+\.\d+) dBm")
+SWING_LINE = re.compile(r"off switch (\S+) at ([-+]\d+) dBm in ([01]{4}): vds ([-+]\d+\.\d+) to ([-+]\d+\.\d+) V")
+SENSITIVITY_LINE = re.compile(r"(bit\d+) (\S+)\s+(\+\d+ fF|x [\d.]+)\s+([-+]\d+\.\d+) deg")
+MARKER = re.compile(r"<!-- generated: (\w+) -->\n.*?<!-- end generated -->", re.S)
+
+
+class NotBuilt:
+    """A figure that is absent because its part stands in signoff/pending."""
+
+    def __init__(self, reason):
+        self.reason = reason
+
+
+@dataclass
+class Row:
+    config: str
+    name: str
+    bench: str
+    sense: str
+    limit: float
+    unit: str
+    about: str
+    corners: list
+    samples: int
+    statistic: str
+    stretch: bool
+
+
+# ----------------------------------------------------------------------------
+#  Formatting
+# ----------------------------------------------------------------------------
+
+def fmt(value, unit="", signed=False):
+    """A figure in the decimals of its unit, and at least two significant digits."""
+    if isinstance(value, NotBuilt):
+        return "not built"
+    digits = UNIT_DECIMALS.get(unit, 2)
+    while 0 < abs(value) < 10.0 ** (1 - digits) and digits < 6:
+        digits += 1
+    value = round(value, digits) + 0.0
+    return f"{value:+.{digits}f}" if signed else f"{value:.{digits}f}"
+
+
+def shown(value, unit):
+    """A row's figure with its unit; a count has no unit and no decimals."""
+    if isinstance(value, NotBuilt):
+        return fmt(value)
+    return with_unit(fmt(value, unit), unit) if unit else f"{value:g}"
+
+
+def with_unit(text, unit):
+    return f"{text} {unit}" if unit else text
+
+
+def limit_text(row):
+    return with_unit(f"{row.sense} {row.limit:g}", row.unit)
+
+
+def table(header, rows, align=None):
+    """A markdown table with its columns aligned; align holds l or r a column."""
+    align = align or "l" * len(header)
+    cells = [[str(cell) for cell in row] for row in [header] + rows]
+    widths = [max(3, max(len(row[column]) for row in cells)) for column in range(len(header))]
+
+    def line(row):
+        return "| " + " | ".join(cell.rjust(width) if side == "r" else cell.ljust(width)
+                                 for cell, width, side in zip(row, widths, align)) + " |"
+
+    rule = "|" + "|".join("-" * (width + 1) + (":" if side == "r" else "-") for width, side in zip(widths, align)) + "|"
+    return [line(cells[0]), rule] + [line(row) for row in cells[1:]]
+
+
+def pending_note(cells):
+    """The sentence that gives the reason for every figure marked not built."""
+    reasons = []
+    for cell in cells:
+        if isinstance(cell, NotBuilt) and cell.reason not in reasons:
+            reasons.append(cell.reason)
+    if not reasons:
+        return []
+    if len(reasons) == 1:
+        return ["", f"Figures marked \"not built\" stand in signoff/pending: {reasons[0]}."]
+    return ["", "Figures marked \"not built\" stand in signoff/pending for these reasons:", ""] + \
+        [f"- {reason}" for reason in reasons]
+
+
+def not_built_text(reason):
+    return [f"This part is not built yet, so the table is left out (signoff/pending: {reason})."]
+
+
+# ----------------------------------------------------------------------------
+#  Runs
+# ----------------------------------------------------------------------------
+
+class Run:
+    def __init__(self, build, pending, root=ROOT):
+        self.build = build
+        self.pending = read_pending(pending)
+        self.configs = {name: read_config(f"signoff/{name}.toml", root) for name in CONFIGS}
+        self.locked = [corner["name"] for corner in read_config(LOCKED, root)["corners"]]
+        self.rows = {name: [make_row(name, spec, self.configs[name]) for spec in self.configs[name]["specs"]]
+                     for name in CONFIGS}
+        self.values = {name: read_values(self.path(name, "spec", "values.csv")) for name in CONFIGS}
+        self.reports = {}
+        for name in CONFIGS:
+            with open(self.path(name, "report.json")) as handle:
+                self.reports[name] = json.load(handle)
+
+    def path(self, config, *parts):
+        return os.path.join(self.build, "signoff", config, *parts)
+
+    def corners(self, config="lasquad"):
+        return [corner["name"] for corner in self.configs[config]["corners"]]
+
+    def row(self, config, name):
+        for row in self.rows[config]:
+            if row.name == name:
+                return row
+        raise MeasurementError(f"signoff/{config}.toml has no row {name}")
+
+    # pending rows and benches
+    def row_pending(self, row):
+        for pattern, reason in self.pending.items():
+            if fnmatch.fnmatchcase(f"{row.config}:spec:{row.name}", pattern):
+                return reason
+        return None
+
+    def bench_pending(self, config, bench):
+        for row in self.rows[config]:
+            if row.bench == bench and self.row_pending(row):
+                return self.row_pending(row)
+        return None
+
+    # figures of a row, by corner or sample
+    def entries(self, row):
+        found = {where: value for (name, where), (value, _, _) in self.values[row.config].items() if name == row.name}
+        reason = self.row_pending(row)
+        source = f"{self.path(row.config, 'spec', 'values.csv')}: row {row.name}"
+        if row.samples:
+            expected = 1 if row.statistic else row.samples
+            if not found and reason:
+                return {"": NotBuilt(reason)}
+            if len(found) != expected:
+                raise MeasurementError(f"{source} has {len(found)} values, expected {expected}")
+            return found
+        unexpected = sorted(set(found) - set(row.corners))
+        if unexpected:
+            raise MeasurementError(f"{source} has values at {', '.join(unexpected)}, not a corner of the row")
+        entries = {}
+        for corner in row.corners:
+            if corner in found:
+                entries[corner] = found[corner]
+            elif reason:
+                entries[corner] = NotBuilt(reason)
+            else:
+                raise MeasurementError(f"{source} has no value at {corner}, and the row is not pending")
+        return entries
+
+    def worst(self, row):
+        entries = self.entries(row)
+        measured = {where: value for where, value in entries.items() if not isinstance(value, NotBuilt)}
+        if not measured:
+            return "", next(iter(entries.values()))
+        return worst(measured, row.sense)
+
+    def status(self, row):
+        report = self.reports[row.config]["checks"]["spec"]
+        built = not isinstance(self.worst(row)[1], NotBuilt)
+        if not built:
+            return f"not yet built: {self.row_pending(row)}"
+        if row.stretch:
+            for note in report["notes"]:
+                match = re.match(rf"stretch row {row.name}, (met|missed) on ", note)
+                if match:
+                    return f"{match.group(1)} (stretch)"
+        for item in report["items"]:
+            if item["name"] == row.name:
+                if item["status"] == "pass":
+                    return "met"
+                return "missed, pending" if "pending" in item else "missed"
+        raise MeasurementError(f"{self.path(row.config, 'report.json')} holds no verdict on row {row.name}")
+
+    # a figure of a bench log at one corner
+    def log_figures(self, bench, corner, config="lasquad"):
+        folder = self.path(config, "spec", bench, corner)
+        entries = [entry for entry in self.configs[config]["benches"] if entry["name"] == bench]
+        if entries:
+            log = "command.log" if "command" in entries[0] else "post.log"
+        else:
+            log = "command.log" if os.path.isfile(os.path.join(folder, "command.log")) else "post.log"
+        if os.path.isfile(os.path.join(folder, log)):
+            return read_figures(os.path.join(folder, log))
+        reason = self.bench_pending(config, bench)
+        if reason:
+            return NotBuilt(reason)
+        if not entries:
+            raise MeasurementError(f"signoff/{config}.toml has no bench {bench}, and none of its rows is pending")
+        raise MeasurementError(f"missing log {os.path.join(folder, log)}")
+
+    def log_figure(self, bench, corner, name, config="lasquad"):
+        figures = self.log_figures(bench, corner, config)
+        if isinstance(figures, NotBuilt):
+            return figures
+        if name not in figures:
+            raise MeasurementError(f"{self.path(config, 'spec', bench, corner)}: no figure {name}")
+        return figures[name]
+
+    def value(self, config, name, corner):
+        return self.entries(self.row(config, name))[corner]
+
+
+def read_pending(path):
+    pending = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.strip():
+                key, _, reason = line.strip().partition(" ")
+                if not reason.strip():
+                    raise MeasurementError(f"{path}: {key} has no reason")
+                pending[key] = reason.strip()
+    return pending
+
+
+def make_row(config, spec, configuration):
+    limits = [sense for sense in ("max", "min") if sense in spec]
+    if len(limits) != 1:
+        raise MeasurementError(f"row {spec['name']} has {len(limits)} limits, and this table takes one")
+    bench = spec["figure"].partition(".")[0]
+    if bench not in SOURCES:
+        raise MeasurementError(f"row {spec['name']}: bench {bench} has no source in this generator")
+    return Row(config=config, name=spec["name"], bench=bench, sense=limits[0],
+               limit=float(spec[limits[0]]), unit=spec.get("unit", ""), about=spec.get("about", spec["name"]),
+               corners=spec.get("corners") or [corner["name"] for corner in configuration["corners"]],
+               samples=spec.get("samples", 0), statistic=spec.get("statistic", ""), stretch=spec.get("stretch", False))
+
+
+# ----------------------------------------------------------------------------
+#  Operating conditions
+# ----------------------------------------------------------------------------
+
+def corners_block(run):
+    lines = ["The corners below are those of `signoff/lasquad.toml`. The first four are the locked corners of "
+             "the specification, the others the crossings of MOS against passive corners, and every row without "
+             "a corner list of its own is judged at all of them.", ""]
+    rows = []
+    for corner in run.configs["lasquad"]["corners"]:
+        passives = {corner.get("res", "typ"), corner.get("cap", "typ")}
+        rows.append([corner["name"], "locked" if corner["name"] in run.locked else "crossing", corner["process"],
+                     f"{corner['vdd']:.2f} V", f"{corner.get('params', {}).get('vdd_logic', corner['vdd']):.2f} V",
+                     f"{corner['temp']} C", " and ".join(sorted(passives))])
+    return lines + table(["Corner", "Kind", "Process", "vdd", "vdd_logic", "Temperature", "Passives"],
+                         rows, "lllrrrl")
+
+
+# ----------------------------------------------------------------------------
+#  Electrical characteristics
+# ----------------------------------------------------------------------------
+
+def summary_rows(run, rows):
+    lines = []
+    for row in rows:
+        where, value = run.worst(row)
+        lines.append([row.name, row.about, limit_text(row), shown(value, row.unit), where, SOURCES[row.bench],
+                      row.config, run.status(row)])
+    return lines
+
+
+def summary_block(run):
+    rows = run.rows["lasquad"] + run.rows["bit180_slice"]
+    verdicts = [run.reports[name]["verdict"] for name in CONFIGS]
+    lines = ["The table below holds every row of the specification with the worst figure over its corners or "
+             f"samples. `signoff run signoff/lasquad.toml` ended in SIGNOFF {verdicts[0]} and `signoff run "
+             f"signoff/bit180_slice.toml` in SIGNOFF {verdicts[1]}. Run names the configuration, Source the "
+             "netlist (section 4.1), and Status is the verdict of that run.", ""]
+    return lines + table(["Row", "Description", "Limit", "Worst", "At", "Source", "Run", "Status"],
+                         summary_rows(run, rows), "llrrllll")
+
+
+def corner_rows(run):
+    every = run.corners()
+    return [row for row in run.rows["lasquad"] if not row.samples and row.corners == every]
+
+
+def by_corner_block(run):
+    rows = corner_rows(run)
+    lines = ["The table below holds every row that is judged at all corners, by corner, from "
+             "`signoff run signoff/lasquad.toml`. Columns are named by row as in section 4.2.", ""]
+    cells = []
+    for corner in run.corners():
+        cells.append([corner] + [run.value("lasquad", row.name, corner) for row in rows])
+    header = ["Corner"] + [with_unit(row.name, f"({row.unit})" if row.unit else "") for row in rows]
+    body = [[line[0]] + [fmt(value, row.unit) for value, row in zip(line[1:], rows)] for line in cells]
+    lines += table(header, body, "l" + "r" * len(rows))
+    return lines + pending_note([value for line in cells for value in line[1:]])
+
+
+def words_block(run):
+    folder = run.path("lasquad", "spec", "sparams", "tt")
+    lines = ["The table below holds every word at tt across the band, reduced by the measurement package from the "
+             "Touchstone files of the sparams bench of `signoff run signoff/lasquad.toml` (source chain).", ""]
+    states = read_states(folder, "state_{:04b}.s2p", STATES, band_grid())
+    errors = sparams.state_phase_errors(states)
+    centre = sparams.centre_index(states[0], CENTRE_HZ)
+    rows = []
+    for word, network in enumerate(states):
+        band_error = errors[word][abs(errors[word]).argmax()]
+        figures = [word * LSB_DEG - errors[word, centre], errors[word, centre], band_error,
+                   -sparams.s21_db(network)[centre], sparams.return_loss_db(network).min()]
+        figures = [round(float(value), 2) + 0.0 for value in figures]
+        rows.append([f"{word:04b}", f"{word * LSB_DEG:.1f}", f"{figures[0]:.2f}", f"{figures[1]:+.2f}",
+                     f"{figures[2]:+.2f}", f"{figures[3]:.2f}", f"{figures[4]:.2f}"])
+    header = ["Word", "Ideal lag (deg)", "Lag at 12.2 GHz (deg)", "Error at 12.2 GHz (deg)",
+              "Worst error in band (deg)", "Loss at 12.2 GHz (dB)", "Return loss, worst in band (dB)"]
+    return lines + table(header, rows, "lrrrrrr")
+
+
+def open_block(run):
+    if not run.pending:
+        return ["Nothing stands in signoff/pending."]
+    lines = ["The table below lists every item that stands in signoff/pending, with its reason.", ""]
+    return lines + table(["Item", "Reason"], [[f"`{key}`", reason] for key, reason in run.pending.items()])
+
+
+# ----------------------------------------------------------------------------
+#  Error budget across the bits
+# ----------------------------------------------------------------------------
+
+def model_grid(run, name):
+    """{corner: {bit: value}} of one per-bit figure of the model bench."""
+    return {corner: {bit: run.log_figure("model", corner, f"{bit}_{name}") for bit in BITS} for corner in run.corners()}
+
+
+def all_not_built(cells):
+    cells = list(cells)
+    return cells and all(isinstance(cell, NotBuilt) for cell in cells)
+
+
+def budget_block(run):
+    grids = {name: model_grid(run, name) for name, _, _, _ in MODEL_FIGURES}
+    cells = [value for grid in grids.values() for line in grid.values() for value in line.values()]
+    if all_not_built(cells):
+        return not_built_text(cells[0].reason)
+    lines = ["The table below holds each bit's worst figure over the corners against its share of the error "
+             "budget. The figures come from the block runs of the model bench of `signoff run "
+             "signoff/lasquad.toml`, each bit alone with its driver at the corner, with `bit180_core` and `drv` "
+             "extracted as in the chain. The return-loss share is set from the chain at each corner, so the "
+             "chain's worst return loss stands beside it.", ""]
+    rows = []
+    for bit in reversed(BITS):
+        for name, title, sense, unit in MODEL_FIGURES:
+            measured = {corner: line[bit] for corner, line in grids[name].items() if not isinstance(line[bit], NotBuilt)}
+            corner, value = worst(measured, sense) if measured else ("", NotBuilt(""))
+            share = BIT_SHARES[bit].get(name)
+            rows.append([f"{BIT_DEGREES[bit]:g}", title, "from the chain" if share is None else f"{share:g} {unit}",
+                         with_unit(fmt(value, unit, signed=sense == "magnitude"), unit), corner])
+    chain = run.row("lasquad", "return_loss")
+    corner, value = run.worst(chain)
+    rows.append(["chain", "Return loss", limit_text(chain), shown(value, chain.unit), corner])
+    lines += table(["Bit (deg)", "Figure", "Share", "Worst", "At"], rows, "lllrl")
+    return lines + pending_note(cells)
+
+
+def budget_corners_block(run):
+    lines = []
+    titles = {"phase_error_deg": "signed worst phase-shift error across the band (deg)",
+              "loss_difference_db": "worst HP/LP loss difference across the band (dB)",
+              "mean_loss_db": "mean loss of the two states (dB)",
+              "return_loss_db": "worst return loss of either state and port across the band (dB)"}
+    for name, _, sense, unit in MODEL_FIGURES:
+        grid = model_grid(run, name)
+        cells = [value for line in grid.values() for value in line.values()]
+        if all_not_built(cells):
+            return not_built_text(cells[0].reason)
+        chain_row, chain_title = CHAIN_COLUMNS[name]
+        lines += [f"The table below holds each bit's {titles[name]} by corner from the model bench, with the "
+                  f"{chain_title} of the sparams bench ({chain_row}) at the same corner.", ""]
+        rows = []
+        for corner, line in grid.items():
+            rows.append([corner] + [fmt(line[bit], unit, signed=sense == "magnitude") for bit in BITS]
+                        + [fmt(run.value("lasquad", chain_row, corner), run.row("lasquad", chain_row).unit)])
+        lines += table(["Corner"] + BITS + [chain_row], rows, "lrrrrr") + pending_note(cells) + [""]
+    return lines[:-1]
+
+
+# ----------------------------------------------------------------------------
+#  Mismatch, switching and linearity
+# ----------------------------------------------------------------------------
+
+def mismatch_block(run):
+    lines = ["The table below holds every mismatch row, each from fixed seeds at tt. A row without a statistic "
+             "must hold in every sample, so its worst and least samples are given.", ""]
+    rows = []
+    for config in CONFIGS:
+        for row in run.rows[config]:
+            if not row.samples:
+                continue
+            entries = run.entries(row)
+            first = next(iter(entries.values()))
+            if isinstance(first, NotBuilt):
+                figure, least = fmt(first), ""
+            elif row.statistic:
+                figure, least = shown(first, row.unit), ""
+            else:
+                where, value = worst(entries, row.sense)
+                low_where, low = worst(entries, "min" if row.sense == "max" else "max")
+                figure, least = f"{shown(value, row.unit)} ({where})", f"{shown(low, row.unit)} ({low_where})"
+            rows.append([row.name, row.config, SOURCES[row.bench], str(row.samples),
+                         row.statistic or "every sample", figure, least, limit_text(row)])
+    return lines + table(["Row", "Run", "Source", "Samples", "Statistic", "Figure", "Least", "Limit"],
+                         rows, "lllrlrrr")
+
+
+def switching_block(run):
+    names = ["transition_error_deg"] + [f"{bit}_tau_ns" for bit in BITS]
+    grid = {corner: [run.log_figure("model", corner, name) for name in names] for corner in run.corners()}
+    cells = [value for line in grid.values() for value in line]
+    if all_not_built(cells):
+        return not_built_text(cells[0].reason)
+    lines = ["The table below holds, by corner, the phase error that the model prints for its timed state "
+             "change (transition_error_deg) and the gate time constant that it takes for each bit from the "
+             "block transient, from the model bench of `signoff run signoff/lasquad.toml` (source model).", ""]
+    header = ["Corner", "Transition error (deg)"] + [f"{bit} tau (ns)" for bit in BITS]
+    units = ["deg"] + ["ns"] * len(BITS)
+    body = [[corner] + [fmt(value, unit) for value, unit in zip(line, units)] for corner, line in grid.items()]
+    lines += table(header, body, "lrrrrr")
+    return lines + pending_note(cells)
+
+
+def linearity_block(run):
+    figures = run.log_figures("p1db", "tt")
+    if isinstance(figures, NotBuilt):
+        return not_built_text(figures.reason)
+    path = run.path("lasquad", "spec", "p1db", "tt", "post.log")
+    compression, swings = [], []
+    with open(path) as handle:
+        for line_number, line in enumerate(handle, start=1):
+            text = line.rstrip("\n")
+            if P1DB_LINE.fullmatch(text):
+                compression.append(P1DB_LINE.fullmatch(text).groups())
+            elif SWING_LINE.fullmatch(text):
+                swings.append(SWING_LINE.fullmatch(text).groups())
+            elif " = " not in text:
+                raise MeasurementError(f"{path}:{line_number}: unexpected line '{text}'")
+    if not compression or not swings:
+        raise MeasurementError(f"{path}: {len(compression)} compression and {len(swings)} swing lines")
+    lines = ["The table below holds the input 1 dB compression point of each word swept, from the 12.2 GHz "
+             "transient power sweep of the p1db bench at tt in `signoff run signoff/lasquad.toml` (source chain).", ""]
+    lines += table(["Word", "Input P1dB (dBm)"], [[word, f"{float(value):+.2f}"] for word, value in compression], "lr")
+    power, word = swings[0][1], swings[0][2]
+    lines += ["", f"The table below holds the drain-source swing of every switch that is off in word {word}, over the "
+              f"last nanosecond of the same bench at {power} dBm input.", ""]
+    rows = [[f"`{name}`", f"{float(low):+.3f}", f"{float(high):+.3f}"] for name, _, _, low, high in swings]
+    return lines + table(["Switch", "Vds least (V)", "Vds greatest (V)"], rows, "lrr")
+
+
+# ----------------------------------------------------------------------------
+#  Control register and layout
+# ----------------------------------------------------------------------------
+
+def register_block(run):
+    lines = ["The table below holds the rows of the control register from the ctrl and flow benches of "
+             "`signoff run signoff/lasquad.toml`. Neither bench has a process corner, so each row is given once.", ""]
+    rows = [row for row in run.rows["lasquad"] if row.bench in LOGIC_BENCHES]
+    return lines + table(["Row", "Description", "Limit", "Value", "At", "Source", "Run", "Status"],
+                         summary_rows(run, rows), "llrrllll")
+
+
+def read_sizes(path):
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing {path}: run make layout")
+    sizes = {}
+    with open(path) as handle:
+        for line_number, line in enumerate(handle, start=1):
+            match = SIZE_LINE.fullmatch(line.rstrip("\n"))
+            if not match:
+                raise MeasurementError(f"{path}:{line_number}: unexpected line '{line.rstrip()}'")
+            sizes[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    return sizes
+
+
+def slice_block(run):
+    report = run.reports["bit180_slice"]
+    sizes = read_sizes(os.path.join(run.build, "layout", "size.txt"))
+    checks = report["checks"]
+    lines = [f"The table below holds the drawn cells of the slice. Width and height are those of the layout drawn "
+             f"by `make layout`, and the checks come from `signoff run signoff/bit180_slice.toml`, which ended in "
+             f"SIGNOFF {report['verdict']} (source slice).", ""]
+    rows = []
+    for cell in sorted(sizes, key=lambda name: name != "bit180_core"):
+        verdicts = {}
+        for check in ("drc", "lvs", "pex"):
+            items = [item for item in checks[check]["items"] if item["name"] == cell]
+            if len(items) != 1:
+                raise MeasurementError(f"{run.path('bit180_slice', 'report.json')}: no {check} item for {cell}")
+            verdicts[check] = items[0]
+        width, height = sizes[cell]
+        area = report["figures"].get(f"{cell}.area_um2")
+        wiring = report["figures"].get(f"{cell}.wiring_fF")
+        if area is None or wiring is None:
+            raise MeasurementError(f"{run.path('bit180_slice', 'report.json')}: no area or wiring figure of {cell}")
+        rows.append([f"`{cell}`", f"{width:.2f}", f"{height:.2f}", f"{area:.0f}",
+                     f"{verdicts['drc']['status']}, {verdicts['drc']['text']}",
+                     f"{verdicts['lvs']['status']}, {verdicts['lvs']['text']}", f"{wiring:.1f}"])
+    return lines + table(["Cell", "Width (um)", "Height (um)", "Area (um2)", "DRC", "LVS", "Wiring (fF)"],
+                         rows, "lrrrllr")
+
+
+def sensitivity_block(run):
+    path = os.path.join(run.build, "signoff", "lasquad.sim.sensitivity", "spec", "sensitivity", "tt", "command.log")
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing {path}: run make sensitivity")
+    rows = []
+    with open(path) as handle:
+        for line_number, line in enumerate(handle, start=1):
+            text = line.rstrip("\n")
+            match = SENSITIVITY_LINE.fullmatch(text)
+            if match:
+                bit, node, change, shift = match.groups()
+                # nodes of the extracted core that carry no device terminal read zero
+                if not (node.startswith("net_") and abs(float(shift)) < 0.0005):
+                    rows.append([bit, node, change, shift])
+            elif " = " not in text:
+                raise MeasurementError(f"{path}:{line_number}: unexpected line '{text}'")
+    read_figures(path)
+    missing = [bit for bit in BITS if bit not in {row[0] for row in rows}]
+    if missing:
+        raise MeasurementError(f"{path}: no line of {', '.join(missing)}")
+    lines = ["The table below holds the change of each bit's shift at 12.2 GHz for 2 fF added to one core node, "
+             "and for every ground estimate of the wrapper at 1.5 times, from `make sensitivity` at tt. Nodes of "
+             "the extracted core that carry no device terminal read 0.000 degree and are left out.", ""]
+    return lines + table(["Bit", "Node or estimate", "Change", "Shift (deg)"], rows, "lllr")
+
+
+# ----------------------------------------------------------------------------
+#  README
+# ----------------------------------------------------------------------------
+
+def headline_block(run):
+    rows = [row for row in run.rows["lasquad"] if row.bench not in LOGIC_BENCHES]
+    lines = ["The table below holds the worst figure of each row over its corners or samples, from "
+             f"`signoff run signoff/lasquad.toml`, which ended in SIGNOFF {run.reports['lasquad']['verdict']}. "
+             "Source chain is the schematic with `bit180_core` and `drv` extracted from their layout, slice the "
+             "extracted 180 degree bit and driver alone, and model the real-number model against the chain.", ""]
+    body = [[line[1], line[2], line[3], line[4], line[5], line[7]] for line in summary_rows(run, rows)]
+    return lines + table(["Row", "Limit", "Worst", "At", "Source", "Status"], body, "lrrlll")
+
+
+BLOCKS = {"corners": corners_block, "summary": summary_block, "by_corner": by_corner_block,
+          "words": words_block, "open": open_block, "budget": budget_block,
+          "budget_corners": budget_corners_block, "mismatch": mismatch_block, "switching": switching_block,
+          "linearity": linearity_block, "register": register_block, "slice": slice_block,
+          "sensitivity": sensitivity_block, "headline": headline_block}
+
+
+# ----------------------------------------------------------------------------
+#  Writing
+# ----------------------------------------------------------------------------
+
+def generate(build, pending, root=ROOT):
+    run = Run(build, pending, root)
+    return {name: "\n".join(block(run)) for name, block in BLOCKS.items()}
+
+
+def fill(text, blocks, name="text"):
+    """Replace the body of every generated marker pair of text with its block."""
+    found = MARKER.findall(text)
+    unknown = [block for block in found if block not in blocks]
+    if unknown:
+        raise MeasurementError(f"{name}: no generator for block {', '.join(unknown)}")
+    if text.count("<!-- generated:") != len(found) or text.count("<!-- end generated -->") != len(found):
+        raise MeasurementError(f"{name}: a generated marker has no partner")
+    return MARKER.sub(lambda match: f"<!-- generated: {match.group(1)} -->\n{blocks[match.group(1)]}\n"
+                      "<!-- end generated -->", text), found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="make_datasheet")
+    parser.add_argument("--build", default=os.path.join(ROOT, "build"))
+    parser.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
+    arguments = parser.parse_args(argv)
+    try:
+        blocks = generate(arguments.build, arguments.pending)
+        texts = {}
+        used = set()
+        for output in OUTPUTS:
+            with open(os.path.join(ROOT, output)) as handle:
+                texts[output], found = fill(handle.read(), blocks, output)
+            used.update(found)
+        unused = sorted(set(blocks) - used)
+        if unused:
+            raise MeasurementError(f"no marker for block {', '.join(unused)}")
+    except KeyError as error:
+        print(f"make_datasheet: a run's report.json has no entry {error}", file=sys.stderr)
+        return 1
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"make_datasheet: {error}", file=sys.stderr)
+        return 1
+    for output, text in texts.items():
+        with open(os.path.join(ROOT, output), "w") as handle:
+            handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

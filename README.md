@@ -1,3 +1,4 @@
+<!-- The results table of section 2 is written by doc/make_datasheet.py (make datasheet); the rest is written by hand. -->
 # Lasquad
 
 Lasquad is a 4-bit passive phase shifter IP for the 11.7 to 12.7 GHz receive channel of an imaging radar, in the IHP SG13G2 open PDK. Four embedded-switch high-pass/low-pass bits (22.5, 45, 90 and 180 degrees) are cascaded between two 50 ohm ports. In every bit the off-state capacitance of the sg13_lv nMOS switches is a filter element, not a parasitic. A CMOS driver slice per bit sets each switch gate through its own 2.5 kohm rppd resistor, and the 4-bit control word is a pin. Inductors are lumped models with a Q of 15 at 12.2 GHz, kept outside the drawn cores.
@@ -27,55 +28,37 @@ Each inductor is a lumped pi model with a Q of 15 at 12.2 GHz and the winding ca
 
 ## 2. Results
 
-The chain is judged at the four locked corners and at eight crossings of MOS against MIM corners, which are corners of signoff/lasquad.toml, so every row holds at all twelve.
+The chain is judged at the four locked corners and at eight crossings of MOS against MIM corners, which are corners of signoff/lasquad.toml, so every row holds at all twelve (doc/datasheet.md, section 3). The first cut failed the state and return-loss rows at ff_wcs_cold_low and the return-loss row at ff_wcs_cold_high, and came within 1 degree or 1 dB of a limit at the others. All eight crossings are kept.
 
-| Crossing | Process | vdd | Temperature | Passives |
-|---|---|---|---|---|
-| ff_wcs_cold_low | ff | 1.08 V | -40 C | wcs |
-| ff_wcs_cold_high | ff | 1.32 V | -40 C | wcs |
-| fs_wcs_cold_low | fs | 1.08 V | -40 C | wcs |
-| ff_wcs_hot_low | ff | 1.08 V | 105 C | wcs |
-| ss_bcs_hot_low | ss | 1.08 V | 105 C | bcs |
-| ss_bcs_cold_low | ss | 1.08 V | -40 C | bcs |
-| ss_bcs_typ | ss | 1.20 V | 27 C | bcs |
-| ff_hot_low | ff | 1.08 V | 105 C | bcs |
+<!-- generated: headline -->
+The table below holds the worst figure of each row over its corners or samples, from `signoff run signoff/lasquad.toml`, which ended in SIGNOFF OPEN. Source chain is the schematic with `bit180_core` and `drv` extracted from their layout, slice the extracted 180 degree bit and driver alone, and model the real-number model against the chain.
 
-The first cut failed the state and return-loss rows at ff_wcs_cold_low and the return-loss row at ff_wcs_cold_high, and came within 1 degree or 1 dB of a limit at the others. All eight are kept.
+| Row                                                                             |         Limit |     Worst | At                      | Source | Status                                                               |
+|---------------------------------------------------------------------------------|--------------:|----------:|-------------------------|--------|----------------------------------------------------------------------|
+| Worst state error at 12.2 GHz, 16 states, typical corner                        | max 11.25 deg |  1.18 deg | tt                      | chain  | met                                                                  |
+| Worst state error at 12.2 GHz, 16 states                                        | max 11.25 deg |  4.82 deg | ss_bcs_hot_low          | chain  | met                                                                  |
+| RMS phase error, 16 states, 11.7 to 12.7 GHz                                    |    max 10 deg |  4.01 deg | ff_cold                 | chain  | met                                                                  |
+| RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                |      max 1 dB |   0.41 dB | ff_hot_low              | chain  | met                                                                  |
+| Mean insertion loss over 16 states at 12.2 GHz                                  |     max 15 dB |   7.35 dB | ss_bcs_hot_low          | chain  | met                                                                  |
+| Input and output return loss, 16 states, 11.7 to 12.7 GHz                       |     min 10 dB |  11.40 dB | ff_cold                 | chain  | met                                                                  |
+| Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                 |   max 1.5 deg | 0.040 deg | tt, sigma of 30 samples | slice  | met                                                                  |
+| Phase distance from final value 20 ns after a control-word edge                 |     max 5 deg |  1.55 deg | ss_hot                  | chain  | met                                                                  |
+| Static driver supply current, worst state                                       |      max 1 uA |  0.033 uA | tt                      | chain  | met                                                                  |
+| Model against transistors, phase of S21 at 12.2 GHz, worst state                |     max 2 deg | not built |                         | model  | not yet built: the real-number model and its bench are not built yet |
+| Model against transistors, magnitude of S21 at 12.2 GHz, worst state            |    max 0.3 dB | not built |                         | model  | not yet built: the real-number model and its bench are not built yet |
+| Input 1 dB compression from transient, worst state                              |     min 8 dBm |  6.21 dBm | tt                      | chain  | missed (stretch)                                                     |
+| RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                    |     max 6 deg |  1.50 deg | tt                      | chain  | met (stretch)                                                        |
+| Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain    | max 11.25 deg |  1.32 deg | tt sample 17            | chain  | met                                                                  |
+| Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples |   max 1.5 deg | 0.065 deg | tt, sigma of 20 samples | chain  | met (stretch)                                                        |
+<!-- end generated -->
 
-The table below holds the worst figure over the twelve corners from one run of `signoff run signoff/lasquad.toml`, with `bit180_core` and `drv` extracted from their layout and the other bits on their schematic. The sign-off tool labels these figures "on the schematic", because part of the chain stays schematic; its notes list the extracted cells. The 180 degree slice alone is judged by `signoff run signoff/bit180_slice.toml` (DRC, LVS and extraction of both cells, and the extracted bit's mismatch), which ends in SIGNOFF PASS. Every figure by corner is in doc/results.rst.
+The 180 degree slice alone is judged by `signoff run signoff/bit180_slice.toml` (DRC, LVS and extraction of both cells, and the extracted bit's mismatch). doc/datasheet.md holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register and the drawn slice.
 
-| Row | Limit | Worst | Corner |
-|---|---|---|---|
-| Worst state error at 12.2 GHz, tt | 11.25 deg max | 1.18 deg | tt |
-| Worst state error at 12.2 GHz | 11.25 deg max | 4.82 deg | ss_bcs_hot_low |
-| Worst state error, 20 mismatch samples of the chain | 11.25 deg max | 1.32 deg | tt |
-| RMS phase error, 11.7 to 12.7 GHz | 10 deg max | 4.01 deg | ff_cold |
-| RMS amplitude error, 11.7 to 12.7 GHz | 1.0 dB max | 0.41 dB | ff_hot_low |
-| Mean insertion loss at 12.2 GHz | 15 dB max | 7.35 dB | ss_bcs_hot_low |
-| Input and output return loss | 10 dB min | 11.40 dB | ff_cold |
-| Sigma of the extracted 180 degree bit's shift, 30 mismatch samples | 1.5 deg max | 0.040 deg | tt |
-| Phase distance from final value 20 ns after a word edge | 5 deg max | 1.55 deg | ss_hot |
-| Static driver supply current, worst word | 1 uA max | 0.033 uA | tt |
-| Sigma of word 1111's lag from word 0000, 20 samples, stretch | 1.5 deg max | 0.065 deg | tt |
-| Input P1dB, stretch | +8 dBm min | +6.21 dBm (missed) | tt |
-| RMS phase error at tt, stretch | 6 deg max | 1.50 deg | tt |
-
-The settling figure includes the offset of the 1 ps gear transient against the `.sp` of the same word, about 1.4 degrees, which the bench prints before every edge. The model, the control register and its flow are not built yet, so their rows stand in signoff/pending with every other open item.
-
-The design aims at 2 degrees of margin on the state and RMS phase rows and 1.5 dB on return loss at the worst corner. The phase rows keep 6.4 and 6.0 degrees. Return loss keeps 1.40 dB at ff_cold, 0.10 dB short of the aim, because the drawn 180 degree bit alone has 11.0 to 11.8 dB of return loss against 14.2 dB on its schematic (doc/design_failures.rst, section 4).
+The design aims at 2 degrees of margin on the state and RMS phase rows and 1.5 dB on return loss at the worst corner. Return loss is the thinnest row, because the drawn 180 degree bit alone has about 11 dB of return loss against 14.2 dB on its schematic (doc/design_failures.rst, section 4).
 
 ## 3. Bits and their shares
 
-Each bit is held to a share of the error budget at every corner and crossing across the band (`make bits`). The shares still missed are listed below and stand in signoff/pending. The chain rows of section 2 hold with them, because the bits' errors at 12.2 GHz and their signs at each corner do not add up to the worst case of the budget.
-
-| Bit | Share missed | Worst | Corner |
-|---|---|---|---|
-| 180 | phase-shift error 4.0 deg | 4.06 deg | ff_cold |
-| 45 | phase-shift error 1.5 deg | 1.82 deg | ff_wcs_cold_high |
-| 22.5 | phase-shift error 1.0 deg | 1.28 deg | ff_wcs_cold_high |
-| 22.5 | HP/LP loss difference 0.2 dB | 0.22 dB | ss_hot |
-
-Two rules of the plan are not kept by the 180 degree bit. Its shunt arms take 22 to 26 percent of their C' from MIM against 74 percent in its series arms, because the shunt switches' junctions and the inductor windings fill most of those C', and its series arm resonates at 16.4 GHz at wcs, on the limit. With alike MIM fractions and every arm above 16.4 GHz the best design found was 7.7 degrees off its share over the corners. Adding 2 fF to any core node moves a bit's shift by at most 0.67 degree, and half again every ground estimate by at most 0.72 degree (`make sensitivity`).
+Each bit is held to a share of the error budget at every corner and crossing across the band. doc/datasheet.md tables every bit against its share at every corner from the model bench (section 5), and `make bits` runs the bits alone while designing. The shares still missed stand in signoff/pending. The chain rows hold with them, because the bits' errors at 12.2 GHz and their signs at each corner do not add up to the worst case of the budget.
 
 ## 4. Use
 
@@ -87,11 +70,12 @@ The other targets are tools of the design work.
 |---|---|
 | `make bits` | Each bit alone with its driver at every corner and crossing (or `CORNER=name`), with its phase-shift error, return loss, loss difference and the chain cascade of the bit runs |
 | `make sensitivity` | The change of each bit's shift for 2 fF on one core node at a time and for half again its ground estimates |
-| `make layout` | build/layout/bit180_core.gds and drv.gds from their netlists |
+| `make layout` | build/layout/bit180_core.gds and drv.gds from their netlists, with their sizes in size.txt |
 | `make layout-plots` | The PNG views of the drawn cells in doc/plots |
-| `make plots` | The phase and loss plots in doc/plots from the tt sweep |
+| `make plots` | The phase and loss plots in doc/plots from a new tt sweep |
+| `make datasheet` | The tables of doc/datasheet.md and section 2, and the plots in doc/plots, from the runs in build/ (no simulation) |
 
-doc/results.rst is written by `python doc/make_tables.py` from the runs of `signoff run signoff/lasquad.toml`, `make bits` and `make sensitivity`.
+`make datasheet` reads the runs that `make check` and `make sensitivity` leave in build/ and rewrites the text between the "generated" markers of doc/datasheet.md and of this file with doc/make_datasheet.py. A figure that is missing fails it, unless its row stands in signoff/pending, in which case it is printed as not yet built.
 
 The project needs these tools on the machine:
 
@@ -114,9 +98,9 @@ The project needs these tools on the machine:
 | lasquad_measure/ | Measurement package that reduces Touchstone sets and transients to figures, the cascade, the sensitivity run and the winding estimate |
 | tests/ | pytest tests, their generated inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | The locked limits, the two configurations and the pending list |
-| doc/ | Design review table, design failures, results by corner and plots |
+| doc/ | Datasheet and its table generator, design review table, design failures and plots |
 
-The plots below come from `make plots` (tt) and `make layout-plots`, and are committed with their generators, lasquad_measure/plots.py and layout/picture.py.
+The plots below come from `make datasheet` (tt) and `make layout-plots`, and are committed with their generators, lasquad_measure/plots.py and layout/picture.py. doc/datasheet.md holds them with the model and budget plots.
 
 ![Relative phase of the 16 words](doc/plots/phase.png)
 ![Insertion and return loss of the 16 words](doc/plots/loss.png)

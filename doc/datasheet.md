@@ -1,0 +1,381 @@
+<!-- ==========================================================================
+     datasheet.md            Lasquad 4-bit phase shifter datasheet
+     ========================================================================== -->
+<!-- The text between each "generated" marker and its "end generated" marker
+     is written by doc/make_datasheet.py (make datasheet) from the run that its
+     first sentence names, and the plots by lasquad_measure/plots.py and
+     layout/picture.py. Everything else is written by hand. -->
+
+# Lasquad 4-bit phase shifter
+
+## 1. Description
+
+Lasquad is a 4-bit passive phase shifter for the 11.7 to 12.7 GHz receive channel of an imaging radar, in the IHP SG13G2 open PDK. Four switched bits of 22.5, 45, 90 and 180 degrees are cascaded between two 50 ohm ports. Each bit is a lumped network whose sg13_lv_nmos switches select a high-pass (reference) or a low-pass (shifted) state, and the off-state capacitance of every switch is counted as one of the network's capacitors rather than as a parasitic. A CMOS driver slice per bit (`drv`) sets each switch gate through its own 2.5 kohm rppd resistor. The inductors are lumped models with a Q of 15 at 12.2 GHz and the winding capacitance of a TopMetal2 spiral, and they are kept outside the drawn cells. Capacitors are cap_cmim and resistors rppd.
+
+Bit k is high-pass when b_k is 0 and low-pass when it is 1, so word 0000 is the reference state and word n ideally lags it by n x 22.5 degrees. The word register `lasquad_ctrl` latches the requested word on the rising edge of `load`, so that every channel of an array changes state on one edge. Phase error is taken against the ideal step from word 0000 and amplitude error against the mean over the 16 words, both with no trim.
+
+```
+                    word[3:0]   load   rst_n
+                        |        |       |
+                   +-------------------------+
+                   |      lasquad_ctrl       |--- vdd_logic
+                   +-------------------------+
+                      b2|      b0|      b3|      b1|
+                     [drv]    [drv]    [drv]    [drv]   --- vdd
+                     hp lp    hp lp    hp lp    hp lp
+ rfin ---[ bit90 ]---[ bit22 ]---[ bit180 ]---[ bit45 ]--- rfout
+```
+
+The bits are listed below in signal order from rfin. The order gives the highest return loss in the cascade of the bits' own runs over every corner.
+
+| Bit | Pin | Network | View in the chain |
+|---|---|---|---|
+| `bit90` | b2 | Bridged embedded pi with a fixed return inductor at each port | Schematic with estimated wire loads |
+| `bit22` | b0 | Loaded line with a switched tap arm at each end | Schematic with estimated wire loads |
+| `bit180` | b3 | Five-element embedded pi, two ±45 degree sections sharing the middle shunt | `bit180_core` and `drv` extracted from their layout |
+| `bit45` | b1 | Loaded line with a switched tap arm at each end | Schematic with estimated wire loads |
+
+## 2. Pins
+
+### 2.1 Macro lasquad
+
+The analog macro `lasquad` (spice/lasquad.spice) has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfin | inout | RF port 1, 50 ohm, returned to vss at DC inside the macro |
+| rfout | inout | RF port 2, as rfin |
+| b3, b2, b1, b0 | input | Control word, CMOS levels on vdd (b0 is the 22.5 degree bit, b3 the 180 degree bit) |
+| vdd | supply | Driver supply |
+| vss | supply | Ground and substrate |
+
+A neighbouring block that carries DC on its RF node must be AC-coupled to rfin or rfout.
+
+### 2.2 Register lasquad_ctrl
+
+The word register `lasquad_ctrl` has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| word[3:0] | input | Requested word |
+| load | input | The rising edge copies word to b |
+| rst_n | input | Asynchronous reset to word 0000, active low |
+| b[3:0] | output | To the b pins of the macro |
+| vdd_logic | supply | Logic supply, kept apart from vdd so that the register's leakage is not counted as driver current |
+
+## 3. Operating conditions
+
+The IP is specified over the conditions below.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---:|---:|---:|---|
+| vdd | 1.08 | 1.20 | 1.32 | V |
+| vdd_logic | 1.08 | 1.20 | 1.32 | V |
+| Temperature | -40 | 27 | 105 | C |
+| Frequency | 11.7 | 12.2 | 12.7 | GHz |
+| Port impedance | | 50 | | ohm |
+
+The MOS and passive corners of the PDK are independent, so the crossings of fast switches with slow MIMs, and the reverse, are judged beside the locked corners. The passive corners wcs and bcs move every MIM capacitance by +10 and -10 percent and every rppd resistance by about the same.
+
+<!-- generated: corners -->
+The corners below are those of `signoff/lasquad.toml`. The first four are the locked corners of the specification, the others the crossings of MOS against passive corners, and every row without a corner list of its own is judged at all of them.
+
+| Corner           | Kind     | Process |    vdd | vdd_logic | Temperature | Passives |
+|------------------|----------|---------|-------:|----------:|------------:|----------|
+| tt               | locked   | tt      | 1.20 V |    1.20 V |        27 C | typ      |
+| ss_cold          | locked   | ss      | 1.08 V |    1.08 V |       -40 C | wcs      |
+| ss_hot           | locked   | ss      | 1.08 V |    1.08 V |       105 C | wcs      |
+| ff_cold          | locked   | ff      | 1.32 V |    1.32 V |       -40 C | bcs      |
+| ff_wcs_cold_low  | crossing | ff      | 1.08 V |    1.08 V |       -40 C | wcs      |
+| ff_wcs_cold_high | crossing | ff      | 1.32 V |    1.32 V |       -40 C | wcs      |
+| fs_wcs_cold_low  | crossing | fs      | 1.08 V |    1.08 V |       -40 C | wcs      |
+| ff_wcs_hot_low   | crossing | ff      | 1.08 V |    1.08 V |       105 C | wcs      |
+| ss_bcs_hot_low   | crossing | ss      | 1.08 V |    1.08 V |       105 C | bcs      |
+| ss_bcs_cold_low  | crossing | ss      | 1.08 V |    1.08 V |       -40 C | bcs      |
+| ss_bcs_typ       | crossing | ss      | 1.20 V |    1.20 V |        27 C | bcs      |
+| ff_hot_low       | crossing | ff      | 1.08 V |    1.08 V |       105 C | bcs      |
+<!-- end generated -->
+
+## 4. Electrical characteristics
+
+### 4.1 Sources
+
+Every figure names the netlist that it comes from, as listed below.
+
+| Source | Netlist |
+|---|---|
+| chain | The whole macro on transistors. `bit22`, `bit45` and `bit90` are schematic with estimated wire loads, and `bit180_core` and `drv` are extracted from their layout (capacitance only). The sign-off tool labels these figures "schematic", because part of the chain stays schematic |
+| slice | The 180 degree bit wrapper with `bit180_core` and `drv` extracted from their layout, alone |
+| model | The real-number model, which cascades the bits' two-ports from block runs at the same corner, against the chain |
+| RTL | `lasquad_ctrl` under Verilator with the model, and its reset test under Icarus |
+| routed | `lasquad_ctrl` after the stock OpenROAD flow of the PDK |
+
+### 4.2 Summary
+
+<!-- generated: summary -->
+The table below holds every row of the specification with the worst figure over its corners or samples. `signoff run signoff/lasquad.toml` ended in SIGNOFF OPEN and `signoff run signoff/bit180_slice.toml` in SIGNOFF PASS. Run names the configuration, Source the netlist (section 4.1), and Status is the verdict of that run.
+
+| Row                 | Description                                                                     |         Limit |     Worst | At                      | Source | Run          | Status                                                                   |
+|---------------------|---------------------------------------------------------------------------------|--------------:|----------:|-------------------------|--------|--------------|--------------------------------------------------------------------------|
+| states_typical      | Worst state error at 12.2 GHz, 16 states, typical corner                        | max 11.25 deg |  1.18 deg | tt                      | chain  | lasquad      | met                                                                      |
+| states              | Worst state error at 12.2 GHz, 16 states                                        | max 11.25 deg |  4.82 deg | ss_bcs_hot_low          | chain  | lasquad      | met                                                                      |
+| phase_error         | RMS phase error, 16 states, 11.7 to 12.7 GHz                                    |    max 10 deg |  4.01 deg | ff_cold                 | chain  | lasquad      | met                                                                      |
+| amplitude_error     | RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                |      max 1 dB |   0.41 dB | ff_hot_low              | chain  | lasquad      | met                                                                      |
+| insertion_loss      | Mean insertion loss over 16 states at 12.2 GHz                                  |     max 15 dB |   7.35 dB | ss_bcs_hot_low          | chain  | lasquad      | met                                                                      |
+| return_loss         | Input and output return loss, 16 states, 11.7 to 12.7 GHz                       |     min 10 dB |  11.40 dB | ff_cold                 | chain  | lasquad      | met                                                                      |
+| bit180_spread       | Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                 |   max 1.5 deg | 0.040 deg | tt, sigma of 30 samples | slice  | lasquad      | met                                                                      |
+| settling            | Phase distance from final value 20 ns after a control-word edge                 |     max 5 deg |  1.55 deg | ss_hot                  | chain  | lasquad      | met                                                                      |
+| driver_current      | Static driver supply current, worst state                                       |      max 1 uA |  0.033 uA | tt                      | chain  | lasquad      | met                                                                      |
+| model_phase         | Model against transistors, phase of S21 at 12.2 GHz, worst state                |     max 2 deg | not built |                         | model  | lasquad      | not yet built: the real-number model and its bench are not built yet     |
+| model_gain          | Model against transistors, magnitude of S21 at 12.2 GHz, worst state            |    max 0.3 dB | not built |                         | model  | lasquad      | not yet built: the real-number model and its bench are not built yet     |
+| ctrl_bench          | Self-checking bench of the control register around the model                    |         max 0 | not built |                         | RTL    | lasquad      | not yet built: the control register and its bench are not built yet      |
+| ctrl_reset          | Unknown outputs after reset, Icarus                                             |         max 0 | not built |                         | RTL    | lasquad      | not yet built: the control register and its reset test are not built yet |
+| flow_violations     | Routing and DRC violations of the stock OpenROAD flow                           |         max 0 | not built |                         | routed | lasquad      | not yet built: the register's OpenROAD flow script is not built yet      |
+| flow_slack_slow     | Worst setup or hold slack, slow corner, 5 percent derate                        |      min 0 ns | not built |                         | routed | lasquad      | not yet built: the register's OpenROAD flow script is not built yet      |
+| flow_slack_fast     | Worst setup or hold slack, fast corner, 5 percent derate                        |      min 0 ns | not built |                         | routed | lasquad      | not yet built: the register's OpenROAD flow script is not built yet      |
+| p1db_stretch        | Input 1 dB compression from transient, worst state                              |     min 8 dBm |  6.21 dBm | tt                      | chain  | lasquad      | missed (stretch)                                                         |
+| phase_error_stretch | RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                    |     max 6 deg |  1.50 deg | tt                      | chain  | lasquad      | met (stretch)                                                            |
+| states_mismatch     | Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain    | max 11.25 deg |  1.32 deg | tt sample 17            | chain  | lasquad      | met                                                                      |
+| lag_1111_spread     | Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples |   max 1.5 deg | 0.065 deg | tt, sigma of 20 samples | chain  | lasquad      | met (stretch)                                                            |
+| bit180_spread       | Sigma of the extracted 180 degree bit's phase shift at 12.2 GHz, mismatch       |   max 1.5 deg | 0.040 deg | tt, sigma of 30 samples | slice  | bit180_slice | met                                                                      |
+<!-- end generated -->
+
+### 4.3 By corner
+
+<!-- generated: by_corner -->
+The table below holds every row that is judged at all corners, by corner, from `signoff run signoff/lasquad.toml`. Columns are named by row as in section 4.2.
+
+| Corner           | states (deg) | phase_error (deg) | amplitude_error (dB) | insertion_loss (dB) | return_loss (dB) | settling (deg) | model_phase (deg) | model_gain (dB) |
+|------------------|-------------:|------------------:|---------------------:|--------------------:|-----------------:|---------------:|------------------:|----------------:|
+| tt               |         1.18 |              1.50 |                 0.28 |                6.48 |            13.39 |           1.45 |         not built |       not built |
+| ss_cold          |         2.21 |              1.89 |                 0.28 |                6.77 |            14.13 |           1.46 |         not built |       not built |
+| ss_hot           |         4.43 |              3.55 |                 0.33 |                7.31 |            13.51 |           1.55 |         not built |       not built |
+| ff_cold          |         4.01 |              4.01 |                 0.30 |                6.20 |            11.40 |           1.38 |         not built |       not built |
+| ff_wcs_cold_low  |         2.95 |              3.28 |                 0.27 |                6.52 |            13.89 |           1.42 |         not built |       not built |
+| ff_wcs_cold_high |         3.45 |              3.83 |                 0.23 |                6.13 |            14.07 |           1.43 |         not built |       not built |
+| fs_wcs_cold_low  |         2.24 |              2.81 |                 0.26 |                6.55 |            13.98 |           1.43 |         not built |       not built |
+| ff_wcs_hot_low   |         2.58 |              2.06 |                 0.30 |                7.04 |            13.68 |           1.48 |         not built |       not built |
+| ss_bcs_hot_low   |         4.82 |              2.94 |                 0.40 |                7.35 |            12.37 |           1.50 |         not built |       not built |
+| ss_bcs_cold_low  |         2.47 |              1.99 |                 0.35 |                6.82 |            11.94 |           1.41 |         not built |       not built |
+| ss_bcs_typ       |         2.80 |              2.14 |                 0.32 |                6.64 |            11.99 |           1.45 |         not built |       not built |
+| ff_hot_low       |         2.11 |              1.82 |                 0.41 |                7.09 |            11.94 |           1.44 |         not built |       not built |
+
+Figures marked "not built" stand in signoff/pending: the real-number model and its bench are not built yet.
+<!-- end generated -->
+
+### 4.4 Words at tt
+
+<!-- generated: words -->
+The table below holds every word at tt across the band, reduced by the measurement package from the Touchstone files of the sparams bench of `signoff run signoff/lasquad.toml` (source chain).
+
+| Word | Ideal lag (deg) | Lag at 12.2 GHz (deg) | Error at 12.2 GHz (deg) | Worst error in band (deg) | Loss at 12.2 GHz (dB) | Return loss, worst in band (dB) |
+|------|----------------:|----------------------:|------------------------:|--------------------------:|----------------------:|--------------------------------:|
+| 0000 |             0.0 |                  0.00 |                   +0.00 |                     +0.00 |                  6.61 |                           14.23 |
+| 0001 |            22.5 |                 22.15 |                   +0.35 |                     +0.70 |                  6.60 |                           14.83 |
+| 0010 |            45.0 |                 45.20 |                   -0.20 |                     -0.27 |                  6.58 |                           15.47 |
+| 0011 |            67.5 |                 67.36 |                   +0.14 |                     +0.57 |                  6.56 |                           16.40 |
+| 0100 |            90.0 |                 88.82 |                   +1.18 |                     +1.19 |                  6.44 |                           16.12 |
+| 0101 |           112.5 |                111.72 |                   +0.78 |                     +1.11 |                  6.36 |                           16.05 |
+| 0110 |           135.0 |                133.97 |                   +1.03 |                     +1.04 |                  6.41 |                           15.92 |
+| 0111 |           157.5 |                156.85 |                   +0.65 |                     +0.96 |                  6.33 |                           16.13 |
+| 1000 |           180.0 |                180.22 |                   -0.22 |                     -2.41 |                  6.61 |                           13.39 |
+| 1001 |           202.5 |                202.39 |                   +0.11 |                     -1.83 |                  6.58 |                           13.99 |
+| 1010 |           225.0 |                225.49 |                   -0.49 |                     -2.54 |                  6.57 |                           15.55 |
+| 1011 |           247.5 |                247.67 |                   -0.17 |                     -1.95 |                  6.55 |                           16.33 |
+| 1100 |           270.0 |                269.19 |                   +0.81 |                     -1.61 |                  6.42 |                           15.20 |
+| 1101 |           292.5 |                292.11 |                   +0.39 |                     -1.40 |                  6.36 |                           15.50 |
+| 1110 |           315.0 |                314.41 |                   +0.59 |                     -1.75 |                  6.40 |                           16.65 |
+| 1111 |           337.5 |                337.31 |                   +0.19 |                     -1.54 |                  6.33 |                           17.65 |
+<!-- end generated -->
+
+The plots below show the 16 words at tt across the band. They are made by `make datasheet` from the same Touchstone files, and each title names its run.
+
+![Relative phase of the 16 words](plots/phase.png)
+![Insertion and return loss of the 16 words](plots/loss.png)
+
+### 4.5 Model against the chain
+
+The plot below compares S21 of the model with that of the chain for the 16 words at tt across the band, with the limits of the rows model_phase and model_gain at 12.2 GHz. It is made by `make datasheet` from model_vs_chain.txt of the model bench of `signoff run signoff/lasquad.toml`, and its title names the run.
+
+![Model against the chain at tt](plots/model.png)
+
+### 4.6 Open items
+
+<!-- generated: open -->
+The table below lists every item that stands in signoff/pending, with its reason.
+
+| Item                           | Reason                                                                                                                                                                                            |
+|--------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `lasquad:spec:model_phase`     | the real-number model and its bench are not built yet                                                                                                                                             |
+| `lasquad:spec:model_gain`      | the real-number model and its bench are not built yet                                                                                                                                             |
+| `lasquad:spec:ctrl_bench`      | the control register and its bench are not built yet                                                                                                                                              |
+| `lasquad:spec:ctrl_reset`      | the control register and its reset test are not built yet                                                                                                                                         |
+| `lasquad:spec:flow_violations` | the register's OpenROAD flow script is not built yet                                                                                                                                              |
+| `lasquad:spec:flow_slack_slow` | the register's OpenROAD flow script is not built yet                                                                                                                                              |
+| `lasquad:spec:flow_slack_fast` | the register's OpenROAD flow script is not built yet                                                                                                                                              |
+| `lasquad_model`                | real-number SystemVerilog model of the chain not built yet                                                                                                                                        |
+| `lasquad_ctrl`                 | word register in SystemVerilog not built yet                                                                                                                                                      |
+| `fault_swapped_hp_lp`          | planted swap of an hp/lp pair waits for the model rows                                                                                                                                            |
+| `fault_register_reset`         | planted wrong reset value waits for the register                                                                                                                                                  |
+| `p1db_stretch`                 | stretch row missed at +6.21 dBm against +8 dBm at tt (signoff run signoff/lasquad.toml), the switch junctions at 0 V clamp the RF nodes and a biased RF path waits until the specification is met |
+| `bits:budget:bit45_phase`      | 1.82 deg at ff_wcs_cold_high and ss_bcs_hot_low against its 1.5 deg share (make bits), the switch corner moves the shift by -1.4 to +1.1 deg                                                      |
+| `bits:budget:bit22_phase`      | 1.28 deg at ff_wcs_cold_high and ss_bcs_hot_low against its 1.0 deg share (make bits), the switch corner moves the shift by -0.7 to +0.5 deg                                                      |
+| `bits:budget:bit22_loss`       | 0.22 dB HP/LP difference at ss_hot against its 0.2 dB share (make bits), a smaller switch trades it for phase error                                                                               |
+| `bits:budget:bit180_phase`     | 4.06 deg at ff_cold against its 4.0 deg share on the extracted core (make bits), the switch and MIM corners move its shift by -3.7 to +4.1 deg                                                    |
+<!-- end generated -->
+
+## 5. Error budget across the bits
+
+Bit errors add per state. Each bit is given a share of the phase error, of the loss difference between its two states and of the mean loss, so that with every share of one sign word 1111 carries 9.0 degrees against the 11.25 degree state limit and the RMS phase error over the 15 shifted words is 5.3 degrees. The remaining 2.25 degrees are left for interaction between the bits and for extraction. Return loss is not split. Reflections that line up through the low-loss bits add up, so that 15 dB per bit would leave the chain near 8.1 dB, and each bit's return loss is therefore judged through the cascade at every corner.
+
+<!-- generated: budget -->
+This part is not built yet, so the table is left out (signoff/pending: the real-number model and its bench are not built yet).
+<!-- end generated -->
+
+<!-- generated: budget_corners -->
+This part is not built yet, so the table is left out (signoff/pending: the real-number model and its bench are not built yet).
+<!-- end generated -->
+
+The plot below shows the worst figure of each bit over the corners against its share. It is made by `make datasheet` from the model bench of `signoff run signoff/lasquad.toml`, and its title names the run.
+
+![Error budget per bit](plots/budget.png)
+
+A share that a bit misses stands in signoff/pending (section 4.6). The chain rows hold with those errors, because the bits' errors at each corner do not all take one sign. Two rules of the architecture are not kept by the 180 degree bit. Its shunt arms take 22 to 26 percent of their C' from MIM against 74 percent in its series arms, because the junctions of the shunt switches and the inductor windings fill most of those C', and its series arm resonates at 16.4 GHz at wcs, on the limit. With alike MIM fractions and every arm above 16.4 GHz, the best design found was 7.7 degrees off its share over the corners (doc/design_failures.rst, section 3.3).
+
+## 6. Mismatch
+
+Mismatch uses the mismatch sections of the PDK with fixed seeds at tt. Every switch is one device with several fingers and every paired capacitor a separate instance, because copies made with m share one mismatch draw.
+
+<!-- generated: mismatch -->
+The table below holds every mismatch row, each from fixed seeds at tt. A row without a statistic must hold in every sample, so its worst and least samples are given.
+
+| Row             | Run          | Source | Samples | Statistic    |                  Figure |                   Least |         Limit |
+|-----------------|--------------|--------|--------:|--------------|------------------------:|------------------------:|--------------:|
+| bit180_spread   | lasquad      | slice  |      30 | sigma        |               0.040 deg |                         |   max 1.5 deg |
+| states_mismatch | lasquad      | chain  |      20 | every sample | 1.32 deg (tt sample 17) | 1.01 deg (tt sample 11) | max 11.25 deg |
+| lag_1111_spread | lasquad      | chain  |      20 | sigma        |               0.065 deg |                         |   max 1.5 deg |
+| bit180_spread   | bit180_slice | slice  |      30 | sigma        |               0.040 deg |                         |   max 1.5 deg |
+<!-- end generated -->
+
+## 7. Switching
+
+A word edge reaches each switch gate through `drv` and the 2.5 kohm rppd, whose time constant with the gate capacitance is held to 4 ns per switch at ss_hot, so that 20 ns is five time constants. The settle bench runs a 12.2 GHz transient through the edges 0111 to 1000 and back, 0111 to 0000, 0000 to 1111 and 1111 to 0000, driven by word sources of 50 ohm with 100 ps edges. It measures the phase in windows of 10 cycles and prints the largest distance from the phase of the target word's `.sp`, 20 ns after an edge. That figure includes the offset of the 1 ps gear transient against the `.sp` of the same word, which the bench prints before every edge (doc/design_failures.rst, section 2.2). The settling figure of every corner is in section 4.3.
+
+<!-- generated: switching -->
+This part is not built yet, so the table is left out (signoff/pending: the real-number model and its bench are not built yet).
+<!-- end generated -->
+
+## 8. Linearity
+
+Compression is taken from a 12.2 GHz transient power sweep from -10 to +20 dBm in 2 dB steps, in words 0000 and 1111, through 50 ohm. The drain and source junctions of the switches sit at 0 V and clamp the RF nodes, so the stretch row of +8 dBm is missed in word 1111. Reaching it needs the RF nodes biased above 0 V behind DC blocks, which is left until every binding row is met.
+
+<!-- generated: linearity -->
+The table below holds the input 1 dB compression point of each word swept, from the 12.2 GHz transient power sweep of the p1db bench at tt in `signoff run signoff/lasquad.toml` (source chain).
+
+| Word | Input P1dB (dBm) |
+|------|-----------------:|
+| 0000 |            +8.37 |
+| 1111 |            +6.21 |
+
+The table below holds the drain-source swing of every switch that is off in word 1111, over the last nanosecond of the same bench at +4 dBm input.
+
+| Switch               | Vds least (V) | Vds greatest (V) |
+|----------------------|--------------:|-----------------:|
+| `xbit90.xcore.xmp1`  |        -0.820 |           +0.819 |
+| `xbit90.xcore.xmp2`  |        -0.813 |           +0.807 |
+| `xbit22.xcore.xm1`   |        -0.564 |           +0.572 |
+| `xbit22.xcore.xm2`   |        -0.423 |           +0.411 |
+| `xbit180.xcore.xme1` |        -0.563 |           +0.621 |
+| `xbit180.xcore.xme2` |        -0.485 |           +0.510 |
+| `xbit180.xcore.xmm1` |        -0.499 |           +0.553 |
+| `xbit180.xcore.xmm2` |        -0.499 |           +0.553 |
+| `xbit45.xcore.xm1`   |        -0.319 |           +0.301 |
+| `xbit45.xcore.xm2`   |        -0.337 |           +0.322 |
+<!-- end generated -->
+
+## 9. Control register
+
+`lasquad_ctrl` holds one register, listed below.
+
+| Register | Width | Reset | Loaded |
+|---|---:|---|---|
+| b | 4 | 0000 while rst_n is low | From word on the rising edge of load |
+
+The ctrl bench is a self-checking Verilator bench around the register and the model, and its reset test runs in Icarus and fails on any unknown output. The flow bench takes the register through the stock OpenROAD flow of the PDK by one script and times it at the slow and fast corners with a 5 percent derate.
+
+<!-- generated: register -->
+The table below holds the rows of the control register from the ctrl and flow benches of `signoff run signoff/lasquad.toml`. Neither bench has a process corner, so each row is given once.
+
+| Row             | Description                                                  |    Limit |     Value | At  | Source | Run     | Status                                                                   |
+|-----------------|--------------------------------------------------------------|---------:|----------:|-----|--------|---------|--------------------------------------------------------------------------|
+| ctrl_bench      | Self-checking bench of the control register around the model |    max 0 | not built |     | RTL    | lasquad | not yet built: the control register and its bench are not built yet      |
+| ctrl_reset      | Unknown outputs after reset, Icarus                          |    max 0 | not built |     | RTL    | lasquad | not yet built: the control register and its reset test are not built yet |
+| flow_violations | Routing and DRC violations of the stock OpenROAD flow        |    max 0 | not built |     | routed | lasquad | not yet built: the register's OpenROAD flow script is not built yet      |
+| flow_slack_slow | Worst setup or hold slack, slow corner, 5 percent derate     | min 0 ns | not built |     | routed | lasquad | not yet built: the register's OpenROAD flow script is not built yet      |
+| flow_slack_fast | Worst setup or hold slack, fast corner, 5 percent derate     | min 0 ns | not built |     | routed | lasquad | not yet built: the register's OpenROAD flow script is not built yet      |
+<!-- end generated -->
+
+## 10. Layout of the drawn slice
+
+### 10.1 Cells
+
+`bit180_core` and `drv` are drawn by layout/slice.py from the PCells of the PDK, and every device size is read from their schematic netlists, so a re-centring of the schematic is drawn again by rerunning the script. Each pair of devices (switches and capacitors whose names end in 1 and 2) is placed at one x, the first above the signal axis and the second mirrored below it, and every net runs in a routing channel along the axis. A substrate tap is placed before every switch pair. The inductor terminals are pins, and the lumped inductors stay in the wrapper `bit180`.
+
+<!-- generated: slice -->
+The table below holds the drawn cells of the slice. Width and height are those of the layout drawn by `make layout`, and the checks come from `signoff run signoff/bit180_slice.toml`, which ended in SIGNOFF PASS (source slice).
+
+| Cell          | Width (um) | Height (um) | Area (um2) | DRC                | LVS                                 | Wiring (fF) |
+|---------------|-----------:|------------:|-----------:|--------------------|-------------------------------------|------------:|
+| `bit180_core` |     112.66 |       80.96 |       9121 | pass, no violation | pass, 20 devices and 14 ports match |       223.4 |
+| `drv`         |      12.90 |        8.74 |        113 | pass, no violation | pass, 6 devices and 5 ports match   |         6.6 |
+<!-- end generated -->
+
+The views below are made by `make layout-plots` from the layout of `make layout`.
+
+![Drawn 180 degree core](plots/layout_bit180_core.png)
+![Drawn driver slice](plots/layout_drv.png)
+
+### 10.2 Shift from schematic to extraction
+
+The first extraction moved the 180 degree bit by +16 degrees at tt. Its phase-shift error was +1.83 degrees on the schematic and +17.76 degrees extracted, and its loss difference rose from 0.37 to 1.59 dB, both from the bits bench at tt (`signoff sim signoff/lasquad.toml bits --corner tt`). Split by parts, the extracted devices moved it +1.3 degrees and the extracted wiring +11.8 degrees. Gate nets routed beside their switches brought the shift to +15 degrees. The bit was then re-centred on its MIM sizes and the three inductors of its wrapper. The extracted bit reached 3.9 degrees of phase-shift error over the twelve corners and a loss difference of 0.48 dB, with 11.0 dB of return loss against 14.2 dB on the schematic. The lower return loss of the drawn bit is why the bit order was chosen again on the cascade. These figures are recorded in doc/design_failures.rst, section 4.
+
+### 10.3 Wiring sensitivity
+
+Adding 2 fF to any one core node, or half again the wrapper's ground estimate, must move a bit's shift by no more than 1 degree, so that the wiring of the schematic bits cannot shift them further than their estimates allow.
+
+<!-- generated: sensitivity -->
+The table below holds the change of each bit's shift at 12.2 GHz for 2 fF added to one core node, and for every ground estimate of the wrapper at 1.5 times, from `make sensitivity` at tt. Nodes of the extracted core that carry no device terminal read 0.000 degree and are left out.
+
+| Bit    | Node or estimate        | Change | Shift (deg) |
+|--------|-------------------------|--------|------------:|
+| bit22  | left                    | +2 fF  |      +0.005 |
+| bit22  | right                   | +2 fF  |      +0.005 |
+| bit22  | tap1                    | +2 fF  |      -0.207 |
+| bit22  | tap2                    | +2 fF  |      -0.207 |
+| bit22  | lgnd1                   | x 1.5  |      +0.549 |
+| bit45  | left                    | +2 fF  |      +0.000 |
+| bit45  | right                   | +2 fF  |      +0.000 |
+| bit45  | tap1                    | +2 fF  |      -0.214 |
+| bit45  | tap2                    | +2 fF  |      -0.214 |
+| bit45  | lgnd1                   | x 1.5  |      +0.723 |
+| bit90  | in                      | +2 fF  |      +0.033 |
+| bit90  | out                     | +2 fF  |      +0.019 |
+| bit90  | series1                 | +2 fF  |      -0.082 |
+| bit90  | series2                 | +2 fF  |      -0.096 |
+| bit90  | shunt1                  | +2 fF  |      -0.073 |
+| bit90  | shunt2                  | +2 fF  |      -0.080 |
+| bit90  | bridge                  | +2 fF  |      +0.033 |
+| bit90  | lgnd1+lgnd2+lgnd3+lgnd4 | x 1.5  |      -0.094 |
+| bit180 | in                      | +2 fF  |      +0.005 |
+| bit180 | out                     | +2 fF  |      +0.005 |
+| bit180 | series1                 | +2 fF  |      -0.287 |
+| bit180 | series2                 | +2 fF  |      -0.288 |
+| bit180 | shunt1                  | +2 fF  |      +0.669 |
+| bit180 | shunt2                  | +2 fF  |      +0.660 |
+| bit180 | mid                     | +2 fF  |      -0.152 |
+| bit180 | shunt_mid               | +2 fF  |      +0.501 |
+| bit180 | ground1                 | +2 fF  |      -0.000 |
+| bit180 | ground2                 | +2 fF  |      -0.000 |
+| bit180 | ground3                 | +2 fF  |      -0.000 |
+| bit180 | lgnd1+lgnd2+lgnd3       | x 1.5  |      -0.708 |
+<!-- end generated -->
