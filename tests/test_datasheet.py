@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from lasquad_measure import MeasurementError, plots
-from lasquad_measure.results import read_figures, read_model_vs_chain, worst
+from lasquad_measure.results import BITS, read_figures, read_model_vs_chain, worst
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "tests", "cases", "run")
@@ -95,7 +95,7 @@ def test_bit_worsts_keep_their_sign(run):
     assert "-1.28 deg | ss_bcs_hot_low" in table_line(blocks["budget"], "22.5", "Phase error")
     assert "+3.71 deg | ff_cold" in table_line(blocks["budget"], "180", "Phase error")
     assert "10.95 dB | ff_wcs_cold_low" in table_line(blocks["budget"], "180", "Return loss")
-    assert "| -2.31 |" in table_line(blocks["budget_corners"], "ss_hot", "-2.31")
+    assert cells_of(table_line(blocks["budget_corners"], "ss_hot", "-2.31"))[BITS.index("bit90") + 1] == "-2.31"
 
 
 def test_words_at_tt_from_their_touchstone_files(run):

@@ -109,24 +109,25 @@ def write_values(config, rows):
 
 
 def lasquad_values(specs, corners):
+    """Every row at each of its corners or samples; a row not named above gets a plain spread."""
     rows = []
     for spec in specs:
         name, unit = spec["name"], spec.get("unit", "")
-        if name in CORNER_WORSTS:
-            worst_corner, worst_value = CORNER_WORSTS[name]
-            sense = "min" if "min" in spec else "max"
-            for index, corner in enumerate(corners):
-                value = worst_value if corner == worst_corner else spread(worst_value, index, sense)
-                rows.append([name, corner, f"{value:.6g}", unit, "schematic"])
-        elif name in SINGLE_VALUES:
-            rows.append([name, "tt", f"{SINGLE_VALUES[name]:.6g}", unit, "schematic"])
-        elif name in SIGMAS:
-            rows.append([name, f"tt, sigma of {spec['samples']} samples", f"{SIGMAS[name]:.6g}", unit, "schematic"])
-        else:
+        sense = "min" if "min" in spec else "max"
+        if spec.get("samples") and spec.get("statistic"):
+            where = f"tt, {spec['statistic']} of {spec['samples']} samples"
+            rows.append([name, where, f"{SIGMAS.get(name, 0.05):.6g}", unit, "schematic"])
+        elif spec.get("samples"):
             for sample in range(1, spec["samples"] + 1):
                 value = {SAMPLE_WORST[0]: SAMPLE_WORST[1], SAMPLE_LEAST[0]: SAMPLE_LEAST[1]}.get(
                     sample, 1.1 + 0.01 * sample)
                 rows.append([name, f"tt sample {sample}", f"{value:.6g}", unit, "schematic"])
+        else:
+            worst_corner, worst_value = CORNER_WORSTS.get(name, (None, SINGLE_VALUES.get(name, 1.0)))
+            for index, corner in enumerate(spec.get("corners") or corners):
+                value = worst_value if corner == worst_corner or name in SINGLE_VALUES else \
+                    spread(worst_value, index, sense)
+                rows.append([name, corner, f"{value:.6g}", unit, "schematic"])
     return rows
 
 
