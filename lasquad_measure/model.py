@@ -1,9 +1,10 @@
 # ============================================================================
 #  model.py                model bench: blocks, model and chain
 # ============================================================================
-# Usage: python -m lasquad_measure.model (as the command of a bench listing
-# the bit cores, drv and ind_q15, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-# SIGNOFF_DIR and SIGNOFF_VDD set)
+# Usage: python -m lasquad_measure.model [--blocks PATH] (as the command of a
+# bench listing the bit cores, drv and ind_q15, with SIGNOFF_HEADER,
+# SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set). With --blocks it only
+# runs the blocks and writes the model's block file.
 
 import os
 import subprocess
@@ -428,10 +429,9 @@ def figure(name, value):
     return f"{name} = {value:.6g}"
 
 
-def bench(folder, header, netlist, vdd, root):
+def block_runs(folder, header, netlist, vdd, root, block_file):
+    """Each bit with its driver in both states and its gate transient; writes the block file."""
     grid = band_grid()
-
-    # blocks and gate transients
     run_spice(folder, "blocks", block_deck(header, netlist, root))
     networks = {(bit, state): read_two_port(os.path.join(folder, f"{bit}_{state}.s2p"), grid)
                 for bit, _, _ in BITS for state in ("hp", "lp")}
@@ -439,14 +439,23 @@ def bench(folder, header, netlist, vdd, root):
     run_spice(folder, "gates", gate_deck(header, netlist, root, probes))
     taus = time_constants(os.path.join(folder, "gates.txt"), probes, vdd)
 
+    blocks = {(word_bit, state): networks[(bit, state)] for bit, word_bit, _ in BITS for state in ("hp", "lp")}
+    write_block_file(block_file, blocks, {word_bit: taus[bit] for bit, word_bit, _ in BITS})
+    return networks, taus
+
+
+def bench(folder, header, netlist, vdd, root):
+    grid = band_grid()
+
+    # blocks and gate transients
+    block_file = os.path.join(folder, "blocks.txt")
+    networks, taus = block_runs(folder, header, netlist, vdd, root, block_file)
+
     # transistor chain
     run_spice(folder, "chain", chain_deck(header, netlist, root))
     chain = [read_two_port(os.path.join(folder, f"state_{word:04b}.s2p"), grid) for word in range(STATES)]
 
     # model
-    blocks = {(word_bit, state): networks[(bit, state)] for bit, word_bit, _ in BITS for state in ("hp", "lp")}
-    block_file = os.path.join(folder, "blocks.txt")
-    write_block_file(block_file, blocks, {word_bit: taus[bit] for bit, word_bit, _ in BITS})
     program = build_model(folder, root)
     sweep, edges_path = run_model(program, folder, block_file)
     model = read_model_sweep(sweep, grid)
@@ -483,7 +492,13 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     try:
-        lines = bench(folder, header, netlist, vdd, os.getcwd())
+        if len(sys.argv) == 3 and sys.argv[1] == "--blocks":
+            block_runs(folder, header, netlist, vdd, os.getcwd(), os.path.abspath(sys.argv[2]))
+            lines = [f"block file {sys.argv[2]}"]
+        elif len(sys.argv) == 1:
+            lines = bench(folder, header, netlist, vdd, os.getcwd())
+        else:
+            raise MeasurementError("usage: python -m lasquad_measure.model [--blocks PATH]")
     except (MeasurementError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
