@@ -9,7 +9,7 @@ CORNER   ?=
 SIM_DIR   = build/signoff/lasquad.sim.$(1)/spec/$(1)/$(or $(CORNER),tt)
 TABLE     = $(VENV)/bin/python -m lasquad_measure table --dir build/signoff/lasquad.sim.$(1)/spec/$(1) --figures
 
-.PHONY: all setup sweep bits sensitivity layout layout-plots plots test check clean
+.PHONY: all setup sweep bits sensitivity layout layout-plots plots ctrl-netlist test check clean
 
 all: sweep
 
@@ -63,6 +63,28 @@ layout-plots: layout
 	$(PYTHON_EXE) layout/picture.py build/layout doc/plots bit180_core drv
 
 # ----------------------------------------------------------------------------
+#  Word register netlist
+# ----------------------------------------------------------------------------
+# The settle bench runs the register as the kit's standard cells, in this
+# port order.
+
+PDK_ROOT      ?= /opt/pdk
+STDCELL        = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CTRL_DIR       = build/ctrl
+CTRL_PORTS     = word3 word2 word1 word0 load rst_n b3 b2 b1 b0
+
+ctrl-netlist: $(CTRL_DIR)/lasquad_ctrl.spice
+
+$(CTRL_DIR)/lasquad_ctrl.json: rtl/lasquad_ctrl.sv flow/netlist.tcl
+	@mkdir -p $(CTRL_DIR)
+	LIBERTY=$(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib NETLIST_JSON=$@ \
+	  yosys -q -l $(CTRL_DIR)/yosys.log -c flow/netlist.tcl
+
+$(CTRL_DIR)/lasquad_ctrl.spice: $(CTRL_DIR)/lasquad_ctrl.json lasquad_measure/gate_netlist.py $(VENV)/.installed
+	$(VENV)/bin/python -m lasquad_measure.gate_netlist $< --kit $(STDCELL)/spice/sg13g2_stdcell.spice \
+	  --top lasquad_ctrl --ports $(CTRL_PORTS) --supply VDD=vdd_logic --supply VSS=vss --output $@
+
+# ----------------------------------------------------------------------------
 #  Checks
 # ----------------------------------------------------------------------------
 
@@ -70,7 +92,7 @@ test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 # A run passes only when its last line is SIGNOFF PASS or SIGNOFF OPEN.
-check: test layout
+check: test layout ctrl-netlist
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
