@@ -1,20 +1,22 @@
 Lasquad phase settling after control-word edges
 * ============================================================================
-*  settle.sp               12.2 GHz transient through word edges
+*  settle.sp               12.2 GHz transient through the word register
 * ============================================================================
-* Words: 0111, then 1000 at 3 ns, 0111 at 25 ns, 0000 at 47 ns, 1111 at 69 ns
-* and 0000 at 91 ns. The 0111 edges are where the bits' remaining errors
-* cancel, so the 0000 and 1111 edges are kept beside them.
+* Words loaded every 22 ns from 5 ns: 0111, 1000, 0111, 0000, 1111 and
+* 0000. The 0111 edges are where the bits' remaining errors cancel, so the
+* 0000 and 1111 edges are kept beside them.
 
 .include spice/bit22.spice
 .include spice/bit45.spice
 .include spice/bit90.spice
 .include spice/bit180.spice
 .include spice/lasquad.spice
+.include build/ctrl/lasquad_ctrl.spice
 
 .option method=gear reltol=1e-4
 .csparam Rbase=50
-.param w3=0 w2=1 w1=1 w0=1
+.param w3=0 w2=0 w1=0 w0=0
+.param held=0
 .param amplitude=0.2
 
 * RF ports, -10 dBm available
@@ -24,25 +26,49 @@ vport2  rfout  0  dc 0  ac 1  portnum 2  z0 50
 * demodulation reference, a copy of the port EMF
 vlo  src  0  sin(0 {amplitude} 12.2e9)
 
-* word pins through 50 ohm, 100 ps edges
-vw3  s3  0  dc {w3*vdd}  pwl(0 0      3n 0      3.1n {vdd}  25n {vdd}  25.1n 0      69n 0      69.1n {vdd}  91n {vdd}  91.1n 0)
-vw2  s2  0  dc {w2*vdd}  pwl(0 {vdd}  3n {vdd}  3.1n 0      25n 0      25.1n {vdd}  47n {vdd}  47.1n 0      69n 0  69.1n {vdd}  91n {vdd}  91.1n 0)
-vw1  s1  0  dc {w1*vdd}  pwl(0 {vdd}  3n {vdd}  3.1n 0      25n 0      25.1n {vdd}  47n {vdd}  47.1n 0      69n 0  69.1n {vdd}  91n {vdd}  91.1n 0)
-vw0  s0  0  dc {w0*vdd}  pwl(0 {vdd}  3n {vdd}  3.1n 0      25n 0      25.1n {vdd}  47n {vdd}  47.1n 0      69n 0  69.1n {vdd}  91n {vdd}  91.1n 0)
-rw3  s3  b3  50
-rw2  s2  b2  50
-rw1  s1  b1  50
-rw0  s0  b0  50
+* Supplies. ngspice takes each source's DC value for the transient's
+* operating point too, so held=1 powers the register out of reset for the
+* .sp runs and held=0 gives the transient its time-zero values.
+vdd     vdd        0  {vdd}
+vlogic  vdd_logic  0  dc {held*vdd_logic}  pwl(0 0  1n {vdd_logic})
 
-vdd  vdd  0  {vdd}
+* reset through 50 ohm, released after the supply ramp
+vrst  srst  0  dc {held*vdd_logic}  pwl(0 0  2n 0  2.1n {vdd_logic})
+rrst  srst  rst_n  50
 
-xdut  rfin rfout b3 b2 b1 b0 vdd 0 lasquad
+* words through 50 ohm, 2 ns ahead of each load, 100 ps edges
+vw3  s3  0  dc {w3*vdd_logic}  pwl(0 0  25n 0  25.1n {vdd_logic}  47n {vdd_logic}  47.1n 0  91n 0  91.1n {vdd_logic}  113n {vdd_logic}  113.1n 0)
+vw2  s2  0  dc {w2*vdd_logic}  pwl(0 0  3n 0  3.1n {vdd_logic}  25n {vdd_logic}  25.1n 0  47n 0  47.1n {vdd_logic}  69n {vdd_logic}  69.1n 0  91n 0  91.1n {vdd_logic}  113n {vdd_logic}  113.1n 0)
+vw1  s1  0  dc {w1*vdd_logic}  pwl(0 0  3n 0  3.1n {vdd_logic}  25n {vdd_logic}  25.1n 0  47n 0  47.1n {vdd_logic}  69n {vdd_logic}  69.1n 0  91n 0  91.1n {vdd_logic}  113n {vdd_logic}  113.1n 0)
+vw0  s0  0  dc {w0*vdd_logic}  pwl(0 0  3n 0  3.1n {vdd_logic}  25n {vdd_logic}  25.1n 0  47n 0  47.1n {vdd_logic}  69n {vdd_logic}  69.1n 0  91n 0  91.1n {vdd_logic}  113n {vdd_logic}  113.1n 0)
+rw3  s3  word3  50
+rw2  s2  word2  50
+rw1  s1  word1  50
+rw0  s0  word0  50
+
+* load strobe through 50 ohm, 5 ns high every 22 ns
+vload  sload  0  dc 0  pulse(0 {vdd_logic} 5n 100p 100p 4.9n 22n)
+rload  sload  load  50
+
+xctrl  word3 word2 word1 word0 load rst_n b3 b2 b1 b0 vdd_logic 0 lasquad_ctrl
+xdut   rfin rfout b3 b2 b1 b0 vdd 0 lasquad
+
+* With load low and rst_n high a flop's operating point may settle in
+* either state, so the .sp runs start each b pin and slave latch (net5 of
+* sg13g2_dfrbpq_1) near the word they hold. The starts are 10 and 90
+* percent of vdd_logic, because a nodeset of exactly 0 V sent this
+* operating point into gmin stepping, which loses the latch states.
+.nodeset v(b3)={vdd_logic*(0.1+0.8*w3)} v(xctrl.xb3.net5)={vdd_logic*(0.1+0.8*w3)}
+.nodeset v(b2)={vdd_logic*(0.1+0.8*w2)} v(xctrl.xb2.net5)={vdd_logic*(0.1+0.8*w2)}
+.nodeset v(b1)={vdd_logic*(0.1+0.8*w1)} v(xctrl.xb1.net5)={vdd_logic*(0.1+0.8*w1)}
+.nodeset v(b0)={vdd_logic*(0.1+0.8*w0)} v(xctrl.xb0.net5)={vdd_logic*(0.1+0.8*w0)}
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* final phase of every word the record visits
+* final phase of every word the record visits, and the b levels it ran at
+alterparam held=1
 foreach word 1000 0111 0000 1111
   if $word = 1000
     alterparam w3=1
@@ -69,14 +95,22 @@ foreach word 1000 0111 0000 1111
     alterparam w0=1
   end
   reset
+  op
+  print v(b3) v(b2) v(b1) v(b0) > final_{$word}_b.txt
   sp lin 1 12.2e9 12.2e9
   wrs2p final_{$word}.s2p
 end
 
-* transient
-save v(src) v(rfout) v(b0) v(b1) v(b2) v(b3)
-tran 1p 112n 0 1p
-wrdata settle.txt v(src) v(rfout) v(b0) v(b1) v(b2) v(b3)
+* transient from power-up
+alterparam held=0
+alterparam w3=0
+alterparam w2=0
+alterparam w1=0
+alterparam w0=0
+reset
+save v(src) v(rfout) v(b0) v(b1) v(b2) v(b3) v(word0) v(word1) v(word2) v(word3) v(load) v(rst_n)
+tran 1p 136n 0 1p
+wrdata settle.txt v(src) v(rfout) v(b0) v(b1) v(b2) v(b3) v(word0) v(word1) v(word2) v(word3) v(load) v(rst_n)
 .endc
 
 .end

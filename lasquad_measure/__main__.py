@@ -22,6 +22,7 @@ from .touchstone import band_grid, read_states, read_two_port
 
 BITS = {"bit22": 22.5, "bit45": 45.0, "bit90": 90.0, "bit180": 180.0}
 WORD_COLUMNS = ["v(b0)", "v(b1)", "v(b2)", "v(b3)"]
+WORD_INPUTS = ["v(word0)", "v(word1)", "v(word2)", "v(word3)"]
 WORD_PINS = {"b0": 0, "b1": 1, "b2": 2, "b3": 3}
 POWER_STEPS = 16                  # -10 to +20 dBm in 2 dB steps, as the p1db deck sweeps
 
@@ -35,6 +36,34 @@ def threshold(arguments):
     if vdd is None:
         raise MeasurementError("supply unknown: give --vdd or set SIGNOFF_VDD")
     return 0.5 * float(vdd)
+
+
+def logic_supply(arguments):
+    vdd_logic = arguments.vdd_logic if arguments.vdd_logic is not None else os.environ.get("SIGNOFF_VDD_LOGIC")
+    if vdd_logic is None:
+        raise MeasurementError("logic supply unknown: give --vdd-logic or set SIGNOFF_VDD_LOGIC")
+    return float(vdd_logic)
+
+
+def check_final_levels(path, word, vdd_logic):
+    """The b levels that the .sp of word ran at, as printed by the deck, must be the word."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    levels = dict(re.findall(r"^v\((b[0-3])\)\s*=\s*(\S+)\s*$", text, re.MULTILINE))
+    for bit in range(4):
+        if f"b{bit}" not in levels:
+            raise MeasurementError(f"{path}: no level of b{bit}")
+        try:
+            level = float(levels[f"b{bit}"])
+        except ValueError as error:
+            raise MeasurementError(f"{path}: {error}") from error
+        share = level / vdd_logic
+        high = (word >> bit) & 1
+        if (high and share < transient.LEVEL_HIGH) or (not high and share > transient.LEVEL_LOW):
+            raise MeasurementError(f"the .sp of {word:04b} ran with b{bit} at {level:.3f} V")
 
 
 def single_point_phase(path):
@@ -108,19 +137,32 @@ def bit180(arguments):
 
 
 def settle(arguments):
-    columns = read_columns(os.path.join(arguments.dir, "settle.txt"), ["time", "v(src)", "v(rfout)"] + WORD_COLUMNS)
+    vdd_logic = logic_supply(arguments)
+    columns = read_columns(os.path.join(arguments.dir, "settle.txt"),
+                           ["time", "v(src)", "v(rfout)"] + WORD_COLUMNS + WORD_INPUTS + ["v(load)", "v(rst_n)"])
+    bits = [columns[name] for name in WORD_COLUMNS]
+
+    # b levels through the register, from reset on
+    checks = transient.register_levels(columns["time"], bits, [columns[name] for name in WORD_INPUTS],
+                                       columns["v(load)"], columns["v(rst_n)"], vdd_logic)
+    lines = [f"b3 to b0 {' '.join(f'{round(level, 3) + 0.0:.3f}' for level in reversed(levels))} V, {expected:04b}, {description}"
+             for _, description, levels, expected in checks]
+
     finals = {}
     for path in glob.glob(os.path.join(arguments.dir, "final_*.s2p")):
         match = re.fullmatch(r"final_([01]{4})\.s2p", os.path.basename(path))
         if match:
-            finals[int(match.group(1), 2)] = single_point_phase(path)
+            word = int(match.group(1), 2)
+            check_final_levels(os.path.join(arguments.dir, f"final_{match.group(1)}_b.txt"), word, vdd_logic)
+            finals[word] = single_point_phase(path)
+
+    threshold = 0.5 * vdd_logic
     edges = transient.settle_errors(
-        columns["time"], columns["v(src)"], columns["v(rfout)"],
-        [columns[name] for name in WORD_COLUMNS], threshold(arguments), CENTRE_HZ, finals)
-    lines = [f"edge at {edge_time * 1e9:.2f} ns to {word:04b}: {error:+.3f} deg" for edge_time, word, error in edges]
+        columns["time"], columns["v(src)"], columns["v(rfout)"], bits, threshold, CENTRE_HZ, finals)
+    lines += [f"edge at {edge_time * 1e9:.2f} ns to {word:04b}: {error:+.3f} deg" for edge_time, word, error in edges]
     # the settled phase just before each edge against the .sp of the word held,
     # a check of the transient's own accuracy
-    start_word, _ = word_edges(columns["time"], [columns[name] for name in WORD_COLUMNS], threshold(arguments))
+    start_word, _ = word_edges(columns["time"], bits, threshold)
     held = [start_word] + [word for _, word, _ in edges[:-1]]
     for (edge_time, _, _), word in zip(edges, held):
         centre = edge_time - 0.5 * transient.WINDOW_CYCLES / CENTRE_HZ - 0.1e-9
@@ -200,6 +242,7 @@ def main(argv=None):
     parser.add_argument("command", choices=sorted(COMMANDS))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--vdd-logic", type=float)
     parser.add_argument("--words", nargs="+", default=["0000", "1111"])
     parser.add_argument("--figures", nargs="+", default=[])
     parser.add_argument("--netlist", nargs="+", default=[])

@@ -13,6 +13,9 @@ WINDOW_CYCLES   = 10
 IDLE_AVERAGE_S  = 5e-9
 EDGE_GUARD_S    = 1e-9
 SOURCE_OHM      = 50.0
+LEVEL_LOW       = 0.1             # fractions of the logic supply
+LEVEL_HIGH      = 0.9
+LOAD_GUARD_S    = 0.5e-9
 
 
 def settle_errors(time, source, output, bits, threshold, frequency, final_phase_deg,
@@ -35,6 +38,69 @@ def settle_errors(time, source, output, bits, threshold, frequency, final_phase_
         ratio = phasor(time, output, frequency, centre, cycles) / phasor(time, source, frequency, centre, cycles)
         error = wrap_deg(np.angle(ratio, deg=True) - final_phase_deg[word])
         results.append((edge_time, word, float(error)))
+    return results
+
+
+def rising_edges(time, signal, threshold):
+    """Times where signal rises through threshold, interpolated between samples."""
+    above = np.asarray(signal) > threshold
+    edges = []
+    for index in np.nonzero(~above[:-1] & above[1:])[0] + 1:
+        fraction = (threshold - signal[index - 1]) / (signal[index] - signal[index - 1])
+        edges.append(float(time[index - 1] + fraction * (time[index] - time[index - 1])))
+    return edges
+
+
+def register_levels(time, bits, words, load, reset, vdd_logic, delay=SETTLE_DELAY_S, guard=LOAD_GUARD_S):
+    """b levels while each word is held: just before every load and delay after it.
+
+    bits and words are lists of arrays, least significant first. Only loads
+    after rst_n is released count. Each level must lie below 10 or above 90
+    percent of vdd_logic and match the word last loaded, 0000 before the
+    first. Returns [(time, description, levels, expected word)], or raises
+    with every level that fails.
+    """
+    threshold = 0.5 * vdd_logic
+    releases = rising_edges(time, reset, threshold)
+    if not releases:
+        raise MeasurementError("rst_n is never released")
+    loads = [edge for edge in rising_edges(time, load, threshold) if edge > releases[0]]
+    if not loads:
+        raise MeasurementError("no load edge after rst_n is released")
+
+    checks = []
+    held = 0
+    for edge in loads:
+        loaded = sum(int(np.interp(edge, time, word) > threshold) << bit for bit, word in enumerate(words))
+        checks.append((edge - guard, f"before the load at {edge * 1e9:.2f} ns", held))
+        checks.append((edge + delay, f"{delay * 1e9:.0f} ns after the load at {edge * 1e9:.2f} ns", loaded))
+        held = loaded
+
+    results = []
+    problems = []
+    wrong = {bit: [] for bit in range(len(bits))}
+    for instant, description, expected in checks:
+        if not time[0] <= instant <= time[-1]:
+            raise MeasurementError(f"the record ends before the check {description}")
+        levels = [float(np.interp(instant, time, bit)) for bit in bits]
+        for bit, level in enumerate(levels):
+            share = level / vdd_logic
+            if LEVEL_LOW < share < LEVEL_HIGH:
+                problems.append(f"b{bit} at {level:.3f} V ({100 * share:.0f} percent of vdd_logic) {description}")
+            elif (share >= LEVEL_HIGH) != bool((expected >> bit) & 1):
+                wrong[bit].append((description, expected >> bit & 1))
+        results.append((instant, description, levels, expected))
+
+    for bit, misses in wrong.items():
+        if not misses:
+            continue
+        ever_high = any(levels[bit] / vdd_logic >= LEVEL_HIGH for _, _, levels, _ in results)
+        if not ever_high:
+            problems.append(f"b{bit} never leaves reset, though a loaded word sets it")
+        else:
+            problems += [f"b{bit} is not {value} {description}" for description, value in misses]
+    if problems:
+        raise MeasurementError("; ".join(problems))
     return results
 
 

@@ -266,7 +266,157 @@ def test_garbled_transient_fails():
 
 
 def test_missing_transient_fails(tmp_path, capsys):
-    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd", "1.2")
+    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd-logic", "1.2")
+    assert code != 0
+    assert " = " not in out
+
+
+# ----------------------------------------------------------------------------
+#  Settling through the word register
+# ----------------------------------------------------------------------------
+
+VDD_LOGIC = 1.2
+LOADS = [(5e-9 + 22e-9 * index, word) for index, word in enumerate([0b0111, 0b1000, 0b0111, 0b0000, 0b1111, 0b0000])]
+CLOCK_TO_B_S = 0.3e-9
+FINAL_DEG = {word: -30.0 - 22.5 * word for word in (0b0000, 0b0111, 0b1000, 0b1111)}
+
+
+def register_record(time, stuck_bit=None, middle=None):
+    """Register pins as the settle deck drives them: rst_n released at 2 ns,
+    each word 2 ns ahead of its load, b following 0.3 ns after the load.
+    stuck_bit stays at 0; middle = (bit, start, stop) sits at half supply."""
+    ramp = 0.05e-9
+    reset = np.interp(time, [2e-9 - ramp, 2e-9 + ramp], [0.0, VDD_LOGIC])
+    strobe = []
+    for edge, _ in LOADS:
+        strobe += [(edge - ramp, 0.0), (edge + ramp, VDD_LOGIC), (edge + 5e-9 - ramp, VDD_LOGIC), (edge + 5e-9 + ramp, 0.0)]
+    load = np.interp(time, [point[0] for point in strobe], [point[1] for point in strobe])
+    words = [np.zeros(len(time)) for _ in range(4)]
+    bits = [np.zeros(len(time)) for _ in range(4)]
+    for edge, word in LOADS:
+        for bit in range(4):
+            level = VDD_LOGIC * ((word >> bit) & 1)
+            words[bit][time >= edge - 2e-9] = level
+            if bit != stuck_bit:
+                bits[bit][time >= edge + CLOCK_TO_B_S] = level
+    if middle is not None:
+        bit, start, stop = middle
+        bits[bit][(time >= start) & (time < stop)] = 0.5 * VDD_LOGIC
+    return bits, words, load, reset
+
+
+def test_register_levels_of_a_clean_record():
+    time = uniform_time(136e-9, 0.05e-9)
+    bits, words, load, reset = register_record(time)
+    checks = transient.register_levels(time, bits, words, load, reset, VDD_LOGIC)
+    assert len(checks) == 2 * len(LOADS)
+    # before each load the word loaded last, 20 ns after it the new one
+    expected = []
+    held = 0
+    for _, word in LOADS:
+        expected += [held, word]
+        held = word
+    assert [check[3] for check in checks] == expected
+    assert checks[0][0] == pytest.approx(4.5e-9, abs=0.06e-9)
+    assert checks[1][0] == pytest.approx(25e-9, abs=0.06e-9)
+    assert checks[3][2] == pytest.approx([0.0, 0.0, 0.0, VDD_LOGIC])
+
+
+def test_b_pin_at_mid_level_fails():
+    time = uniform_time(136e-9, 0.05e-9)
+    bits, words, load, reset = register_record(time, middle=(2, 60e-9, 75e-9))
+    with pytest.raises(MeasurementError, match=r"b2 at 0\.600 V \(50 percent of vdd_logic\) 20 ns after the load at 49"):
+        transient.register_levels(time, bits, words, load, reset, VDD_LOGIC)
+
+
+def test_b_pin_that_never_leaves_reset_is_named():
+    time = uniform_time(136e-9, 0.05e-9)
+    bits, words, load, reset = register_record(time, stuck_bit=3)
+    with pytest.raises(MeasurementError, match="b3 never leaves reset"):
+        transient.register_levels(time, bits, words, load, reset, VDD_LOGIC)
+
+
+def test_b_pin_missing_one_load_is_not_called_stuck():
+    time = uniform_time(136e-9, 0.05e-9)
+    bits, words, load, reset = register_record(time)
+    bits[0][(time > 90e-9) & (time < 116e-9)] = 0.0
+    with pytest.raises(MeasurementError) as error:
+        transient.register_levels(time, bits, words, load, reset, VDD_LOGIC)
+    assert "never leaves reset" not in str(error.value)
+    assert "b0 is not 1 20 ns after the load at 93.00 ns" in str(error.value)
+
+
+def test_register_levels_without_a_reset_release_fail():
+    time = uniform_time(136e-9, 0.05e-9)
+    bits, words, load, _ = register_record(time)
+    with pytest.raises(MeasurementError, match="never released"):
+        transient.register_levels(time, bits, words, load, np.zeros(len(time)), VDD_LOGIC)
+
+
+def write_final(folder, word, levels=None):
+    """A 12.2 GHz .sp of word and the b levels it ran at."""
+    s21 = 0.5 * np.exp(1j * np.radians(FINAL_DEG[word]))
+    values = [0.05, 0.0, s21.real, s21.imag, s21.real, s21.imag, 0.05, 0.0]
+    with open(folder / f"final_{word:04b}.s2p", "w") as handle:
+        handle.write("! final state of a settle test\n# Hz S RI R 50\n")
+        handle.write(f" {F0:.6e} " + " ".join(f"{value: .6e}" for value in values) + "\n")
+    if levels is None:
+        levels = [VDD_LOGIC * ((word >> bit) & 1) for bit in range(4)]
+    with open(folder / f"final_{word:04b}_b.txt", "w") as handle:
+        for bit in (3, 2, 1, 0):
+            handle.write(f"v(b{bit}) = {levels[bit]:.10e}\n")
+
+
+def write_settle_record(folder, errors, **faults):
+    """A settle record whose phase sits errors[n] degrees from the final value
+    of the n-th word loaded, from its edge to the next."""
+    time = uniform_time(136e-9, 4e-12)
+    bits, words, load, reset = register_record(time, **faults)
+    phase = np.full(len(time), FINAL_DEG[0])
+    for index, (edge, word) in enumerate(LOADS):
+        phase[time >= edge + CLOCK_TO_B_S] = FINAL_DEG[word] + errors.get(index, 0.0)
+    source = 0.2 * np.cos(2 * np.pi * F0 * time)
+    output = 0.1 * np.cos(2 * np.pi * F0 * time + np.radians(phase))
+    columns = [time, source, output] + bits + words + [load, reset]
+    names = ["time", "v(src)", "v(rfout)"] + [f"v(b{bit})" for bit in range(4)] \
+        + [f"v(word{bit})" for bit in range(4)] + ["v(load)", "v(rst_n)"]
+    np.savetxt(folder / "settle.txt", np.column_stack(columns), header=" ".join(names), comments=" ")
+    for word in FINAL_DEG:
+        write_final(folder, word)
+
+
+@pytest.mark.parametrize("errors", [{1: 2.0, 4: -3.5}, {1: -3.5, 4: 2.0}])
+def test_settle_command_takes_the_worst_edge_in_both_orders(tmp_path, capsys, errors):
+    write_settle_record(tmp_path, errors)
+    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd-logic", str(VDD_LOGIC))
+    assert code == 0
+    assert figures_of(out)["phase_error_deg"] == pytest.approx(3.5, abs=0.05)
+    assert "b3 to b0 0.000 1.200 1.200 1.200 V, 0111, 20 ns after the load at 5.00 ns" in out
+    assert "b3 to b0 1.200 0.000 0.000 0.000 V, 1000, before the load at 49.00 ns" in out
+    assert out.count("edge at") == 2 * len(LOADS)
+
+
+def test_settle_command_with_a_mid_level_b_prints_no_figure(tmp_path, capsys):
+    write_settle_record(tmp_path, {}, middle=(1, 100e-9, 114e-9))
+    code = cli.main(["settle", "--dir", str(tmp_path), "--vdd-logic", str(VDD_LOGIC)])
+    captured = capsys.readouterr()
+    assert code != 0
+    assert " = " not in captured.out
+    assert "b1 at 0.600 V (50 percent of vdd_logic) 20 ns after the load at 93.00 ns" in captured.err
+
+
+def test_settle_command_with_a_wrong_sp_state_fails(tmp_path, capsys):
+    write_settle_record(tmp_path, {})
+    write_final(tmp_path, 0b1000, levels=[0.0, 0.0, 0.0, 0.0])
+    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd-logic", str(VDD_LOGIC))
+    assert code != 0
+    assert " = " not in out
+
+
+def test_settle_command_without_the_logic_supply_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD_LOGIC", raising=False)
+    write_settle_record(tmp_path, {})
+    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path))
     assert code != 0
     assert " = " not in out
 

@@ -120,11 +120,13 @@ def main():
               "state 3 referred to 100 ohm", reference=100)
 
     # a transient record with a garbled row
+    columns = ["time", "v(src)", "v(rfout)"] + [f"v(b{bit})" for bit in range(4)] \
+        + [f"v(word{bit})" for bit in range(4)] + ["v(load)", "v(rst_n)"]
     with open(os.path.join(HERE, "garbled_settle.txt"), "w") as handle:
-        handle.write(" time v(src) v(rfout) v(b0) v(b1) v(b2) v(b3)\n")
-        handle.write(" 0.0 0.0 0.0 0.0 0.0 0.0 0.0\n")
+        handle.write(" " + " ".join(columns) + "\n")
+        handle.write(" 0.0" + " 0.0" * (len(columns) - 1) + "\n")
         handle.write(" 1.0e-12 0.1 0.05 0.0 0.0\n")
-        handle.write(" 2.0e-12 0.2 0.1 0.0 0.0 0.0 0.0\n")
+        handle.write(" 2.0e-12 0.2 0.1" + " 0.0" * (len(columns) - 3) + "\n")
 
 
 if __name__ == "__main__":
