@@ -22,7 +22,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # ----------------------------------------------------------------------------
 #  Floorplan and placement
 # ----------------------------------------------------------------------------
-# Four registers fill a few hundred square micrometres, so the core is set
+# Four registers fill about 200 square micrometres, so the core is set
 # by the power ring and one TopMetal stripe pair, not by the cells.
 
 export DIE_AREA      = 0 0 120 120

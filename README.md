@@ -25,6 +25,18 @@ The macro `lasquad` (spice/lasquad.spice) has the following ports.
 
 Each inductor is a lumped pi model with a Q of 15 at 12.2 GHz and the winding capacitance of an octagonal TopMetal2 spiral at each terminal (spice/ind_q15.spice, `python -m lasquad_measure.spiral` for the geometry). The 180 degree core (`bit180_core`) and the driver slice (`drv`) are drawn by layout/slice.py from the kit's PCells, with every size read from their netlists, and the chain is simulated with both extracted.
 
+A word register, `lasquad_ctrl` (rtl/lasquad_ctrl.sv), is placed in front of the macro, so that every channel of an array changes state on one edge of its load strobe. It has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| word[3:0] | input | Requested state |
+| load | input | Rising edge copies word to b |
+| rst_n | input | Asynchronous reset to the reference state 0000 |
+| b[3:0] | output | To the macro's b pins |
+| vdd_logic | supply | Logic supply, 1.08 to 1.32 V, kept apart from vdd so that the register's leakage is not counted as driver current |
+
+Synthesis maps the register to four sg13g2_dfrbpq_1 flip-flops. `make ctrl-netlist` writes them as the subcircuit `lasquad_ctrl` in build/ctrl/lasquad_ctrl.spice, with the ports in the order word3 word2 word1 word0 load rst_n b3 b2 b1 b0 vdd_logic vss, and every instance takes its pin order from the kit's standard-cell SPICE. The settle bench runs the chain through this netlist.
+
 ## 2. Results
 
 The chain is judged at the four locked corners and at eight crossings of MOS against MIM corners, which are corners of signoff/lasquad.toml, so every row holds at all twelve.
@@ -60,7 +72,26 @@ The table below holds the worst figure over the twelve corners from one run of `
 | Input P1dB, stretch | +8 dBm min | +6.21 dBm (missed) | tt |
 | RMS phase error at tt, stretch | 6 deg max | 1.50 deg | tt |
 
-The settling figure includes the offset of the 1 ps gear transient against the `.sp` of the same word, about 1.4 degrees, which the bench prints before every edge. The model, the control register and its flow are not built yet, so their rows stand in signoff/pending with every other open item.
+The settling figure includes the offset of the 1 ps gear transient against the `.sp` of the same word, about 1.4 degrees, which the bench prints before every edge. The row above comes from that run, before the register was placed in the bench. The bench now ramps vdd_logic with rst_n held low, loads each word through the register's netlist and fails if a b pin sits between 10 and 90 percent of vdd_logic after reset. It has been run alone (`signoff sim signoff/lasquad.toml settle --corner NAME`) at the four corners below and not yet at the other eight.
+
+| Corner | Phase distance 20 ns after a load, worst edge | CPU time |
+|---|---|---|
+| tt | 1.44 deg | 10.3 min |
+| ss_cold | 1.46 deg | 11.0 min |
+| ff_cold | 1.38 deg | 10.4 min |
+| ss_bcs_hot_low | 1.49 deg | 10.2 min |
+
+The register's own rows were run with `signoff sim signoff/lasquad.toml ctrl` and `flow`. The flow takes the register through the kit's stock OpenROAD flow with load as a 20 ns clock (flow/lasquad_ctrl.sdc) and times the routed design at the slow and fast Liberty corners with a 5 percent derate, in about 50 s.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Failures of the Verilator testbench | 0 max | 0 |
+| Unknown or wrong b bits after reset, Icarus | 0 max | 0 |
+| Routing DRC and antenna violations after detailed route | 0 max | 0 |
+| Worst setup or hold slack, slow corner | 0 ns min | +0.369 ns |
+| Worst setup or hold slack, fast corner | 0 ns min | +0.125 ns |
+
+The model is not built yet, so its rows stand in signoff/pending with every other open item.
 
 The design aims at 2 degrees of margin on the state and RMS phase rows and 1.5 dB on return loss at the worst corner. The phase rows keep 6.4 and 6.0 degrees. Return loss keeps 1.40 dB at ff_cold, 0.10 dB short of the aim, because the drawn 180 degree bit alone has 11.0 to 11.8 dB of return loss against 14.2 dB on its schematic (doc/design_failures.rst, section 4).
 
@@ -79,7 +110,7 @@ Two rules of the plan are not kept by the 180 degree bit. Its shunt arms take 22
 
 ## 4. Use
 
-Two commands cover the work. `make` sets up the Python environment and runs the main job, the 16-word S-parameter sweep at tt, printing the results table. `make check` draws the slice, runs the measurement tests and `signoff run` on every configuration in signoff/, and fails unless every run ends in SIGNOFF PASS or SIGNOFF OPEN. Only a run whose last line is SIGNOFF PASS is signed off.
+Two commands cover the work. `make` sets up the Python environment and runs the main job, the 16-word S-parameter sweep at tt, printing the results table. `make check` draws the slice, writes the register's netlist, runs the measurement tests and `signoff run` on every configuration in signoff/, and fails unless every run ends in SIGNOFF PASS or SIGNOFF OPEN. Only a run whose last line is SIGNOFF PASS is signed off.
 
 The other targets are tools of the design work.
 
@@ -90,6 +121,7 @@ The other targets are tools of the design work.
 | `make layout` | build/layout/bit180_core.gds and drv.gds from their netlists |
 | `make layout-plots` | The PNG views of the drawn cells in doc/plots |
 | `make plots` | The phase and loss plots in doc/plots from the tt sweep |
+| `make ctrl-netlist` | build/ctrl/lasquad_ctrl.spice, the register synthesised by Yosys on the kit's standard cells |
 
 doc/results.rst is written by `python doc/make_tables.py` from the runs of `signoff run signoff/lasquad.toml`, `make bits` and `make sensitivity`.
 
@@ -103,15 +135,20 @@ The project needs these tools on the machine:
 | KLayout Python module | In $PYTHON_EXE, for the layout script and its views |
 | Magic and netgen | Extraction and LVS, run by signoff |
 | Python 3 | numpy, scikit-rf, matplotlib and pytest from PyPI, in .venv |
+| Yosys | Synthesis of the register, with its built-in read_slang |
+| Verilator 5.046 and Icarus Verilog 13 | The register's testbench and reset test |
+| OpenROAD flow scripts | The stock flow in $FLOW_HOME, platform ihp-sg13g2 |
 
 ## 5. Files
 
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a file: four bit cores, their wrappers, drv, ind_q15 and the top netlist |
+| rtl/ | The word register in SystemVerilog |
+| flow/ | The register's OpenROAD flow script, settings and SDC, and its Yosys script for ngspice |
 | layout/ | The slice layout script and its PNG views |
-| benches/ | ngspice decks: sparams, bit180, settle, idle, p1db and bits |
-| lasquad_measure/ | Measurement package that reduces Touchstone sets and transients to figures, the cascade, the sensitivity run and the winding estimate |
+| benches/ | ngspice decks (sparams, bit180, settle, idle, p1db and bits) and the register's testbench and reset test |
+| lasquad_measure/ | Measurement package that reduces Touchstone sets and transients to figures, the cascade, the sensitivity run, the winding estimate and the standard-cell netlist writer |
 | tests/ | pytest tests, their generated inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | The locked limits, the two configurations and the pending list |
 | doc/ | Design review table, design failures, results by corner and plots |
