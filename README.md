@@ -37,6 +37,18 @@ The real-number model (model/lasquad_model.sv) holds each bit's two-port in both
 
 A truncated or garbled block file stops the model with $fatal, so no default value ever stands in for a block.
 
+A word register, `lasquad_ctrl` (rtl/lasquad_ctrl.sv), is placed in front of the macro, so that every channel of an array changes state on one edge of its load strobe. It has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| word[3:0] | input | Requested state |
+| load | input | Rising edge copies word to b |
+| rst_n | input | Asynchronous reset to the reference state 0000 |
+| b[3:0] | output | To the macro's b pins |
+| vdd_logic | supply | Logic supply, 1.08 to 1.32 V, kept apart from vdd so that the register's leakage is not counted as driver current |
+
+Synthesis maps the register to four sg13g2_dfrbpq_1 flip-flops. `make ctrl-netlist` writes them as the subcircuit `lasquad_ctrl` in build/ctrl/lasquad_ctrl.spice, with the ports in the order word3 word2 word1 word0 load rst_n b3 b2 b1 b0 vdd_logic vss, and every instance takes its pin order from the kit's standard-cell SPICE. The settle bench runs the chain through this netlist.
+
 ## 2. Results
 
 The chain is judged at the four locked corners and at eight crossings of MOS against MIM corners, which are corners of signoff/lasquad.toml, so every row holds at all twelve (doc/datasheet.md, section 3). The first cut failed the state and return-loss rows at ff_wcs_cold_low and the return-loss row at ff_wcs_cold_high, and came within 1 degree or 1 dB of a limit at the others. All eight crossings are kept.
@@ -73,7 +85,7 @@ Each bit is held to a share of the error budget at every corner and crossing acr
 
 ## 4. Use
 
-Two commands cover the work. `make` sets up the Python environment and runs the main job, the 16-word S-parameter sweep at tt, printing the results table. `make check` draws the slice, runs the measurement tests and `signoff run` on every configuration in signoff/, and fails unless every run ends in SIGNOFF PASS or SIGNOFF OPEN. Only a run whose last line is SIGNOFF PASS is signed off.
+Two commands cover the work. `make` sets up the Python environment and runs the main job, the 16-word S-parameter sweep at tt, printing the results table. `make check` draws the slice, writes the register's netlist, runs the measurement tests and `signoff run` on every configuration in signoff/, and fails unless every run ends in SIGNOFF PASS or SIGNOFF OPEN. Only a run whose last line is SIGNOFF PASS is signed off.
 
 The other targets are tools of the design work.
 
@@ -85,6 +97,7 @@ The other targets are tools of the design work.
 | `make layout-plots` | The PNG views of the drawn cells in doc/plots |
 | `make plots` | The phase and loss plots in doc/plots from a new tt sweep |
 | `make datasheet` | The tables of doc/datasheet.md and section 2, and the plots in doc/plots, from the runs in build/ (no simulation) |
+| `make ctrl-netlist` | build/ctrl/lasquad_ctrl.spice, the register synthesised by Yosys on the kit's standard cells |
 
 `make datasheet` reads the runs that `make check` and `make sensitivity` leave in build/ and rewrites the text between the "generated" markers of doc/datasheet.md and of this file with doc/make_datasheet.py. A figure that is missing fails it, unless its row stands in signoff/pending, in which case it is printed as not yet built.
 
@@ -94,20 +107,24 @@ The project needs these tools on the machine:
 |---|---|
 | signoff | The sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list |
 | ngspice 45 | Simulation, with the PDK's OSDI models |
-| Verilator 5.046 | The real-number model of the chain, built by the `model` bench |
 | IHP SG13G2 PDK | Under $PDK_ROOT/ihp-sg13g2, with its KLayout PCells |
 | KLayout Python module | In $PYTHON_EXE, for the layout script and its views |
 | Magic and netgen | Extraction and LVS, run by signoff |
 | Python 3 | numpy, scikit-rf, matplotlib and pytest from PyPI, in .venv |
+| Yosys | Synthesis of the register, with its built-in read_slang |
+| Verilator 5.046 and Icarus Verilog 13 | The real-number model of the chain, the register's testbench and reset test |
+| OpenROAD flow scripts | The stock flow in $FLOW_HOME, platform ihp-sg13g2 |
 
 ## 5. Files
 
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a file: four bit cores, their wrappers, drv, ind_q15 and the top netlist |
+| rtl/ | The word register in SystemVerilog |
+| flow/ | The register's OpenROAD flow script, settings and SDC, and its Yosys script for ngspice |
 | layout/ | The slice layout script and its PNG views |
-| benches/ | ngspice decks: sparams, bit180, settle, idle, p1db and bits |
-| lasquad_measure/ | Measurement package that reduces Touchstone sets and transients to figures, the cascade, the sensitivity run, the model bench and the winding estimate |
+| benches/ | ngspice decks (sparams, bit180, settle, idle, p1db and bits) and the register's testbench and reset test |
+| lasquad_measure/ | Measurement package that reduces Touchstone sets and transients to figures, the cascade, the sensitivity run, the model bench, the winding estimate and the standard-cell netlist writer |
 | model/ | Real-number SystemVerilog model of the chain and its sweep of words and edges |
 | tests/ | pytest tests, their generated inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | The locked limits, the two configurations and the pending list |
