@@ -21,22 +21,30 @@ figure() {
 # ----------------------------------------------------------------------------
 #  Self-checking bench, Verilator
 # ----------------------------------------------------------------------------
+# The chain model behind the register takes its two-ports from block runs
+# of the bits made here, at the typical corner.
+
+if ! .venv/bin/python -m lasquad_measure.model --blocks "$work/blocks.txt" > "$work/blocks.log" 2>&1; then
+    cat "$work/blocks.log" >&2
+    echo "ctrl: block runs for the model failed" >&2
+    exit 1
+fi
 
 rm -rf "$work/ctrl_bench"
 if ! verilator --binary --timing -j 1 -Wall --timescale 1ns/1ps \
         --top-module ctrl_bench --Mdir "$work/ctrl_bench" -o ctrl_bench \
-        rtl/lasquad_ctrl.sv benches/ctrl_bench.sv > "$work/verilator.log" 2>&1; then
+        rtl/lasquad_ctrl.sv model/lasquad_complex.sv model/lasquad_model.sv benches/ctrl_bench.sv > "$work/verilator.log" 2>&1; then
     cat "$work/verilator.log" >&2
     echo "ctrl: Verilator build failed" >&2
     exit 1
 fi
 
-if ! "$work/ctrl_bench/ctrl_bench" > "$work/ctrl_bench.log" 2>&1; then
+if ! "$work/ctrl_bench/ctrl_bench" "+blocks=$work/blocks.txt" > "$work/ctrl_bench.log" 2>&1; then
     cat "$work/ctrl_bench.log" >&2
     echo "ctrl: bench stopped with an error" >&2
     exit 1
 fi
-grep -E "^FAIL|checks$" "$work/ctrl_bench.log"
+grep -E "^FAIL|^word|checks$" "$work/ctrl_bench.log"
 
 # ----------------------------------------------------------------------------
 #  Reset test, Icarus

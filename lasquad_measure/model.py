@@ -22,7 +22,7 @@ from .touchstone import band_grid, read_two_port
 BITS = [("bit22", 0, 22.5), ("bit45", 1, 45.0), ("bit90", 2, 90.0), ("bit180", 3, 180.0)]
 WRAPPERS = [bit for bit, _, _ in BITS]
 
-MODEL_SOURCES = ["model/lasquad_model.sv", "model/model_sweep.sv"]
+MODEL_SOURCES = ["model/lasquad_complex.sv", "model/lasquad_model.sv", "model/model_sweep.sv"]
 MODEL_TOP     = "model_sweep"
 EDGE_WORDS    = ["1000", "0111", "0000", "1111", "0000"]
 
