@@ -10,8 +10,7 @@ Design review
 
 The plan was read by reviewers who had no part in it, working concrete cases
 by hand. Each finding below gives the failing case, its severity, the fix and
-the test or run that covers it. Cover marked *later* belongs to a part that is
-not built yet and stands in ``signoff/pending``. Section 2 holds the findings
+the test or run that covers it. Section 2 holds the findings
 on the first cut of the chain and on the revised plan.
 
 .. list-table::
@@ -30,13 +29,16 @@ on the first cut of the chain and on the revised plan.
      - Shares cut to 4.0, 2.5, 1.5 and 1.0 degrees, 2.25 degrees kept for
        interaction and extraction
      - ``sparams`` rows ``states_typical``, ``states`` and ``phase_error``
-       at four corners; ``make bits``; model bench *later*
+       at every corner and crossing; each bit's phase-shift error against
+       its share from the ``model`` bench at every corner
+       (``doc/datasheet.md``, section 5)
    * - R2
      - 15 dB of return loss per bit lines up to 8.1 dB for the chain
      - Serious
      - Each bit 20 dB at tt and 18 dB at every corner; chain judged by
        cascade
-     - ``return_loss`` at four corners; ``make bits``; model bench *later*
+     - ``return_loss`` at every corner and crossing; each bit's return loss
+       beside the chain's from the ``model`` bench at every corner
    * - R3
      - Plain high-pass/low-pass values in an embedded arm resonate in band,
        so the 90 degree bit's shunt arm shorts to vss
@@ -58,7 +60,8 @@ on the first cut of the chain and on the revised plan.
      - Corner error budgeted with that factor, C' takes a share from the
        switch off-capacitance
      - ``sparams`` at ss_cold, ss_hot, ff_cold and the eight crossings;
-       per-bit corner figures from the model bench *later*
+       per-bit figures of the ``model`` bench at every corner
+       (``doc/datasheet.md``, section 5)
    * - R6
      - Extraction sets pre_layout=0 and moves the 180 degree bit by up to
        7.5 degrees at ff_cold
@@ -89,14 +92,21 @@ on the first cut of the chain and on the revised plan.
      - Moderate
      - Inter-bit estimates sit in the wrappers, half at each port; the top
        netlist holds only bits and drivers
-     - model bench at four corners *later*
+     - ``model_phase`` and ``model_gain`` at every corner and crossing
+       (at most 3e-5 degree and 3e-6 dB, because the chain is exactly the
+       cascade of the block runs); the planted ``swapped_hp_lp`` fault
+       fails ``model_phase`` by 43 to 47 degrees
    * - R10
      - The register, driver and gates are never run together on transistors,
        so a metastable start would leave both switch sets half on
      - Moderate
-     - Settle bench through the register's routed netlist from a vdd ramp
-       with rst_n low
-     - settle run through the register *later*
+     - Settle bench through the register's synthesised netlist in the
+       PDK's standard-cell SPICE (four sg13g2_dfrbpq_1), from a vdd_logic
+       ramp with rst_n low. The routed netlist adds 12 buffers and 5 hold
+       delay cells, which this bench leaves out
+     - ``settle`` at every corner and crossing (row ``settling``), which
+       fails on a b pin between 10 and 90 percent of vdd_logic after reset;
+       ``test_b_pin_at_mid_level_fails``
    * - R11
      - Gate leakage alone exceeds a 0.1 uA share, and a 5 ns average taken
        too soon includes gate charging
@@ -156,7 +166,7 @@ made at its cause and the run or test that covers it.
        across the inductor; floorplan wire estimates in the schematic;
        ground and lead inductance estimates in every wrapper; the drawn
        core is extracted and re-centred on its MIM sizes
-     - ``make sensitivity`` (section 3 of ``doc/results.rst``); the chain
+     - ``make sensitivity`` (``doc/datasheet.md``, section 10.3); the chain
        with the extracted core at every corner
    * - D3
      - The chain read 11.58 dB of return loss while every bit alone had

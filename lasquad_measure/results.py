@@ -98,10 +98,13 @@ def read_model_vs_chain(path):
                 continue
             if len(fields) != len(MODEL_COLUMNS):
                 raise MeasurementError(f"{path}:{line_number}: {len(fields)} fields, expected {len(MODEL_COLUMNS)}")
-            word = number(fields[0], f"{path}:{line_number}")
+            # words are written in binary, b3 first, as the model bench prints them
+            if len(fields[0]) != 4 or set(fields[0]) - {"0", "1"}:
+                raise MeasurementError(f"{path}:{line_number}: '{fields[0]}' is not a 4-bit word")
+            word = int(fields[0], 2)
             frequency = number(fields[1], f"{path}:{line_number}")
             points = np.flatnonzero(np.abs(grid - frequency) < 1e-6 * frequency)
-            if word != int(word) or not 0 <= word < STATES or len(points) != 1:
+            if len(points) != 1:
                 raise MeasurementError(f"{path}:{line_number}: word {fields[0]} at {fields[1]} Hz is not on the grid")
             for name, text in zip(MODEL_COLUMNS[2:], fields[2:]):
                 if not np.isnan(columns[name][int(word), points[0]]):

@@ -181,7 +181,7 @@ def write_model_vs_chain():
         model_deg = chain_deg + 0.4 + 1.2 * offset * math.sin(word)
         model_deg = (model_deg + 180.0) % 360.0 - 180.0
         for point, frequency in enumerate(GRID):
-            lines.append(f"{word} {frequency:.6e} {model_db[point]:.5f} {model_deg[point]:.4f} "
+            lines.append(f"{word:04b} {frequency:.6e} {model_db[point]:.5f} {model_deg[point]:.4f} "
                          f"{chain_db[point]:.5f} {chain_deg[point]:.4f}")
     with open(path("signoff", "lasquad", "spec", "model", "tt", "model_vs_chain.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")

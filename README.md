@@ -54,25 +54,25 @@ Synthesis maps the register to four sg13g2_dfrbpq_1 flip-flops. `make ctrl-netli
 The chain is judged at the four locked corners and at eight crossings of MOS against MIM corners, which are corners of signoff/lasquad.toml, so every row holds at all twelve (doc/datasheet.md, section 3). The first cut failed the state and return-loss rows at ff_wcs_cold_low and the return-loss row at ff_wcs_cold_high, and came within 1 degree or 1 dB of a limit at the others. All eight crossings are kept.
 
 <!-- generated: headline -->
-The table below holds the worst figure of each row over its corners or samples, from `signoff run signoff/lasquad.toml`, which ended in SIGNOFF OPEN. Source chain is the schematic with `bit180_core` and `drv` extracted from their layout, slice the extracted 180 degree bit and driver alone, and model the real-number model against the chain.
+The table below holds the worst figure of each row over its corners or samples, from `signoff run signoff/lasquad.toml`, which ended in SIGNOFF PASS. Source chain is the schematic with `bit180_core` and `drv` extracted from their layout, slice the extracted 180 degree bit and driver alone, and model the real-number model against the chain.
 
-| Row                                                                             |         Limit |     Worst | At                      | Source | Status                                                               |
-|---------------------------------------------------------------------------------|--------------:|----------:|-------------------------|--------|----------------------------------------------------------------------|
-| Worst state error at 12.2 GHz, 16 states, typical corner                        | max 11.25 deg |  1.18 deg | tt                      | chain  | met                                                                  |
-| Worst state error at 12.2 GHz, 16 states                                        | max 11.25 deg |  4.82 deg | ss_bcs_hot_low          | chain  | met                                                                  |
-| RMS phase error, 16 states, 11.7 to 12.7 GHz                                    |    max 10 deg |  4.01 deg | ff_cold                 | chain  | met                                                                  |
-| RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                |      max 1 dB |   0.41 dB | ff_hot_low              | chain  | met                                                                  |
-| Mean insertion loss over 16 states at 12.2 GHz                                  |     max 15 dB |   7.35 dB | ss_bcs_hot_low          | chain  | met                                                                  |
-| Input and output return loss, 16 states, 11.7 to 12.7 GHz                       |     min 10 dB |  11.40 dB | ff_cold                 | chain  | met                                                                  |
-| Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                 |   max 1.5 deg | 0.040 deg | tt, sigma of 30 samples | slice  | met                                                                  |
-| Phase distance from final value 20 ns after a control-word edge                 |     max 5 deg |  1.55 deg | ss_hot                  | chain  | met                                                                  |
-| Static driver supply current, worst state                                       |      max 1 uA |  0.033 uA | tt                      | chain  | met                                                                  |
-| Model against transistors, phase of S21 at 12.2 GHz, worst state                |     max 2 deg | not built |                         | model  | not yet built: the real-number model and its bench are not built yet |
-| Model against transistors, magnitude of S21 at 12.2 GHz, worst state            |    max 0.3 dB | not built |                         | model  | not yet built: the real-number model and its bench are not built yet |
-| Input 1 dB compression from transient, worst state                              |     min 8 dBm |  6.21 dBm | tt                      | chain  | missed (stretch)                                                     |
-| RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                    |     max 6 deg |  1.50 deg | tt                      | chain  | met (stretch)                                                        |
-| Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain    | max 11.25 deg |  1.32 deg | tt sample 17            | chain  | met                                                                  |
-| Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples |   max 1.5 deg | 0.065 deg | tt, sigma of 20 samples | chain  | met (stretch)                                                        |
+| Row                                                                             |         Limit |        Worst | At                      | Source | Status           |
+|---------------------------------------------------------------------------------|--------------:|-------------:|-------------------------|--------|------------------|
+| Worst state error at 12.2 GHz, 16 states, typical corner                        | max 11.25 deg |     1.18 deg | tt                      | chain  | met              |
+| Worst state error at 12.2 GHz, 16 states                                        | max 11.25 deg |     4.82 deg | ss_bcs_hot_low          | chain  | met              |
+| RMS phase error, 16 states, 11.7 to 12.7 GHz                                    |    max 10 deg |     4.01 deg | ff_cold                 | chain  | met              |
+| RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                |      max 1 dB |      0.41 dB | ff_hot_low              | chain  | met              |
+| Mean insertion loss over 16 states at 12.2 GHz                                  |     max 15 dB |      7.35 dB | ss_bcs_hot_low          | chain  | met              |
+| Input and output return loss, 16 states, 11.7 to 12.7 GHz                       |     min 10 dB |     11.40 dB | ff_cold                 | chain  | met              |
+| Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                 |   max 1.5 deg |    0.040 deg | tt, sigma of 30 samples | slice  | met              |
+| Phase distance from final value 20 ns after a control-word edge                 |     max 5 deg |     1.54 deg | ss_hot                  | chain  | met              |
+| Static driver supply current, worst state                                       |      max 1 uA |     0.033 uA | tt                      | chain  | met              |
+| Model against transistors, phase of S21 at 12.2 GHz, worst state                |     max 2 deg | 0.000026 deg | ff_wcs_hot_low          | model  | met              |
+| Model against transistors, magnitude of S21 at 12.2 GHz, worst state            |    max 0.3 dB |  0.000003 dB | ff_wcs_hot_low          | model  | met              |
+| Input 1 dB compression from transient, worst state                              |     min 8 dBm |     6.21 dBm | tt                      | chain  | missed (stretch) |
+| RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                    |     max 6 deg |     1.50 deg | tt                      | chain  | met (stretch)    |
+| Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain    | max 11.25 deg |     1.32 deg | tt sample 17            | chain  | met              |
+| Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples |   max 1.5 deg |    0.065 deg | tt, sigma of 20 samples | chain  | met (stretch)    |
 <!-- end generated -->
 
 The 180 degree slice alone is judged by `signoff run signoff/bit180_slice.toml` (DRC, LVS and extraction of both cells, and the extracted bit's mismatch). doc/datasheet.md holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register and the drawn slice.

@@ -113,31 +113,31 @@ Every figure names the netlist that it comes from, as listed below.
 ### 4.2 Summary
 
 <!-- generated: summary -->
-The table below holds every row of the specification with the worst figure over its corners or samples. `signoff run signoff/lasquad.toml` ended in SIGNOFF OPEN and `signoff run signoff/bit180_slice.toml` in SIGNOFF PASS. Run names the configuration, Source the netlist (section 4.1), and Status is the verdict of that run.
+The table below holds every row of the specification with the worst figure over its corners or samples. `signoff run signoff/lasquad.toml` ended in SIGNOFF PASS and `signoff run signoff/bit180_slice.toml` in SIGNOFF PASS. Run names the configuration, Source the netlist (section 4.1), and Status is the verdict of that run.
 
-| Row                 | Description                                                                     |         Limit |     Worst | At                      | Source | Run          | Status                                                                   |
-|---------------------|---------------------------------------------------------------------------------|--------------:|----------:|-------------------------|--------|--------------|--------------------------------------------------------------------------|
-| states_typical      | Worst state error at 12.2 GHz, 16 states, typical corner                        | max 11.25 deg |  1.18 deg | tt                      | chain  | lasquad      | met                                                                      |
-| states              | Worst state error at 12.2 GHz, 16 states                                        | max 11.25 deg |  4.82 deg | ss_bcs_hot_low          | chain  | lasquad      | met                                                                      |
-| phase_error         | RMS phase error, 16 states, 11.7 to 12.7 GHz                                    |    max 10 deg |  4.01 deg | ff_cold                 | chain  | lasquad      | met                                                                      |
-| amplitude_error     | RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                |      max 1 dB |   0.41 dB | ff_hot_low              | chain  | lasquad      | met                                                                      |
-| insertion_loss      | Mean insertion loss over 16 states at 12.2 GHz                                  |     max 15 dB |   7.35 dB | ss_bcs_hot_low          | chain  | lasquad      | met                                                                      |
-| return_loss         | Input and output return loss, 16 states, 11.7 to 12.7 GHz                       |     min 10 dB |  11.40 dB | ff_cold                 | chain  | lasquad      | met                                                                      |
-| bit180_spread       | Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                 |   max 1.5 deg | 0.040 deg | tt, sigma of 30 samples | slice  | lasquad      | met                                                                      |
-| settling            | Phase distance from final value 20 ns after a control-word edge                 |     max 5 deg |  1.55 deg | ss_hot                  | chain  | lasquad      | met                                                                      |
-| driver_current      | Static driver supply current, worst state                                       |      max 1 uA |  0.033 uA | tt                      | chain  | lasquad      | met                                                                      |
-| model_phase         | Model against transistors, phase of S21 at 12.2 GHz, worst state                |     max 2 deg | not built |                         | model  | lasquad      | not yet built: the real-number model and its bench are not built yet     |
-| model_gain          | Model against transistors, magnitude of S21 at 12.2 GHz, worst state            |    max 0.3 dB | not built |                         | model  | lasquad      | not yet built: the real-number model and its bench are not built yet     |
-| ctrl_bench          | Self-checking bench of the control register around the model                    |         max 0 | not built |                         | RTL    | lasquad      | not yet built: the control register and its bench are not built yet      |
-| ctrl_reset          | Unknown outputs after reset, Icarus                                             |         max 0 | not built |                         | RTL    | lasquad      | not yet built: the control register and its reset test are not built yet |
-| flow_violations     | Routing and DRC violations of the stock OpenROAD flow                           |         max 0 | not built |                         | routed | lasquad      | not yet built: the register's OpenROAD flow script is not built yet      |
-| flow_slack_slow     | Worst setup or hold slack, slow corner, 5 percent derate                        |      min 0 ns | not built |                         | routed | lasquad      | not yet built: the register's OpenROAD flow script is not built yet      |
-| flow_slack_fast     | Worst setup or hold slack, fast corner, 5 percent derate                        |      min 0 ns | not built |                         | routed | lasquad      | not yet built: the register's OpenROAD flow script is not built yet      |
-| p1db_stretch        | Input 1 dB compression from transient, worst state                              |     min 8 dBm |  6.21 dBm | tt                      | chain  | lasquad      | missed (stretch)                                                         |
-| phase_error_stretch | RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                    |     max 6 deg |  1.50 deg | tt                      | chain  | lasquad      | met (stretch)                                                            |
-| states_mismatch     | Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain    | max 11.25 deg |  1.32 deg | tt sample 17            | chain  | lasquad      | met                                                                      |
-| lag_1111_spread     | Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples |   max 1.5 deg | 0.065 deg | tt, sigma of 20 samples | chain  | lasquad      | met (stretch)                                                            |
-| bit180_spread       | Sigma of the extracted 180 degree bit's phase shift at 12.2 GHz, mismatch       |   max 1.5 deg | 0.040 deg | tt, sigma of 30 samples | slice  | bit180_slice | met                                                                      |
+| Row                 | Description                                                                     |         Limit |        Worst | At                      | Source | Run          | Status           |
+|---------------------|---------------------------------------------------------------------------------|--------------:|-------------:|-------------------------|--------|--------------|------------------|
+| states_typical      | Worst state error at 12.2 GHz, 16 states, typical corner                        | max 11.25 deg |     1.18 deg | tt                      | chain  | lasquad      | met              |
+| states              | Worst state error at 12.2 GHz, 16 states                                        | max 11.25 deg |     4.82 deg | ss_bcs_hot_low          | chain  | lasquad      | met              |
+| phase_error         | RMS phase error, 16 states, 11.7 to 12.7 GHz                                    |    max 10 deg |     4.01 deg | ff_cold                 | chain  | lasquad      | met              |
+| amplitude_error     | RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                |      max 1 dB |      0.41 dB | ff_hot_low              | chain  | lasquad      | met              |
+| insertion_loss      | Mean insertion loss over 16 states at 12.2 GHz                                  |     max 15 dB |      7.35 dB | ss_bcs_hot_low          | chain  | lasquad      | met              |
+| return_loss         | Input and output return loss, 16 states, 11.7 to 12.7 GHz                       |     min 10 dB |     11.40 dB | ff_cold                 | chain  | lasquad      | met              |
+| bit180_spread       | Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                 |   max 1.5 deg |    0.040 deg | tt, sigma of 30 samples | slice  | lasquad      | met              |
+| settling            | Phase distance from final value 20 ns after a control-word edge                 |     max 5 deg |     1.54 deg | ss_hot                  | chain  | lasquad      | met              |
+| driver_current      | Static driver supply current, worst state                                       |      max 1 uA |     0.033 uA | tt                      | chain  | lasquad      | met              |
+| model_phase         | Model against transistors, phase of S21 at 12.2 GHz, worst state                |     max 2 deg | 0.000026 deg | ff_wcs_hot_low          | model  | lasquad      | met              |
+| model_gain          | Model against transistors, magnitude of S21 at 12.2 GHz, worst state            |    max 0.3 dB |  0.000003 dB | ff_wcs_hot_low          | model  | lasquad      | met              |
+| ctrl_bench          | Self-checking bench of the control register around the model                    |         max 0 |            0 | tt                      | RTL    | lasquad      | met              |
+| ctrl_reset          | Unknown outputs after reset, Icarus                                             |         max 0 |            0 | tt                      | RTL    | lasquad      | met              |
+| flow_violations     | Routing and DRC violations of the stock OpenROAD flow                           |         max 0 |            0 | tt                      | routed | lasquad      | met              |
+| flow_slack_slow     | Worst setup or hold slack, slow corner, 5 percent derate                        |      min 0 ns |     0.369 ns | tt                      | routed | lasquad      | met              |
+| flow_slack_fast     | Worst setup or hold slack, fast corner, 5 percent derate                        |      min 0 ns |     0.125 ns | tt                      | routed | lasquad      | met              |
+| p1db_stretch        | Input 1 dB compression from transient, worst state                              |     min 8 dBm |     6.21 dBm | tt                      | chain  | lasquad      | missed (stretch) |
+| phase_error_stretch | RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                    |     max 6 deg |     1.50 deg | tt                      | chain  | lasquad      | met (stretch)    |
+| states_mismatch     | Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain    | max 11.25 deg |     1.32 deg | tt sample 17            | chain  | lasquad      | met              |
+| lag_1111_spread     | Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples |   max 1.5 deg |    0.065 deg | tt, sigma of 20 samples | chain  | lasquad      | met (stretch)    |
+| bit180_spread       | Sigma of the extracted 180 degree bit's phase shift at 12.2 GHz, mismatch       |   max 1.5 deg |    0.040 deg | tt, sigma of 30 samples | slice  | bit180_slice | met              |
 <!-- end generated -->
 
 ### 4.3 By corner
@@ -147,20 +147,18 @@ The table below holds every row that is judged at all corners, by corner, from `
 
 | Corner           | states (deg) | phase_error (deg) | amplitude_error (dB) | insertion_loss (dB) | return_loss (dB) | settling (deg) | model_phase (deg) | model_gain (dB) |
 |------------------|-------------:|------------------:|---------------------:|--------------------:|-----------------:|---------------:|------------------:|----------------:|
-| tt               |         1.18 |              1.50 |                 0.28 |                6.48 |            13.39 |           1.45 |         not built |       not built |
-| ss_cold          |         2.21 |              1.89 |                 0.28 |                6.77 |            14.13 |           1.46 |         not built |       not built |
-| ss_hot           |         4.43 |              3.55 |                 0.33 |                7.31 |            13.51 |           1.55 |         not built |       not built |
-| ff_cold          |         4.01 |              4.01 |                 0.30 |                6.20 |            11.40 |           1.38 |         not built |       not built |
-| ff_wcs_cold_low  |         2.95 |              3.28 |                 0.27 |                6.52 |            13.89 |           1.42 |         not built |       not built |
-| ff_wcs_cold_high |         3.45 |              3.83 |                 0.23 |                6.13 |            14.07 |           1.43 |         not built |       not built |
-| fs_wcs_cold_low  |         2.24 |              2.81 |                 0.26 |                6.55 |            13.98 |           1.43 |         not built |       not built |
-| ff_wcs_hot_low   |         2.58 |              2.06 |                 0.30 |                7.04 |            13.68 |           1.48 |         not built |       not built |
-| ss_bcs_hot_low   |         4.82 |              2.94 |                 0.40 |                7.35 |            12.37 |           1.50 |         not built |       not built |
-| ss_bcs_cold_low  |         2.47 |              1.99 |                 0.35 |                6.82 |            11.94 |           1.41 |         not built |       not built |
-| ss_bcs_typ       |         2.80 |              2.14 |                 0.32 |                6.64 |            11.99 |           1.45 |         not built |       not built |
-| ff_hot_low       |         2.11 |              1.82 |                 0.41 |                7.09 |            11.94 |           1.44 |         not built |       not built |
-
-Figures marked "not built" stand in signoff/pending: the real-number model and its bench are not built yet.
+| tt               |         1.18 |              1.50 |                 0.28 |                6.48 |            13.39 |           1.44 |          0.000006 |        0.000001 |
+| ss_cold          |         2.21 |              1.89 |                 0.28 |                6.77 |            14.13 |           1.46 |          0.000011 |        0.000001 |
+| ss_hot           |         4.43 |              3.55 |                 0.33 |                7.31 |            13.51 |           1.54 |          0.000011 |        0.000001 |
+| ff_cold          |         4.01 |              4.01 |                 0.30 |                6.20 |            11.40 |           1.38 |          0.000022 |        0.000003 |
+| ff_wcs_cold_low  |         2.95 |              3.28 |                 0.27 |                6.52 |            13.89 |           1.41 |          0.000015 |        0.000001 |
+| ff_wcs_cold_high |         3.45 |              3.83 |                 0.23 |                6.13 |            14.07 |           1.42 |          0.000022 |        0.000001 |
+| fs_wcs_cold_low  |         2.24 |              2.81 |                 0.26 |                6.55 |            13.98 |           1.42 |          0.000007 |        0.000002 |
+| ff_wcs_hot_low   |         2.58 |              2.06 |                 0.30 |                7.04 |            13.68 |           1.48 |          0.000026 |        0.000003 |
+| ss_bcs_hot_low   |         4.82 |              2.94 |                 0.40 |                7.35 |            12.37 |           1.49 |          0.000007 |        0.000002 |
+| ss_bcs_cold_low  |         2.47 |              1.99 |                 0.35 |                6.82 |            11.94 |           1.41 |          0.000012 |        0.000002 |
+| ss_bcs_typ       |         2.80 |              2.14 |                 0.32 |                6.64 |            11.99 |           1.44 |          0.000007 |        0.000002 |
+| ff_hot_low       |         2.11 |              1.82 |                 0.41 |                7.09 |            11.94 |           1.44 |          0.000016 |        0.000002 |
 <!-- end generated -->
 
 ### 4.4 Words at tt
@@ -199,29 +197,20 @@ The plot below compares S21 of the model with that of the chain for the 16 words
 
 ![Model against the chain at tt](plots/model.png)
 
+The model agrees with the chain to within rounding of the Touchstone files, about 1e-5 degree and 1e-5 dB at every corner. This is expected of a correct model, because the top netlist holds nothing but the four bit wrappers and their drivers, and every inter-bit wire estimate sits inside a wrapper, so the chain is exactly the T-matrix cascade of the block runs. The agreement is therefore a check that the top netlist adds nothing that the block runs do not see. A slip there, such as the planted swap of one driver's hp and lp nets (tests/faults/swapped_hp_lp.patch), moves the chain by a bit's whole shift and fails the model_phase row by 43.5 to 46.8 degrees over the twelve corners (faults of `signoff run signoff/lasquad.toml`). The model's own arithmetic is held by tests/test_model.py, in which a cascade of matched lines must give their summed phase, two mismatched sections must give the reflections of a closed-form answer, and a truncated or garbled block file must stop the model.
+
 ### 4.6 Open items
 
 <!-- generated: open -->
 The table below lists every item that stands in signoff/pending, with its reason.
 
-| Item                           | Reason                                                                                                                                                                                            |
-|--------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `lasquad:spec:model_phase`     | the real-number model and its bench are not built yet                                                                                                                                             |
-| `lasquad:spec:model_gain`      | the real-number model and its bench are not built yet                                                                                                                                             |
-| `lasquad:spec:ctrl_bench`      | the control register and its bench are not built yet                                                                                                                                              |
-| `lasquad:spec:ctrl_reset`      | the control register and its reset test are not built yet                                                                                                                                         |
-| `lasquad:spec:flow_violations` | the register's OpenROAD flow script is not built yet                                                                                                                                              |
-| `lasquad:spec:flow_slack_slow` | the register's OpenROAD flow script is not built yet                                                                                                                                              |
-| `lasquad:spec:flow_slack_fast` | the register's OpenROAD flow script is not built yet                                                                                                                                              |
-| `lasquad_model`                | real-number SystemVerilog model of the chain not built yet                                                                                                                                        |
-| `lasquad_ctrl`                 | word register in SystemVerilog not built yet                                                                                                                                                      |
-| `fault_swapped_hp_lp`          | planted swap of an hp/lp pair waits for the model rows                                                                                                                                            |
-| `fault_register_reset`         | planted wrong reset value waits for the register                                                                                                                                                  |
-| `p1db_stretch`                 | stretch row missed at +6.21 dBm against +8 dBm at tt (signoff run signoff/lasquad.toml), the switch junctions at 0 V clamp the RF nodes and a biased RF path waits until the specification is met |
-| `bits:budget:bit45_phase`      | 1.82 deg at ff_wcs_cold_high and ss_bcs_hot_low against its 1.5 deg share (make bits), the switch corner moves the shift by -1.4 to +1.1 deg                                                      |
-| `bits:budget:bit22_phase`      | 1.28 deg at ff_wcs_cold_high and ss_bcs_hot_low against its 1.0 deg share (make bits), the switch corner moves the shift by -0.7 to +0.5 deg                                                      |
-| `bits:budget:bit22_loss`       | 0.22 dB HP/LP difference at ss_hot against its 0.2 dB share (make bits), a smaller switch trades it for phase error                                                                               |
-| `bits:budget:bit180_phase`     | 4.06 deg at ff_cold against its 4.0 deg share on the extracted core (make bits), the switch and MIM corners move its shift by -3.7 to +4.1 deg                                                    |
+| Item                       | Reason                                                                                                                                                                                                                                      |
+|----------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `p1db_stretch`             | stretch row missed at +6.21 dBm against +8 dBm at tt (signoff run signoff/lasquad.toml), the switch junctions at 0 V clamp the RF nodes, and the biased RF path behind DC blocks that +8 dBm needs, with its own start-up row, is not built |
+| `bits:budget:bit45_phase`  | -1.83 deg at ss_bcs_hot_low and +1.82 deg at ff_wcs_cold_high against its 1.5 deg share (model bench of signoff run signoff/lasquad.toml), the switch corner moves the shift by -1.4 to +1.1 deg                                            |
+| `bits:budget:bit22_phase`  | -1.29 deg at ss_bcs_hot_low and +1.28 deg at ff_wcs_cold_high against its 1.0 deg share (model bench of signoff run signoff/lasquad.toml), the switch corner moves the shift by -0.7 to +0.5 deg                                            |
+| `bits:budget:bit22_loss`   | 0.22 dB HP/LP difference at ss_hot against its 0.2 dB share (model bench of signoff run signoff/lasquad.toml), a smaller switch trades it for phase error                                                                                   |
+| `bits:budget:bit180_phase` | +4.06 deg at ff_cold against its 4.0 deg share on the extracted core (model bench of signoff run signoff/lasquad.toml), the switch and MIM corners move its shift by -3.7 to +4.1 deg                                                       |
 <!-- end generated -->
 
 ## 5. Error budget across the bits
@@ -229,11 +218,97 @@ The table below lists every item that stands in signoff/pending, with its reason
 Bit errors add per state. Each bit is given a share of the phase error, of the loss difference between its two states and of the mean loss, so that with every share of one sign word 1111 carries 9.0 degrees against the 11.25 degree state limit and the RMS phase error over the 15 shifted words is 5.3 degrees. The remaining 2.25 degrees are left for interaction between the bits and for extraction. Return loss is not split. Reflections that line up through the low-loss bits add up, so that 15 dB per bit would leave the chain near 8.1 dB, and each bit's return loss is therefore judged through the cascade at every corner.
 
 <!-- generated: budget -->
-This part is not built yet, so the table is left out (signoff/pending: the real-number model and its bench are not built yet).
+The table below holds each bit's worst figure over the corners against its share of the error budget. The figures come from the block runs of the model bench of `signoff run signoff/lasquad.toml`, each bit alone with its driver at the corner, with `bit180_core` and `drv` extracted as in the chain. The return-loss share is set from the chain at each corner, so the chain's worst return loss stands beside it.
+
+| Bit (deg) | Figure                | Share          |     Worst | At              |
+|-----------|-----------------------|----------------|----------:|-----------------|
+| 180       | Phase error           | 4 deg          | +4.06 deg | ff_cold         |
+| 180       | HP/LP loss difference | 0.5 dB         |   0.48 dB | ss_hot          |
+| 180       | Mean loss             | 4 dB           |   3.54 dB | ss_hot          |
+| 180       | Return loss           | from the chain |  11.04 dB | ff_wcs_cold_low |
+| 90        | Phase error           | 2.5 deg        | -2.45 deg | ss_bcs_hot_low  |
+| 90        | HP/LP loss difference | 0.4 dB         |   0.40 dB | ss_bcs_hot_low  |
+| 90        | Mean loss             | 3 dB           |   1.57 dB | ss_hot          |
+| 90        | Return loss           | from the chain |  17.49 dB | ff_wcs_cold_low |
+| 45        | Phase error           | 1.5 deg        | -1.83 deg | ss_bcs_hot_low  |
+| 45        | HP/LP loss difference | 0.3 dB         |   0.23 dB | ss_hot          |
+| 45        | Mean loss             | 2 dB           |   1.32 dB | ff_hot_low      |
+| 45        | Return loss           | from the chain |  19.99 dB | ss_hot          |
+| 22.5      | Phase error           | 1 deg          | -1.29 deg | ss_bcs_hot_low  |
+| 22.5      | HP/LP loss difference | 0.2 dB         |   0.22 dB | ss_hot          |
+| 22.5      | Mean loss             | 1.5 dB         |   1.13 dB | ss_hot          |
+| 22.5      | Return loss           | from the chain |  19.92 dB | ss_hot          |
+| chain     | Return loss           | min 10 dB      |  11.40 dB | ff_cold         |
 <!-- end generated -->
 
 <!-- generated: budget_corners -->
-This part is not built yet, so the table is left out (signoff/pending: the real-number model and its bench are not built yet).
+The table below holds each bit's signed worst phase-shift error across the band (deg) by corner from the model bench, with the chain worst state of the sparams bench (states) at the same corner.
+
+| Corner           | bit22 | bit45 | bit90 | bit180 | states |
+|------------------|------:|------:|------:|-------:|-------:|
+| tt               | +0.57 | +0.54 | -0.95 |  +2.28 |   1.18 |
+| ss_cold          | +0.62 | +0.41 | -1.07 |  -2.53 |   2.21 |
+| ss_hot           | +0.14 | -0.77 | -1.95 |  -3.66 |   4.43 |
+| ff_cold          | +0.86 | +1.36 | +2.44 |  +4.06 |   4.01 |
+| ff_wcs_cold_low  | +1.14 | +1.70 | +0.86 |  +1.82 |   2.95 |
+| ff_wcs_cold_high | +1.28 | +1.82 | +1.15 |  +2.45 |   3.45 |
+| fs_wcs_cold_low  | +1.00 | +1.35 | +0.65 |  -1.92 |   2.24 |
+| ff_wcs_hot_low   | +0.69 | +0.78 | -1.17 |  -2.79 |   2.58 |
+| ss_bcs_hot_low   | -1.29 | -1.83 | -2.45 |  +1.90 |   4.82 |
+| ss_bcs_cold_low  | -0.82 | -0.81 | -1.47 |  +2.87 |   2.47 |
+| ss_bcs_typ       | -0.90 | -1.10 | -1.59 |  +2.88 |   2.80 |
+| ff_hot_low       | -0.68 | -0.34 | -1.44 |  +2.73 |   2.11 |
+
+The table below holds each bit's worst HP/LP loss difference across the band (dB) by corner from the model bench, with the chain RMS amplitude of the sparams bench (amplitude_error) at the same corner.
+
+| Corner           | bit22 | bit45 | bit90 | bit180 | amplitude_error |
+|------------------|------:|------:|------:|-------:|----------------:|
+| tt               |  0.10 |  0.14 |  0.23 |   0.30 |            0.28 |
+| ss_cold          |  0.15 |  0.13 |  0.31 |   0.37 |            0.28 |
+| ss_hot           |  0.22 |  0.23 |  0.39 |   0.48 |            0.33 |
+| ff_cold          | 0.097 |  0.23 |  0.32 |   0.28 |            0.30 |
+| ff_wcs_cold_low  |  0.12 | 0.099 |  0.27 |   0.34 |            0.27 |
+| ff_wcs_cold_high | 0.078 |  0.17 |  0.22 |   0.29 |            0.23 |
+| fs_wcs_cold_low  |  0.12 | 0.097 |  0.28 |   0.32 |            0.26 |
+| ff_wcs_hot_low   |  0.20 |  0.20 |  0.34 |   0.33 |            0.30 |
+| ss_bcs_hot_low   |  0.19 |  0.22 |  0.40 |   0.38 |            0.40 |
+| ss_bcs_cold_low  |  0.12 |  0.14 |  0.36 |   0.34 |            0.35 |
+| ss_bcs_typ       | 0.095 |  0.17 |  0.37 |   0.31 |            0.32 |
+| ff_hot_low       |  0.18 |  0.21 |  0.36 |   0.43 |            0.41 |
+
+The table below holds each bit's mean loss of the two states (dB) by corner from the model bench, with the chain loss of the sparams bench (insertion_loss) at the same corner.
+
+| Corner           | bit22 | bit45 | bit90 | bit180 | insertion_loss |
+|------------------|------:|------:|------:|-------:|---------------:|
+| tt               |  1.06 |  1.24 |  1.39 |   2.96 |           6.48 |
+| ss_cold          |  1.11 |  1.27 |  1.47 |   3.17 |           6.77 |
+| ss_hot           |  1.13 |  1.31 |  1.57 |   3.54 |           7.31 |
+| ff_cold          |  1.02 |  1.24 |  1.33 |   2.68 |           6.20 |
+| ff_wcs_cold_low  |  1.10 |  1.25 |  1.44 |   2.97 |           6.52 |
+| ff_wcs_cold_high |  1.07 |  1.21 |  1.35 |   2.74 |           6.13 |
+| fs_wcs_cold_low  |  1.10 |  1.25 |  1.44 |   3.01 |           6.55 |
+| ff_wcs_hot_low   |  1.13 |  1.30 |  1.54 |   3.31 |           7.04 |
+| ss_bcs_hot_low   |  1.08 |  1.32 |  1.54 |   3.52 |           7.35 |
+| ss_bcs_cold_low  |  1.05 |  1.28 |  1.44 |   3.13 |           6.82 |
+| ss_bcs_typ       |  1.04 |  1.26 |  1.40 |   3.04 |           6.64 |
+| ff_hot_low       |  1.08 |  1.32 |  1.51 |   3.28 |           7.09 |
+
+The table below holds each bit's worst return loss of either state and port across the band (dB) by corner from the model bench, with the chain return loss of the sparams bench (return_loss) at the same corner.
+
+| Corner           | bit22 | bit45 | bit90 | bit180 | return_loss |
+|------------------|------:|------:|------:|-------:|------------:|
+| tt               | 20.70 | 24.26 | 20.33 |  11.60 |       13.39 |
+| ss_cold          | 20.18 | 21.28 | 18.33 |  11.50 |       14.13 |
+| ss_hot           | 19.92 | 19.99 | 18.57 |  11.42 |       13.51 |
+| ff_cold          | 21.77 | 20.75 | 17.64 |  11.79 |       11.40 |
+| ff_wcs_cold_low  | 20.18 | 22.57 | 17.49 |  11.04 |       13.89 |
+| ff_wcs_cold_high | 20.18 | 22.57 | 17.61 |  11.13 |       14.07 |
+| fs_wcs_cold_low  | 20.18 | 22.57 | 17.75 |  11.18 |       13.98 |
+| ff_wcs_hot_low   | 20.17 | 21.90 | 17.86 |  11.16 |       13.68 |
+| ss_bcs_hot_low   | 21.67 | 25.64 | 18.57 |  11.05 |       12.37 |
+| ss_bcs_cold_low  | 21.73 | 23.19 | 19.35 |  11.31 |       11.94 |
+| ss_bcs_typ       | 21.71 | 23.87 | 19.63 |  11.21 |       11.99 |
+| ff_hot_low       | 21.72 | 22.52 | 19.00 |  11.47 |       11.94 |
 <!-- end generated -->
 
 The plot below shows the worst figure of each bit over the corners against its share. It is made by `make datasheet` from the model bench of `signoff run signoff/lasquad.toml`, and its title names the run.
@@ -259,10 +334,25 @@ The table below holds every mismatch row, each from fixed seeds at tt. A row wit
 
 ## 7. Switching
 
-A word edge reaches each switch gate through `drv` and the 2.5 kohm rppd, whose time constant with the gate capacitance is held to 4 ns per switch at ss_hot, so that 20 ns is five time constants. The settle bench runs a 12.2 GHz transient through the edges 0111 to 1000 and back, 0111 to 0000, 0000 to 1111 and 1111 to 0000, driven by word sources of 50 ohm with 100 ps edges. It measures the phase in windows of 10 cycles and prints the largest distance from the phase of the target word's `.sp`, 20 ns after an edge. That figure includes the offset of the 1 ps gear transient against the `.sp` of the same word, which the bench prints before every edge (doc/design_failures.rst, section 2.2). The settling figure of every corner is in section 4.3.
+A word edge reaches each switch gate through `drv` and the 2.5 kohm rppd, whose time constant with the gate capacitance is held to 4 ns per switch at ss_hot, so that 20 ns is five time constants. The settle bench runs the whole circuit in a 12.2 GHz transient, with the register's synthesised netlist in the PDK's standard-cell SPICE in front of the macro. vdd_logic ramps from 0 V in 1 ns with rst_n held low through 50 ohm, rst_n is released at 2 ns, and the words 0111, 1000, 0111, 0000, 1111 and 0000 are loaded by strobes 22 ns apart, from word and load sources of 50 ohm with 100 ps edges. The register's b outputs drive the macro's b pins. The bench fails if any b pin sits between 10 and 90 percent of vdd_logic after reset, before each load or 20 ns after it. It measures the phase in windows of 10 cycles and prints the largest distance from the phase of the target word's `.sp`, 20 ns after each load. That figure includes the offset of the 1 ps gear transient against the `.sp` of the same word, which the bench prints before every edge (doc/design_failures.rst, section 2.2). The settling figure of every corner is in section 4.3.
 
 <!-- generated: switching -->
-This part is not built yet, so the table is left out (signoff/pending: the real-number model and its bench are not built yet).
+The table below holds, by corner, the phase error that the model prints for its timed state change (transition_error_deg) and the gate time constant that it takes for each bit from the block transient, from the model bench of `signoff run signoff/lasquad.toml` (source model).
+
+| Corner           | Transition error (deg) | bit22 tau (ns) | bit45 tau (ns) | bit90 tau (ns) | bit180 tau (ns) |
+|------------------|-----------------------:|---------------:|---------------:|---------------:|----------------:|
+| tt               |               0.000000 |          0.355 |          0.707 |          0.811 |           1.151 |
+| ss_cold          |               0.000030 |          0.453 |          0.849 |          0.881 |           1.814 |
+| ss_hot           |               0.000040 |          0.464 |          0.884 |          0.912 |           1.788 |
+| ff_cold          |               0.000000 |          0.303 |          0.627 |          0.755 |           1.008 |
+| ff_wcs_cold_low  |               0.000000 |          0.382 |          0.772 |          0.897 |           1.244 |
+| ff_wcs_cold_high |               0.000000 |          0.335 |          0.709 |          0.877 |           1.147 |
+| fs_wcs_cold_low  |               0.000001 |          0.403 |          0.789 |          0.905 |           1.407 |
+| ff_wcs_hot_low   |               0.000001 |          0.392 |          0.802 |          0.915 |           1.305 |
+| ss_bcs_hot_low   |               0.000003 |          0.446 |          0.839 |          0.819 |           1.838 |
+| ss_bcs_cold_low  |               0.000031 |          0.437 |          0.807 |          0.791 |           1.862 |
+| ss_bcs_typ       |               0.000001 |          0.373 |          0.711 |          0.754 |           1.396 |
+| ff_hot_low       |               0.000000 |          0.365 |          0.732 |          0.801 |           1.183 |
 <!-- end generated -->
 
 ## 8. Linearity
@@ -301,18 +391,18 @@ The table below holds the drain-source swing of every switch that is off in word
 |---|---:|---|---|
 | b | 4 | 0000 while rst_n is low | From word on the rising edge of load |
 
-The ctrl bench is a self-checking Verilator bench around the register and the model, and its reset test runs in Icarus and fails on any unknown output. The flow bench takes the register through the stock OpenROAD flow of the PDK by one script and times it at the slow and fast corners with a 5 percent derate.
+The ctrl bench is a self-checking Verilator bench around the register and the model. It drives every word, the settle bench's sequence and 256 seeded random words through load strobes 40 ns apart, with word changing while b must hold, and an asynchronous reset between strobes. It checks b after every edge, the settled state error of every word in the model against the 11.25 degree state limit, and the model's phase 20 ns after every load against the 5 degree settling limit. The model takes its two-ports from block runs at tt made by the same bench. The reset test runs in Icarus, holds rst_n low from time zero with load edges and changing words, and counts every b bit that is unknown, floating or not 0 after reset. The flow bench takes the register through the stock OpenROAD flow of the PDK by one script and times it at the slow and fast corners with a 5 percent derate.
 
 <!-- generated: register -->
 The table below holds the rows of the control register from the ctrl and flow benches of `signoff run signoff/lasquad.toml`. Neither bench has a process corner, so each row is given once.
 
-| Row             | Description                                                  |    Limit |     Value | At  | Source | Run     | Status                                                                   |
-|-----------------|--------------------------------------------------------------|---------:|----------:|-----|--------|---------|--------------------------------------------------------------------------|
-| ctrl_bench      | Self-checking bench of the control register around the model |    max 0 | not built |     | RTL    | lasquad | not yet built: the control register and its bench are not built yet      |
-| ctrl_reset      | Unknown outputs after reset, Icarus                          |    max 0 | not built |     | RTL    | lasquad | not yet built: the control register and its reset test are not built yet |
-| flow_violations | Routing and DRC violations of the stock OpenROAD flow        |    max 0 | not built |     | routed | lasquad | not yet built: the register's OpenROAD flow script is not built yet      |
-| flow_slack_slow | Worst setup or hold slack, slow corner, 5 percent derate     | min 0 ns | not built |     | routed | lasquad | not yet built: the register's OpenROAD flow script is not built yet      |
-| flow_slack_fast | Worst setup or hold slack, fast corner, 5 percent derate     | min 0 ns | not built |     | routed | lasquad | not yet built: the register's OpenROAD flow script is not built yet      |
+| Row             | Description                                                  |    Limit |    Value | At  | Source | Run     | Status |
+|-----------------|--------------------------------------------------------------|---------:|---------:|-----|--------|---------|--------|
+| ctrl_bench      | Self-checking bench of the control register around the model |    max 0 |        0 | tt  | RTL    | lasquad | met    |
+| ctrl_reset      | Unknown outputs after reset, Icarus                          |    max 0 |        0 | tt  | RTL    | lasquad | met    |
+| flow_violations | Routing and DRC violations of the stock OpenROAD flow        |    max 0 |        0 | tt  | routed | lasquad | met    |
+| flow_slack_slow | Worst setup or hold slack, slow corner, 5 percent derate     | min 0 ns | 0.369 ns | tt  | routed | lasquad | met    |
+| flow_slack_fast | Worst setup or hold slack, fast corner, 5 percent derate     | min 0 ns | 0.125 ns | tt  | routed | lasquad | met    |
 <!-- end generated -->
 
 ## 10. Layout of the drawn slice
