@@ -77,6 +77,8 @@ The table below holds the worst figure of each row over its corners or samples, 
 
 The 180 degree slice alone is judged by `signoff run signoff/bit180_slice.toml` (DRC, LVS and extraction of both cells, and the extracted bit's mismatch). doc/datasheet.md holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register and the drawn slice.
 
+The model agrees with the chain to about 1e-5 degree and 1e-5 dB at every corner, because the top netlist holds only the bit wrappers and their drivers, so the chain is exactly the cascade of the block runs. The planted swap of one driver's hp and lp nets fails the model's phase row by 43 to 47 degrees. The register's bench, reset test and flow rows are met (doc/datasheet.md, section 9), and the settle row is judged with the register's netlist on transistors in front of the macro at every corner.
+
 The design aims at 2 degrees of margin on the state and RMS phase rows and 1.5 dB on return loss at the worst corner. Return loss is the thinnest row, because the drawn 180 degree bit alone has about 11 dB of return loss against 14.2 dB on its schematic (doc/design_failures.rst, section 4).
 
 ## 3. Bits and their shares
