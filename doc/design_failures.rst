@@ -194,3 +194,37 @@ and section 4 the drawn 180 degree slice.
    schematic. The MIM sides moved by +2.6 to +5.8 percent and the
    inductors by -10 to -16 percent. The lower return loss of the drawn bit
    is why the bit order was chosen again on the cascade (README, section 1).
+
+5. Model, register and settle bench
+-----------------------------------
+
+5.1 Settle transient started from the wrong word
+   ngspice takes each source's ``dc`` value, not its value at time zero,
+   for the transient's operating point. The word sources of the earlier
+   deck carried the DC of the first target word, so the record started at
+   1111 and stepped to 0111 at t = 0. The deck now sets every DC value from
+   a parameter that is 0 for the transient, so the register powers up from
+   0 V with rst_n low, and 1 for the ``.sp`` runs of the final words.
+
+5.2 Register state lost in the operating point
+   With load low and rst_n high, a flip-flop's operating point can settle
+   in either state, and a ``.nodeset`` of exactly 0 V sent ngspice into
+   gmin stepping, which lost the stored states. The ``.sp`` runs now start
+   every b pin and the slave latch of each sg13g2_dfrbpq_1 at 10 or 90
+   percent of vdd_logic, and the settle post checks the b levels of every
+   ``.sp``, so a netlist with another flip-flop fails the bench rather than
+   giving a wrong final phase.
+
+5.3 Model with the wrong chain order still inside its rows
+   One model built with the 90 and 22.5 degree bits swapped in its chain
+   order read 1.74 degrees and 0.28 dB against the chain at ss_bcs_hot_low,
+   inside both model rows. The rows alone therefore do not catch a wrong
+   order. The order is held by a test of the model's arithmetic in which two
+   mismatched sections must give the reflections of a closed-form cascade,
+   and the bench now agrees with the chain to about 1e-5 degree.
+
+5.4 Model records read as decimal words
+   The datasheet generator read the words of model_vs_chain.txt as decimal
+   numbers, so word 0100 became 100 and the model plot failed. The words
+   are written in binary, b3 first, as in every other record, and the
+   reader now refuses any word that is not four binary digits.
