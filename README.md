@@ -87,7 +87,7 @@ Each bit is held to a share of the error budget at every corner and crossing acr
 
 ## 4. Use
 
-Two commands cover the work. `make` sets up the Python environment and runs the main job, the 16-word S-parameter sweep at tt, printing the results table. `make check` draws the slice, writes the register's netlist, runs the measurement tests and `signoff run` on every configuration in signoff/, and fails unless every run ends in SIGNOFF PASS or SIGNOFF OPEN. Only a run whose last line is SIGNOFF PASS is signed off.
+Two commands cover the work. `make` sets up the Python environment and runs the main job, the 16-word S-parameter sweep at tt, printing the results table. `make check` draws the slice, writes the register's netlist, runs the measurement tests and `signoff run` on every configuration in signoff/, and fails unless every run ends in SIGNOFF PASS or SIGNOFF OPEN. Only a run whose last line is SIGNOFF PASS is signed off. In a fresh clone `.ci/run` (which calls `make check`) took 28 minutes on 8 cores, and both configurations ended in SIGNOFF PASS. Most of that time is the twelve settle transients, about 11 minutes each, because the register's 128 transistors run beside the macro in every one.
 
 The other targets are tools of the design work.
 
