@@ -12,9 +12,10 @@ import sys
 
 import numpy as np
 
-from . import BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, STATES, MeasurementError
+from . import STATES, MeasurementError
 from .dcpath import SWITCH_MODELS, read_subcircuits
 from .demod import read_columns
+from .ngspice import bench_deck, run_spice
 from .sparams import bit_figures, centre_index, wrap_deg
 from .touchstone import band_grid, read_two_port
 
@@ -37,51 +38,6 @@ GATE_MIN_SWING = 0.5              # of vdd
 # ----------------------------------------------------------------------------
 #  Decks
 # ----------------------------------------------------------------------------
-
-BLOCK_DECK = """Lasquad model bench, bits alone
-{includes}
-
-.csparam Rbase=50
-.param bit=22 word=0
-
-* RF ports
-vport1  in     0  dc 0  ac 1  portnum 1  z0 50
-vport2  out    0  dc 0  ac 1  portnum 2  z0 50
-
-* control pin through 50 ohm
-vword   sword  0  {{word*vdd}}
-rword   sword  b  50
-
-vdd     vdd    0  {{vdd}}
-
-xdrv  b  hp  lp  vdd  0  drv
-.if (bit == 22)
-xbit  in  out  hp  lp  0  bit22
-.elseif (bit == 45)
-xbit  in  out  hp  lp  0  bit45
-.elseif (bit == 90)
-xbit  in  out  hp  lp  0  bit90
-.else
-xbit  in  out  hp  lp  0  bit180
-.endif
-
-.control
-foreach size 22 45 90 180
-  alterparam bit=$size
-  alterparam word=0
-  reset
-  {sweep}
-  wrs2p bit{{$size}}_hp.s2p
-
-  alterparam word=1
-  reset
-  {sweep}
-  wrs2p bit{{$size}}_lp.s2p
-end
-.endc
-
-.end
-"""
 
 GATE_STAGE = """* {bit}
 rword_{bit}  sword      b_{bit}    50
@@ -113,62 +69,11 @@ wrdata gates.txt {probes}
 .end
 """
 
-CHAIN_DECK = """Lasquad model bench, transistor chain
-{includes}
-
-.csparam Rbase=50
-.param w3=0 w2=0 w1=0 w0=0
-
-* RF ports
-vport1  rfin   0   dc 0  ac 1  portnum 1  z0 50
-vport2  rfout  0   dc 0  ac 1  portnum 2  z0 50
-
-* word pins through 50 ohm
-vw3     s3     0   {{w3*vdd}}
-vw2     s2     0   {{w2*vdd}}
-vw1     s1     0   {{w1*vdd}}
-vw0     s0     0   {{w0*vdd}}
-rw3     s3     b3  50
-rw2     s2     b2  50
-rw1     s1     b1  50
-rw0     s0     b0  50
-
-vdd     vdd    0   {{vdd}}
-
-xdut  rfin rfout b3 b2 b1 b0 vdd 0 lasquad
-
-.control
-foreach k3 0 1
-  foreach k2 0 1
-    foreach k1 0 1
-      foreach k0 0 1
-        alterparam w3=$k3
-        alterparam w2=$k2
-        alterparam w1=$k1
-        alterparam w0=$k0
-        reset
-        {sweep}
-        wrs2p state_{{$k3}}{{$k2}}{{$k1}}{{$k0}}.s2p
-      end
-    end
-  end
-end
-.endc
-
-.end
-"""
-
-SWEEP = f"sp lin {BAND_POINTS} {BAND_START_HZ:.6g} {BAND_STOP_HZ:.6g}"
-
 
 def includes(header, cells, root, names):
     lines = [f".include {header}", f".include {cells}"]
     lines += [f".include {os.path.join(root, 'spice', name + '.spice')}" for name in names]
     return "\n".join(lines)
-
-
-def block_deck(header, cells, root):
-    return BLOCK_DECK.format(includes=includes(header, cells, root, WRAPPERS), sweep=SWEEP)
 
 
 def gate_deck(header, cells, root, probes):
@@ -177,22 +82,6 @@ def gate_deck(header, cells, root, probes):
                             probes=" ".join(probe for bit in probes for probe in probes[bit]),
                             rise=GATE_RISE_S, rise_end=GATE_RISE_S + EDGE_S,
                             fall=GATE_FALL_S, fall_end=GATE_FALL_S + EDGE_S, stop=GATE_STOP_S)
-
-
-def chain_deck(header, cells, root):
-    return CHAIN_DECK.format(includes=includes(header, cells, root, WRAPPERS + ["lasquad"]), sweep=SWEEP)
-
-
-def run_spice(folder, name, text):
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or "error" in output.lower():
-        raise MeasurementError(f"ngspice failed on {deck}")
 
 
 # ----------------------------------------------------------------------------
@@ -432,7 +321,7 @@ def figure(name, value):
 def block_runs(folder, header, netlist, vdd, root, block_file):
     """Each bit with its driver in both states and its gate transient; writes the block file."""
     grid = band_grid()
-    run_spice(folder, "blocks", block_deck(header, netlist, root))
+    run_spice(folder, "blocks", bench_deck(root, "bits.sp", header, netlist))
     networks = {(bit, state): read_two_port(os.path.join(folder, f"{bit}_{state}.s2p"), grid)
                 for bit, _, _ in BITS for state in ("hp", "lp")}
     probes = gate_probes(netlist, root)
@@ -452,7 +341,7 @@ def bench(folder, header, netlist, vdd, root):
     networks, taus = block_runs(folder, header, netlist, vdd, root, block_file)
 
     # transistor chain
-    run_spice(folder, "chain", chain_deck(header, netlist, root))
+    run_spice(folder, "chain", bench_deck(root, "sparams.sp", header, netlist))
     chain = [read_two_port(os.path.join(folder, f"state_{word:04b}.s2p"), grid) for word in range(STATES)]
 
     # model

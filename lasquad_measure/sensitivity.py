@@ -13,10 +13,10 @@
 
 import os
 import re
-import subprocess
 import sys
 
 from . import CENTRE_HZ, MeasurementError
+from .ngspice import run_spice
 from .sparams import s21_phase_deg, wrap_deg
 from .touchstone import read_two_port
 
@@ -134,19 +134,12 @@ def shift(folder, name):
 def run(folder, name, header, cells_text, wrapper_text, bit):
     cells = os.path.join(folder, f"{name}.cells.spice")
     wrapper = os.path.join(folder, f"{name}.wrapper.spice")
-    deck = os.path.join(folder, f"{name}.sp")
     with open(cells, "w") as handle:
         handle.write(cells_text)
     with open(wrapper, "w") as handle:
         handle.write(wrapper_text)
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(header=header, cells=cells, wrapper=wrapper, bit=bit, name=name,
-                                 frequency=f"{CENTRE_HZ:.6g}"))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-        raise MeasurementError(f"ngspice failed on {deck}")
+    run_spice(folder, name, DECK.format(header=header, cells=cells, wrapper=wrapper, bit=bit, name=name,
+                                        frequency=f"{CENTRE_HZ:.6g}"))
     return shift(folder, name)
 
 
