@@ -41,6 +41,8 @@ def read_subcircuits(paths):
             words = [word for word in line.split() if "=" not in word]
             keyword = words[0].lower()
             if keyword == ".subckt":
+                if len(words) < 2:
+                    raise MeasurementError(f"{path}: .subckt line without a name")
                 current = words[1]
                 subcircuits[current] = (words[2:], [])
             elif keyword == ".ends":

@@ -16,34 +16,14 @@ import re
 import sys
 
 from . import MeasurementError
+from .dcpath import read_subcircuits
 
 SOURCE = "python -m lasquad_measure.gate_netlist"
 
 
 def read_cell_pins(path):
     """Pin order of every .subckt in a SPICE file: name -> [pins]."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-
-    # continuation lines join the line above
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line)
-
-    cells = {}
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if len(words) < 2:
-                raise MeasurementError(f"{path}: .subckt line without a name")
-            cells[words[1]] = [word for word in words[2:] if "=" not in word]
+    cells = {name: ports for name, (ports, _) in read_subcircuits([path]).items()}
     if not cells:
         raise MeasurementError(f"{path}: no .subckt line")
     return cells
