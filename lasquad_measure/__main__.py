@@ -156,13 +156,13 @@ def settle(arguments):
             check_final_levels(os.path.join(arguments.dir, f"final_{match.group(1)}_b.txt"), word, vdd_logic)
             finals[word] = single_point_phase(path)
 
-    threshold = 0.5 * vdd_logic
+    half_logic = 0.5 * vdd_logic
     edges = transient.settle_errors(
-        columns["time"], columns["v(src)"], columns["v(rfout)"], bits, threshold, CENTRE_HZ, finals)
+        columns["time"], columns["v(src)"], columns["v(rfout)"], bits, half_logic, CENTRE_HZ, finals)
     lines += [f"edge at {edge_time * 1e9:.2f} ns to {word:04b}: {error:+.3f} deg" for edge_time, word, error in edges]
     # the settled phase just before each edge against the .sp of the word held,
     # a check of the transient's own accuracy
-    start_word, _ = word_edges(columns["time"], bits, threshold)
+    start_word, _ = word_edges(columns["time"], bits, half_logic)
     held = [start_word] + [word for _, word, _ in edges[:-1]]
     for (edge_time, _, _), word in zip(edges, held):
         centre = edge_time - 0.5 * transient.WINDOW_CYCLES / CENTRE_HZ - 0.1e-9
