@@ -18,6 +18,7 @@ from . import sparams, transient
 from .cascade import cascade_figures
 from .dcpath import SWITCH_MODELS, flatten, gate_levels, read_subcircuits
 from .demod import read_columns, word_edges
+from .results import read_figures
 from .touchstone import band_grid, read_states, read_two_port
 
 BITS = {"bit22": 22.5, "bit45": 45.0, "bit90": 90.0, "bit180": 180.0}
@@ -116,12 +117,11 @@ def table(arguments):
         raise MeasurementError(f"no corner folder with a post.log in {arguments.dir}")
     rows = {}
     for corner in corners:
-        with open(os.path.join(arguments.dir, corner, "post.log")) as handle:
-            values = dict(line.split(" = ", 1) for line in handle.read().splitlines() if " = " in line)
+        values = read_figures(os.path.join(arguments.dir, corner, "post.log"))
         missing = [name for name in arguments.figures if name not in values]
         if missing:
             raise MeasurementError(f"{corner}: no figure {', '.join(missing)}")
-        rows[corner] = [float(values[name]) for name in arguments.figures]
+        rows[corner] = [values[name] for name in arguments.figures]
     headers = [short_name(name) for name in arguments.figures]
     width = max(len(header) for header in headers) + 2
     lines = ["corner".ljust(18) + "".join(header.rjust(width) for header in headers)]
