@@ -217,7 +217,8 @@ and section 4 the drawn 180 degree slice.
 
 5.3 Model with the wrong chain order still inside its rows
    One model built with the 90 and 22.5 degree bits swapped in its chain
-   order read 1.74 degrees and 0.28 dB against the chain at ss_bcs_hot_low,
+   order read 1.74 degrees and 0.28 dB against the chain at ss_bcs_hot_low
+   (``signoff sim signoff/lasquad.toml model --corner ss_bcs_hot_low``),
    inside both model rows. The rows alone therefore do not catch a wrong
    order. The order is held by a test of the model's arithmetic in which two
    mismatched sections must give the reflections of a closed-form cascade,
