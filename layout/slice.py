@@ -280,6 +280,117 @@ def draw_drv(layout):
 
 
 # ----------------------------------------------------------------------------
+#  RF drawing
+# ----------------------------------------------------------------------------
+# Every drawing below works in the device's own frame and places its shapes
+# through trans, so a caller mirrors or turns a whole device at once.
+
+STRIP_WIDTH     = 290             # source and drain strips on Metal1 and Metal2
+BAR_HEIGHT      = 2400            # Metal2 bar gathering the strips at each end
+SOURCE_GAP      = 250             # active to source bar
+DRAIN_GAP       = 700             # active to drain bar, clear of the gate strap
+PLATE_MARGIN    = 600             # Metal5 plate beyond the MIM, and TopMetal1 clearance to it
+
+
+def placed(canvas, trans, layer, x0, y0, x1, y1):
+    rect = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)).transformed(trans)
+    return canvas.box(layer, rect.left, rect.bottom, rect.right, rect.top)
+
+
+def switch(canvas, parameters, trans):
+    """An RF nMOS switch from the kit's nmos PCell.
+
+    In its own frame the fingers run from y = 0 to the finger width, the
+    source bar lies below them and the drain bar above, beyond the joined
+    gates. Returns the placed Metal2 bars ("s", "d") and the Metal1 gate
+    strap ("g").
+    """
+    width, length, fingers = um(parameters["w"] * 1e6), um(parameters["l"] * 1e6), int(parameters["ng"])
+    finger = width // fingers
+    pitch = length + GATE_PITCH_EXTRA
+    if trans.disp.x % GRID or trans.disp.y % GRID:
+        raise ValueError(f"switch placed off the {GRID} nm grid at {trans.disp}")
+    device = canvas.layout.create_cell("nmos", "SG13_dev", {"w": f"{parameters['w'] * 1e6:.4g}u",
+                                                           "l": f"{parameters['l'] * 1e6:.4g}u",
+                                                           "ng": str(fingers)})
+    canvas.cell.insert(db.CellInstArray(device.cell_index(), trans))
+
+    # joined gates beside the drain end
+    poly_left = 340
+    poly_right = 340 + (fingers - 1) * pitch + length
+    placed(canvas, trans, "GatPoly", poly_left, finger + 100, poly_right, finger + 460)
+    contact_x = poly_left + 70
+    while contact_x + 160 <= poly_right - 70:
+        placed(canvas, trans, "Cont", contact_x, finger + 230, contact_x + 160, finger + 390)
+        contact_x += 340
+    gate = placed(canvas, trans, "Metal1", poly_left + 20, finger + 180, poly_right - 20, finger + 440)
+
+    # strips doubled in Metal2 with vias along their length
+    half = STRIP_WIDTH // 2
+    centres = [150 + index * pitch for index in range(fingers + 1)]
+    for index, centre in enumerate(centres):
+        placed(canvas, trans, "Metal1", centre - half, 0, centre + half, finger)
+        column = db.Box(centre - 95, 60, centre + 95, finger - 60).transformed(trans)
+        canvas.cuts("Via1", column)
+        if index % 2 == 0:
+            placed(canvas, trans, "Metal2", centre - half, -SOURCE_GAP, centre + half, finger)
+        else:
+            placed(canvas, trans, "Metal2", centre - half, 0, centre + half, finger + DRAIN_GAP)
+
+    # bars at opposite ends
+    left, right = centres[0] - half, centres[-1] + half
+    source = placed(canvas, trans, "Metal2", left, -SOURCE_GAP - BAR_HEIGHT, right, -SOURCE_GAP)
+    drain = placed(canvas, trans, "Metal2", left, finger + DRAIN_GAP, right, finger + DRAIN_GAP + BAR_HEIGHT)
+    return {"s": source, "d": drain, "g": gate}
+
+
+def strap(canvas, rect, metals, landings=()):
+    """A strap on one metal or a stack of them, with a via array down to each landing.
+
+    landings holds (metal, rect) pairs. Each landing must lie inside the
+    strap, and a stack is tied by arrays along its whole length.
+    """
+    for metal in metals:
+        canvas.box(metal, rect.left, rect.bottom, rect.right, rect.top)
+    if len(metals) > 1:
+        canvas.via(metals[0], metals[-1], rect)
+    for lower, landing in landings:
+        if not rect.contains(landing.p1) or not rect.contains(landing.p2):
+            raise ValueError(f"landing {landing} lies outside the strap {rect}")
+        canvas.via(lower, metals[0], landing)
+    return rect
+
+
+def mim(canvas, parameters, trans):
+    """A cap_cmim PCell. Returns its MIM box, the top plate on TopMetal1 and the Metal5 plate."""
+    if trans.disp.x % GRID or trans.disp.y % GRID:
+        raise ValueError(f"MIM placed off the {GRID} nm grid at {trans.disp}")
+    device = canvas.layout.create_cell("cmim", "SG13_dev", {"w": f"{parameters['w'] * 1e6:.4g}u",
+                                                           "l": f"{parameters['l'] * 1e6:.4g}u"})
+    canvas.cell.insert(db.CellInstArray(device.cell_index(), trans))
+    layer_box = {name: device.bbox_per_layer(canvas.layout.layer(*LAYERS[name])).transformed(trans)
+                 for name in ("TopMetal1", "Metal5")}
+    capacitor = device.bbox_per_layer(canvas.layout.layer(36, 0)).transformed(trans)
+    return {"mim": capacitor, "plus": layer_box["TopMetal1"], "minus": layer_box["Metal5"]}
+
+
+def gate_feed(canvas, parameters, trans):
+    """An rppd gate resistor. Returns its Metal1 terminals "1" (first node) and "2"."""
+    length = um(parameters["l"] * 1e6)
+    canvas.place("rppd", {"w": f"{parameters['w'] * 1e6:.4g}u", "l": f"{parameters['l'] * 1e6:.4g}u",
+                          "b": str(int(parameters.get("b", 0)))}, trans)
+    return {"1": db.Box(20, -430, 480, -130).transformed(trans),
+            "2": db.Box(20, length + 130, 480, length + 430).transformed(trans)}
+
+
+def substrate_tap(canvas, rect):
+    """A ptap1 filling rect, with Metal1 over its length. Returns the Metal1 box."""
+    canvas.place("ptap1", {"w": f"{rect.width() / 1000:.3f}u", "l": f"{rect.height() / 1000:.3f}u"},
+                 db.Trans(db.Vector(rect.left, rect.bottom)))
+    return canvas.box("Metal1", rect.left + 80, rect.bottom + 80, rect.right - 80, rect.top - 80)
+
+
+# ----------------------------------------------------------------------------
 #  180 degree core
 # ----------------------------------------------------------------------------
 # Mirrored pairs (names ending in 1 and 2) sit at one x, the first above the
