@@ -285,7 +285,7 @@ def draw_drv(layout):
 # Every drawing below works in the device's own frame and places its shapes
 # through trans, so a caller mirrors or turns a whole device at once.
 
-STRIP_WIDTH     = 290             # source and drain strips on Metal1 and Metal2
+STRIP_WIDTH     = {"Metal1": 210, "Metal2": 200}   # narrowest that encloses Via1
 BAR_HEIGHT      = 2400            # Metal2 bar gathering the strips at each end
 SOURCE_GAP      = 250             # active to source bar
 DRAIN_GAP       = 700             # active to drain bar, clear of the gate strap
@@ -326,19 +326,21 @@ def switch(canvas, parameters, trans):
     gate = placed(canvas, trans, "Metal1", poly_left + 20, finger + 180, poly_right - 20, finger + 440)
 
     # strips doubled in Metal2 with vias along their length
-    half = STRIP_WIDTH // 2
+    # The strips are kept at the narrowest width that holds a via, because
+    # the sidewall capacitance between neighbours adds to the switch's Coff.
+    first, second = STRIP_WIDTH["Metal1"] // 2, STRIP_WIDTH["Metal2"] // 2
     centres = [150 + index * pitch for index in range(fingers + 1)]
     for index, centre in enumerate(centres):
-        placed(canvas, trans, "Metal1", centre - half, 0, centre + half, finger)
+        placed(canvas, trans, "Metal1", centre - first, 0, centre + first, finger)
         column = db.Box(centre - 95, 60, centre + 95, finger - 60).transformed(trans)
         canvas.cuts("Via1", column)
         if index % 2 == 0:
-            placed(canvas, trans, "Metal2", centre - half, -SOURCE_GAP, centre + half, finger)
+            placed(canvas, trans, "Metal2", centre - second, -SOURCE_GAP, centre + second, finger)
         else:
-            placed(canvas, trans, "Metal2", centre - half, 0, centre + half, finger + DRAIN_GAP)
+            placed(canvas, trans, "Metal2", centre - second, 0, centre + second, finger + DRAIN_GAP)
 
     # bars at opposite ends
-    left, right = centres[0] - half, centres[-1] + half
+    left, right = centres[0] - first, centres[-1] + first
     source = placed(canvas, trans, "Metal2", left, -SOURCE_GAP - BAR_HEIGHT, right, -SOURCE_GAP)
     drain = placed(canvas, trans, "Metal2", left, finger + DRAIN_GAP, right, finger + DRAIN_GAP + BAR_HEIGHT)
     return {"s": source, "d": drain, "g": gate}
@@ -393,248 +395,207 @@ def substrate_tap(canvas, rect):
 # ----------------------------------------------------------------------------
 #  180 degree core
 # ----------------------------------------------------------------------------
-# Mirrored pairs (names ending in 1 and 2) sit at one x, the first above the
-# signal axis and the second mirrored below it. Every net runs as one Metal4
-# track in the channel along the axis, and each terminal drops a Metal3 stub
-# to its track. The lower row taps its terminals half a column to the right,
-# so that no two stubs share a column in the channel.
+# Each arm is a switch with its MIM on one side and its gate feed on the
+# other. Names ending in 1 are drawn above the signal axis and those ending
+# in 2 as their mirror images below it. An arm's inner net (switch source
+# and MIM bottom plate) runs on a Metal3 to Metal5 strap along the axis,
+# one strap for both halves where they share the net. Its outer net (drain
+# and MIM top plate) runs on TopMetal1, and a TopMetal1 strap beyond the
+# MIM joins the two halves where they share it.
 
-DEVICE_GAP      = 2000
-CHANNEL_CLEAR   = 2500
-TRACK_SPACE     = 800
-COLUMN_SHIFT    = 1200
-STUB_WIDTH      = 500
-TRACK_WIDTH     = {"vss": 4000, "default": 1000, "control": 500}
-MIM_TAP_OUT     = 1300            # bottom-plate tap left of the plate, clear of the top-plate lead
+# arms from left to right: switch, capacitor, gate feed
+CORE_ARMS = [
+    ("xme", "xce", "xre"),
+    ("xms", "xcs", "xrs"),
+    ("xmm", "xcm", "xrm"),
+]
+CORE_RETURN     = "xrd"           # DC return of each port, one per half
 
-
-def mos_terminals(canvas, parameters, trans):
-    drawn = mos(canvas, "nmos", parameters, trans.disp.x, trans.disp.y, mirror=trans.is_mirror())
-    inverse = trans.inverted()
-    gate, source, drain = (drawn[key].transformed(inverse) for key in ("g", "s", "d"))
-    left, right = source.left, max(source.right, drain.right)
-    columns = {"g": left + 300, "d": (left + right) // 2, "s": right - 300}
-    finger = gate.bottom - 180
-    pads = {
-        "g": ("Metal1", db.Box(columns["g"] - 300, finger + 180, columns["g"] + 300, finger + 780)),
-        "d": ("Metal2", db.Box(columns["d"] - 300, drain.bottom, columns["d"] + 300, drain.top)),
-        "s": ("Metal1", db.Box(columns["s"] - 300, source.bottom, columns["s"] + 300, source.top)),
-    }
-    return pads
-
-
-def mim_terminals(canvas, parameters, trans):
-    """The bottom plate tapped beside the MIM, the top plate led out on TopMetal1."""
-    if trans.disp.x % GRID or trans.disp.y % GRID:
-        raise ValueError(f"MIM placed off the {GRID} nm grid at {trans.disp}")
-    device = canvas.layout.create_cell("cmim", "SG13_dev", {"w": f"{parameters['w'] * 1e6:.4g}u",
-                                                           "l": f"{parameters['l'] * 1e6:.4g}u"})
-    canvas.cell.insert(db.CellInstArray(device.cell_index(), trans))
-    plate = device.bbox_per_layer(canvas.index["TopMetal1"])
-    bottom = device.bbox_per_layer(canvas.index["Metal5"])
-    minus = db.Box(bottom.left - MIM_TAP_OUT, bottom.bottom - 1500, bottom.left + 300, bottom.bottom + 100)
-    plus = db.Box(plate.right - 1700, bottom.bottom - 2300, plate.right, bottom.bottom - 600)
-    if plus.left - minus.right < 300:
-        raise ValueError(f"MIM of {parameters['w'] * 1e6:.3g} um is too narrow for both taps")
-    shapes = [("Metal5", minus), ("Metal5", plus),
-              ("TopMetal1", db.Box(plus.left, plus.bottom, plus.right, plate.bottom + 600))]
-    for layer, rect in shapes:
-        placed = rect.transformed(trans)
-        canvas.box(layer, placed.left, placed.bottom, placed.right, placed.top)
-    canvas.via("Metal5", "TopMetal1", plus.transformed(trans))
-    return {"plus": ("Metal5", plus), "minus": ("Metal5", db.Box(minus.left, minus.bottom, minus.right, minus.bottom + 1000))}
+STRAP_WIDTH     = 5000            # every RF strap
+SHARED_HALF     = 2650            # half of an inner strap that both halves share
+SPLIT_GAP       = 600             # between the inner straps of two nets
+FEED_GAP        = 1000            # gate feed to the switch active
+MIM_GAP         = 1200            # switch bar to the MIM
+ARM_GAP         = 2000
+RETURN_CLEAR    = 1000            # arms to the DC returns
+RAIL_WIDTH      = 400
+RAIL_SPACE      = 1000
+TAP_HEIGHT      = 1000
+JOIN_SPACE      = 1200            # left ends of the rails
 
 
+class Half:
+    """Draws in the frame of the upper half; frame mirrors it below the axis."""
 
-def rppd_terminals(canvas, parameters, trans):
-    length = um(parameters["l"] * 1e6)
-    canvas.place("rppd", {"w": f"{parameters['w'] * 1e6:.4g}u", "l": f"{parameters['l'] * 1e6:.4g}u",
-                          "b": str(int(parameters.get("b", 0)))}, trans)
-    shapes = [("Metal1", db.Box(-50, -730, 550, -130)),
-              ("Metal1", db.Box(-50, length + 130, 2950, length + 730))]
-    for layer, rect in shapes:
-        placed = rect.transformed(trans)
-        canvas.box(layer, placed.left, placed.bottom, placed.right, placed.top)
-    return {"1": ("Metal1", db.Box(-50, -730, 550, -130)),
-            "2": ("Metal1", db.Box(2350, length + 130, 2950, length + 730))}
+    def __init__(self, canvas, frame):
+        self.canvas = canvas
+        self.frame = frame
+        self.inverse = frame.inverted()
 
+    def box(self, layer, rect):
+        placed_rect = rect.transformed(self.frame)
+        return self.canvas.box(layer, placed_rect.left, placed_rect.bottom, placed_rect.right, placed_rect.top)
 
-def tap_terminals(canvas, height, trans):
-    canvas.place("ptap1", {"w": "1u", "l": f"{height / 1000:.3f}u"}, trans)
-    pad = db.Box(80, -600, 920, 0)
-    placed = db.Box(80, -600, 920, height - 30).transformed(trans)
-    canvas.box("Metal1", placed.left, placed.bottom, placed.right, placed.top)
-    return {"vss": ("Metal1", pad)}
+    def trans(self, *arguments):
+        return self.frame * db.Trans(*arguments)
 
+    def upper(self, rect):
+        return rect.transformed(self.inverse)
 
-DRAWERS = {"sg13_lv_nmos": (mos_terminals, ("d", "g", "s", "b")),
-           "cap_cmim": (mim_terminals, ("plus", "minus")),
-           "rppd": (rppd_terminals, ("1", "2", "bn"))}
+    def placed(self, rect):
+        return rect.transformed(self.frame)
 
 
-def local_extent(model, parameters):
-    """Width and height of a device in its own frame, channel side at y = 0."""
-    if model == "sg13_lv_nmos":
-        fingers = int(parameters["ng"])
-        finger = um(parameters["w"] * 1e6) // fingers
-        width = fingers * (um(parameters["l"] * 1e6) + GATE_PITCH_EXTRA) + 300
-        return width, 580, finger + 780
-    if model == "cap_cmim":
-        width, length = um(parameters["w"] * 1e6), um(parameters["l"] * 1e6)
-        return width + 1200 + MIM_TAP_OUT, 2900, length + 600
-    if model == "rppd":
-        return 3000, 730, um(parameters["l"] * 1e6) + 730
-    raise ValueError(f"no drawing for {model}")
+def draw_arm(half, devices, names, x, shared_inner):
+    """One half of an arm from its left edge x. Returns its boxes in the upper frame."""
+    switch_name, capacitor_name, feed_name = names
+    (drain, gate, source, body), _, switch_size = devices[switch_name]
+    (plus, minus), _, capacitor_size = devices[capacitor_name]
+    (control, feed_gate, feed_body), _, feed_size = devices[feed_name]
+    if (plus, minus) != (drain, source) or feed_gate != gate or body != "vss" or feed_body != "vss":
+        raise ValueError(f"{switch_name}, {capacitor_name} and {feed_name} do not form one arm")
 
+    # switch above its inner strap
+    inner_bottom = 0 if shared_inner else SPLIT_GAP // 2
+    inner_top = SHARED_HALF if shared_inner else inner_bottom + STRAP_WIDTH
+    switch_x = x + 680 + FEED_GAP
+    bars = switch(half.canvas, switch_size, half.trans(db.Vector(switch_x, inner_top + SOURCE_GAP)))
+    source_bar, drain_bar, gate_strap = (half.upper(bars[key]) for key in ("s", "d", "g"))
 
-def pairs_of(devices):
-    """Devices in netlist order as (upper, lower) pairs; a lone device has no lower."""
-    order, seen = [], set()
-    for name in devices:
-        if name in seen:
-            continue
-        seen.add(name)
-        partner = None
-        if name.endswith("1") and name[:-1] + "2" in devices:
-            partner = name[:-1] + "2"
-            first, second = devices[name], devices[partner]
-            if first[1] != second[1] or first[2] != second[2]:
-                raise ValueError(f"{name} and {partner} differ, so they cannot be drawn as a mirrored pair")
-            seen.add(partner)
-        order.append((name, partner))
-    return order
+    # MIM beside it, top edge level with the outer strap
+    width, length = um(capacitor_size["w"] * 1e6), um(capacitor_size["l"] * 1e6)
+    outer = db.Box(source_bar.left, drain_bar.bottom, drain_bar.right + PLATE_MARGIN, drain_bar.bottom + STRAP_WIDTH)
+    mim_x = drain_bar.right + MIM_GAP
+    mim_y = outer.top + 30 - length
+    capacitor = mim(half.canvas, capacitor_size, half.trans(db.Vector(mim_x, mim_y)))
+    plate, bottom_plate = half.upper(capacitor["plus"]), half.upper(capacitor["minus"])
+    lead = db.Box(outer.right, max(outer.bottom, plate.bottom), plate.left + 100, outer.top)
+    half.box("TopMetal1", lead)
+    inner = db.Box(source_bar.left, inner_bottom, bottom_plate.right, inner_top)
+    if bottom_plate.bottom > inner.top:
+        half.box("Metal5", db.Box(bottom_plate.left, inner.top - 100, bottom_plate.right, bottom_plate.bottom))
+
+    # gate feed beside the switch, its gate end level with the gate strap
+    feed_length = um(feed_size["l"] * 1e6)
+    feed = gate_feed(half.canvas, feed_size, half.trans(db.Trans.R180, db.Vector(x + 680, gate_strap.bottom + feed_length + 430)))
+    feed_gate_end, feed_control_end = half.upper(feed["2"]), half.upper(feed["1"])
+    half.box("Metal1", db.Box(feed_gate_end.left, gate_strap.bottom, gate_strap.left + 200, gate_strap.top))
+
+    return {"source": source_bar, "drain": drain_bar, "outer": outer, "inner": inner, "plate": plate,
+            "control": feed_control_end, "right": bottom_plate.right,
+            "nets": {"inner": source, "outer": drain, "control": control}}
 
 
 def draw_core(layout, cell_name="bit180_core", path=None):
     ports, devices = read_devices(cell_name, path)
     cell = layout.create_cell(cell_name)
     canvas = Canvas(layout, cell)
+    halves = (Half(canvas, db.Trans()), Half(canvas, db.Trans(db.Trans.M0, db.Vector(0, 0))))
+    labels = {}
+    controls = []
 
-    # nets and their tracks
-    nets = []
-    for nodes, model, _ in devices.values():
-        for node in nodes:
-            if node not in nets:
-                nets.append(node)
-    first_seen = list(nets)
-    nets.sort(key=lambda net: (net != "vss", net not in ports, first_seen.index(net)))
-
-    # Each gate net joins one rppd to one switch gate. It is wired above the
-    # row, beside its switch, and kept out of the channel, because a gate
-    # track there loads the off switch with capacitance to vss.
-    gates = {nodes[1]: name for name, (nodes, model, _) in devices.items() if model == "sg13_lv_nmos"}
-    feeds = {nodes[1]: name for name, (nodes, model, _) in devices.items() if model == "rppd" and nodes[1] in gates}
-    uses = {}
-    for nodes, _, _ in devices.values():
-        for node in nodes:
-            uses[node] = uses.get(node, 0) + 1
-    local = {net for net in feeds if uses[net] == 2 and net not in ports}
-    nets = [net for net in nets if net not in local]
-    controls = {node for nodes, model, _ in devices.values() if model == "rppd" for node in nodes[:2]
-                if node not in ("vss",)} | {nodes[1] for nodes, model, _ in devices.values() if model == "sg13_lv_nmos"}
-    controls -= {node for nodes, model, _ in devices.values() if model == "cap_cmim" for node in nodes}
-    widths = {net: TRACK_WIDTH["vss"] if net == "vss" else
-              TRACK_WIDTH["control"] if net in controls else TRACK_WIDTH["default"] for net in nets}
-    height = sum(widths.values()) + TRACK_SPACE * (len(nets) + 1)
-    tracks, y = {}, height // 2
-    for net in nets:
-        y -= TRACK_SPACE + widths[net] // 2
-        tracks[net] = y
-        y -= widths[net] // 2
-    base = GRID * ((height // 2 + CHANNEL_CLEAR) // GRID)
-
-    # devices, with a substrate tap before every switch pair and at the end
-    stubs = {net: [] for net in nets}
-    local_points = {net: [] for net in local}
+    # arms
     x = 0
-    tall = max(local_extent(model, parameters)[2] for _, model, parameters in devices.values())
+    for names in CORE_ARMS:
+        upper_names = [name + "1" for name in names]
+        lower_names = [name + "2" for name in names]
+        for first, second in zip(upper_names, lower_names):
+            if devices[first][1:] != devices[second][1:]:
+                raise ValueError(f"{first} and {second} differ, so they cannot be drawn as a mirrored pair")
+        shared_inner = devices[upper_names[0]][0][2] == devices[lower_names[0]][0][2]
+        arms = [draw_arm(half, devices, group, x, shared_inner)
+                for half, group in zip(halves, (upper_names, lower_names))]
+        right = arms[0]["right"]
 
-    def tap(x_position):
-        for mirror in (False, True):
-            trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0,
-                             db.Vector(x_position, -(base + 600) if mirror else base + 600))
-            pads = tap_terminals(canvas, tall - 600, trans)
-            add_stub("vss", pads["vss"], trans, mirror)
-
-    def add_stub(net, pad, trans, mirror):
-        metal, rect = pad
-        placed = rect.transformed(trans)
-        canvas.box(metal, placed.left, placed.bottom, placed.right, placed.top)
-        if metal != "Metal3":
-            if METALS.index(metal) < METALS.index("Metal3"):
-                canvas.via(metal, "Metal3", placed)
-            else:
-                canvas.via("Metal3", metal, placed)
-        point = (placed.center().x, placed.center().y)
-        if net in local:
-            local_points[net].append((point, mirror))
+        # inner straps, one across the axis where the net is shared
+        if shared_inner:
+            inner = db.Box(arms[0]["inner"].left, -arms[0]["inner"].top, arms[0]["inner"].right, arms[0]["inner"].top)
+            strap(canvas, inner, ["Metal3", "Metal4", "Metal5"],
+                  [("Metal2", half.placed(arm["source"])) for half, arm in zip(halves, arms)])
+            labels[arms[0]["nets"]["inner"]] = ("Metal5", inner)
         else:
-            stubs[net].append(point)
+            for half, arm in zip(halves, arms):
+                inner = half.placed(arm["inner"])
+                strap(canvas, inner, ["Metal3", "Metal4", "Metal5"], [("Metal2", half.placed(arm["source"]))])
+                labels[arm["nets"]["inner"]] = ("Metal5", inner)
 
-    order = pairs_of(devices)
-    for switch_pair in [pair for pair in order if devices[pair[0]][1] == "sg13_lv_nmos"]:
-        feed = feeds.get(devices[switch_pair[0]][0][1])
-        if feed is None or devices[switch_pair[0]][0][1] not in local:
-            continue
-        feed_pair = next(pair for pair in order if pair[0] == feed)
-        order.remove(feed_pair)
-        order.insert(order.index(switch_pair), feed_pair)
+        # outer straps, joined beyond the MIMs where the net is shared
+        for half, arm in zip(halves, arms):
+            outer = half.placed(arm["outer"])
+            strap(canvas, outer, ["TopMetal1"], [("Metal2", half.placed(arm["drain"]))])
+            labels.setdefault(arm["nets"]["outer"], ("TopMetal1", outer))
+        if arms[0]["nets"]["outer"] == arms[1]["nets"]["outer"]:
+            outer, plate = arms[0]["outer"], arms[0]["plate"]
+            join_left = right
+            for half in halves:
+                half.box("TopMetal1", db.Box(plate.right - 100, max(outer.bottom, plate.bottom), join_left, outer.top))
+            canvas.box("TopMetal1", join_left, -outer.top, join_left + STRAP_WIDTH, outer.top)
+            right = join_left + STRAP_WIDTH
 
-    for upper, lower in order:
-        nodes, model, parameters = devices[upper]
-        if model not in DRAWERS:
-            raise ValueError(f"{upper}: no drawing for {model}")
-        drawer, terminal_names = DRAWERS[model]
-        width, below, _ = local_extent(model, parameters)
-        if model == "sg13_lv_nmos":
-            tap(x)
-            x += 1000 + DEVICE_GAP
-        for name, mirror, shift in ((upper, False, 0), (lower, True, COLUMN_SHIFT)):
-            if name is None:
-                continue
-            nodes = devices[name][0]
-            origin_y = -(base + below) if mirror else base + below
-            left = 600 + (MIM_TAP_OUT if model == "cap_cmim" else 0)
-            trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, db.Vector(x + left + shift, origin_y))
-            pads = drawer(canvas, parameters, trans)
-            for terminal, node in zip(terminal_names, nodes):
-                if terminal in ("b", "bn"):
-                    if node != "vss":
-                        raise ValueError(f"{name}: body {node} is not vss")
-                    continue
-                add_stub(node, pads[terminal], trans, mirror)
-        x += width + COLUMN_SHIFT + DEVICE_GAP
-    tap(x)
+        for half, arm in zip(halves, arms):
+            controls.append((half, arm["control"], arm["nets"]["control"]))
+        x = right + ARM_GAP
+    core_right = x - ARM_GAP
 
-    # gate nets above the rows
-    far = base + tall + 1500
-    for net, points in local_points.items():
-        if len(points) != 2 or points[0][1] != points[1][1]:
-            raise ValueError(f"gate net {net} does not join one rppd and one gate in one row")
-        (first, mirror), (second, _) = points
-        level = -far if mirror else far
-        half = STUB_WIDTH // 2
-        for column, pad_y in (first, second):
-            canvas.box("Metal3", column - half, min(pad_y, level) - half, column + half, max(pad_y, level) + half)
-        canvas.box("Metal3", min(first[0], second[0]) - half, level - half, max(first[0], second[0]) + half, level + half)
+    # DC returns of the ports above the arms
+    (port, ground, body), _, return_size = devices[CORE_RETURN + "1"]
+    if devices[CORE_RETURN + "2"][1:] != devices[CORE_RETURN + "1"][1:] or (ground, body) != ("vss", "vss"):
+        raise ValueError(f"{CORE_RETURN}1 and {CORE_RETURN}2 are not a mirrored pair of returns to vss")
+    arm_top = max(max(shape.top for _, shape, _ in controls), max(label[1].top for label in labels.values()))
+    return_length = um(return_size["l"] * 1e6)
+    return_y = arm_top + RETURN_CLEAR + 180
+    return_ends = []
+    for half, number in zip(halves, "12"):
+        name = CORE_RETURN + number
+        ends = gate_feed(canvas, return_size, half.trans(db.Trans.R90, db.Vector(core_right - 610, return_y)))
+        port_end, ground_end = half.upper(ends["1"]), half.upper(ends["2"])
+        labels[devices[name][0][0]] = ("Metal1", half.placed(port_end))
+        return_ends.append((half, ground_end))
+    return_top = return_y + 680
 
-    # channel
-    for net, points in stubs.items():
-        if not points:
-            continue
-        half = widths[net] // 2
-        track_y = tracks[net]
-        low = min(point[0] for point in points) - STUB_WIDTH
-        high = max(point[0] for point in points) + STUB_WIDTH
-        track = canvas.box("Metal4", low, track_y - half, high, track_y + half)
-        for column, pad_y in points:
-            canvas.box("Metal3", column - STUB_WIDTH // 2, min(pad_y, track_y), column + STUB_WIDTH // 2, max(pad_y, track_y))
-            canvas.via("Metal3", "Metal4", db.Box(column - STUB_WIDTH // 2, track_y - half, column + STUB_WIDTH // 2, track_y + half))
-        if net in ports:
-            canvas.label("Metal4", db.Box(low, track_y - half, low + 2 * STUB_WIDTH, track_y + half), net)
-    missing = [port for port in ports if not stubs.get(port)]
-    if missing:
-        raise ValueError(f"{cell_name}: ports {missing} reach no device")
+    # rails
+    lp_y = return_top + RAIL_SPACE
+    rails = {}
+    for net in ("lp", "hp"):
+        rails[net] = db.Box(0, lp_y, core_right, lp_y + RAIL_WIDTH)
+        lp_y += RAIL_WIDTH + RAIL_SPACE
+    tap = db.Box(0, lp_y, core_right, lp_y + TAP_HEIGHT)
+    left = -JOIN_SPACE
+    joins = {}
+    for net in ("lp", "hp"):
+        left -= RAIL_WIDTH
+        rails[net] = db.Box(left, rails[net].bottom, rails[net].right, rails[net].top)
+        joins[net] = db.Box(left, -rails[net].top, left + RAIL_WIDTH, rails[net].top)
+        left -= JOIN_SPACE
+    left -= TAP_HEIGHT
+    tap = db.Box(left, tap.bottom, tap.right, tap.top)
+    for half in halves:
+        for net, rail in rails.items():
+            half.box("Metal2", rail)
+        substrate_tap(canvas, half.placed(tap))
+    for net, join in joins.items():
+        canvas.box("Metal2", join.left, join.bottom, join.right, join.top)
+    vss_join = db.Box(left, -tap.top, left + TAP_HEIGHT, tap.top)
+    canvas.box("Metal1", vss_join.left, vss_join.bottom, vss_join.right, vss_join.top)
+    labels["vss"] = ("Metal1", db.Box(tap.left + 80, tap.bottom + 80, tap.right - 80, tap.top - 80))
+    for net in ("lp", "hp"):
+        labels[net] = ("Metal2", rails[net])
+
+    # control lines to the rails
+    for half, end, net in controls:
+        if net not in rails:
+            raise ValueError(f"gate feed control {net} has no rail")
+        rail = rails[net]
+        half.box("Metal1", db.Box(end.left, end.bottom, end.right, rail.top))
+        canvas.via("Metal1", "Metal2", half.placed(db.Box(end.left, rail.bottom, end.right, rail.top)))
+    for half, end in return_ends:
+        half.box("Metal1", db.Box(end.left, end.bottom, end.right, tap.top))
+
+    # ports
+    if sorted(labels) != sorted(ports):
+        raise ValueError(f"{cell_name} ports {ports} are not the drawn {sorted(labels)}")
+    for net, (metal, rect) in labels.items():
+        canvas.label(metal, rect, net)
     return cell
 
 
