@@ -286,7 +286,7 @@ def draw_drv(layout):
 # through trans, so a caller mirrors or turns a whole device at once.
 
 STRIP_WIDTH     = {"Metal1": 210, "Metal2": 200}   # narrowest that encloses Via1
-BAR_HEIGHT      = 2400            # Metal2 bar gathering the strips at each end
+BAR_HEIGHT      = 4000            # Metal2 bar gathering the strips at each end
 SOURCE_GAP      = 250             # active to source bar
 DRAIN_GAP       = 700             # active to drain bar, clear of the gate strap
 PLATE_MARGIN    = 600             # Metal5 plate beyond the MIM, and TopMetal1 clearance to it
@@ -412,7 +412,7 @@ CORE_ARMS = [
 CORE_RETURN     = "xrd"           # DC return of each port, one per half
 
 STRAP_WIDTH     = 5000            # every RF strap
-SHARED_HALF     = 2650            # half of an inner strap that both halves share
+SHARED_HALF     = BAR_HEIGHT      # half of an inner strap that both halves share
 SPLIT_GAP       = 600             # between the inner straps of two nets
 FEED_GAP        = 1000            # gate feed to the switch active
 MIM_GAP         = 1200            # switch bar to the MIM
@@ -509,9 +509,12 @@ def draw_core(layout, cell_name="bit180_core", path=None):
 
         # inner straps, one across the axis where the net is shared
         if shared_inner:
+            # The two source bars meet at the axis and take one via array,
+            # because arrays drawn for each bar would crowd at the seam.
             inner = db.Box(arms[0]["inner"].left, -arms[0]["inner"].top, arms[0]["inner"].right, arms[0]["inner"].top)
+            source = arms[0]["source"]
             strap(canvas, inner, ["Metal3", "Metal4", "Metal5"],
-                  [("Metal2", half.placed(arm["source"])) for half, arm in zip(halves, arms)])
+                  [("Metal2", db.Box(source.left, -source.top, source.right, source.top))])
             labels[arms[0]["nets"]["inner"]] = ("Metal5", inner)
         else:
             for half, arm in zip(halves, arms):
