@@ -290,6 +290,7 @@ BAR_HEIGHT      = 4000            # Metal2 bar gathering the strips at each end
 SOURCE_GAP      = 250             # active to source bar
 DRAIN_GAP       = 700             # active to drain bar, clear of the gate strap
 PLATE_MARGIN    = 600             # Metal5 plate beyond the MIM, and TopMetal1 clearance to it
+TOP_METAL_WIDTH = 1640            # narrowest TopMetal1, wider than the plate of a small MIM
 
 
 def placed(canvas, trans, layer, x0, y0, x1, y1):
@@ -469,7 +470,10 @@ def draw_arm(half, devices, names, x, shared_inner):
     mim_y = outer.top + 30 - length
     capacitor = mim(half.canvas, capacitor_size, half.trans(db.Vector(mim_x, mim_y)))
     plate, bottom_plate = half.upper(capacitor["plus"]), half.upper(capacitor["minus"])
-    lead = db.Box(outer.right, max(outer.bottom, plate.bottom), plate.left + 100, outer.top)
+    # The lead covers the whole plate, so that the plate of a small MIM is
+    # never left narrower than TopMetal1 may be drawn.
+    lead_bottom = max(outer.bottom, min(plate.bottom, outer.top - TOP_METAL_WIDTH))
+    lead = db.Box(outer.right, lead_bottom, plate.right, outer.top)
     half.box("TopMetal1", lead)
     inner = db.Box(source_bar.left, inner_bottom, bottom_plate.right, inner_top)
     if bottom_plate.bottom > inner.top:
@@ -481,7 +485,7 @@ def draw_arm(half, devices, names, x, shared_inner):
     feed_gate_end, feed_control_end = half.upper(feed["2"]), half.upper(feed["1"])
     half.box("Metal1", db.Box(feed_gate_end.left, gate_strap.bottom, gate_strap.left + 200, gate_strap.top))
 
-    return {"source": source_bar, "drain": drain_bar, "outer": outer, "inner": inner, "plate": plate,
+    return {"source": source_bar, "drain": drain_bar, "outer": outer, "inner": inner, "plate": plate, "lead": lead,
             "control": feed_control_end, "right": bottom_plate.right,
             "nets": {"inner": source, "outer": drain, "control": control}}
 
@@ -528,10 +532,10 @@ def draw_core(layout, cell_name="bit180_core", path=None):
             strap(canvas, outer, ["TopMetal1"], [("Metal2", half.placed(arm["drain"]))])
             labels.setdefault(arm["nets"]["outer"], ("TopMetal1", outer))
         if arms[0]["nets"]["outer"] == arms[1]["nets"]["outer"]:
-            outer, plate = arms[0]["outer"], arms[0]["plate"]
+            outer, plate, lead = arms[0]["outer"], arms[0]["plate"], arms[0]["lead"]
             join_left = right
             for half in halves:
-                half.box("TopMetal1", db.Box(plate.right - 100, max(outer.bottom, plate.bottom), join_left, outer.top))
+                half.box("TopMetal1", db.Box(plate.left, lead.bottom, join_left, outer.top))
             canvas.box("TopMetal1", join_left, -outer.top, join_left + STRAP_WIDTH, outer.top)
             right = join_left + STRAP_WIDTH
 

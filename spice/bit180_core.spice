@@ -29,8 +29,8 @@ xms1  series1   gs1  mid       vss  sg13_lv_nmos  w=205u  l=0.13u  ng=41  pre_la
 xms2  series2   gs2  mid       vss  sg13_lv_nmos  w=205u  l=0.13u  ng=41  pre_layout=0  ; mirror of xms1
 xrs1  lp        gs1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.94 ns at ss_hot
 xrs2  lp        gs2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.94 ns at ss_hot
-xcs1  series1   mid                      cap_cmim  w=9.835u  l=9.835u  ; 147 fF of the 198 fF C'
-xcs2  series2   mid                      cap_cmim  w=9.835u  l=9.835u  ; mirror of xcs1
+xcs1  series1   mid                      cap_cmim  w=7.875u  l=7.875u  ; 147 fF of the 198 fF C'
+xcs2  series2   mid                      cap_cmim  w=7.875u  l=7.875u  ; mirror of xcs1
 
 * end shunt arms, on in high-pass
 * The inductor sits at the port and the switch and MIM return to vss
@@ -41,8 +41,8 @@ xme1  shunt1    ge1  ground1   vss  sg13_lv_nmos  w=75u  l=0.13u  ng=15  pre_lay
 xme2  shunt2    ge2  ground2   vss  sg13_lv_nmos  w=75u  l=0.13u  ng=15  pre_layout=0  ; mirror of xme1
 xre1  hp        ge1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.34 ns at ss_hot
 xre2  hp        ge2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.34 ns at ss_hot
-xce1  shunt1    ground1                  cap_cmim  w=3.840u  l=3.840u  ; 23 fF of the 89 fF C'
-xce2  shunt2    ground2                  cap_cmim  w=3.840u  l=3.840u  ; mirror of xce1
+xce1  shunt1    ground1                  cap_cmim  w=2.445u  l=2.445u  ; 23 fF of the 89 fF C'
+xce2  shunt2    ground2                  cap_cmim  w=2.445u  l=2.445u  ; mirror of xce1
 
 * middle shunt arm, on in high-pass
 * Built like the end arms and split into equal halves, one either side of
@@ -51,8 +51,8 @@ xmm1  shunt_mid gm1  ground3   vss  sg13_lv_nmos  w=55u  l=0.13u  ng=11  pre_lay
 xmm2  shunt_mid gm2  ground3   vss  sg13_lv_nmos  w=55u  l=0.13u  ng=11  pre_layout=0  ; mirror of xmm1
 xrm1  hp        gm1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.25 ns at ss_hot
 xrm2  hp        gm2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.25 ns at ss_hot
-xcm1  shunt_mid ground3                  cap_cmim  w=2.735u  l=2.735u  ; half of the 23 fF MIM share
-xcm2  shunt_mid ground3                  cap_cmim  w=2.735u  l=2.735u  ; mirror of xcm1
+xcm1  shunt_mid ground3                  cap_cmim  w=1.565u  l=1.565u  ; half of the 23 fF MIM share
+xcm2  shunt_mid ground3                  cap_cmim  w=1.565u  l=1.565u  ; mirror of xcm1
 
 * DC returns
 * In low-pass every shunt switch is off and the ports, series nodes, shunt
