@@ -2,21 +2,24 @@
 *  bit180_core.spice       180 degree embedded-switch bit, switches and MIMs
 * ============================================================================
 
-* Realised split per arm at tt (capacitance in fF, Ron in ohm, resonance in
-* GHz at the wcs MIM corner with the wrapper's lead and ground estimates).
-* C' is the MIM, the switch Coff and the finger fringe. A shunt arm's C'
-* also holds the drain junction, the inductor winding at the switch node and
-* the strap there. The MIMs below and the wrapper's inductors were re-centred
-* on the extracted core, whose fringe matches the 0.12 fF/um used here.
+* Realised split per arm at tt (capacitance in fF, resistance in ohm,
+* resonance in GHz at the wcs MIM corner with the wrapper's lead and ground
+* estimates). C' is the MIM, the switch Coff and the drain-to-source wiring
+* of the drawn switch, whose Metal2-doubled strips carry about 0.29 fF per
+* um of width. A shunt arm's C' also holds the drain junction, the inductor
+* winding at the switch node and the strap there. The wiring and wire
+* resistance are those of the core extracted with wire resistance, on
+* which the MIMs below and the wrapper's inductors were re-centred.
 *
-*   arm            MIM    Coff   fringe  C'     MIM share  junction  winding  switch         Ron   resonance
-*   series (2)     146.7   26.8   24.6   198.1    74 %      53.4      17.8    205u ng=41      3.0  16.4
-*   end shunt (2)   22.7    9.8    9.0    88.9    26 %      19.5      26.9    75u ng=15       8.3  18.5
-*   middle shunt    23.5   14.4   13.2   106.2    22 %      28.7      24.1    2 x 55u ng=11   5.7  18.3
+*   arm            MIM    Coff   wiring  C'     MIM share  junction  winding  switch         Ron   wire  resonance
+*   series (2)      94.3   26.8   59.7   180.8    52 %      53.4      17.0    205u ng=41      3.0   0.48  17.9
+*   end shunt (2)    9.4    9.8   22.5    91.2    10 %      19.5      26.7    75u ng=15       8.3   1.24  18.5
+*   middle shunt     7.9   14.4   36.1   120.9     7 %      28.7      25.4    2 x 55u ng=11   5.7   0.89  16.7
 *
 * The shunt arms' MIM share is far below the series arms' because their
-* junction and winding fill most of C'. Holding alike shares and every arm
-* at 16.4 GHz left the bit near 8 degrees from its share over the corners.
+* junction, winding and strip wiring fill most of C'. The MIM corner
+* therefore moves the shift by 3 to 4 degrees, negative at wcs and positive
+* at bcs.
 
 .subckt bit180_core in out series1 series2 shunt1 shunt2 mid shunt_mid ground1 ground2 ground3 hp lp vss
 
@@ -25,11 +28,11 @@
 * capacitive estimate is kept here.
 
 * series arms, on in low-pass
-xms1  series1   gs1  mid       vss  sg13_lv_nmos  w=205u  l=0.13u  ng=41  pre_layout=0  ; 3.0 ohm, 51 fF of C' from the switch
+xms1  series1   gs1  mid       vss  sg13_lv_nmos  w=205u  l=0.13u  ng=41  pre_layout=0  ; 3.0 ohm, 86 fF of C' from the switch and its strips
 xms2  series2   gs2  mid       vss  sg13_lv_nmos  w=205u  l=0.13u  ng=41  pre_layout=0  ; mirror of xms1
 xrs1  lp        gs1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.94 ns at ss_hot
 xrs2  lp        gs2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.94 ns at ss_hot
-xcs1  series1   mid                      cap_cmim  w=7.875u  l=7.875u  ; 147 fF of the 198 fF C'
+xcs1  series1   mid                      cap_cmim  w=7.875u  l=7.875u  ; 94 fF of the 181 fF C'
 xcs2  series2   mid                      cap_cmim  w=7.875u  l=7.875u  ; mirror of xcs1
 
 * end shunt arms, on in high-pass
@@ -37,11 +40,11 @@ xcs2  series2   mid                      cap_cmim  w=7.875u  l=7.875u  ; mirror 
 * through their own ground port, so that the wrapper carries the ground
 * inductance. The winding and junction at shunt1 take most of C', so the
 * MIM share of the shunt arms is far below that of the series arms.
-xme1  shunt1    ge1  ground1   vss  sg13_lv_nmos  w=75u  l=0.13u  ng=15  pre_layout=0  ; 8.3 ohm, 19 fF of C' from the switch
+xme1  shunt1    ge1  ground1   vss  sg13_lv_nmos  w=75u  l=0.13u  ng=15  pre_layout=0  ; 8.3 ohm, 32 fF of C' from the switch and its strips
 xme2  shunt2    ge2  ground2   vss  sg13_lv_nmos  w=75u  l=0.13u  ng=15  pre_layout=0  ; mirror of xme1
 xre1  hp        ge1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.34 ns at ss_hot
 xre2  hp        ge2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.34 ns at ss_hot
-xce1  shunt1    ground1                  cap_cmim  w=2.445u  l=2.445u  ; 23 fF of the 89 fF C'
+xce1  shunt1    ground1                  cap_cmim  w=2.445u  l=2.445u  ; 9 fF of the 91 fF C'
 xce2  shunt2    ground2                  cap_cmim  w=2.445u  l=2.445u  ; mirror of xce1
 
 * middle shunt arm, on in high-pass
@@ -51,7 +54,7 @@ xmm1  shunt_mid gm1  ground3   vss  sg13_lv_nmos  w=55u  l=0.13u  ng=11  pre_lay
 xmm2  shunt_mid gm2  ground3   vss  sg13_lv_nmos  w=55u  l=0.13u  ng=11  pre_layout=0  ; mirror of xmm1
 xrm1  hp        gm1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.25 ns at ss_hot
 xrm2  hp        gm2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.25 ns at ss_hot
-xcm1  shunt_mid ground3                  cap_cmim  w=1.565u  l=1.565u  ; half of the 23 fF MIM share
+xcm1  shunt_mid ground3                  cap_cmim  w=1.565u  l=1.565u  ; half of the 8 fF MIM share
 xcm2  shunt_mid ground3                  cap_cmim  w=1.565u  l=1.565u  ; mirror of xcm1
 
 * DC returns
