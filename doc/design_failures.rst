@@ -229,3 +229,84 @@ and section 4 the drawn 180 degree slice.
    numbers, so word 0100 became 100 and the model plot failed. The words
    are written in binary, b3 first, as in every other record, and the
    reader now refuses any word that is not four binary digits.
+
+6. Drawn cores with wire resistance
+-----------------------------------
+
+6.1 180 degree core
+   The first drawing reached each switch through one or two via cuts per
+   level, which added 20 to 42 ohm to every arm once its wiring was
+   extracted with resistance. The core was redrawn for its current. Each
+   switch keeps its source and drain strips doubled in Metal2, with a Via1
+   column along each strip, and gathers them on 4 um Metal2 bars at
+   opposite ends of the fingers. The drain bar carries a 5 um TopMetal1
+   strap and the source bar a 5 um Metal3 to Metal5 strap, each through a
+   via array at every level. The wiring resistance of each arm was read by
+   a DC run with the arm's switch held on and 1 mA forced from port to port,
+   once on the core extracted with wire resistance
+   (``signoff extract signoff/lasquad.toml bit180_core``) and once on the
+   schematic. The table below gives both in ohm, with a quarter of the
+   switch's own Ron as the budget.
+
+   ==============  =========  =========  ======  ======
+   arm             extracted  schematic  wiring  budget
+   ==============  =========  =========  ======  ======
+   series          3.518      3.037      0.48    0.76
+   end shunt       9.577      8.333      1.24    2.08
+   middle pair     6.559      5.671      0.89    1.42
+   ==============  =========  =========  ======  ======
+
+   Strips drawn 0.29 um wide put 0.41 fF per um of switch width between
+   drain and source (84.6 fF on each series arm), because neighbouring
+   strips stood 0.22 um apart on two metals. Strips of the narrowest width
+   that holds a Via1 (0.21 um of Metal1, 0.20 um of Metal2) cut this to
+   0.29 fF/um: 59.7 fF on a series arm, 22.5 fF on an end shunt and
+   36.1 fF on the middle pair. That is still more than twice the 0.12 fF/um
+   of the first drawing, so the shunt arms keep only 7 to 10 percent of
+   their C' in MIM.
+
+   With 2.4 um bars the wiring read 0.62, 1.49 and 1.07 ohm for the series
+   arm, an end shunt and the middle pair. Bars of 4 um hold more cuts at
+   every level and brought it to the figures in the table.
+
+   At the sizes of the earlier centring (MIMs of 9.835, 3.840 and 2.735 um,
+   inductors of 424, 785 and 665 pH) the schematic bit read -4.03 degrees
+   of phase-shift error at tt, with 16.4 dB of return loss in high-pass and
+   12.4 dB in low-pass. The core extracted with wire resistance read
+   +8.32 degrees, 7.5 and 16.2 dB (``make bits CORNER=tt``, and the same
+   deck with the schematic core in a design loop), a shift of
+   +12.4 degrees. At the final sizes the schematic reads +21.7 degrees and
+   the extracted core +1.44 degrees.
+
+   Re-centring the core with 2.4 um bars on its MIM sizes alone reached
+   4.34 degrees and a loss difference of 0.87 dB, with 9.4 dB of return
+   loss, over six corners of the design loop. The high-pass state carried the extra loss through its
+   mismatch, so the three inductors of the wrapper were freed as well. The
+   best balance then reached 4.09 degrees and 0.60 dB over the twelve
+   corners, with MIMs of 7.875, 2.445 and 1.565 um and inductors of 396,
+   775 and 720 pH (-6.6, -1.3 and +8.3 percent). After the redraw
+   ``make bits`` reads +4.11 degrees at ff_cold and -4.03 degrees at
+   ss_hot, a loss difference of 0.60 dB at ss_hot, a mean loss of at most
+   3.63 dB and a return loss of 11.0 dB or more. The chain's cascade keeps
+   13.47 dB of return loss or more at every corner.
+
+   The bit misses its phase share by 0.11 degree and its loss-difference
+   share by 0.10 dB. The MIM corner moves the shift by 3 to 4 degrees each
+   way, negative at wcs and positive at bcs, because the series arms keep
+   52 percent of C' in MIM and the shunt arms 7 to 10 percent. MIM sizes
+   and inductors move the centre of that spread, not its width.
+
+   The extracted switch bodies reach the vss pin through 400 to 420 ohm of
+   substrate and tap wiring, because the taps lie under the rails. Design
+   loop runs with that network cut to a twentieth of its resistance read a
+   mean loss of 4.6 dB or more at the worst corner, above the 4.0 dB share,
+   so no taps were added beside the switches.
+
+   A middle-shunt MIM of 1.56 um has a top plate of 1.50 um, narrower than
+   TopMetal1 may be drawn (TM1.a, 1.64 um). The plate lead now covers the
+   whole plate and is at least 1.64 um tall.
+
+   The cell carries 345.4 fF of wiring (bit180_core.wiring_fF from
+   ``signoff run signoff/bit180_slice.toml``) against 223 fF for the first
+   drawing. 200 fF of it is the strip wiring between drain and source, 28 fF
+   the hp, lp and vss rails, and each RF node has 3 to 10 fF to vss.
