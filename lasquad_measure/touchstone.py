@@ -12,7 +12,8 @@ from . import BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, MeasurementError
 
 REFERENCE_OHM = 50.0
 PASSIVE_LIMIT = 1.0 + 1e-3
-NUMBER = re.compile(r"[-+]?(\d*)\.(\d+)[eE]([-+])(\d+)")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+FIELDS = 9
 
 
 def band_grid(points=BAND_POINTS, start=BAND_START_HZ, stop=BAND_STOP_HZ):
@@ -22,34 +23,31 @@ def band_grid(points=BAND_POINTS, start=BAND_START_HZ, stop=BAND_STOP_HZ):
 def read_two_port(path, grid=None):
     """Read one .s2p file and check it against the expected frequency grid.
 
-    skrf accepts a file cut at a line boundary and returns fewer points, so the
-    grid is compared here and every row must have all nine numbers. A number
-    cut short can still be a valid float (5.2e-0), so every number must be
-    written in the same digits as the first one. Sets of another reference
-    impedance are renormalised to 50 ohm.
+    Every Touchstone 1.x number is read, in plain decimals or exponent form
+    and in any count of digits. skrf accepts a file cut at a line boundary
+    and returns fewer points, so truncation is caught by the structure: nine
+    numbers a row, the last row ended by a newline, and the frequency grid.
+    Sets of another reference impedance are renormalised to 50 ohm.
     """
     if not os.path.isfile(path):
         raise MeasurementError(f"missing Touchstone file {path}")
 
     rows = 0
-    shape = None
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            text = line.split("!", 1)[0].strip()
-            if not text or text.startswith("#"):
-                continue
-            fields = text.split()
-            if len(fields) != 9:
-                raise MeasurementError(f"{path}: data row with {len(fields)} fields, expected 9")
-            for field in fields:
-                match = NUMBER.fullmatch(field)
-                if not match:
-                    raise MeasurementError(f"{path}: line {number}: '{field}' is not a number in exponent form")
-                digits = (len(match.group(1)), len(match.group(2)), len(match.group(4)))
-                shape = shape or digits
-                if digits != shape:
-                    raise MeasurementError(f"{path}: line {number}: '{field}' is written in other digits than the rest")
-            rows += 1
+    with open(path, newline="") as handle:
+        text = handle.read()
+    for number, line in enumerate(text.splitlines(keepends=True), start=1):
+        data = line.split("!", 1)[0].strip()
+        if not data or data.startswith("#"):
+            continue
+        if not line.endswith("\n"):
+            raise MeasurementError(f"{path}: line {number}: last data row not ended by a newline")
+        fields = data.split()
+        if len(fields) != FIELDS:
+            raise MeasurementError(f"{path}: line {number}: data row with {len(fields)} fields, expected {FIELDS}")
+        for field in fields:
+            if not NUMBER.fullmatch(field):
+                raise MeasurementError(f"{path}: line {number}: '{field}' is not a number")
+        rows += 1
     if rows == 0:
         raise MeasurementError(f"{path}: no data rows")
 

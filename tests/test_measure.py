@@ -116,6 +116,22 @@ def test_bad_touchstone_fails(name):
         read_two_port(os.path.join(CASES, name), band_grid())
 
 
+@pytest.mark.parametrize("name", ["state_0011_ma_ghz.s2p", "state_0011_db_mhz.s2p", "state_0011_ri_hz.s2p"])
+def test_other_number_forms_read_the_same_set(name):
+    reference = read_two_port(os.path.join(STATES, "state_0011.s2p"), band_grid())
+    other = read_two_port(os.path.join(CASES, "formats", name), band_grid())
+    assert np.allclose(other.f, reference.f)
+    assert np.allclose(other.s, reference.s, atol=2e-6)
+    # S12 carries its own phase, so a port slip in the reader shows here
+    assert not np.allclose(other.s[:, 0, 1], reference.s[:, 1, 0], atol=1e-3)
+
+
+@pytest.mark.parametrize("name", ["cut_in_exponent.s2p", "cut_after_row.s2p", "cut_to_eight.s2p", "cut_after_e.s2p"])
+def test_truncated_by_structure_fails(name):
+    with pytest.raises(MeasurementError):
+        read_two_port(os.path.join(CASES, "formats", name), band_grid())
+
+
 def test_zero_transmission_prints_no_figure(tmp_path, capsys):
     for number in range(16):
         shutil.copy(os.path.join(STATES, f"state_{number:04b}.s2p"), tmp_path)

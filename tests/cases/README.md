@@ -8,7 +8,9 @@ The synthetic states are built so that every slip of the reduction moves a figur
 |---|---|
 | states/ | 16 states of a 40 ps line with ideal 22.5 degree steps and 7 to 9 dB of loss; state 3 leads by 2 to 6 degrees and state 9 lags by 9 to 3 degrees from 11.7 to 12.7 GHz; state 5 has 0 to 1 dB less loss; \|S11\| is 0.1 and \|S22\| rises from 0.05 to 0.2 |
 | truncated/ | the same set with state 15 cut in the middle of its last row |
-| cut_exponent.s2p | state 15 with its last S22 written as 2.000000e-0, a valid float cut short |
+| cut_exponent.s2p | state 15 with its last S22 written as 2.000000e-0, a valid number cut short, which reads as \|S22\| = 2 and fails as not passive |
+| formats/state_0011_*.s2p | state 3 in MA with GHz, DB with MHz and RI with Hz, in plain decimals of changing length with an exponent form now and then |
+| formats/cut_*.s2p | truncations shown by the structure alone: a last row cut inside its exponent or after its last number with no newline, cut to eight numbers, or ending in a bare exponent mark |
 | short_grid.s2p | state 0 without its last frequency point, cut at a line boundary |
 | no_data.s2p | an option line and no data |
 | zero_s21.s2p | state 0 with S21 = 0 at 12.2 GHz |
