@@ -9,7 +9,7 @@ CORNER   ?=
 SIM_DIR   = build/signoff/lasquad.sim.$(1)/spec/$(1)/$(or $(CORNER),tt)
 TABLE     = $(VENV)/bin/python -m lasquad_measure table --dir build/signoff/lasquad.sim.$(1)/spec/$(1) --figures
 
-.PHONY: all setup sweep bits sensitivity layout layout-plots plots datasheet ctrl-netlist test check clean
+.PHONY: all setup sweep bits sensitivity resistance layout layout-plots plots datasheet ctrl-netlist test check clean
 
 all: sweep
 
@@ -48,6 +48,11 @@ bits: setup
 sensitivity: setup
 	signoff sim signoff/lasquad.toml sensitivity --corner $(or $(CORNER),tt) > /dev/null
 	@cat $(call SIM_DIR,sensitivity)/command.log
+
+# DC resistance of every switched arm, drawn netlist against schematic
+resistance: setup layout
+	signoff sim signoff/lasquad.toml resistance --corner $(or $(CORNER),tt) > /dev/null
+	@cat $(call SIM_DIR,resistance)/command.log
 
 # ----------------------------------------------------------------------------
 #  Layout
