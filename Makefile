@@ -9,7 +9,7 @@ CORNER   ?=
 SIM_DIR   = build/signoff/lasquad.sim.$(1)/spec/$(1)/$(or $(CORNER),tt)
 TABLE     = $(VENV)/bin/python -m lasquad_measure table --dir build/signoff/lasquad.sim.$(1)/spec/$(1) --figures
 
-.PHONY: all setup sweep bits sensitivity resistance layout layout-plots plots datasheet ctrl-netlist test check clean
+.PHONY: all setup sweep bits orders sensitivity resistance layout layout-plots plots datasheet ctrl-netlist test check clean
 
 all: sweep
 
@@ -43,6 +43,10 @@ bits: setup
 	  cascade_worst_state_error_deg cascade_rms_phase_error_deg cascade_min_return_loss_db
 	@$(call TABLE,bits) $(foreach bit,$(BIT_NAMES),$(bit)_return_loss_hp_db $(bit)_return_loss_lp_db)
 	@$(call TABLE,bits) $(foreach bit,$(BIT_NAMES),$(bit)_loss_difference_db) cascade_mean_insertion_loss_db
+
+# the chain cascade of the last bits run in every bit order, best first
+orders: setup
+	@$(VENV)/bin/python -m lasquad_measure orders --dir build/signoff/lasquad.sim.bits/spec/bits
 
 # 2 fF on one core node at a time, and half again each ground estimate
 sensitivity: setup

@@ -15,7 +15,7 @@ import numpy as np
 
 from . import CENTRE_HZ, STATES, MeasurementError
 from . import sparams, transient
-from .cascade import cascade_figures
+from .cascade import cascade_figures, rank_orders
 from .dcpath import SWITCH_MODELS, flatten, gate_levels, read_subcircuits
 from .demod import read_columns, word_edges
 from .results import read_figures
@@ -88,16 +88,29 @@ def chain(arguments):
     return lines + [figure(name, value) for name, value in sparams.chain_figures(states).items()]
 
 
+def bit_blocks(folder):
+    return {(bit, state): read_two_port(os.path.join(folder, f"{bit}_{state}.s2p"), band_grid())
+            for bit in BITS for state in ("hp", "lp")}
+
+
 def bits(arguments):
     lines = []
-    blocks = {}
+    blocks = bit_blocks(arguments.dir)
     for bit, nominal in BITS.items():
-        for state in ("hp", "lp"):
-            blocks[(bit, state)] = read_two_port(os.path.join(arguments.dir, f"{bit}_{state}.s2p"), band_grid())
         for name, value in sparams.bit_figures(blocks[(bit, "hp")], blocks[(bit, "lp")], nominal).items():
             lines.append(figure(f"{bit}_{name}", value))
     for name, value in cascade_figures(blocks).items():
         lines.append(figure(f"cascade_{name}", value))
+    return lines
+
+
+def orders(arguments):
+    """The chain cascade in every bit order over the corner folders of a bits run."""
+    corners = sorted(name for name in os.listdir(arguments.dir) if os.path.isdir(os.path.join(arguments.dir, name)))
+    ranked = rank_orders({corner: bit_blocks(os.path.join(arguments.dir, corner)) for corner in corners})
+    lines = [f"{len(corners)} corners: {', '.join(corners)}", "order from rfin                     return loss    at                  worst state"]
+    for order, loss, corner, state in ranked:
+        lines.append(f"{' '.join(bit for bit, _ in order):34s} {loss:8.2f} dB   {corner:18s} {state:6.2f} deg")
     return lines
 
 
@@ -234,7 +247,7 @@ def off_switch_swings(path, netlists, top, word):
     return swings
 
 
-COMMANDS = {"chain": chain, "bits": bits, "table": table, "bit180": bit180, "settle": settle, "idle": idle, "p1db": p1db}
+COMMANDS = {"chain": chain, "bits": bits, "orders": orders, "table": table, "bit180": bit180, "settle": settle, "idle": idle, "p1db": p1db}
 
 
 def main(argv=None):

@@ -7,7 +7,8 @@ import pytest
 import skrf
 
 from lasquad_measure import spiral
-from lasquad_measure.cascade import CHAIN_ORDER, cascade_figures, word_network
+from lasquad_measure import MeasurementError
+from lasquad_measure.cascade import CHAIN_ORDER, cascade_figures, rank_orders, word_network
 from lasquad_measure.touchstone import band_grid
 
 NOMINAL = {"bit22": 22.5, "bit45": 45.0, "bit90": 90.0, "bit180": 180.0}
@@ -69,3 +70,46 @@ def test_winding_estimate_of_known_spirals():
     scale, exponent = spiral.fit(np.geomspace(0.2e-9, 8e-9, 5))
     assert scale == pytest.approx(37.9e-15, rel=0.01)
     assert exponent == pytest.approx(0.675, abs=0.01)
+
+
+def reflecting_blocks(scale):
+    # a shunt susceptance on two bits, so that their spacing in the chain
+    # sets how their reflections add
+    blocks = matched_blocks()
+    for bit in ("bit22", "bit180"):
+        for state in ("hp", "lp"):
+            admittance = scale * 0.5j
+            shunt = two_port(-admittance / (2 + admittance), 2 / (2 + admittance))
+            blocks[(bit, state)] = blocks[(bit, state)] ** shunt
+    return blocks
+
+
+def test_orders_are_ranked_by_their_worst_corner():
+    corners = {"mild": reflecting_blocks(0.5), "strong": reflecting_blocks(1.0)}
+    ranked = rank_orders(corners)
+    assert len(ranked) == 24
+    losses = [loss for _, loss, _, _ in ranked]
+    assert losses == sorted(losses, reverse=True)
+    assert losses[0] > losses[-1] + 0.5
+    for order, loss, corner, state in (ranked[0], ranked[-1]):
+        assert corner == "strong"
+        figures = cascade_figures(corners["strong"], order)
+        assert loss == pytest.approx(figures["min_return_loss_db"])
+        assert state == pytest.approx(max(cascade_figures(blocks, order)["worst_state_error_deg"]
+                                          for blocks in corners.values()))
+
+
+def test_corner_order_does_not_change_the_ranking():
+    forward = rank_orders({"mild": reflecting_blocks(0.5), "strong": reflecting_blocks(1.0)})
+    backward = rank_orders({"strong": reflecting_blocks(1.0), "mild": reflecting_blocks(0.5)})
+    assert forward == backward
+
+
+def test_default_order_is_the_chain():
+    blocks = reflecting_blocks(1.0)
+    assert cascade_figures(blocks) == cascade_figures(blocks, CHAIN_ORDER)
+
+
+def test_no_corner_fails():
+    with pytest.raises(MeasurementError):
+        rank_orders({})
