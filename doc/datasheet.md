@@ -104,7 +104,7 @@ Every figure names the netlist that it comes from, as listed below.
 
 | Source | Netlist |
 |---|---|
-| chain | The whole macro on transistors. `bit22`, `bit45` and `bit90` are schematic with estimated wire loads, and `bit180_core` and `drv` are extracted from their layout (capacitance only). The sign-off tool labels these figures "schematic", because part of the chain stays schematic |
+| chain | The whole macro on transistors. `bit22`, `bit45` and `bit90` are schematic with estimated wire loads, `bit180_core` is extracted from its layout with wire resistance and `drv` with capacitance only. The sign-off tool labels these figures "schematic", because part of the chain stays schematic |
 | slice | The 180 degree bit wrapper with `bit180_core` and `drv` extracted from their layout, alone |
 | model | The real-number model, which cascades the bits' two-ports from block runs at the same corner, against the chain |
 | RTL | `lasquad_ctrl` under Verilator with the model, and its reset test under Icarus |
