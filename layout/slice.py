@@ -415,6 +415,7 @@ CORE_RETURN     = "xrd"           # DC return of each port, one per half
 STRAP_WIDTH     = 5000            # every RF strap
 SHARED_HALF     = BAR_HEIGHT      # half of an inner strap that both halves share
 SPLIT_GAP       = 600             # between the inner straps of two nets
+FEED_EDGE       = 680             # gate feed origin to the edge of its implant
 FEED_GAP        = 1000            # gate feed to the switch active
 MIM_GAP         = 1200            # switch bar to the MIM
 ARM_GAP         = 2000
@@ -459,12 +460,12 @@ def draw_arm(half, devices, names, x, shared_inner):
     # switch above its inner strap
     inner_bottom = 0 if shared_inner else SPLIT_GAP // 2
     inner_top = SHARED_HALF if shared_inner else inner_bottom + STRAP_WIDTH
-    switch_x = x + 680 + FEED_GAP
+    switch_x = x + FEED_EDGE + FEED_GAP
     bars = switch(half.canvas, switch_size, half.trans(db.Vector(switch_x, inner_top + SOURCE_GAP)))
     source_bar, drain_bar, gate_strap = (half.upper(bars[key]) for key in ("s", "d", "g"))
 
     # MIM beside it, top edge level with the outer strap
-    width, length = um(capacitor_size["w"] * 1e6), um(capacitor_size["l"] * 1e6)
+    length = um(capacitor_size["l"] * 1e6)
     outer = db.Box(source_bar.left, drain_bar.bottom, drain_bar.right + PLATE_MARGIN, drain_bar.bottom + STRAP_WIDTH)
     mim_x = drain_bar.right + MIM_GAP
     mim_y = outer.top + 30 - length
@@ -481,7 +482,7 @@ def draw_arm(half, devices, names, x, shared_inner):
 
     # gate feed beside the switch, its gate end level with the gate strap
     feed_length = um(feed_size["l"] * 1e6)
-    feed = gate_feed(half.canvas, feed_size, half.trans(db.Trans.R180, db.Vector(x + 680, gate_strap.bottom + feed_length + 430)))
+    feed = gate_feed(half.canvas, feed_size, half.trans(db.Trans.R180, db.Vector(x + FEED_EDGE, gate_strap.bottom + feed_length + 430)))
     feed_gate_end, feed_control_end = half.upper(feed["2"]), half.upper(feed["1"])
     half.box("Metal1", db.Box(feed_gate_end.left, gate_strap.bottom, gate_strap.left + 200, gate_strap.top))
 
