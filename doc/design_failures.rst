@@ -275,23 +275,25 @@ and section 4 the drawn 180 degree slice.
    12.4 dB in low-pass. The core extracted with wire resistance read
    +8.32 degrees, 7.5 and 16.2 dB (``make bits CORNER=tt``, and the same
    deck with the schematic core in a design loop), a shift of
-   +12.4 degrees. At the final sizes the schematic reads +21.7 degrees and
-   the extracted core +1.44 degrees.
+   +12.4 degrees. At the final sizes the schematic reads +21.8 degrees and
+   the extracted core +1.39 degrees.
 
    Re-centring the core with 2.4 um bars on its MIM sizes alone reached
    4.34 degrees and a loss difference of 0.87 dB, with 9.4 dB of return
-   loss, over six corners of the design loop. The high-pass state carried the extra loss through its
-   mismatch, so the three inductors of the wrapper were freed as well. The
-   best balance then reached 4.09 degrees and 0.60 dB over the twelve
-   corners, with MIMs of 7.875, 2.445 and 1.565 um and inductors of 396,
-   775 and 720 pH (-6.6, -1.3 and +8.3 percent). After the redraw
-   ``make bits`` reads +4.11 degrees at ff_cold and -4.03 degrees at
-   ss_hot, a loss difference of 0.60 dB at ss_hot, a mean loss of at most
-   3.63 dB and a return loss of 11.0 dB or more. The chain's cascade keeps
-   13.47 dB of return loss or more at every corner.
+   loss, over six corners of the design loop. The high-pass state carried
+   the extra loss through its mismatch, so the three inductors of the
+   wrapper were freed as well. The best balance then reached 4.10 degrees
+   and 0.57 dB over the twelve corners, with MIMs of 7.885, 2.450 and
+   1.565 um and inductors of 397, 774 and 717 pH (-6.4, -1.4 and
+   +7.8 percent). Below 0.57 dB the phase error rises past 4.2 degrees.
+   After the redraw ``make bits`` reads +4.10 degrees at ff_cold and
+   -4.07 degrees at ss_hot, a loss difference of 0.57 dB at ss_hot and
+   ff_hot_low, a mean loss of at most 3.63 dB and a return loss of 10.9 dB
+   or more. The chain's cascade keeps 13.35 dB of return loss or more at
+   every corner.
 
-   The bit misses its phase share by 0.11 degree and its loss-difference
-   share by 0.10 dB. The MIM corner moves the shift by 3 to 4 degrees each
+   The bit misses its phase share by 0.10 degree and its loss-difference
+   share by 0.07 dB. The MIM corner moves the shift by 3 to 4 degrees each
    way, negative at wcs and positive at bcs, because the series arms keep
    52 percent of C' in MIM and the shunt arms 7 to 10 percent. MIM sizes
    and inductors move the centre of that spread, not its width.

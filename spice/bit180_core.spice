@@ -12,7 +12,7 @@
 * which the MIMs below and the wrapper's inductors were re-centred.
 *
 *   arm            MIM    Coff   wiring  C'     MIM share  junction  winding  switch         Ron   wire  resonance
-*   series (2)      94.3   26.8   59.7   180.8    52 %      53.4      17.0    205u ng=41      3.0   0.48  17.9
+*   series (2)      94.5   26.8   59.7   181.0    52 %      53.4      17.0    205u ng=41      3.0   0.48  17.9
 *   end shunt (2)    9.4    9.8   22.5    91.2    10 %      19.5      26.7    75u ng=15       8.3   1.24  18.5
 *   middle shunt     7.9   14.4   36.1   120.9     7 %      28.7      25.4    2 x 55u ng=11   5.7   0.89  16.7
 *
@@ -32,8 +32,8 @@ xms1  series1   gs1  mid       vss  sg13_lv_nmos  w=205u  l=0.13u  ng=41  pre_la
 xms2  series2   gs2  mid       vss  sg13_lv_nmos  w=205u  l=0.13u  ng=41  pre_layout=0  ; mirror of xms1
 xrs1  lp        gs1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.94 ns at ss_hot
 xrs2  lp        gs2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.94 ns at ss_hot
-xcs1  series1   mid                      cap_cmim  w=7.875u  l=7.875u  ; 94 fF of the 181 fF C'
-xcs2  series2   mid                      cap_cmim  w=7.875u  l=7.875u  ; mirror of xcs1
+xcs1  series1   mid                      cap_cmim  w=7.885u  l=7.885u  ; 94 fF of the 181 fF C'
+xcs2  series2   mid                      cap_cmim  w=7.885u  l=7.885u  ; mirror of xcs1
 
 * end shunt arms, on in high-pass
 * The inductor sits at the port and the switch and MIM return to vss
@@ -44,8 +44,8 @@ xme1  shunt1    ge1  ground1   vss  sg13_lv_nmos  w=75u  l=0.13u  ng=15  pre_lay
 xme2  shunt2    ge2  ground2   vss  sg13_lv_nmos  w=75u  l=0.13u  ng=15  pre_layout=0  ; mirror of xme1
 xre1  hp        ge1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.34 ns at ss_hot
 xre2  hp        ge2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.34 ns at ss_hot
-xce1  shunt1    ground1                  cap_cmim  w=2.445u  l=2.445u  ; 9 fF of the 91 fF C'
-xce2  shunt2    ground2                  cap_cmim  w=2.445u  l=2.445u  ; mirror of xce1
+xce1  shunt1    ground1                  cap_cmim  w=2.450u  l=2.450u  ; 9 fF of the 91 fF C'
+xce2  shunt2    ground2                  cap_cmim  w=2.450u  l=2.450u  ; mirror of xce1
 
 * middle shunt arm, on in high-pass
 * Built like the end arms and split into equal halves, one either side of
