@@ -136,6 +136,17 @@ def bit180(arguments):
     return [figure("phase_shift_deg", float(sparams.shift_about_180(high_pass, low_pass)))]
 
 
+def bit(arguments):
+    """One bit's phase-shift error at 12.2 GHz, from its two states' single-point runs."""
+    if arguments.name not in BITS:
+        raise MeasurementError(f"no bit {arguments.name}, expected one of {', '.join(BITS)}")
+    high_pass = single_point_phase(os.path.join(arguments.dir, f"{arguments.name}_hp.s2p"))
+    low_pass = single_point_phase(os.path.join(arguments.dir, f"{arguments.name}_lp.s2p"))
+    error = sparams.wrap_deg(high_pass - low_pass - BITS[arguments.name])
+    return [f"shift {sparams.wrap_deg(high_pass - low_pass):.3f} deg against {BITS[arguments.name]:g} deg",
+            figure("phase_error_deg", float(error))]
+
+
 def settle(arguments):
     vdd_logic = logic_supply(arguments)
     columns = read_columns(os.path.join(arguments.dir, "settle.txt"),
@@ -234,7 +245,7 @@ def off_switch_swings(path, netlists, top, word):
     return swings
 
 
-COMMANDS = {"chain": chain, "bits": bits, "table": table, "bit180": bit180, "settle": settle, "idle": idle, "p1db": p1db}
+COMMANDS = {"chain": chain, "bits": bits, "table": table, "bit": bit, "bit180": bit180, "settle": settle, "idle": idle, "p1db": p1db}
 
 
 def main(argv=None):
@@ -247,6 +258,7 @@ def main(argv=None):
     parser.add_argument("--figures", nargs="+", default=[])
     parser.add_argument("--netlist", nargs="+", default=[])
     parser.add_argument("--top", default="lasquad")
+    parser.add_argument("--name", default="")
     arguments = parser.parse_args(argv)
     try:
         lines = COMMANDS[arguments.command](arguments)

@@ -159,6 +159,55 @@ def test_shift_about_180_does_not_fold():
     assert np.std(shifts, ddof=1) == pytest.approx(0.71, abs=0.005)
 
 
+def write_centre_point(path, phase_deg, loss_db=1.5):
+    s21 = 10 ** (-loss_db / 20) * np.exp(1j * np.radians(phase_deg))
+    values = [0.1, 0.0, s21.real, s21.imag, s21.real, s21.imag, 0.1, 0.0]
+    with open(path, "w") as handle:
+        handle.write("# Hz S RI R 50\n")
+        handle.write(f" {F0:.6e} " + " ".join(f"{value: .6e}" for value in values) + "\n")
+
+
+@pytest.mark.parametrize("name, high_pass, low_pass, error", [
+    ("bit90", -30.0, -122.0, 2.0),
+    ("bit90", 170.0, 81.0, -1.0),
+    ("bit45", 10.0, -33.5, -1.5),
+    ("bit180", 0.0, -181.0, 1.0),
+])
+def test_bit_phase_error_of_known_states(tmp_path, capsys, name, high_pass, low_pass, error):
+    write_centre_point(tmp_path / f"{name}_hp.s2p", high_pass)
+    write_centre_point(tmp_path / f"{name}_lp.s2p", low_pass)
+    code, out = run_cli(capsys, "bit", "--name", name, "--dir", str(tmp_path))
+    assert code == 0
+    assert figures_of(out)["phase_error_deg"] == pytest.approx(error, abs=1e-4)
+
+
+def test_bit_states_swapped_change_the_sign(tmp_path, capsys):
+    # a low-pass state that leads instead of lagging is a slip of about 180 degrees, not a small error
+    write_centre_point(tmp_path / "bit90_hp.s2p", -122.0)
+    write_centre_point(tmp_path / "bit90_lp.s2p", -30.0)
+    code, out = run_cli(capsys, "bit", "--name", "bit90", "--dir", str(tmp_path))
+    assert code == 0
+    assert figures_of(out)["phase_error_deg"] == pytest.approx(178.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("missing", ["bit90_hp.s2p", "bit90_lp.s2p"])
+def test_bit_with_a_state_missing_fails(tmp_path, capsys, missing):
+    for state in ("hp", "lp"):
+        write_centre_point(tmp_path / f"bit90_{state}.s2p", 0.0)
+    os.remove(tmp_path / missing)
+    code, out = run_cli(capsys, "bit", "--name", "bit90", "--dir", str(tmp_path))
+    assert code != 0
+    assert " = " not in out
+
+
+def test_bit_of_unknown_name_fails(tmp_path, capsys):
+    for state in ("hp", "lp"):
+        write_centre_point(tmp_path / f"bit90_{state}.s2p", 0.0)
+    code, out = run_cli(capsys, "bit", "--name", "bit30", "--dir", str(tmp_path))
+    assert code != 0
+    assert " = " not in out
+
+
 # ----------------------------------------------------------------------------
 #  Demodulation and transients
 # ----------------------------------------------------------------------------
