@@ -229,3 +229,29 @@ and section 4 the drawn 180 degree slice.
    numbers, so word 0100 became 100 and the model plot failed. The words
    are written in binary, b3 first, as in every other record, and the
    reader now refuses any word that is not four binary digits.
+
+6. Drawn cores with wire resistance
+-----------------------------------
+
+6.2 90 degree core
+   The schematic was first set to the drawn device. Every switch carries
+   pre_layout=0, which cut the series switch's off capacitance from 31 to
+   21.5 fF, and the drain-to-source wiring of the Metal2-doubled finger
+   strips is estimated at 0.2 fF per um of width (33 fF beside the series
+   switch, 12.5 fF beside each shunt switch). The switch widths became 165
+   and 62.4 um, so that every finger is a multiple of 10 nm. The strap
+   estimates come from the floorplan of section 8 of the architecture, and
+   the 200 um bridge strap, which runs outside the core, moved its 20 fF to
+   the wrapper. On the old MIM sizes this moved the bit's phase-shift error
+   from -0.95 to +2.73 degrees at tt and to +6.10 degrees at
+   ff_wcs_cold_high (the bits deck for the 90 degree bit alone, at the
+   twelve corners of ``make bits``).
+
+   Re-centring the three MIM sizes alone reached -2.51 to +2.52 degrees
+   over the twelve corners, with the chain's return loss at 11.49 dB at
+   ff_cold. The series arm's C' now holds 62 percent MIM against 80 percent
+   before, and the switch corner (ss_hot against ff_cold) is what is left.
+   With the wrapper's three inductors free as well (moved by 2 to 3
+   percent) the bit reached -2.39 to +2.47 degrees, a loss difference of
+   0.39 dB at most and a chain return loss of 11.66 dB or more at every
+   corner (``make bits``).

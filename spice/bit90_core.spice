@@ -14,46 +14,57 @@
 * inductance. The shift is then flatter across the band and both switched
 * arms resonate well above 16.4 GHz, so the MIM corner moves them less.
 *
-* Realised split per arm at tt (fF unless stated). The series arm's L is its
-* two inductors in series, and the bridge's L is its strap lead. Junction
-* and winding capacitance sit on nodes outside C' and are absorbed into the
+* Realised split per arm at tt (fF unless stated), on the schematic with
+* the floorplan's estimates. C' is the MIM, the switch Coff with the
+* extracted device settings (pre_layout=0) and the drain-to-source wiring
+* of the Metal2-doubled finger strips. The series arm's L is its two
+* inductors in series, and the bridge's L is its strap lead. Junction and
+* winding capacitance sit on nodes outside C' and are absorbed into the
 * match.
 *
-*   arm      L        MIM    Coff   C'     MIM share  junction        winding          switch            Ron       wcs resonance
-*   series   448 pH   120    31     151     80 %      44 at series1   12 at series1    xms   166u ng=33  3.7 ohm   18.6 GHz
-*                                                     44 at series2   12 at series2
-*   shunt    949 pH    41    12      52     78 %      16 at port      31 at each end   xmp1  62u ng=12   10 ohm    21.8 GHz
-*                                                     16 at shunt1/2
-*   bridge   100 pH    62     0      62    100 %      none            none             none              none      61 GHz
+*   arm      L        MIM    Coff   wiring  C'     MIM share  junction        winding          switch              Ron       wcs resonance
+*   series   438 pH    87    21.5   33.0    142     62 %      42 at series1   11 at series1    xms   165u ng=33    3.7 ohm   19.6 GHz
+*                                                             42 at series2   11 at series2
+*   shunt    969 pH    28     8.3   12.5     49     58 %      16 at port      31 at each end   xmp1  62.4u ng=12   10 ohm    22.4 GHz
+*                                                             16 at shunt1/2
+*   bridge   100 pH    72     0      0       72    100 %      none            none             none                none      56 GHz
 
 .subckt bit90_core in out series1 series2 shunt1 shunt2 bridge hp lp vss
 
 * series arm
-xms   series1  gs   series2  vss  sg13_lv_nmos  w=166u  l=0.13u  ng=33    ; 3.7 ohm on, sets the low-pass loss against the high-pass loss
-xcs   series1  series2       cap_cmim  w=8.89u  l=8.89u                ; 120 fF, with Coff places the arm at 18.6 GHz at wcs
+xms   series1  gs   series2  vss  sg13_lv_nmos  w=165u  l=0.13u  ng=33  pre_layout=0  ; 3.7 ohm on, sets the low-pass loss against the high-pass loss
+xcs   series1  series2       cap_cmim  w=7.58u  l=7.58u                ; 87 fF, with Coff and wiring places the arm at 19.6 GHz at wcs
 xrs   lp       gs   vss      rppd      w=0.5u   l=4.65u  b=0           ; 2.5 kohm gate feed, 0.7 ns
 
 * bridge
-xcb   bridge   out           cap_cmim  w=6.37u  l=6.37u                ; 62 fF, flattens the shift across the band
+xcb   bridge   out           cap_cmim  w=6.86u  l=6.86u                ; 72 fF, flattens the shift across the band
 
 * shunt arm at in
-xmp1  in       gp1  shunt1   vss  sg13_lv_nmos  w=62u   l=0.13u  ng=12    ; Coff keeps the shunt MIM share near the series arm's
-xcp1  in       shunt1        cap_cmim  w=5.15u  l=5.15u                ; 41 fF, low-pass shunt capacitance left after the port load
+xmp1  in       gp1  shunt1   vss  sg13_lv_nmos  w=62.4u l=0.13u  ng=12  pre_layout=0  ; Coff keeps the shunt MIM share near the series arm's
+xcp1  in       shunt1        cap_cmim  w=4.30u  l=4.30u                ; 28 fF, low-pass shunt capacitance left after the port load
 xrp1  hp       gp1  vss      rppd      w=0.5u   l=4.65u  b=0           ; 2.5 kohm gate feed, 0.3 ns
 
 * shunt arm at out
-xmp2  out      gp2  shunt2   vss  sg13_lv_nmos  w=62u   l=0.13u  ng=12    ; as xmp1
-xcp2  out      shunt2        cap_cmim  w=5.15u  l=5.15u                ; as xcp1
+xmp2  out      gp2  shunt2   vss  sg13_lv_nmos  w=62.4u l=0.13u  ng=12  pre_layout=0  ; as xmp1
+xcp2  out      shunt2        cap_cmim  w=4.30u  l=4.30u                ; as xcp1
 xrp2  hp       gp2  vss      rppd      w=0.5u   l=4.65u  b=0           ; as xrp1
 
+* drain-to-source wiring
+* The Metal1 finger strips doubled in Metal2 couple drain to source at
+* about 0.2 fF per um of switch width.
+cfs    series1  series2  33.0f  ; estimate, 165 um of xms fingers at 0.2 fF/um
+cfp1   in       shunt1   12.5f  ; estimate, 62.4 um of xmp1 fingers at 0.2 fF/um
+cfp2   out      shunt2   12.5f  ; estimate, 62.4 um of xmp2 fingers at 0.2 fF/um
+
 * wire loads
-* TopMetal2 straps 10 um wide, about 0.1 fF per um of length
-cwin   in       vss  12f  ; estimate, 20 um port strap to xmp1 and xcp1, half of the bridge strap
-cwout  out      vss  2f   ; estimate, 20 um port strap to xmp2 and xcp2
-cwb    bridge   vss  10f  ; estimate, half of the 200 um bridge strap from in to xcb
-cws1   series1  vss  3f   ; estimate, 30 um from xls1 to xms and xcs
-cws2   series2  vss  3f   ; estimate, 30 um from xls2 to xms and xcs
-cwp1   shunt1   vss  3f   ; estimate, 30 um from xmp1 and xcp1 to xlp1
-cwp2   shunt2   vss  3f   ; estimate, 30 um from xmp2 and xcp2 to xlp2
+* From the floorplan of the drawn core: 5 um straps of Metal3 to Metal5
+* (TopMetal1 where a MIM top plate joins), about 0.1 fF per um of length.
+cwin   in       vss  3f   ; estimate, 20 um port strap over the xmp1 drain bar
+cwout  out      vss  3f   ; estimate, 20 um port strap over the xmp2 drain bar
+cwb    bridge   vss  1f   ; estimate, xcb top-plate lead and pin
+cws1   series1  vss  3f   ; estimate, 17 um strap over the xms drain bar and the xcs top-plate lead
+cws2   series2  vss  3f   ; estimate, 17 um strap over the xms source bar and the xcs bottom plate
+cwp1   shunt1   vss  3f   ; estimate, xmp1 source strap, xcp1 bottom plate and pin strap
+cwp2   shunt2   vss  3f   ; estimate, xmp2 source strap, xcp2 bottom plate and pin strap
 
 .ends bit90_core
