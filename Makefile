@@ -52,7 +52,8 @@ sensitivity: setup
 # ----------------------------------------------------------------------------
 #  Layout
 # ----------------------------------------------------------------------------
-# The drawn 180 degree core and driver slice, from the schematic's sizes.
+# The drawn 180 and 90 degree cores and the driver slice, from the
+# schematic's sizes.
 
 PYTHON_EXE ?= /opt/eda/bin/python
 
@@ -60,7 +61,7 @@ layout:
 	$(PYTHON_EXE) layout/slice.py build/layout
 
 layout-plots: layout
-	$(PYTHON_EXE) layout/picture.py build/layout doc/plots bit180_core drv
+	$(PYTHON_EXE) layout/picture.py build/layout doc/plots bit180_core bit90_core drv
 
 # ----------------------------------------------------------------------------
 #  Word register netlist

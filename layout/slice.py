@@ -1,5 +1,5 @@
 # ============================================================================
-#  slice.py                draws bit180_core and drv from the kit PCells
+#  slice.py                draws the bit cores and drv from kit PCells
 # ============================================================================
 # Usage: $PYTHON_EXE layout/slice.py OUTPUT_FOLDER
 #
@@ -637,11 +637,200 @@ def draw_core(layout, cell_name="bit180_core", path=None):
         raise ValueError(f"{cell_name}: ports {missing} reach no device")
     return cell
 
+# ----------------------------------------------------------------------------
+#  90 degree core
+# ----------------------------------------------------------------------------
+# The series switch lies on the signal axis, turned so that its drain bar
+# (series1) faces the in port and its source bar (series2) the out port.
+# The shunt arms mirror each other about the series switch's centre line,
+# above the axis, each switch with its drain bar under its port strap.
+#
+#   device  place                                    orientation
+#   xcp1    above the in strap, at the outer end     R0
+#   xmp1    above the in strap, drain bar on it      M0
+#   xrp1    beside xmp1, towards the centre          M0
+#   xms     on the axis at the centre line           R90
+#   xcs     above xms, between its two straps        R0
+#   xrs     below xms, under its gate strap          R0
+#   xcb     below the out strap                      R0
+#   xcp2    mirror of xcp1                           R0
+#   xmp2    mirror of xmp1                           R180
+#   xrp2    mirror of xrp1                           R180
+#
+# Port and arm straps are 5 um stacks of Metal3 to Metal5, with TopMetal1
+# added where a MIM top plate joins them. A ptap row above and below the
+# core keeps every switch within the latch-up distance, and a Metal1 ring
+# joins both rows to vss.
+
+BIT90_NODES = {
+    "xms":  ["series1", "gs", "series2", "vss"],  "xcs":  ["series1", "series2"], "xrs":  ["lp", "gs", "vss"],
+    "xcb":  ["bridge", "out"],
+    "xmp1": ["in", "gp1", "shunt1", "vss"],       "xcp1": ["in", "shunt1"],       "xrp1": ["hp", "gp1", "vss"],
+    "xmp2": ["out", "gp2", "shunt2", "vss"],      "xcp2": ["out", "shunt2"],      "xrp2": ["hp", "gp2", "vss"],
+}
+STRAP_WIDTH     = 5000            # every RF strap
+ARM_GAP         = 1500            # between neighbouring arms
+M5_CLEAR        = 350             # Metal5 of one net to a MIM plate of another
+TM1_CLEAR       = 1700            # TopMetal1 of one net to another
+FEED_GAP        = 1200            # switch active to its gate resistor
+PIN_LENGTH      = 2000
+ROW_HEIGHT      = 1000            # ptap rows and the Metal1 ring
+
+
+def draw_bit90(layout, path=None):
+    ports, devices = read_devices("bit90_core", path)
+    for name, nodes in BIT90_NODES.items():
+        if name not in devices or devices[name][0] != nodes:
+            raise ValueError(f"bit90_core: {name} is not {nodes} as drawn")
+    if sorted(devices) != sorted(BIT90_NODES):
+        raise ValueError(f"bit90_core: devices {sorted(devices)} are not the drawn {sorted(BIT90_NODES)}")
+    for pair in (("xmp1", "xmp2"), ("xcp1", "xcp2"), ("xrp1", "xrp2")):
+        if devices[pair[0]][2] != devices[pair[1]][2]:
+            raise ValueError(f"{pair[0]} and {pair[1]} differ, so they cannot be drawn as a mirrored pair")
+    cell = layout.create_cell("bit90_core")
+    canvas = Canvas(layout, cell)
+    size = {name: devices[name][2] for name in devices}
+    stack, top_stack = ["Metal3", "Metal4", "Metal5"], ["Metal5", "TopMetal1"]
+    half = STRAP_WIDTH // 2
+
+    def snap(value):
+        return GRID * round(value / GRID)
+
+    def extent(parameters):
+        fingers = int(parameters["ng"])
+        finger = um(parameters["w"] * 1e6) // fingers
+        return finger, fingers * (um(parameters["l"] * 1e6) + GATE_PITCH_EXTRA) + 300
+
+    shunt_finger, shunt_length = extent(size["xmp1"])
+    series_finger, series_length = extent(size["xms"])
+    shunt_width = um(size["xcp1"]["w"] * 1e6)
+    series_width = um(size["xcs"]["w"] * 1e6)
+    bridge_width, bridge_height = um(size["xcb"]["w"] * 1e6), um(size["xcb"]["l"] * 1e6)
+    feed_length = um(size["xrp1"]["l"] * 1e6)
+    series_feed_length = um(size["xrs"]["l"] * 1e6)
+
+    # shunt arm at in
+    mim_x, mim_y = PLATE_MARGIN + 400, half + M5_CLEAR + PLATE_MARGIN
+    shunt_x = mim_x + shunt_width + PLATE_MARGIN + ARM_GAP
+    shunt_y = shunt_finger + DRAIN_GAP + half
+    feed_x = shunt_x + shunt_length + FEED_GAP
+    feed_y = feed_length + 430 + half + 200
+    in_end = shunt_x + shunt_length
+
+    # series arm, centred on the axis
+    series1_left = feed_x + 700 + ARM_GAP
+    series_x = series1_left + series_finger + DRAIN_GAP + STRAP_WIDTH
+    series_y = snap(-series_length / 2)
+    centre = snap(series_x - series_finger / 2)
+    bar_top = series_y + series_length - 5
+    series_mim_x = snap(centre - series_width / 2)
+    series_mim_y = bar_top + M5_CLEAR + PLATE_MARGIN
+    series_feed_x = series_x - series_finger - 460
+    series_feed_y = series_y - 1500 - 430 - series_feed_length
+
+    def mirror_x(x):
+        return 2 * centre - x
+
+    def mirrored(rect):
+        return db.Box(mirror_x(rect.right), rect.bottom, mirror_x(rect.left), rect.top)
+
+    out_end = mirror_x(0)
+    bridge_x = out_end - PIN_LENGTH - bridge_width
+    bridge_y = -half - 500 - bridge_height
+
+    # devices
+    shunt1 = switch(canvas, size["xmp1"], db.Trans(db.Trans.M0, db.Vector(shunt_x, shunt_y)))
+    shunt2 = switch(canvas, size["xmp2"], db.Trans(db.Trans.R180, db.Vector(mirror_x(shunt_x), shunt_y)))
+    cap1 = mim(canvas, size["xcp1"], db.Trans(db.Vector(mim_x, mim_y)))
+    cap2 = mim(canvas, size["xcp2"], db.Trans(db.Vector(mirror_x(mim_x + shunt_width), mim_y)))
+    feed1 = gate_feed(canvas, size["xrp1"], db.Trans(db.Trans.M0, db.Vector(feed_x, feed_y)))
+    feed2 = gate_feed(canvas, size["xrp2"], db.Trans(db.Trans.R180, db.Vector(mirror_x(feed_x), feed_y)))
+    series = switch(canvas, size["xms"], db.Trans(db.Trans.R90, db.Vector(series_x, series_y)))
+    series_cap = mim(canvas, size["xcs"], db.Trans(db.Vector(series_mim_x, series_mim_y)))
+    series_feed = gate_feed(canvas, size["xrs"], db.Trans(db.Vector(series_feed_x, series_feed_y)))
+    bridge = mim(canvas, size["xcb"], db.Trans(db.Vector(bridge_x, bridge_y)))
+
+    # port straps, TopMetal1 over their upper half for the MIM top plates
+    in_strap = db.Box(0, -half, in_end, half)
+    strap(canvas, in_strap, stack, [("Metal2", shunt1["d"])])
+    in_top = strap(canvas, db.Box(0, 0, mim_x + shunt_width + PLATE_MARGIN, half), top_stack)
+    out_strap = strap(canvas, mirrored(in_strap), stack, [("Metal2", shunt2["d"])])
+    out_top = strap(canvas, mirrored(in_top), top_stack)
+    for cap in (cap1, cap2):
+        plate = cap["plus"]
+        canvas.box("TopMetal1", plate.left, 0, plate.right, plate.bottom + 500)
+
+    # shunt arm straps, joined to the MIM bottom plates
+    shunt_strap = db.Box(mim_x - PLATE_MARGIN, shunt1["s"].bottom, in_end, shunt1["s"].bottom + STRAP_WIDTH)
+    strap(canvas, shunt_strap, stack, [("Metal2", shunt1["s"])])
+    strap(canvas, mirrored(shunt_strap), stack, [("Metal2", shunt2["s"])])
+    for cap in (cap1, cap2):
+        plate = cap["minus"]
+        canvas.box("Metal5", plate.left, plate.top - 100, plate.right, shunt_strap.bottom + 100)
+
+    # series arm straps
+    series1_strap = db.Box(series1_left, series["d"].bottom, series1_left + STRAP_WIDTH, series["d"].top)
+    strap(canvas, series1_strap, stack + ["TopMetal1"], [("Metal2", series["d"])])
+    series2_strap = db.Box(series["s"].left, series["s"].bottom, series["s"].left + STRAP_WIDTH,
+                           series_cap["minus"].top)
+    strap(canvas, series2_strap, stack, [("Metal2", series["s"])])
+    plate = series_cap["plus"]
+    canvas.box("TopMetal1", series1_strap.left, series1_strap.bottom, series1_strap.right, plate.top)
+    canvas.box("TopMetal1", series1_strap.left, plate.bottom, plate.left + 2000, plate.top)
+
+    # bridge MIM under the out strap
+    canvas.box("Metal5", bridge["minus"].left, bridge["minus"].top - 100, bridge["minus"].right, -half + 100)
+
+    # gate feeds
+    for gate, feed in ((shunt1["g"], feed1["2"]), (shunt2["g"], feed2["2"])):
+        canvas.box("Metal1", min(gate.left, feed.left), gate.bottom, max(gate.right, feed.right), gate.top)
+        canvas.box("Metal1", feed.left, min(feed.bottom, gate.bottom), feed.right, max(feed.top, gate.top))
+    gate = series["g"]
+    canvas.box("Metal1", gate.left, series_feed["2"].bottom, gate.right, gate.bottom + 400)
+    canvas.box("Metal1", series_feed["2"].left, series_feed["2"].bottom, gate.right, series_feed["2"].top)
+
+    # hp bus above the core
+    top = max(shunt_strap.top, series_cap["minus"].top) + 1000
+    bus = canvas.box("Metal2", feed1["1"].left, top, mirror_x(feed1["1"].left), top + 600)
+    for feed in (feed1["1"], feed2["1"]):
+        canvas.via("Metal1", "Metal2", feed)
+        canvas.box("Metal2", feed.left, feed.bottom, feed.right, bus.top)
+
+    # ptap rows and the vss ring
+    left, right = -ROW_HEIGHT - 1500, out_end + ROW_HEIGHT + 1500
+    bottom = min(series_feed["1"].bottom - 600, bridge["minus"].bottom) - 1500 - ROW_HEIGHT
+    row_top = bus.top + 1500
+    upper = substrate_tap(canvas, db.Box(left, row_top, right, row_top + ROW_HEIGHT))
+    lower = substrate_tap(canvas, db.Box(left, bottom, right, bottom + ROW_HEIGHT))
+    for x in (left, right - ROW_HEIGHT):
+        canvas.box("Metal1", x + 80, lower.bottom, x + ROW_HEIGHT - 80, upper.top)
+
+    # ports
+    named = {
+        "in": ("TopMetal1", db.Box(0, 0, PIN_LENGTH, half)),
+        "out": ("TopMetal1", db.Box(out_end - PIN_LENGTH, 0, out_end, half)),
+        "series1": ("Metal5", db.Box(series1_strap.left, -half, series1_strap.right, half)),
+        "series2": ("Metal5", db.Box(series2_strap.left, -half, series2_strap.right, half)),
+        "shunt1": ("Metal5", db.Box(shunt_strap.left, shunt_strap.top - PIN_LENGTH, shunt_strap.left + PIN_LENGTH,
+                                    shunt_strap.top)),
+        "shunt2": ("Metal5", mirrored(db.Box(shunt_strap.left, shunt_strap.top - PIN_LENGTH,
+                                             shunt_strap.left + PIN_LENGTH, shunt_strap.top))),
+        "bridge": ("TopMetal1", bridge["plus"]),
+        "hp": ("Metal2", bus),
+        "lp": ("Metal1", series_feed["1"]),
+        "vss": ("Metal1", lower),
+    }
+    if sorted(named) != sorted(ports):
+        raise ValueError(f"bit90_core ports {ports} are not the drawn {sorted(named)}")
+    for name, (metal, rect) in named.items():
+        canvas.label(metal, rect, name)
+    return cell
+
 
 def main(output):
     os.makedirs(output, exist_ok=True)
     sizes = []
-    for name, draw in (("bit180_core", draw_core), ("drv", draw_drv)):
+    for name, draw in (("bit180_core", draw_core), ("bit90_core", draw_bit90), ("drv", draw_drv)):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)

@@ -31,6 +31,10 @@
 
 .subckt bit90_core in out series1 series2 shunt1 shunt2 bridge hp lp vss
 
+* Every switch carries pre_layout=0 to match the extracted device. The core
+* is drawn, so its wiring and finger coupling come from the extraction and
+* no capacitive estimate is kept here.
+
 * series arm
 xms   series1  gs   series2  vss  sg13_lv_nmos  w=165u  l=0.13u  ng=33  pre_layout=0  ; 3.7 ohm on, sets the low-pass loss against the high-pass loss
 xcs   series1  series2       cap_cmim  w=7.58u  l=7.58u                ; 87 fF, with Coff and wiring places the arm at 19.6 GHz at wcs
@@ -48,23 +52,5 @@ xrp1  hp       gp1  vss      rppd      w=0.5u   l=4.65u  b=0           ; 2.5 koh
 xmp2  out      gp2  shunt2   vss  sg13_lv_nmos  w=62.4u l=0.13u  ng=12  pre_layout=0  ; as xmp1
 xcp2  out      shunt2        cap_cmim  w=4.30u  l=4.30u                ; as xcp1
 xrp2  hp       gp2  vss      rppd      w=0.5u   l=4.65u  b=0           ; as xrp1
-
-* drain-to-source wiring
-* The Metal1 finger strips doubled in Metal2 couple drain to source at
-* about 0.2 fF per um of switch width.
-cfs    series1  series2  33.0f  ; estimate, 165 um of xms fingers at 0.2 fF/um
-cfp1   in       shunt1   12.5f  ; estimate, 62.4 um of xmp1 fingers at 0.2 fF/um
-cfp2   out      shunt2   12.5f  ; estimate, 62.4 um of xmp2 fingers at 0.2 fF/um
-
-* wire loads
-* From the floorplan of the drawn core: 5 um straps of Metal3 to Metal5
-* (TopMetal1 where a MIM top plate joins), about 0.1 fF per um of length.
-cwin   in       vss  3f   ; estimate, 20 um port strap over the xmp1 drain bar
-cwout  out      vss  3f   ; estimate, 20 um port strap over the xmp2 drain bar
-cwb    bridge   vss  1f   ; estimate, xcb top-plate lead and pin
-cws1   series1  vss  3f   ; estimate, 17 um strap over the xms drain bar and the xcs top-plate lead
-cws2   series2  vss  3f   ; estimate, 17 um strap over the xms source bar and the xcs bottom plate
-cwp1   shunt1   vss  3f   ; estimate, xmp1 source strap, xcp1 bottom plate and pin strap
-cwp2   shunt2   vss  3f   ; estimate, xmp2 source strap, xcp2 bottom plate and pin strap
 
 .ends bit90_core
