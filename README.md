@@ -24,7 +24,7 @@ The macro `lasquad` (spice/lasquad.spice) has the following ports.
 | vdd | supply | Driver supply, 1.08 to 1.32 V |
 | vss | supply | Ground and substrate |
 
-Each inductor is a lumped pi model with a Q of 15 at 12.2 GHz and the winding capacitance of an octagonal TopMetal2 spiral at each terminal (spice/ind_q15.spice, `python -m lasquad_measure.spiral` for the geometry). The 180 degree core (`bit180_core`) and the driver slice (`drv`) are drawn by layout/slice.py from the kit's PCells, with every size read from their netlists, and the chain is simulated with both extracted.
+Each inductor is a lumped pi model with a Q of 15 at 12.2 GHz and the winding capacitance of an octagonal TopMetal2 spiral at each terminal (spice/ind_q15.spice, `python -m lasquad_measure.spiral` for the geometry). The 180 and 90 degree cores (`bit180_core`, `bit90_core`) and the driver slice (`drv`) are drawn by layout/slice.py from the kit's PCells, with every size read from their netlists, and the chain is simulated with all three extracted. The 90 degree core is extracted with wire resistance as well as capacitance.
 
 The real-number model (model/lasquad_model.sv) holds each bit's two-port in both states from block runs at the same corner, each bit wrapper with its own driver between 50 ohm ports. It cascades their T-matrices in chain order, so the reflections between bits are kept. After a word edge each changed bit moves exponentially from its old to its new two-port with the time constant of its slowest switch gate, evaluated every 100 ps. The `model` bench runs the blocks and the transistor chain, builds the model with Verilator and compares the two at 12.2 GHz. The module `lasquad_model` has the following ports.
 
@@ -75,7 +75,7 @@ The table below holds the worst figure of each row over its corners or samples, 
 | Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples |   max 1.5 deg |    0.065 deg | tt, sigma of 20 samples | chain  | met (stretch)    |
 <!-- end generated -->
 
-The 180 degree slice alone is judged by `signoff run signoff/bit180_slice.toml` (DRC, LVS and extraction of both cells, and the extracted bit's mismatch). doc/datasheet.md holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register and the drawn slice.
+The 180 degree slice alone is judged by `signoff run signoff/bit180_slice.toml` (DRC, LVS and extraction of both cells, and the extracted bit's mismatch), and the 90 degree slice by `signoff run signoff/bit90_slice.toml` (DRC, LVS, extraction with wire resistance, and the extracted bit's phase-shift error at tt). doc/datasheet.md holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register and the drawn slice.
 
 The model agrees with the chain to about 1e-5 degree and 1e-5 dB at every corner, because the top netlist holds only the bit wrappers and their drivers, so the chain is exactly the cascade of the block runs. The planted swap of one driver's hp and lp nets fails the model's phase row by 43 to 47 degrees. The register's bench, reset test and flow rows are met (doc/datasheet.md, section 9), and the settle row is judged with the register's netlist on transistors in front of the macro at every corner.
 
@@ -95,7 +95,7 @@ The other targets are tools of the design work.
 |---|---|
 | `make bits` | Each bit alone with its driver at every corner and crossing (or `CORNER=name`), with its phase-shift error, return loss, loss difference and the chain cascade of the bit runs |
 | `make sensitivity` | The change of each bit's shift for 2 fF on one core node at a time and for half again its ground estimates |
-| `make layout` | build/layout/bit180_core.gds and drv.gds from their netlists, with their sizes in size.txt |
+| `make layout` | build/layout/bit180_core.gds, bit90_core.gds and drv.gds from their netlists, with their sizes in size.txt |
 | `make layout-plots` | The PNG views of the drawn cells in doc/plots |
 | `make plots` | The phase and loss plots in doc/plots from a new tt sweep |
 | `make datasheet` | The tables of doc/datasheet.md and section 2, and the plots in doc/plots, from the runs in build/ (no simulation) |
@@ -124,12 +124,12 @@ The project needs these tools on the machine:
 | spice/ | One subcircuit a file: four bit cores, their wrappers, drv, ind_q15 and the top netlist |
 | rtl/ | The word register in SystemVerilog |
 | flow/ | The register's OpenROAD flow script, settings and SDC, and its Yosys script for ngspice |
-| layout/ | The slice layout script and its PNG views |
-| benches/ | ngspice decks (sparams, bit180, settle, idle, p1db and bits) and the register's testbench and reset test |
+| layout/ | The layout script of the drawn cores and the driver, and its PNG views |
+| benches/ | ngspice decks (sparams, bit180, bit90, settle, idle, p1db and bits) and the register's testbench and reset test |
 | lasquad_measure/ | Measurement package that reduces Touchstone sets and transients to figures, the cascade, the sensitivity run, the model bench, the winding estimate and the standard-cell netlist writer |
 | model/ | Real-number SystemVerilog model of the chain and its sweep of words and edges |
 | tests/ | pytest tests, their generated inputs in tests/cases and planted faults in tests/faults |
-| signoff/ | The locked limits, the two configurations and the pending list |
+| signoff/ | The locked limits, the three configurations and the pending list |
 | doc/ | Datasheet and its table generator, design review table, design failures and plots |
 
 The plots below come from `make datasheet` (tt) and `make layout-plots`, and are committed with their generators, lasquad_measure/plots.py and layout/picture.py. doc/datasheet.md holds them with the model and budget plots.
@@ -137,4 +137,5 @@ The plots below come from `make datasheet` (tt) and `make layout-plots`, and are
 ![Relative phase of the 16 words](doc/plots/phase.png)
 ![Insertion and return loss of the 16 words](doc/plots/loss.png)
 ![Drawn 180 degree core](doc/plots/layout_bit180_core.png)
+![Drawn 90 degree core](doc/plots/layout_bit90_core.png)
 ![Drawn driver slice](doc/plots/layout_drv.png)
