@@ -237,21 +237,61 @@ and section 4 the drawn 180 degree slice.
    The schematic was first set to the drawn device. Every switch carries
    pre_layout=0, which cut the series switch's off capacitance from 31 to
    21.5 fF, and the drain-to-source wiring of the Metal2-doubled finger
-   strips is estimated at 0.2 fF per um of width (33 fF beside the series
+   strips was estimated at 0.2 fF per um of width (33 fF beside the series
    switch, 12.5 fF beside each shunt switch). The switch widths became 165
    and 62.4 um, so that every finger is a multiple of 10 nm. The strap
-   estimates come from the floorplan of section 8 of the architecture, and
-   the 200 um bridge strap, which runs outside the core, moved its 20 fF to
-   the wrapper. On the old MIM sizes this moved the bit's phase-shift error
-   from -0.95 to +2.73 degrees at tt and to +6.10 degrees at
-   ff_wcs_cold_high (the bits deck for the 90 degree bit alone, at the
-   twelve corners of ``make bits``).
+   estimates came from the floorplan of the drawn core (the placement table
+   in layout/slice.py), and the 200 um bridge strap, which runs outside the
+   core, moved its 20 fF to the wrapper. On the old MIM sizes this moved
+   the bit's phase-shift error from -0.95 to +2.73 degrees at tt and to
+   +6.10 degrees at ff_wcs_cold_high (the bits deck for the 90 degree bit
+   alone, at the twelve corners of ``make bits``).
 
    Re-centring the three MIM sizes alone reached -2.51 to +2.52 degrees
    over the twelve corners, with the chain's return loss at 11.49 dB at
-   ff_cold. The series arm's C' now holds 62 percent MIM against 80 percent
-   before, and the switch corner (ss_hot against ff_cold) is what is left.
-   With the wrapper's three inductors free as well (moved by 2 to 3
-   percent) the bit reached -2.39 to +2.47 degrees, a loss difference of
+   ff_cold. With the wrapper's three inductors free as well (moved by 2 to
+   3 percent) the bit reached -2.39 to +2.47 degrees, a loss difference of
    0.39 dB at most and a chain return loss of 11.66 dB or more at every
    corner (``make bits``).
+
+   The first drawing passed DRC and LVS at once, but its finger strips
+   were 290 nm wide on a 510 nm pitch, 220 nm apart. The extraction put
+   68.6 fF between drain and source of the series switch and 27.0 fF across
+   each shunt switch (0.42 and 0.43 fF/um against the 0.2 fF/um estimate),
+   and 185 fF of wiring in all. The bit moved from -1.06 to +21.42 degrees
+   at tt (+17.4 to +25.7 over the corners) and its loss difference rose
+   from 0.19 to 1.23 dB (``make bits``). Re-centring the MIM sizes alone
+   drove the shunt MIM to its smallest size and left +3.91 degrees at
+   ff_cold and 0.54 dB at ss_hot. With the wrapper's inductors free as well
+   the series inductors fell by a third, and the bit still kept 0.42 dB of
+   loss difference at ss_hot and a chain return loss of 11.13 dB at
+   ff_cold. The strips were then narrowed to the narrowest width that holds
+   a Via1 (210 nm of Metal1, 200 nm of Metal2), and the bars grew to 4 um.
+
+   Drawn again, the core carries 48.1 fF across the series switch and
+   18.9 fF across each shunt switch (0.29 and 0.30 fF/um), and 149 fF of
+   wiring. Before re-centring the bit's error was +11.3 to +17.0 degrees,
+   its loss difference up to 1.18 dB and the chain's return loss 9.65 dB
+   at ff_wcs_cold_high (``make bits``). Two passes on the MIM sizes alone,
+   each redrawn and extracted again, took the series MIM from 7.58 to
+   6.25 um, the bridge MIM from 6.86 to 6.55 um and the shunt MIMs from
+   4.30 to 2.55 um, and the wrapper's inductors were kept. The first pass
+   left -2.29 to +1.70 degrees and the second -1.91 to +1.97 degrees, with
+   a loss difference of 0.31 dB at most and a chain return loss of 11.88 dB
+   or more at every corner (``make bits``). The shunt arms now hold 27
+   percent MIM against 46 percent in the series arm.
+
+   The wiring resistance of each arm, port to port through its on switch,
+   was taken from a DC run of 1 mA on the netlist of ``signoff extract
+   signoff/lasquad.toml bit90_core``, at tt with the arm's gate at 1.2 V,
+   and from the same run on the schematic. Magic extracts with the kit's
+   typical sheet and via values. The table below gives each arm against a
+   quarter of its switch's Ron.
+
+   ==========  =========  ==========  ==========  ===========
+   Arm         Extracted  Schematic   Wiring      Limit (ohm)
+   ==========  =========  ==========  ==========  ===========
+   series      4.37 ohm   3.78 ohm    0.59 ohm    0.94
+   shunt, in   11.62 ohm  10.00 ohm   1.62 ohm    2.50
+   shunt, out  11.60 ohm  10.00 ohm   1.60 ohm    2.50
+   ==========  =========  ==========  ==========  ===========

@@ -14,20 +14,26 @@
 * inductance. The shift is then flatter across the band and both switched
 * arms resonate well above 16.4 GHz, so the MIM corner moves them less.
 *
-* Realised split per arm at tt (fF unless stated), on the schematic with
-* the floorplan's estimates. C' is the MIM, the switch Coff with the
-* extracted device settings (pre_layout=0) and the drain-to-source wiring
-* of the Metal2-doubled finger strips. The series arm's L is its two
-* inductors in series, and the bridge's L is its strap lead. Junction and
-* winding capacitance sit on nodes outside C' and are absorbed into the
-* match.
+* Realised split per arm at tt (fF unless stated), on the core extracted
+* with wire resistance. C' is the MIM, the switch Coff (PSP model,
+* pre_layout=0) and the extracted drain-to-source coupling of the
+* Metal2-doubled finger strips, 0.29 fF per um of width for the series
+* switch and 0.30 fF/um for the shunt switches. The series arm's L is its
+* two inductors in series, and the bridge's L is its strap lead. The wiring
+* R is the extracted resistance added to the switch's Ron, port to port
+* through the on switch. Junction and winding capacitance sit on nodes
+* outside C' and are absorbed into the match.
 *
-*   arm      L        MIM    Coff   wiring  C'     MIM share  junction        winding          switch              Ron       wcs resonance
-*   series   438 pH    87    21.5   33.0    142     62 %      42 at series1   11 at series1    xms   165u ng=33    3.7 ohm   19.6 GHz
+*   arm      L        MIM    Coff   wiring  C'     MIM share  junction        winding          switch              Ron       wiring R   wcs resonance
+*   series   438 pH    60    21.5   48.1    129     46 %      42 at series1   11 at series1    xms   165u ng=33    3.8 ohm   0.59 ohm   20.7 GHz
 *                                                             42 at series2   11 at series2
-*   shunt    969 pH    28     8.3   12.5     49     58 %      16 at port      31 at each end   xmp1  62.4u ng=12   10 ohm    22.4 GHz
+*   shunt    969 pH    10     8.3   18.9     37     27 %      16 at port      31 at each end   xmp1  62.4u ng=12   10 ohm    1.62 ohm   26.1 GHz
 *                                                             16 at shunt1/2
-*   bridge   100 pH    72     0      0       72    100 %      none            none             none                none      56 GHz
+*   bridge   100 pH    65     0      0       65    100 %      none            none             none                none      none       59 GHz
+*
+* The shunt arms hold a smaller MIM share than the series arm, because the
+* finger coupling fills most of their C'. The bit still meets its share at
+* every corner and crossing.
 
 .subckt bit90_core in out series1 series2 shunt1 shunt2 bridge hp lp vss
 
@@ -36,21 +42,21 @@
 * no capacitive estimate is kept here.
 
 * series arm
-xms   series1  gs   series2  vss  sg13_lv_nmos  w=165u  l=0.13u  ng=33  pre_layout=0  ; 3.7 ohm on, sets the low-pass loss against the high-pass loss
-xcs   series1  series2       cap_cmim  w=7.58u  l=7.58u                ; 87 fF, with Coff and wiring places the arm at 19.6 GHz at wcs
+xms   series1  gs   series2  vss  sg13_lv_nmos  w=165u  l=0.13u  ng=33  pre_layout=0  ; 3.8 ohm on, sets the low-pass loss against the high-pass loss
+xcs   series1  series2       cap_cmim  w=6.25u  l=6.25u                ; 60 fF, with Coff and finger coupling places the arm at 20.7 GHz at wcs
 xrs   lp       gs   vss      rppd      w=0.5u   l=4.65u  b=0           ; 2.5 kohm gate feed, 0.7 ns
 
 * bridge
-xcb   bridge   out           cap_cmim  w=6.86u  l=6.86u                ; 72 fF, flattens the shift across the band
+xcb   bridge   out           cap_cmim  w=6.55u  l=6.55u                ; 65 fF, flattens the shift across the band
 
 * shunt arm at in
-xmp1  in       gp1  shunt1   vss  sg13_lv_nmos  w=62.4u l=0.13u  ng=12  pre_layout=0  ; Coff keeps the shunt MIM share near the series arm's
-xcp1  in       shunt1        cap_cmim  w=4.30u  l=4.30u                ; 28 fF, low-pass shunt capacitance left after the port load
+xmp1  in       gp1  shunt1   vss  sg13_lv_nmos  w=62.4u l=0.13u  ng=12  pre_layout=0  ; 10 ohm on, its Coff and finger coupling fill most of C'
+xcp1  in       shunt1        cap_cmim  w=2.55u  l=2.55u                ; 10 fF, low-pass shunt capacitance left after the port load
 xrp1  hp       gp1  vss      rppd      w=0.5u   l=4.65u  b=0           ; 2.5 kohm gate feed, 0.3 ns
 
 * shunt arm at out
 xmp2  out      gp2  shunt2   vss  sg13_lv_nmos  w=62.4u l=0.13u  ng=12  pre_layout=0  ; as xmp1
-xcp2  out      shunt2        cap_cmim  w=4.30u  l=4.30u                ; as xcp1
+xcp2  out      shunt2        cap_cmim  w=2.55u  l=2.55u                ; as xcp1
 xrp2  hp       gp2  vss      rppd      w=0.5u   l=4.65u  b=0           ; as xrp1
 
 .ends bit90_core
