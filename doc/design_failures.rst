@@ -295,3 +295,25 @@ and section 4 the drawn 180 degree slice.
    shunt, in   11.62 ohm  10.00 ohm   1.62 ohm    2.50
    shunt, out  11.60 ohm  10.00 ohm   1.60 ohm    2.50
    ==========  =========  ==========  ==========  ===========
+
+   The planted undersized series MIM was first written as l = 3.25u in
+   place of 6.25u, a little over half. On the extracted core the MIM holds
+   only 46 percent of the series C', so the chain's worst state error at tt
+   rose only from 1.28 to 7.63 degrees, inside the 11.25 degree limit of
+   states_typical. The patch now writes l = 1.25u, a fifth, and the worst
+   state error reaches 14.08 degrees (``signoff sim signoff/lasquad.toml
+   sparams --corner tt --samples 0`` in a copy of the project with the
+   patch applied and the layout redrawn by ``make layout``).
+
+   With the drawn and extracted 90 and 180 degree cores the chain holds
+   every sparams row at tt, ff_cold and ss_bcs_hot_low (``signoff sim
+   signoff/lasquad.toml sparams --corner X --samples 0``). The table below
+   gives those runs.
+
+   ==============  ==============  =========  =========  ===========
+   Corner          Worst state     RMS phase  Mean loss  Return loss
+   ==============  ==============  =========  =========  ===========
+   tt              1.28 deg        1.71 deg   7.27 dB    12.18 dB
+   ff_cold         4.24 deg        3.67 deg   7.03 dB    12.17 dB
+   ss_bcs_hot_low  3.67 deg        2.07 deg   8.05 dB    12.25 dB
+   ==============  ==============  =========  =========  ===========
