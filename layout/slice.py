@@ -636,11 +636,9 @@ BIT90_NODES = {
     "xmp1": ["in", "gp1", "shunt1", "vss"],       "xcp1": ["in", "shunt1"],       "xrp1": ["hp", "gp1", "vss"],
     "xmp2": ["out", "gp2", "shunt2", "vss"],      "xcp2": ["out", "shunt2"],      "xrp2": ["hp", "gp2", "vss"],
 }
-STRAP_WIDTH     = 5000            # every RF strap
-ARM_GAP         = 1500            # between neighbouring arms
+ARM_SPACE       = 1500            # between neighbouring arms
+FEED_SPACE      = 1200            # switch active to its gate resistor
 M5_CLEAR        = 350             # Metal5 of one net to a MIM plate of another
-TM1_CLEAR       = 1700            # TopMetal1 of one net to another
-FEED_GAP        = 1200            # switch active to its gate resistor
 PIN_LENGTH      = 2000
 ROW_HEIGHT      = 1000            # ptap rows and the Metal1 ring
 
@@ -679,14 +677,14 @@ def draw_bit90(layout, path=None):
 
     # shunt arm at in
     mim_x, mim_y = PLATE_MARGIN + 400, half + M5_CLEAR + PLATE_MARGIN
-    shunt_x = mim_x + shunt_width + PLATE_MARGIN + ARM_GAP
+    shunt_x = mim_x + shunt_width + PLATE_MARGIN + ARM_SPACE
     shunt_y = shunt_finger + DRAIN_GAP + half
-    feed_x = shunt_x + shunt_length + FEED_GAP
+    feed_x = shunt_x + shunt_length + FEED_SPACE
     feed_y = feed_length + 430 + half + 200
     in_end = shunt_x + shunt_length
 
     # series arm, centred on the axis
-    series1_left = feed_x + 700 + ARM_GAP
+    series1_left = feed_x + 700 + ARM_SPACE
     series_x = series1_left + series_finger + DRAIN_GAP + STRAP_WIDTH
     series_y = snap(-series_length / 2)
     centre = snap(series_x - series_finger / 2)
