@@ -391,7 +391,7 @@ and section 4 the drawn 180 degree slice.
    ==============  ==============  =========  =========  ===========
    Corner          Worst state     RMS phase  Mean loss  Return loss
    ==============  ==============  =========  =========  ===========
-   tt              1.28 deg        1.71 deg   7.27 dB    12.18 dB
-   ff_cold         4.24 deg        3.67 deg   7.03 dB    12.17 dB
+   tt              1.28 deg        1.72 deg   7.27 dB    12.18 dB
+   ff_cold         4.25 deg        3.67 deg   7.03 dB    12.17 dB
    ss_bcs_hot_low  3.67 deg        2.07 deg   8.05 dB    12.25 dB
    ==============  ==============  =========  =========  ===========
