@@ -30,7 +30,7 @@ The bits are listed below in signal order from rfin. The order gives the highest
 
 | Bit | Pin | Network | View in the chain |
 |---|---|---|---|
-| `bit90` | b2 | Bridged embedded pi with a fixed return inductor at each port | Schematic with estimated wire loads |
+| `bit90` | b2 | Bridged embedded pi with a fixed return inductor at each port | `bit90_core` extracted from its layout with wire resistance |
 | `bit22` | b0 | Loaded line with a switched tap arm at each end | Schematic with estimated wire loads |
 | `bit180` | b3 | Five-element embedded pi, two ±45 degree sections sharing the middle shunt | `bit180_core` and `drv` extracted from their layout |
 | `bit45` | b1 | Loaded line with a switched tap arm at each end | Schematic with estimated wire loads |
