@@ -9,7 +9,7 @@ CORNER   ?=
 SIM_DIR   = build/signoff/lasquad.sim.$(1)/spec/$(1)/$(or $(CORNER),tt)
 TABLE     = $(VENV)/bin/python -m lasquad_measure table --dir build/signoff/lasquad.sim.$(1)/spec/$(1) --figures
 
-.PHONY: all setup sweep bits sensitivity layout layout-plots plots datasheet ctrl-netlist test check clean
+.PHONY: all setup sweep bits orders sensitivity resistance layout layout-plots plots datasheet ctrl-netlist test check clean
 
 all: sweep
 
@@ -44,10 +44,19 @@ bits: setup
 	@$(call TABLE,bits) $(foreach bit,$(BIT_NAMES),$(bit)_return_loss_hp_db $(bit)_return_loss_lp_db)
 	@$(call TABLE,bits) $(foreach bit,$(BIT_NAMES),$(bit)_loss_difference_db) cascade_mean_insertion_loss_db
 
+# the chain cascade of the last bits run in every bit order, best first
+orders: setup
+	@$(VENV)/bin/python -m lasquad_measure orders --dir build/signoff/lasquad.sim.bits/spec/bits
+
 # 2 fF on one core node at a time, and half again each ground estimate
 sensitivity: setup
 	signoff sim signoff/lasquad.toml sensitivity --corner $(or $(CORNER),tt) > /dev/null
 	@cat $(call SIM_DIR,sensitivity)/command.log
+
+# DC resistance of every switched arm, drawn netlist against schematic
+resistance: setup layout
+	signoff sim signoff/lasquad.toml resistance --corner $(or $(CORNER),tt) > /dev/null
+	@cat $(call SIM_DIR,resistance)/command.log
 
 # ----------------------------------------------------------------------------
 #  Layout
