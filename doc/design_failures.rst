@@ -363,7 +363,8 @@ and section 4 the drawn 180 degree slice.
    was taken from a DC run of 1 mA on the netlist of ``signoff extract
    signoff/lasquad.toml bit90_core``, at tt with the arm's gate at 1.2 V,
    and from the same run on the schematic. Magic extracts with the kit's
-   typical sheet and via values. The table below gives each arm against a
+   typical sheet and via values, and ``make resistance`` gives the same
+   figures within 0.01 ohm. The table below gives each arm against a
    quarter of its switch's Ron.
 
    ==========  =========  ==========  ==========  ===========
