@@ -469,3 +469,17 @@ The table below holds the change of each bit's shift at 12.2 GHz for 2 fF added 
 | bit180 | ground3                 | +2 fF  |      -0.000 |
 | bit180 | lgnd1+lgnd2+lgnd3       | x 1.5  |      -0.708 |
 <!-- end generated -->
+
+### 10.4 Drawn 90 degree core
+
+`bit90_core` is drawn by layout/slice.py from its own placement table. The series switch lies on the signal axis with its drain and source bars under 5 um straps, the two shunt arms mirror each other about the series switch's centre line, and every strap joins its bar through a via array at every level. The core is 52.40 by 39.20 um (2054 um2), and its extraction with wire resistance holds 145.5 fF of wiring, most of it between the drain and source strips of the switches (`signoff run signoff/bit90_slice.toml`, which ended in SIGNOFF PASS with a phase-shift error of -0.28 degree at tt).
+
+The table below gives the resistance of each arm from port to port through its on switch, from a DC run of 1 mA at tt on the extracted core and on the schematic (`make resistance`).
+
+| Arm | Switch | Extracted (ohm) | Schematic (ohm) | Wiring (ohm) | Wiring share of Ron |
+|---|---|---:|---:|---:|---:|
+| series | `xms` | 4.37 | 3.78 | 0.59 | 16 % |
+| shunt at in | `xmp1` | 11.62 | 10.00 | 1.62 | 16 % |
+| shunt at out | `xmp2` | 11.60 | 10.00 | 1.60 | 16 % |
+
+Extraction moved the bit's phase-shift error from -2.39 to +2.47 degrees on the schematic to +11.3 to +17.0 degrees over the twelve corners, because the finger strips add 0.29 to 0.30 fF per um of switch width between drain and source. The MIM sizes were re-centred on the extracted core, and the bit now stays within -1.91 to +1.97 degrees of its 2.5 degree share, with a loss difference of 0.31 dB at most (`make bits`). doc/design_failures.rst, section 6.2, records each attempt.
