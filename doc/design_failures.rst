@@ -396,3 +396,16 @@ and section 4 the drawn 180 degree slice.
    ff_cold         4.25 deg        3.67 deg   7.03 dB    12.17 dB
    ss_bcs_hot_low  3.67 deg        2.07 deg   8.05 dB    12.25 dB
    ==============  ==============  =========  =========  ===========
+
+   The settle bench at tt reads 1.25 degrees 20 ns after the worst edge
+   (``signoff sim signoff/lasquad.toml settle --corner tt --samples 0``).
+   With both cores extracted with wire resistance the run took 19 minutes
+   on a shared machine, against about 11 minutes before, so the CI time of
+   the twelve settle runs must be measured again. The idle bench reads
+   0.033 uA at tt.
+
+   The 90 degree core's spacings were first named ARM_GAP and FEED_GAP,
+   the names of two spacings of the 180 degree core, so they overrode
+   those and drew the 180 degree core 0.4 um wider. They now have names of
+   their own, and every run above was repeated with both cores drawn as
+   intended.
