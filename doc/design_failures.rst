@@ -357,8 +357,9 @@ and section 4 the drawn 180 degree slice.
    6.25 um, the bridge MIM from 6.86 to 6.55 um and the shunt MIMs from
    4.30 to 2.55 um, and the wrapper's inductors were kept. The first pass
    left -2.29 to +1.70 degrees and the second -1.91 to +1.97 degrees, with
-   a loss difference of 0.31 dB at most and a chain return loss of 11.88 dB
-   or more at every corner (``make bits``). The shunt arms now hold 27
+   a loss difference of 0.31 dB at most and a chain return loss of 11.85 dB
+   or more at every corner, 11.85 dB at ss_hot with the 180 degree core as
+   last re-centred (``make bits``). The shunt arms now hold 27
    percent MIM against 46 percent in the series arm.
 
    The wiring resistance of each arm, port to port through its on switch,
@@ -389,7 +390,9 @@ and section 4 the drawn 180 degree slice.
    With the drawn and extracted 90 and 180 degree cores the chain holds
    every sparams row at tt, ff_cold and ss_bcs_hot_low (``signoff sim
    signoff/lasquad.toml sparams --corner X --samples 0``). The table below
-   gives those runs.
+   gives those runs, made before the last re-centring of the 180 degree
+   core, which moved the chain of bit runs by 0.06 dB of return loss at
+   most (``make bits``).
 
    ==============  ==============  =========  =========  ===========
    Corner          Worst state     RMS phase  Mean loss  Return loss
