@@ -358,7 +358,7 @@ and section 4 the drawn 180 degree slice.
    4.30 to 2.55 um, and the wrapper's inductors were kept. The first pass
    left -2.29 to +1.70 degrees and the second -1.91 to +1.97 degrees, with
    a loss difference of 0.31 dB at most and a chain return loss of 11.85 dB
-   or more at every corner, 11.85 dB at ss_hot with the 180 degree core as
+   or more at every corner (lowest at ss_hot) with the 180 degree core as
    last re-centred (``make bits``). The shunt arms now hold 27
    percent MIM against 46 percent in the series arm.
 
