@@ -383,23 +383,21 @@ and section 4 the drawn 180 degree slice.
    only 46 percent of the series C', so the chain's worst state error at tt
    rose only from 1.28 to 7.63 degrees, inside the 11.25 degree limit of
    states_typical. The patch now writes l = 1.25u, a fifth, and the worst
-   state error reaches 14.08 degrees (``signoff sim signoff/lasquad.toml
+   state error reaches 14.05 degrees (``signoff sim signoff/lasquad.toml
    sparams --corner tt --samples 0`` in a copy of the project with the
    patch applied and the layout redrawn by ``make layout``).
 
    With the drawn and extracted 90 and 180 degree cores the chain holds
    every sparams row at tt, ff_cold and ss_bcs_hot_low (``signoff sim
    signoff/lasquad.toml sparams --corner X --samples 0``). The table below
-   gives those runs, made before the last re-centring of the 180 degree
-   core, which moved the chain of bit runs by 0.06 dB of return loss at
-   most (``make bits``).
+   gives those runs.
 
    ==============  ==============  =========  =========  ===========
    Corner          Worst state     RMS phase  Mean loss  Return loss
    ==============  ==============  =========  =========  ===========
-   tt              1.28 deg        1.72 deg   7.27 dB    12.18 dB
-   ff_cold         4.25 deg        3.67 deg   7.03 dB    12.17 dB
-   ss_bcs_hot_low  3.67 deg        2.07 deg   8.05 dB    12.25 dB
+   tt              1.30 deg        1.70 deg   7.27 dB    12.13 dB
+   ff_cold         4.24 deg        3.66 deg   7.03 dB    12.11 dB
+   ss_bcs_hot_low  3.69 deg        2.08 deg   8.05 dB    12.21 dB
    ==============  ==============  =========  =========  ===========
 
    The settle bench at tt reads 1.25 degrees 20 ns after the worst edge
