@@ -1,31 +1,36 @@
 * ============================================================================
-*  bit22.spice            22.5 degree bit, core with its inductors
+*  bit22.spice             22.5 degree bit, core with its inductors
 * ============================================================================
 
 .subckt bit22 in out hp lp vss
 
-xcore     left  right  tap1  tap2  hp  vcore  bit22_core
+xcore  in  out  series1  series2  ground1  ground2  hp  lp  vss  bit22_core
 
-* line and port inductors
-xl1       in     left   vss  ind_q15  inductance=16.6p
-xl2       right  out    vss  ind_q15  inductance=16.6p
-xl3       left   right  vss  ind_q15  inductance=641p
+* series arm
+xls1   in            series1_lead  vss  ind_q15  inductance=12.7p
+xls2   series2_lead  out           vss  ind_q15  inductance=25.4p
+lls1   series1       series1_lead  10p  ; estimate, 15 um TopMetal2 lead at 0.7 pH/um
+lls2   series2       series2_lead  10p  ; estimate, as lls1
 
-* tap inductors and their shared return
-* The two tap inductors return through xl6, so the even mode of the arms
-* sees the tap inductance plus twice xl6 and the odd mode the tap inductance
-* alone. The split sets the shift slope across the band and its MIM corner.
-xl4       tap1   vtap   vss  ind_q15  inductance=1003p
-xl5       tap2   vtap   vss  ind_q15  inductance=1003p
-xl6       vtap   vcore  vss  ind_q15  inductance=219p
+* port returns
+* Both states leave nearly the same capacitance at each port (windings,
+* junctions, the shunt arm and wire), so a fixed inductor tunes it out. It
+* is also the DC return of the port in every word.
+xlr1   in_return     return1       vss  ind_q15  inductance=1253p
+xlr2   out_return    return2       vss  ind_q15  inductance=1225p
+llr1   in            in_return     10p  ; estimate, as lls1
+llr2   out           out_return    10p  ; estimate, as lls1
 
-* ground return
-* The core ground is named vcore because ngspice reads a node called gnd as
-* node 0, which would short this estimate.
-lgnd1     vcore  vss    16p   ; estimate, 40 um of core ground strap and tap leads at 0.4 pH/um
+* ground returns
+* The shunt switches and the return inductors take separate straps to the
+* ground ring.
+lgnd1  ground1  vss  20p  ; estimate, 40 um TopMetal1 strap at 0.5 pH/um
+lgnd2  ground2  vss  20p  ; estimate, as lgnd1
+lgnd3  return1  vss  20p  ; estimate, as lgnd1
+lgnd4  return2  vss  20p  ; estimate, as lgnd1
 
 * port wire loads
-cwire_in  in   vss  10f   ; estimate, half of the inter-bit net
-cwire_out out  vss  10f   ; estimate, half of the inter-bit net
+cwire_in   in   vss  10f  ; estimate, half of the inter-bit net
+cwire_out  out  vss  10f  ; estimate, half of the inter-bit net
 
 .ends bit22

@@ -1,45 +1,65 @@
 * ============================================================================
-*  bit22_core.spice       22.5 degree loaded-line bit, switches and MIMs
+*  bit22_core.spice        22.5 degree embedded-switch bit, switches and MIMs
 * ============================================================================
-* Each end of the line is loaded by a fixed MIM and a tap arm. In hp the tap
-* switch is on and the tap inductor pulls the end susceptance down; in lp the
-* arm is C' in series with the tap inductor. The two states sit either side
-* of about 90 degrees of line, so they share one image impedance and nearly
-* one phase slope.
+* Embedded pi. The series arm (xls1, C', xls2) is a capacitor in the
+* high-pass state and an inductor in the low-pass state. Its MIM xcs is
+* reached through the high-pass switch xmh, so that both states carry a
+* switch resistance in the series path and their losses track over the
+* corners. xcb sits across the low-pass switch directly. Each port carries a
+* MIM to a shunt switch that is on in low-pass. The port returns in the
+* wrapper tune out the capacitance that both states leave at the ports, so
+* the port shunt is inductive in high-pass and capacitive in low-pass.
 *
-* Realised split per tap arm at tt (fF unless stated)
+* Realised split at tt (fF, pH, ohm). The series C' holds xcs, xcb and the
+* off capacitance of xms, and its resonance with the series inductance
+* (leads included) is given at the wcs MIM corner.
 *
-*   arm    MIM    Coff   junction   winding   C'     width   Ron        wcs res, even / odd
-*   tap1   6.5    8.7    13.1 x 2   31.8      15.2   45u     13.8 ohm   16.5 / 19.8 GHz
-*   tap2   6.5    8.7    13.1 x 2   31.8      15.2   45u     13.8 ohm   16.5 / 19.8 GHz
+*   element      state       MIM      Coff   junction   value                switch                Ron    resonance
+*   series       high-pass   707      8      16 x 2     C' 716, 99 % MIM     xmh 47.43u ng=9 on    13.1   23.5 GHz
+*   series       low-pass                               L 58 pH              xms 63.31u ng=13 on   9.8
+*   port shunt   high-pass   75, 68   7      14         C 19, 18, 75 % MIM   xma off
+*   port shunt   low-pass    75, 68                     C 75, 68             xma 56.43u ng=11 on   11.0
 *
-* Junction is per terminal, one at the line end and one at the tap node.
-* The MIM is 43 percent of C'. The junction and winding at the tap node sit
-* across the tap inductor, so they count in the resonance but not in C'.
-* In the even mode the arm resonates with the tap inductor plus twice the
-* shared return, in the odd mode with the tap inductor alone.
-* The end MIMs xcf1 and xcf2 (216 fF) load both states alike.
+* The series junctions sit at series1 and series2 in both states, with
+* 12 fF more at balance and series2 from xmh. The port shunt's high-pass C is
+* xca in series with the off xma, its junction and wire.
 
-.subckt bit22_core left right tap1 tap2 hp vss
+.subckt bit22_core in out series1 series2 ground1 ground2 hp lp vss
 
-* tap arm 1
-xm1   left   g1    tap1  vss  sg13_lv_nmos  w=45u  l=0.13u  ng=9  ; Ron sets the hp loss against the lp loss
-xrg1  hp     g1    vss        rppd      w=0.5u   l=4.65u   b=0    ; 2.5 kohm gate feed, tau 0.2 ns
-xct1  left   tap1             cap_cmim  w=2.03u  l=2.03u          ; 6.5 fF, plate below the kit's 7 um minimum
-xrb1  left   tap1  vss        rppd      w=1u     l=6.35u   b=0    ; 1.7 kohm, DC return of left and lp loss trim
-xcf1  left   vss              cap_cmim  w=11.96u l=11.96u         ; 216 fF end load, sets the line's shunt C
+* series arm, low-pass switch
+xms   series1  gs   series2  vss  sg13_lv_nmos  w=63.31u  l=0.13u  ng=13  pre_layout=0  ; 9.8 ohm, sets the low-pass series loss
+xrs   lp       gs   vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
+xcb   series1  series2            cap_cmim  w=7.2u  l=7.2u  ; 79 fF of C', across xms
 
-* tap arm 2
-xm2   right  g2    tap2  vss  sg13_lv_nmos  w=45u  l=0.13u  ng=9  ; as xm1
-xrg2  hp     g2    vss        rppd      w=0.5u   l=4.65u   b=0    ; as xrg1
-xct2  right  tap2             cap_cmim  w=2.03u  l=2.03u          ; as xct1
-xrb2  right  tap2  vss        rppd      w=1u     l=6.35u   b=0    ; as xrb1
-xcf2  right  vss              cap_cmim  w=11.96u l=11.96u         ; as xcf1
+* series arm, high-pass switch
+* xmh is narrow on purpose. Its Ron in series with xcs gives the high-pass
+* state the loss that xms gives the low-pass state, and both follow Ron over
+* the corners.
+xcs   series1  balance            cap_cmim  w=20.415u  l=20.415u  ; 628 fF of C'
+xmh   balance  gh   series2  vss  sg13_lv_nmos  w=47.43u  l=0.13u  ng=9  pre_layout=0  ; 13.1 ohm, high-pass loss against xms
+xrh   hp       gh   vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
+xrb   balance  vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of balance while xmh is off, 10 kohm or more
+
+* port shunt at in
+xca1  in       shunt1             cap_cmim  w=7.025u  l=7.025u  ; 75 fF, low-pass shunt C
+xma1  shunt1   ga1  ground1  vss  sg13_lv_nmos  w=56.43u  l=0.13u  ng=11  pre_layout=0  ; 11.0 ohm, off it leaves 22 fF under xca1
+xra1  lp       ga1  vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
+xrd1  shunt1   vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of shunt1 in high-pass
+
+* port shunt at out
+xca2  out      shunt2             cap_cmim  w=6.69u  l=6.69u  ; 68 fF, low-pass shunt C
+xma2  shunt2   ga2  ground2  vss  sg13_lv_nmos  w=56.43u  l=0.13u  ng=11  pre_layout=0  ; 11.0 ohm, off it leaves 22 fF under xca2
+xra2  lp       ga2  vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
+xrd2  shunt2   vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of shunt2 in high-pass
 
 * wire loads
-cwl   left   vss  4f   ; estimate, 30 um of 6 um TopMetal1 strap to MIM and switch
-cwr   right  vss  4f   ; estimate, as cwl
-cwt1  tap1   vss  3f   ; estimate, 20 um of 6 um TopMetal1 strap to the tap inductor
-cwt2  tap2   vss  3f   ; estimate, as cwt1
+* TopMetal2 straps 6 um wide, about 0.1 fF per um of length
+cwin   in       vss  4f  ; estimate, 40 um port strap to xca1 and the inductor pads
+cwout  out      vss  4f  ; estimate, as cwin
+cws1   series1  vss  3f  ; estimate, 30 um from xls1 to xms, xcs and xcb
+cws2   series2  vss  3f  ; estimate, 30 um from xms, xmh and xcb to xls2
+cwb    balance  vss  3f  ; estimate, 30 um from xcs to xmh
+cwp1   shunt1   vss  3f  ; estimate, 30 um from xca1 to xma1
+cwp2   shunt2   vss  3f  ; estimate, as cwp1
 
 .ends bit22_core
