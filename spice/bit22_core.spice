@@ -15,40 +15,40 @@
 * (leads included) is given at the wcs MIM corner.
 *
 *   element      state       MIM      Coff   junction   value                switch                Ron    resonance
-*   series       high-pass   707      8      16 x 2     C' 716, 99 % MIM     xmh 47.43u ng=9 on    13.1   23.5 GHz
-*   series       low-pass                               L 58 pH              xms 63.31u ng=13 on   9.8
-*   port shunt   high-pass   75, 68   7      14         C 19, 18, 75 % MIM   xma off
-*   port shunt   low-pass    75, 68                     C 75, 68             xma 56.43u ng=11 on   11.0
+*   series       high-pass   720      13     25 x 2     C' 733, 98 % MIM     xmh 62.92u ng=13 on   9.9    16.7 GHz
+*   series       low-pass                               L 112 pH             xms 98.4u ng=20 on    6.3
+*   port shunt   high-pass   74, 78   7      13         C 17, 18, 77 % MIM   xma off
+*   port shunt   low-pass    74, 78                     C 74, 78             xma 51.3u ng=10 on    12.1
 *
 * The series junctions sit at series1 and series2 in both states, with
-* 12 fF more at balance and series2 from xmh. The port shunt's high-pass C is
+* 16 fF more at balance and series2 from xmh. The port shunt's high-pass C is
 * xca in series with the off xma, its junction and wire.
 
 .subckt bit22_core in out series1 series2 ground1 ground2 hp lp vss
 
 * series arm, low-pass switch
-xms   series1  gs   series2  vss  sg13_lv_nmos  w=63.31u  l=0.13u  ng=13  pre_layout=0  ; 9.8 ohm, sets the low-pass series loss
+xms   series1  gs   series2  vss  sg13_lv_nmos  w=98.4u  l=0.13u  ng=20  pre_layout=0  ; 6.3 ohm, sets the low-pass series loss
 xrs   lp       gs   vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
-xcb   series1  series2            cap_cmim  w=7.2u  l=7.2u  ; 79 fF of C', across xms
+xcb   series1  series2            cap_cmim  w=7u  l=7u  ; 75 fF of C', across xms
 
 * series arm, high-pass switch
 * xmh is narrow on purpose. Its Ron in series with xcs gives the high-pass
 * state the loss that xms gives the low-pass state, and both follow Ron over
 * the corners.
-xcs   series1  balance            cap_cmim  w=20.415u  l=20.415u  ; 628 fF of C'
-xmh   balance  gh   series2  vss  sg13_lv_nmos  w=47.43u  l=0.13u  ng=9  pre_layout=0  ; 13.1 ohm, high-pass loss against xms
+xcs   series1  balance            cap_cmim  w=20.695u  l=20.695u  ; 646 fF of C'
+xmh   balance  gh   series2  vss  sg13_lv_nmos  w=62.92u  l=0.13u  ng=13  pre_layout=0  ; 9.9 ohm, high-pass loss against xms
 xrh   hp       gh   vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrb   balance  vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of balance while xmh is off, 10 kohm or more
 
 * port shunt at in
-xca1  in       shunt1             cap_cmim  w=7.025u  l=7.025u  ; 75 fF, low-pass shunt C
-xma1  shunt1   ga1  ground1  vss  sg13_lv_nmos  w=56.43u  l=0.13u  ng=11  pre_layout=0  ; 11.0 ohm, off it leaves 22 fF under xca1
+xca1  in       shunt1             cap_cmim  w=6.96u  l=6.96u  ; 74 fF, low-pass shunt C
+xma1  shunt1   ga1  ground1  vss  sg13_lv_nmos  w=51.3u  l=0.13u  ng=10  pre_layout=0  ; 12.1 ohm, off it leaves 20 fF under xca1
 xra1  lp       ga1  vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrd1  shunt1   vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of shunt1 in high-pass
 
 * port shunt at out
-xca2  out      shunt2             cap_cmim  w=6.69u  l=6.69u  ; 68 fF, low-pass shunt C
-xma2  shunt2   ga2  ground2  vss  sg13_lv_nmos  w=56.43u  l=0.13u  ng=11  pre_layout=0  ; 11.0 ohm, off it leaves 22 fF under xca2
+xca2  out      shunt2             cap_cmim  w=7.16u  l=7.16u  ; 78 fF, low-pass shunt C
+xma2  shunt2   ga2  ground2  vss  sg13_lv_nmos  w=51.3u  l=0.13u  ng=10  pre_layout=0  ; 12.1 ohm, off it leaves 20 fF under xca2
 xra2  lp       ga2  vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrd2  shunt2   vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of shunt2 in high-pass
 

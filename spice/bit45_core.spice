@@ -14,41 +14,41 @@
 * off capacitance of xms, and its resonance with the series inductance
 * (leads included) is given at the wcs MIM corner.
 *
-*   element      state       MIM        Coff   junction   value                switch                 Ron    resonance
-*   series       high-pass   314        8      15 x 2     C' 321, 98 % MIM     xmh 19.8u ng=4 on      31.4   16.3 GHz
-*   series       low-pass                                 L 271 pH             xms 57.84u ng=12 on    10.8
-*   port shunt   high-pass   151, 158   28     54         C 55, 56, 64 % MIM   xma off
-*   port shunt   low-pass    151, 158                     C 151, 158           xma 215.86u ng=43 on   2.9
+*   element      state       MIM        Coff   junction   value                switch                Ron    resonance
+*   series       high-pass   334        12     22 x 2     C' 345, 97 % MIM     xmh 32.69u ng=7 on    19.0   17.3 GHz
+*   series       low-pass                                 L 224 pH             xms 89.28u ng=18 on   7.0
+*   port shunt   high-pass   128, 148   11     22         C 28, 29, 78 % MIM   xma off
+*   port shunt   low-pass    128, 148                     C 128, 148           xma 86.19u ng=17 on   7.2
 *
 * The series junctions sit at series1 and series2 in both states, with
-* 5 fF more at balance and series2 from xmh. The port shunt's high-pass C is
+* 8 fF more at balance and series2 from xmh. The port shunt's high-pass C is
 * xca in series with the off xma, its junction and wire.
 
 .subckt bit45_core in out series1 series2 ground1 ground2 hp lp vss
 
 * series arm, low-pass switch
-xms   series1  gs   series2  vss  sg13_lv_nmos  w=57.84u  l=0.13u  ng=12  pre_layout=0  ; 10.8 ohm, sets the low-pass series loss
+xms   series1  gs   series2  vss  sg13_lv_nmos  w=89.28u  l=0.13u  ng=18  pre_layout=0  ; 7.0 ohm, sets the low-pass series loss
 xrs   lp       gs   vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
-xcb   series1  series2            cap_cmim  w=8.895u  l=8.895u  ; 120 fF of C', across xms
+xcb   series1  series2            cap_cmim  w=6.575u  l=6.575u  ; 66 fF of C', across xms
 
 * series arm, high-pass switch
 * xmh is narrow on purpose. Its Ron in series with xcs gives the high-pass
 * state the loss that xms gives the low-pass state, and both follow Ron over
 * the corners.
-xcs   series1  balance            cap_cmim  w=11.305u  l=11.305u  ; 194 fF of C'
-xmh   balance  gh   series2  vss  sg13_lv_nmos  w=19.8u  l=0.13u  ng=4  pre_layout=0  ; 31.4 ohm, high-pass loss against xms
+xcs   series1  balance            cap_cmim  w=13.305u  l=13.305u  ; 268 fF of C'
+xmh   balance  gh   series2  vss  sg13_lv_nmos  w=32.69u  l=0.13u  ng=7  pre_layout=0  ; 19.0 ohm, high-pass loss against xms
 xrh   hp       gh   vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrb   balance  vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of balance while xmh is off, 10 kohm or more
 
 * port shunt at in
-xca1  in       shunt1             cap_cmim  w=9.97u  l=9.97u  ; 151 fF, low-pass shunt C
-xma1  shunt1   ga1  ground1  vss  sg13_lv_nmos  w=215.86u  l=0.13u  ng=43  pre_layout=0  ; 2.9 ohm, off it leaves 83 fF under xca1
+xca1  in       shunt1             cap_cmim  w=9.19u  l=9.19u  ; 128 fF, low-pass shunt C
+xma1  shunt1   ga1  ground1  vss  sg13_lv_nmos  w=86.19u  l=0.13u  ng=17  pre_layout=0  ; 7.2 ohm, off it leaves 33 fF under xca1
 xra1  lp       ga1  vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrd1  shunt1   vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of shunt1 in high-pass
 
 * port shunt at out
-xca2  out      shunt2             cap_cmim  w=10.2u  l=10.2u  ; 158 fF, low-pass shunt C
-xma2  shunt2   ga2  ground2  vss  sg13_lv_nmos  w=215.86u  l=0.13u  ng=43  pre_layout=0  ; 2.9 ohm, off it leaves 83 fF under xca2
+xca2  out      shunt2             cap_cmim  w=9.89u  l=9.89u  ; 148 fF, low-pass shunt C
+xma2  shunt2   ga2  ground2  vss  sg13_lv_nmos  w=86.19u  l=0.13u  ng=17  pre_layout=0  ; 7.2 ohm, off it leaves 33 fF under xca2
 xra2  lp       ga2  vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrd2  shunt2   vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of shunt2 in high-pass
 
