@@ -229,3 +229,93 @@ and section 4 the drawn 180 degree slice.
    numbers, so word 0100 became 100 and the model plot failed. The words
    are written in binary, b3 first, as in every other record, and the
    reader now refuses any word that is not four binary digits.
+
+7. Small bits as high-pass/low-pass networks
+--------------------------------------------
+
+The loaded lines of section 3.5 were replaced by embedded high-pass/low-pass
+networks whose series element is a capacitor in the high-pass state and an
+inductor in the low-pass state, with a fixed return inductor at each port
+that tunes out the capacitance common to both states. Sizes were set by a
+minimax search over the twelve corners on a nodal model of each topology,
+built from ngspice runs of the switch at every corner, and each candidate
+was then run with ``make bits``. The chain columns are the cascade of the
+bits' own runs. The loaded lines gave 1.83 and 1.29 degrees of phase error
+and 0.23 and 0.22 dB of loss difference (45 and 22.5 degree bits) and a
+chain return loss of 11.40 dB at ff_cold. With both small bits perfectly
+matched, the 90 and 180 degree bits alone leave the cascade at 11.24 dB
+at ff_wcs_cold_high, so the small bits must also turn their reflections
+against those of the 180 degree bit.
+
+7.1 Bridged embedded pi as in the 90 degree bit
+   Series arm of two inductors around a switch and MIM (45 degree bit
+   359 pH, 145 um, 308 fF; 22.5 degree bit 54 pH, 205 um, 1134 fF), an
+   embedded shunt arm at each port that is on in high-pass (MIM and switch
+   to a shunt inductor, 13 fF, 104 um, 1.29 nH and 5 fF, 72 um, 1.30 nH)
+   and a 1.49 and 1.50 nH return at each port. An embedded shunt arm that
+   passes through resonance changes its susceptance by at least 1/(wL)
+   between the states, which is 0.010 S or more for an inductor below
+   about 1.3 nH (above that the winding capacitance tunes the spiral into
+   the band). A matched pi of 45 and 22.5 degrees needs a change of about
+   0.008 and 0.004 S. The search drove the shunt MIMs to their minimum and
+   the shunt and return inductors to their limits, and it pulled the
+   series arm of the 45 degree bit to 14 GHz at wcs to gain corner balance.
+   ``make bits CORNER=ff_cold`` gave +3.23 and +3.97 degrees,
+   ``make bits CORNER=ss_hot`` -3.05 degrees for the 45 degree bit, and
+   ``make bits CORNER=ff_wcs_cold_high`` 14.2 dB of return loss for the
+   22.5 degree bit with the chain at 8.64 dB and a worst state of 10.33
+   degrees at ss_hot.
+
+7.2 Embedded series arm with switched MIM shunts
+   The same series arm (279 pH, 128 um, 285 fF and 99 pH, 177 um, 585 fF)
+   with a MIM to a shunt switch at each port that is on in low-pass (131 fF
+   with 101 um and 73 fF with 74 um) and returns of 938 and 1023 pH. The
+   shunt step is then set by the MIM against the off switch, so it can be
+   small, and the phase shares hold (1.51 degrees at ss_bcs_hot_low and
+   0.74 degree at ff_wcs_cold_high). Every switch is on in low-pass and none
+   in high-pass, so the loss difference follows Ron: 1.09 and 0.62 dB at
+   ss_hot (``make bits CORNER=ss_hot``). With the loss difference in the
+   search the switches widen and the corner error returns (3.0 degrees with
+   0.64 dB, 1.8 degrees with 0.40 dB, in the design loop). The bits'
+   reflections also lined up with the 180 degree bit's, and the chain read
+   8.99 dB at ff_cold.
+
+7.3 Series MIM reached through a high-pass switch
+   The series MIM of section 7.2 was split. Most of it (xcs) is reached
+   through a narrow switch xmh that is on in high-pass, and the rest (xcb)
+   sits across the low-pass switch. Both states then carry a switch
+   resistance in the series path, and the two losses follow Ron together
+   over the corners. The first centring, on the bits alone, left the chain
+   at 9.71 dB at ff_cold, because the bits' low-pass reflections at
+   11.7 GHz added to the 180 degree bit's. Centred with the cascade in the
+   search, and with unequal port shunts and returns to set the phase of each
+   port's reflection, it read 1.75 and 1.47 degrees, 0.43 and 0.28 dB of
+   loss difference and 2.10 and 1.82 dB of mean loss, with the chain at
+   11.62 dB. The final centring took the nodal model's offsets against
+   ``make bits`` at each corner into the search.
+
+   The final values are 224 pH of series inductance (leads included) with a
+   268 fF MIM behind a 32.69 um switch, a 66 fF MIM across the 89.28 um
+   low-pass switch, 128 and 148 fF port shunts with 86.19 um switches, and
+   returns of 1003 and 925 pH behind 10 pH leads (45 degree bit). The 22.5
+   degree bit has 112 pH, 646 fF behind 62.92 um, 75 fF across 98.4 um, 74
+   and 78 fF shunts with 51.3 um switches and returns of 1459 and 932 pH.
+   ``make bits`` gives the figures below, against the shares of the error
+   budget.
+
+   =====  =========================  ==========================  ================
+   Bit    Phase error                Loss difference             Mean loss
+   =====  =========================  ==========================  ================
+   45     -1.67 deg, ss_bcs_hot_low  0.26 dB, ss_bcs_hot_low     2.07 dB, ss_hot
+   22.5   -0.95 deg, ss_bcs_hot_low  0.20 dB, ss_hot             1.56 dB, ss_hot
+   =====  =========================  ==========================  ================
+
+   The chain columns read 5.21 degrees worst state, 5.26 degrees RMS and
+   11.52 dB of return loss, all at ff_cold. The 45 degree bit misses its
+   phase share, because the MIM corner moves its shift by about 2.3 degrees
+   from bcs to wcs. The series arm's high-pass C' already sits at the
+   resonance rule's limit, so it cannot balance the port shunts, whose
+   low-pass capacitance is all MIM. Both bits miss their mean-loss share by
+   0.07 and 0.06 dB, because the high-pass switch that balances the loss
+   difference adds its own loss and the port returns carry about 0.3 dB
+   at Q = 15.
