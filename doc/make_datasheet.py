@@ -3,12 +3,13 @@
 # ============================================================================
 # Writes every table between "<!-- generated: NAME -->" and
 # "<!-- end generated -->" in doc/datasheet.md and README.md from the runs
-# left in build/: `signoff run signoff/lasquad.toml`, `signoff run
-# signoff/bit180_slice.toml`, `make layout` and `make sensitivity`.
+# left in build/: `signoff run` of signoff/lasquad.toml and of every
+# signoff/*_slice.toml, `make layout` and `make sensitivity`.
 # Usage: .venv/bin/python doc/make_datasheet.py [--build build] [--pending signoff/pending]
 
 import argparse
 import fnmatch
+import glob
 import json
 import os
 import re
@@ -17,17 +18,18 @@ from dataclasses import dataclass
 
 from lasquad_measure import CENTRE_HZ, LSB_DEG, STATES, MeasurementError
 from lasquad_measure import sparams
-from lasquad_measure.results import BIT_DEGREES, BIT_SHARES, BITS, read_config, read_figures, read_values, worst
+from lasquad_measure.results import (BIT_DEGREES, BIT_SHARES, BITS, FIGURE_LINE, read_config, read_figures,
+                                     read_values, worst)
 from lasquad_measure.touchstone import band_grid, read_states
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIGS = ["lasquad", "bit180_slice"]
 LOCKED = "signoff/lasquad.limits.toml"
 OUTPUTS = ["doc/datasheet.md", "README.md"]
 
-# what each bench simulates
-SOURCES = {"sparams": "chain", "settle": "chain", "idle": "chain", "p1db": "chain",
-           "bit180": "slice", "model": "model", "ctrl": "RTL", "flow": "routed"}
+# what each bench simulates; a bench named after one bit runs its slice
+SOURCES = {"sparams": "chain", "settle": "chain", "idle": "chain", "p1db": "chain", "model": "model",
+           "ctrl": "RTL", "flow": "routed", "resistance": "extracted cores"}
+SLICE_BENCH = re.compile(r"bit\d+")
 LOGIC_BENCHES = {"ctrl", "flow"}
 MODEL_FIGURES = [("phase_error_deg", "Phase error", "magnitude", "deg"),
                  ("loss_difference_db", "HP/LP loss difference", "max", "dB"),
@@ -38,12 +40,14 @@ CHAIN_COLUMNS = {"phase_error_deg": ("states", "chain worst state"),
                  "mean_loss_db": ("insertion_loss", "chain loss"),
                  "return_loss_db": ("return_loss", "chain return loss")}
 
-UNIT_DECIMALS = {"deg": 2, "dB": 2, "dBm": 2, "uA": 3, "ns": 3, "V": 3}
+UNIT_DECIMALS = {"deg": 2, "dB": 2, "dBm": 2, "uA": 3, "ns": 3, "V": 3, "ohm": 2}
 
 SIZE_LINE = re.compile(r"(\w+): (\d+\.\d+) x (\d+\.\d+) um")
 P1DB_LINE = re.compile(r"word ([01]{4}): input P1dB ([-+]?\d+\.\d+) dBm")
 SWING_LINE = re.compile(r"off switch (\S+) at ([-+]\d+) dBm in ([01]{4}): vds ([-+]\d+\.\d+) to ([-+]\d+\.\d+) V")
 SENSITIVITY_LINE = re.compile(r"(bit\d+) (\S+)\s+(\+\d+ fF|x [\d.]+)\s+([-+]\d+\.\d+) deg")
+ARM_LINE = re.compile(r"(bit\d+)_(\w+)_(netlist_ohm|schematic_ohm|wiring_ohm|wiring_share)")
+ARM_FIGURES = ("netlist_ohm", "schematic_ohm", "wiring_ohm", "wiring_share")
 MARKER = re.compile(r"<!-- generated: (\w+) -->\n.*?<!-- end generated -->", re.S)
 
 
@@ -59,14 +63,53 @@ class Row:
     config: str
     name: str
     bench: str
-    sense: str
-    limit: float
+    low: float
+    high: float
     unit: str
     about: str
     corners: list
     samples: int
     statistic: str
     stretch: bool
+
+    @property
+    def sense(self):
+        if self.low is not None and self.high is not None:
+            return "range"
+        return "max" if self.high is not None else "min"
+
+    @property
+    def limit(self):
+        if self.sense == "range":
+            raise MeasurementError(f"row {self.name} has two limits, and this table takes one")
+        return self.high if self.sense == "max" else self.low
+
+
+def source(bench):
+    if SLICE_BENCH.fullmatch(bench):
+        return "slice"
+    if bench not in SOURCES:
+        raise MeasurementError(f"bench {bench} has no source in this generator")
+    return SOURCES[bench]
+
+
+def row_worst(entries, row):
+    """(where, value) of a row's worst entry; a two-sided row keeps its sign."""
+    if row.sense != "range":
+        return worst(entries, row.sense)
+    if not entries:
+        raise MeasurementError("no value to take the worst of")
+    # nearest a bound, which is the largest magnitude for a symmetric limit
+    return min(entries.items(), key=lambda item: min(item[1] - row.low, row.high - item[1]))
+
+
+def row_least(entries, row):
+    """(where, value) of a row's entry farthest inside its limit."""
+    if row.sense != "range":
+        return worst(entries, "min" if row.sense == "max" else "max")
+    if not entries:
+        raise MeasurementError("no value to take the least of")
+    return max(entries.items(), key=lambda item: min(item[1] - row.low, row.high - item[1]))
 
 
 # ----------------------------------------------------------------------------
@@ -84,11 +127,15 @@ def fmt(value, unit="", signed=False):
     return f"{value:+.{digits}f}" if signed else f"{value:.{digits}f}"
 
 
-def shown(value, unit):
+def shown(value, unit, signed=False):
     """A row's figure with its unit; a count has no unit and no decimals."""
     if isinstance(value, NotBuilt):
         return fmt(value)
-    return with_unit(fmt(value, unit), unit) if unit else f"{value:g}"
+    return with_unit(fmt(value, unit, signed), unit) if unit else f"{value:g}"
+
+
+def shown_row(value, row):
+    return shown(value, row.unit, signed=row.sense == "range")
 
 
 def with_unit(text, unit):
@@ -96,7 +143,14 @@ def with_unit(text, unit):
 
 
 def limit_text(row):
+    if row.sense == "range":
+        return with_unit(f"{row.low:g} to {row.high:g}", row.unit)
     return with_unit(f"{row.sense} {row.limit:g}", row.unit)
+
+
+def listed(words):
+    """Words joined as in a sentence: a, b and c."""
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
 def table(header, rows, align=None):
@@ -135,17 +189,25 @@ def not_built_text(reason):
 #  Runs
 # ----------------------------------------------------------------------------
 
+def config_names(root=ROOT):
+    """lasquad and every slice configuration, in name order."""
+    slices = glob.glob(os.path.join(root, "signoff", "*_slice.toml"))
+    return ["lasquad"] + sorted(os.path.basename(path).removesuffix(".toml") for path in slices)
+
+
 class Run:
     def __init__(self, build, pending, root=ROOT):
         self.build = build
         self.pending = read_pending(pending)
-        self.configs = {name: read_config(f"signoff/{name}.toml", root) for name in CONFIGS}
+        self.names = config_names(root)
+        self.slices = self.names[1:]
+        self.configs = {name: read_config(f"signoff/{name}.toml", root) for name in self.names}
         self.locked = [corner["name"] for corner in read_config(LOCKED, root)["corners"]]
         self.rows = {name: [make_row(name, spec, self.configs[name]) for spec in self.configs[name]["specs"]]
-                     for name in CONFIGS}
-        self.values = {name: read_values(self.path(name, "spec", "values.csv")) for name in CONFIGS}
+                     for name in self.names}
+        self.values = {name: read_values(self.path(name, "spec", "values.csv")) for name in self.names}
         self.reports = {}
-        for name in CONFIGS:
+        for name in self.names:
             with open(self.path(name, "report.json")) as handle:
                 self.reports[name] = json.load(handle)
 
@@ -204,7 +266,7 @@ class Run:
         measured = {where: value for where, value in entries.items() if not isinstance(value, NotBuilt)}
         if not measured:
             return "", next(iter(entries.values()))
-        return worst(measured, row.sense)
+        return row_worst(measured, row)
 
     def status(self, row):
         report = self.reports[row.config]["checks"]["spec"]
@@ -265,14 +327,18 @@ def read_pending(path):
 
 
 def make_row(config, spec, configuration):
-    limits = [sense for sense in ("max", "min") if sense in spec]
-    if len(limits) != 1:
-        raise MeasurementError(f"row {spec['name']} has {len(limits)} limits, and this table takes one")
+    if "min" not in spec and "max" not in spec:
+        raise MeasurementError(f"row {spec['name']} has no limit")
+    low, high = (float(spec[sense]) if sense in spec else None for sense in ("min", "max"))
+    if low is not None and high is not None and not low < high:
+        raise MeasurementError(f"row {spec['name']}: min {low:g} is not below max {high:g}")
     bench = spec["figure"].partition(".")[0]
-    if bench not in SOURCES:
-        raise MeasurementError(f"row {spec['name']}: bench {bench} has no source in this generator")
-    return Row(config=config, name=spec["name"], bench=bench, sense=limits[0],
-               limit=float(spec[limits[0]]), unit=spec.get("unit", ""), about=spec.get("about", spec["name"]),
+    try:
+        source(bench)
+    except MeasurementError as error:
+        raise MeasurementError(f"row {spec['name']}: {error}") from None
+    return Row(config=config, name=spec["name"], bench=bench, low=low, high=high,
+               unit=spec.get("unit", ""), about=spec.get("about", spec["name"]),
                corners=spec.get("corners") or [corner["name"] for corner in configuration["corners"]],
                samples=spec.get("samples", 0), statistic=spec.get("statistic", ""), stretch=spec.get("stretch", False))
 
@@ -303,18 +369,25 @@ def summary_rows(run, rows):
     lines = []
     for row in rows:
         where, value = run.worst(row)
-        lines.append([row.name, row.about, limit_text(row), shown(value, row.unit), where, SOURCES[row.bench],
+        lines.append([row.name, row.about, limit_text(row), shown_row(value, row), where, source(row.bench),
                       row.config, run.status(row)])
     return lines
 
 
+def verdicts_text(run, names):
+    """The runs of names and the verdict that each ended in, as one clause."""
+    runs = [f"`signoff run signoff/{name}.toml`" for name in names]
+    verdicts = [f"SIGNOFF {run.reports[name]['verdict']}" for name in names]
+    return listed([f"{runs[0]} ended in {verdicts[0]}"] +
+                  [f"{text} in {verdict}" for text, verdict in zip(runs[1:], verdicts[1:])])
+
+
 def summary_block(run):
-    rows = run.rows["lasquad"] + run.rows["bit180_slice"]
-    verdicts = [run.reports[name]["verdict"] for name in CONFIGS]
+    rows = [row for name in run.names for row in run.rows[name]]
     lines = ["The table below holds every row of the specification with the worst figure over its corners or "
-             f"samples. `signoff run signoff/lasquad.toml` ended in SIGNOFF {verdicts[0]} and `signoff run "
-             f"signoff/bit180_slice.toml` in SIGNOFF {verdicts[1]}. Run names the configuration, Source the "
-             "netlist (section 4.1), and Status is the verdict of that run.", ""]
+             f"samples, and a two-sided row the figure nearest a limit with its sign. {verdicts_text(run, run.names)}. "
+             "Run names the configuration, Source the netlist (section 4.1), and Status is the verdict of that run.",
+             ""]
     return lines + table(["Row", "Description", "Limit", "Worst", "At", "Source", "Run", "Status"],
                          summary_rows(run, rows), "llrrllll")
 
@@ -332,7 +405,8 @@ def by_corner_block(run):
     for corner in run.corners():
         cells.append([corner] + [run.value("lasquad", row.name, corner) for row in rows])
     header = ["Corner"] + [with_unit(row.name, f"({row.unit})" if row.unit else "") for row in rows]
-    body = [[line[0]] + [fmt(value, row.unit) for value, row in zip(line[1:], rows)] for line in cells]
+    body = [[line[0]] + [fmt(value, row.unit, signed=row.sense == "range") for value, row in zip(line[1:], rows)]
+            for line in cells]
     lines += table(header, body, "l" + "r" * len(rows))
     return lines + pending_note([value for line in cells for value in line[1:]])
 
@@ -385,8 +459,8 @@ def budget_block(run):
         return not_built_text(cells[0].reason)
     lines = ["The table below holds each bit's worst figure over the corners against its share of the error "
              "budget. The figures come from the block runs of the model bench of `signoff run "
-             "signoff/lasquad.toml`, each bit alone with its driver at the corner, with `bit180_core` and `drv` "
-             "extracted as in the chain. The return-loss share is set from the chain at each corner, so the "
+             "signoff/lasquad.toml`, each bit alone with its driver at the corner and its drawn cells extracted as "
+             "in the chain. The return-loss share is set from the chain at each corner, so the "
              "chain's worst return loss stands beside it.", ""]
     rows = []
     for bit in reversed(BITS):
@@ -398,7 +472,7 @@ def budget_block(run):
                          with_unit(fmt(value, unit, signed=sense == "magnitude"), unit), corner])
     chain = run.row("lasquad", "return_loss")
     corner, value = run.worst(chain)
-    rows.append(["chain", "Return loss", limit_text(chain), shown(value, chain.unit), corner])
+    rows.append(["chain", "Return loss", limit_text(chain), shown_row(value, chain), corner])
     lines += table(["Bit (deg)", "Figure", "Share", "Worst", "At"], rows, "lllrl")
     return lines + pending_note(cells)
 
@@ -433,7 +507,7 @@ def mismatch_block(run):
     lines = ["The table below holds every mismatch row, each from fixed seeds at tt. A row without a statistic "
              "must hold in every sample, so its worst and least samples are given.", ""]
     rows = []
-    for config in CONFIGS:
+    for config in run.names:
         for row in run.rows[config]:
             if not row.samples:
                 continue
@@ -442,12 +516,12 @@ def mismatch_block(run):
             if isinstance(first, NotBuilt):
                 figure, least = fmt(first), ""
             elif row.statistic:
-                figure, least = shown(first, row.unit), ""
+                figure, least = shown_row(first, row), ""
             else:
-                where, value = worst(entries, row.sense)
-                low_where, low = worst(entries, "min" if row.sense == "max" else "max")
-                figure, least = f"{shown(value, row.unit)} ({where})", f"{shown(low, row.unit)} ({low_where})"
-            rows.append([row.name, row.config, SOURCES[row.bench], str(row.samples),
+                where, value = row_worst(entries, row)
+                low_where, low = row_least(entries, row)
+                figure, least = f"{shown_row(value, row)} ({where})", f"{shown_row(low, row)} ({low_where})"
+            rows.append([row.name, row.config, source(row.bench), str(row.samples),
                          row.statistic or "every sample", figure, least, limit_text(row)])
     return lines + table(["Row", "Run", "Source", "Samples", "Statistic", "Figure", "Least", "Limit"],
                          rows, "lllrlrrr")
@@ -521,31 +595,159 @@ def read_sizes(path):
     return sizes
 
 
+def parasitics(entry, config):
+    return entry.get("parasitics", config["library"].get("parasitics", "c")) or "c"
+
+
+def listed_cells(config):
+    return config["library"].get("cells", []) + [entry["name"] for entry in config["cells"]]
+
+
+def cell_entry(config, cell):
+    entries = [entry for entry in config["cells"] if entry["name"] == cell]
+    return entries[0] if entries else {}
+
+
+def chain_cells(run):
+    """The cells that the chain simulates from their layout, as a phrase."""
+    config = run.configs["lasquad"]
+    drawn = [entry for entry in config["cells"] if entry.get("layout")]
+    if not drawn:
+        raise MeasurementError("signoff/lasquad.toml lists no cell with a layout")
+    resistive = [f"`{entry['name']}`" for entry in drawn if parasitics(entry, config) == "rc"]
+    capacitive = [f"`{entry['name']}`" for entry in drawn if parasitics(entry, config) != "rc"]
+    first = resistive or capacitive
+    text = f"{listed(first)} extracted from {'its' if len(first) == 1 else 'their'} layout with " + \
+        ("wire resistance" if resistive else "capacitance only")
+    if resistive and capacitive:
+        text += f" and {listed(capacitive)} with capacitance only"
+    return text
+
+
+def core_order(cell):
+    return -BIT_DEGREES.get(cell.removesuffix("_core"), 0.0), cell
+
+
 def slice_block(run):
-    report = run.reports["bit180_slice"]
-    sizes = read_sizes(os.path.join(run.build, "layout", "size.txt"))
-    checks = report["checks"]
-    lines = [f"The table below holds the drawn cells of the slice. Width and height are those of the layout drawn "
-             f"by `make layout`, and the checks come from `signoff run signoff/bit180_slice.toml`, which ended in "
-             f"SIGNOFF {report['verdict']} (source slice).", ""]
+    """Every drawn cell, checked by the first slice configuration in name order that lists it."""
+    size_path = os.path.join(run.build, "layout", "size.txt")
+    sizes = read_sizes(size_path)
+    owners = {}
+    for name in run.slices:
+        for cell in listed_cells(run.configs[name]):
+            owners.setdefault(cell, name)
+    unlisted = sorted(set(sizes) - set(owners))
+    if unlisted:
+        raise MeasurementError(f"{size_path}: {', '.join(unlisted)} drawn, but listed by no slice configuration")
+    undrawn = sorted(set(owners) - set(sizes))
+    if undrawn:
+        raise MeasurementError(f"{size_path}: no size of {', '.join(undrawn)}, which a slice configuration lists")
+
     rows = []
-    for cell in sorted(sizes, key=lambda name: name != "bit180_core"):
+    for cell in sorted(sizes, key=core_order):
+        owner = owners[cell]
+        report = run.reports[owner]
+        where = run.path(owner, "report.json")
         verdicts = {}
         for check in ("drc", "lvs", "pex"):
-            items = [item for item in checks[check]["items"] if item["name"] == cell]
+            items = [item for item in report["checks"].get(check, {}).get("items", []) if item["name"] == cell]
             if len(items) != 1:
-                raise MeasurementError(f"{run.path('bit180_slice', 'report.json')}: no {check} item for {cell}")
+                raise MeasurementError(f"{where}: {len(items)} {check} items for {cell}, expected 1")
             verdicts[check] = items[0]
-        width, height = sizes[cell]
-        area = report["figures"].get(f"{cell}.area_um2")
-        wiring = report["figures"].get(f"{cell}.wiring_fF")
+        area = report.get("figures", {}).get(f"{cell}.area_um2")
+        wiring = report.get("figures", {}).get(f"{cell}.wiring_fF")
         if area is None or wiring is None:
-            raise MeasurementError(f"{run.path('bit180_slice', 'report.json')}: no area or wiring figure of {cell}")
+            raise MeasurementError(f"{where}: no area or wiring figure of {cell}")
+
+        # the chain must extract a cell as its slice does, or the column would hold for one of them only
+        kind = parasitics(cell_entry(run.configs[owner], cell), run.configs[owner])
+        chain = cell_entry(run.configs["lasquad"], cell)
+        if chain.get("layout") and parasitics(chain, run.configs["lasquad"]) != kind:
+            raise MeasurementError(f"{cell}: parasitics {kind} in signoff/{owner}.toml but "
+                                   f"{parasitics(chain, run.configs['lasquad'])} in signoff/lasquad.toml")
+
+        width, height = sizes[cell]
         rows.append([f"`{cell}`", f"{width:.2f}", f"{height:.2f}", f"{area:.0f}",
                      f"{verdicts['drc']['status']}, {verdicts['drc']['text']}",
-                     f"{verdicts['lvs']['status']}, {verdicts['lvs']['text']}", f"{wiring:.1f}"])
-    return lines + table(["Cell", "Width (um)", "Height (um)", "Area (um2)", "DRC", "LVS", "Wiring (fF)"],
-                         rows, "lrrrllr")
+                     f"{verdicts['lvs']['status']}, {verdicts['lvs']['text']}", f"{wiring:.1f}",
+                     "yes" if kind == "rc" else "no", owner])
+    lines = ["The table below holds every drawn cell. Width and height are those of the layout drawn by "
+             "`make layout`. Area, checks and wiring capacitance come from the slice configuration under Run, "
+             "the first in name order that lists the cell, and Wire resistance says whether its extraction holds "
+             f"the resistance of the wiring as well as its capacitance. {verdicts_text(run, run.slices)} "
+             "(source slice).", ""]
+    return lines + table(["Cell", "Width (um)", "Height (um)", "Area (um2)", "DRC", "LVS", "Wiring (fF)",
+                          "Wire resistance", "Run"], rows, "lrrrllrll")
+
+
+def read_arms(path):
+    """{(core, arm): {figure: value}} of a resistance log, and its worst_wiring_share."""
+    figures = read_figures(path)
+    arms = {}
+    with open(path) as handle:
+        for line_number, line in enumerate(handle, start=1):
+            match = FIGURE_LINE.fullmatch(line.rstrip("\n"))
+            if not match or match.group(1) == "worst_wiring_share":
+                continue
+            arm = ARM_LINE.fullmatch(match.group(1))
+            if not arm:
+                raise MeasurementError(f"{path}:{line_number}: unexpected figure {match.group(1)}")
+            core, name, figure = arm.groups()
+            arms.setdefault((f"{core}_core", name), {})[figure] = figures[match.group(1)]
+    if not arms:
+        raise MeasurementError(f"{path}: no arm")
+    if "worst_wiring_share" not in figures:
+        raise MeasurementError(f"{path}: no worst_wiring_share")
+
+    # printed to four digits, so each check allows a few parts in ten thousand
+    for (core, name), found in arms.items():
+        missing = [figure for figure in ARM_FIGURES if figure not in found]
+        if missing:
+            raise MeasurementError(f"{path}: arm {name} of {core} has no {', '.join(missing)}")
+        netlist, schematic, wiring, share = (found[figure] for figure in ARM_FIGURES)
+        if not schematic > 0:
+            raise MeasurementError(f"{path}: arm {name} of {core} reads {schematic:g} ohm on the schematic")
+        if abs(wiring - (netlist - schematic)) > 1e-3 * (abs(netlist) + abs(schematic)):
+            raise MeasurementError(f"{path}: arm {name} of {core}, wiring {wiring:g} ohm is not "
+                                   f"{netlist:g} - {schematic:g} ohm")
+        if abs(share - wiring / schematic) > 2e-3 * abs(share) + 1e-6:
+            raise MeasurementError(f"{path}: arm {name} of {core}, share {share:g} is not "
+                                   f"{wiring:g} / {schematic:g} ohm")
+    return arms, figures["worst_wiring_share"]
+
+
+def wiring_block(run):
+    row = run.row("lasquad", "arm_wiring")
+    path = run.path("lasquad", "spec", "resistance", "tt", "command.log")
+    if not os.path.isfile(path) and run.row_pending(row):
+        return not_built_text(run.row_pending(row))
+    arms, printed = read_arms(path)
+    (core, name), found = max(arms.items(), key=lambda item: (item[1]["wiring_share"], item[0]))
+    if abs(printed - found["wiring_share"]) > 1e-3 * abs(printed) + 1e-4:
+        raise MeasurementError(f"{path}: worst_wiring_share {printed:g}, but arm {name} of {core} "
+                               f"has {found['wiring_share']:g}")
+
+    rows = []
+    for (cell, arm), figures in sorted(arms.items(), key=lambda item: (core_order(item[0][0]), item[0][1])):
+        rows.append([f"`{cell}`", f"`{arm}`"] + [fmt(figures[figure], "ohm") for figure in ARM_FIGURES[:3]]
+                    + [f"{figures['wiring_share']:.3f}", "yes" if figures["wiring_share"] <= row.limit else "no"])
+    config = run.configs["lasquad"]
+    extracted = [f"`{entry['name']}`" for entry in config["cells"]
+                 if entry["name"] in {cell for cell, _ in arms} and entry.get("layout")
+                 and parasitics(entry, config) == "rc"]
+    drawn = (f"{listed(extracted)} {'is' if len(extracted) == 1 else 'are'} extracted with wire resistance, "
+             "and the other cores are simulated from their schematic on both netlists."
+             if extracted else "No core is extracted with wire resistance, so every core is simulated from its "
+             "schematic on both netlists.")
+    lines = ["The table below holds the DC resistance of every switched arm at tt, port to port through its on "
+             "switch, from the resistance bench of `signoff run signoff/lasquad.toml` (source extracted cores). "
+             "Each arm is read on the netlist that the chain simulates and on the core's schematic, whose arm is "
+             "the switch's own Ron. The wiring is their difference, and its share is taken of that Ron. "
+             f"{drawn}", ""]
+    lines += table(["Core", "Arm", "Netlist (ohm)", "Schematic (ohm)", "Wiring (ohm)", "Share of Ron",
+                    f"Within {row.limit:g}"], rows, "llrrrrl")
+    return lines + ["", f"The worst arm is `{name}` of `{core}`, whose wiring adds {found['wiring_share']:.3f} of "
+                    f"its switch's Ron against the limit of {row.limit:g} (row arm_wiring)."]
 
 
 def sensitivity_block(run):
@@ -582,8 +784,9 @@ def headline_block(run):
     rows = [row for row in run.rows["lasquad"] if row.bench not in LOGIC_BENCHES]
     lines = ["The table below holds the worst figure of each row over its corners or samples, from "
              f"`signoff run signoff/lasquad.toml`, which ended in SIGNOFF {run.reports['lasquad']['verdict']}. "
-             "Source chain is the schematic with `bit180_core` and `drv` extracted from their layout, slice the "
-             "extracted 180 degree bit and driver alone, and model the real-number model against the chain.", ""]
+             f"Source chain is the schematic with {chain_cells(run)}, slice each drawn bit with its driver alone, "
+             "extracted cores the DC resistance of the cores' switched arms, and model the real-number model "
+             "against the chain.", ""]
     body = [[line[1], line[2], line[3], line[4], line[5], line[7]] for line in summary_rows(run, rows)]
     return lines + table(["Row", "Limit", "Worst", "At", "Source", "Status"], body, "lrrlll")
 
@@ -591,7 +794,7 @@ def headline_block(run):
 BLOCKS = {"corners": corners_block, "summary": summary_block, "by_corner": by_corner_block,
           "words": words_block, "open": open_block, "budget": budget_block,
           "budget_corners": budget_corners_block, "mismatch": mismatch_block, "switching": switching_block,
-          "linearity": linearity_block, "register": register_block, "slice": slice_block,
+          "linearity": linearity_block, "register": register_block, "slice": slice_block, "wiring": wiring_block,
           "sensitivity": sensitivity_block, "headline": headline_block}
 
 

@@ -121,19 +121,24 @@ def read_model_vs_chain(path):
 # ----------------------------------------------------------------------------
 
 def read_config(path, root="."):
-    """Corners and rows of a sign-off configuration, its includes first."""
+    """Corners, rows, benches and cells of a sign-off configuration, its includes first."""
     with open(os.path.join(root, path), "rb") as handle:
         config = tomllib.load(handle)
     includes = config.get("include", [])
-    corners, specs, benches = [], [], []
+    corners, specs, benches, cells, library = [], [], [], [], {}
     for include in [includes] if isinstance(includes, str) else includes:
         inner = read_config(include, root)
         corners += inner["corners"]
         specs += inner["specs"]
         benches += inner["benches"]
+        cells += inner["cells"]
+        library.update(inner["library"])
+    library.update(config.get("library", {}))
     return {"corners": corners + config.get("corner", []),
             "specs": specs + config.get("spec", []),
-            "benches": benches + config.get("bench", [])}
+            "benches": benches + config.get("bench", []),
+            "cells": cells + config.get("cell", []),
+            "library": library}
 
 
 # ----------------------------------------------------------------------------

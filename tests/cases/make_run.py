@@ -6,6 +6,7 @@
 # figure is made up, unequal across corners, with its worst at a known place.
 
 import csv
+import glob
 import json
 import math
 import os
@@ -20,6 +21,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(HERE)))
 
 from make_cases import GRID, state_network  # noqa: E402
 
+from lasquad_measure.resistance import figures as arm_lines  # noqa: E402
 from lasquad_measure.results import BITS, BIT_SHARES, read_config  # noqa: E402
 
 RUN = os.path.join(HERE, "run")
@@ -46,11 +48,33 @@ SINGLE_VALUES = {
     "flow_violations":     0,
     "flow_slack_slow":     0.412,
     "flow_slack_fast":     0.087,
+    "arm_wiring":          0.212,
 }
 SIGMAS = {"bit180_spread": 0.0396, "lag_1111_spread": 0.0654}
 SAMPLE_WORST = (17, 1.32)
 SAMPLE_LEAST = (11, 1.01)
 STRETCH_MISSED = {"p1db_stretch"}
+
+# worst corner and signed value of each two-sided row
+TWO_SIDED_WORSTS = {"bit90_phase": ("tt", -1.87)}
+
+# every drawn cell: width, height (um), area (um2), wiring (fF) and its LVS line
+CELLS = {
+    "bit180_core": (112.66, 80.96, 9120.95, 223.4, "20 devices and 14 ports match"),
+    "bit90_core":  (52.40, 39.20, 2054.08, 145.5, "9 devices and 9 ports match"),
+    "drv":         (12.90, 8.74, 112.75, 6.59, "6 devices and 5 ports match"),
+}
+OTHER_CELL = (40.00, 30.00, 1200.00, 50.0, "devices and ports match")
+
+# switched arms of each core in netlist order: switch, netlist and schematic ohm;
+# the worst share is that of xmp1 in bit90_core, 2.12 on 10.00 ohm
+ARMS = {
+    "bit22_core":  [("xm1", 21.50, 21.50), ("xm2", 21.50, 21.50)],
+    "bit45_core":  [("xm1", 8.60, 8.60), ("xm2", 8.60, 8.60)],
+    "bit90_core":  [("xms", 4.37, 3.78), ("xmp1", 12.12, 10.00), ("xmp2", 11.60, 10.00)],
+    "bit180_core": [("xms1", 3.62, 3.05), ("xms2", 3.58, 3.05), ("xme1", 9.41, 8.32), ("xme2", 9.37, 8.32),
+                    ("xmm1", 6.31, 5.71)],
+}
 
 # worst corner and signed value of each bit's figures in the model bench
 BIT_WORSTS = {
@@ -108,7 +132,7 @@ def write_values(config, rows):
         writer.writerows(rows)
 
 
-def lasquad_values(specs, corners):
+def row_values(specs, corners, netlist):
     """Every row at each of its corners or samples; a row not named above gets a plain spread."""
     rows = []
     for spec in specs:
@@ -116,18 +140,25 @@ def lasquad_values(specs, corners):
         sense = "min" if "min" in spec else "max"
         if spec.get("samples") and spec.get("statistic"):
             where = f"tt, {spec['statistic']} of {spec['samples']} samples"
-            rows.append([name, where, f"{SIGMAS.get(name, 0.05):.6g}", unit, "schematic"])
+            rows.append([name, where, f"{SIGMAS.get(name, 0.05):.6g}", unit, netlist])
         elif spec.get("samples"):
             for sample in range(1, spec["samples"] + 1):
                 value = {SAMPLE_WORST[0]: SAMPLE_WORST[1], SAMPLE_LEAST[0]: SAMPLE_LEAST[1]}.get(
                     sample, 1.1 + 0.01 * sample)
-                rows.append([name, f"tt sample {sample}", f"{value:.6g}", unit, "schematic"])
+                rows.append([name, f"tt sample {sample}", f"{value:.6g}", unit, netlist])
+        elif "min" in spec and "max" in spec:
+            worst_corner, worst_value = TWO_SIDED_WORSTS.get(name, (None, 0.8 * spec["min"]))
+            row_corners = spec.get("corners") or corners
+            for index, corner in enumerate(row_corners):
+                value = worst_value if corner == worst_corner or len(row_corners) == 1 else \
+                    worst_value * (0.5 + 0.02 * index) * (-1) ** index
+                rows.append([name, corner, f"{value:.6g}", unit, netlist])
         else:
             worst_corner, worst_value = CORNER_WORSTS.get(name, (None, SINGLE_VALUES.get(name, 1.0)))
             for index, corner in enumerate(spec.get("corners") or corners):
                 value = worst_value if corner == worst_corner or name in SINGLE_VALUES else \
                     spread(worst_value, index, sense)
-                rows.append([name, corner, f"{value:.6g}", unit, "schematic"])
+                rows.append([name, corner, f"{value:.6g}", unit, netlist])
     return rows
 
 
@@ -221,34 +252,65 @@ def write_sensitivity():
         handle.write("\n".join(lines) + "\n")
 
 
-def write_slice(specs):
-    write_values("bit180_slice", [["bit180_spread", "tt, sigma of 30 samples", "0.0396", "deg", "layout"]])
-    report = spec_report(specs, "PASS")
-    report["figures"] = {"bit180_core.area_um2": 9120.95, "drv.area_um2": 112.75,
-                         "bit180_core.wiring_fF": 223.4, "drv.wiring_fF": 6.59}
-    report["checks"]["drc"] = {"items": [{"name": cell, "status": "pass", "text": "no violation"}
-                                         for cell in ("bit180_core", "drv")]}
-    report["checks"]["lvs"] = {"items": [{"name": "bit180_core", "status": "pass", "text": "20 devices and 14 ports match"},
-                                         {"name": "drv", "status": "pass", "text": "6 devices and 5 ports match"}]}
-    report["checks"]["pex"] = {"items": [{"name": cell, "status": "pass", "text": "synthetic wiring"}
-                                         for cell in ("bit180_core", "drv")]}
-    write_json(report, "signoff", "bit180_slice", "report.json")
+def write_resistance():
+    lines, shares = [f"resistance bench at tt, {GENERATED}"], []
+    for cell, arms in ARMS.items():
+        arm_list = [(switch, "", "", "") for switch, _, _ in arms]
+        cell_lines, worst = arm_lines(cell, arm_list, [arm[1] for arm in arms], [arm[2] for arm in arms])
+        lines += cell_lines
+        shares.append(worst)
+    lines.append(f"worst_wiring_share = {max(shares):.4g}")
+    with open(path("signoff", "lasquad", "spec", "resistance", "tt", "command.log"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def slice_names():
+    return sorted(os.path.basename(name).removesuffix(".toml") for name in glob.glob("signoff/*_slice.toml"))
+
+
+def listed_cells(config):
+    return config["library"].get("cells", []) + [entry["name"] for entry in config["cells"]]
+
+
+def write_slices():
+    """Each slice configuration with its rows, and DRC, LVS and extraction of the cells that it lists."""
+    drawn = []
+    for name in slice_names():
+        config = read_config(f"signoff/{name}.toml")
+        cells = list(dict.fromkeys(listed_cells(config)))
+        write_values(name, row_values(config["specs"], [corner["name"] for corner in config["corners"]], "layout"))
+        report = spec_report(config["specs"], "PASS")
+        report["figures"] = {}
+        for cell in cells:
+            report["figures"][f"{cell}.area_um2"] = CELLS.get(cell, OTHER_CELL)[2]
+            report["figures"][f"{cell}.wiring_fF"] = CELLS.get(cell, OTHER_CELL)[3]
+        report["checks"]["drc"] = {"items": [{"name": cell, "status": "pass", "text": "no violation"}
+                                             for cell in cells]}
+        report["checks"]["lvs"] = {"items": [{"name": cell, "status": "pass", "text": CELLS.get(cell, OTHER_CELL)[4]}
+                                             for cell in cells]}
+        report["checks"]["pex"] = {"items": [{"name": cell, "status": "pass", "text": "synthetic wiring"}
+                                             for cell in cells]}
+        write_json(report, "signoff", name, "report.json")
+        drawn += [cell for cell in cells if cell not in drawn]
     with open(path("layout", "size.txt"), "w") as handle:
-        handle.write("bit180_core: 112.66 x 80.96 um\ndrv: 12.90 x 8.74 um\n")
+        for cell in drawn:
+            width, height = CELLS.get(cell, OTHER_CELL)[:2]
+            handle.write(f"{cell}: {width:.2f} x {height:.2f} um\n")
 
 
 def main():
     shutil.rmtree(RUN, ignore_errors=True)
     config = read_config("signoff/lasquad.toml")
     corners = [corner["name"] for corner in config["corners"]]
-    write_values("lasquad", lasquad_values(config["specs"], corners))
+    write_values("lasquad", row_values(config["specs"], corners, "schematic"))
     write_json(spec_report(config["specs"], "PASS"), "signoff", "lasquad", "report.json")
     write_model_logs(corners)
     write_model_vs_chain()
     write_states()
     write_p1db()
     write_sensitivity()
-    write_slice(read_config("signoff/bit180_slice.toml")["specs"])
+    write_resistance()
+    write_slices()
 
 
 if __name__ == "__main__":

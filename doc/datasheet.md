@@ -425,11 +425,18 @@ The views below are made by `make layout-plots` from the layout of `make layout`
 ![Drawn 180 degree core](plots/layout_bit180_core.png)
 ![Drawn driver slice](plots/layout_drv.png)
 
-### 10.2 Shift from schematic to extraction
+### 10.2 Wiring of the switched arms
+
+The wiring of a drawn core lies in series with each on switch, and it may add at most a quarter of that switch's own Ron, so that extraction adds little to the loss of the bit.
+
+<!-- generated: wiring -->
+<!-- end generated -->
+
+### 10.3 Shift from schematic to extraction
 
 The first extraction moved the 180 degree bit by +16 degrees at tt. Its phase-shift error was +1.83 degrees on the schematic and +17.76 degrees extracted, and its loss difference rose from 0.37 to 1.59 dB, both from the bits bench at tt (`signoff sim signoff/lasquad.toml bits --corner tt`). Split by parts, the extracted devices moved it +1.3 degrees and the extracted wiring +11.8 degrees. Gate nets routed beside their switches brought the shift to +15 degrees. The bit was then re-centred on its MIM sizes and the three inductors of its wrapper. The extracted bit reached 3.9 degrees of phase-shift error over the twelve corners and a loss difference of 0.48 dB, with 11.0 dB of return loss against 14.2 dB on the schematic. The lower return loss of the drawn bit is why the bit order was chosen again on the cascade. These figures are recorded in doc/design_failures.rst, section 4.
 
-### 10.3 Wiring sensitivity
+### 10.4 Wiring sensitivity
 
 Adding 2 fF to any one core node, or half again the wrapper's ground estimate, must move a bit's shift by no more than 1 degree, so that the wiring of the schematic bits cannot shift them further than their estimates allow.
 
