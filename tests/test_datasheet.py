@@ -16,6 +16,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "tests", "cases", "run")
 MODEL = os.path.join("signoff", "lasquad", "spec", "model")
 VALUES = os.path.join("signoff", "lasquad", "spec", "values.csv")
+RESISTANCE = os.path.join("signoff", "lasquad", "spec", "resistance", "tt", "command.log")
+SIZES = os.path.join("layout", "size.txt")
 
 loader = importlib.util.spec_from_file_location("make_datasheet", os.path.join(ROOT, "doc", "make_datasheet.py"))
 datasheet = importlib.util.module_from_spec(loader)
@@ -29,8 +31,8 @@ def run(tmp_path):
     return tmp_path
 
 
-def generate(folder):
-    return datasheet.generate(str(folder / "run"), str(folder / "pending"))
+def generate(folder, root=ROOT):
+    return datasheet.generate(str(folder / "run"), str(folder / "pending"), str(root))
 
 
 def edit(path, old, new):
@@ -76,6 +78,34 @@ def test_worst_of_nothing_fails():
         worst({}, "max")
 
 
+PHASE_ROW = {"name": "bit90_phase", "figure": "bit90.phase_error_deg", "min": -2.5, "max": 2.5, "unit": "deg",
+             "corners": ["tt", "ss_hot"]}
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"tt": 1.2, "ss_hot": -2.1}, ("ss_hot", -2.1)),
+    ({"tt": 2.2, "ss_hot": -1.9}, ("tt", 2.2)),
+])
+def test_two_sided_worst_keeps_its_sign_in_both_orders(values, expected):
+    row = datasheet.make_row("bit90_slice", PHASE_ROW, {"corners": []})
+    assert datasheet.limit_text(row) == "-2.5 to 2.5 deg"
+    assert datasheet.row_worst(values, row) == expected
+    assert datasheet.row_worst(dict(reversed(list(values.items()))), row) == expected
+    least = next(where for where in values if where != expected[0])
+    assert datasheet.row_least(values, row)[0] == least
+
+
+def test_two_sided_worst_is_the_figure_nearest_its_bound():
+    row = datasheet.make_row("bit90_slice", dict(PHASE_ROW, min=-1.0, max=3.0), {"corners": []})
+    assert datasheet.row_worst({"tt": 2.5, "ss_hot": -0.8}, row) == ("ss_hot", -0.8)
+    assert datasheet.row_worst({"ss_hot": -0.8, "tt": 2.5}, row) == ("ss_hot", -0.8)
+
+
+def test_two_sided_row_with_crossed_limits_fails():
+    with pytest.raises(MeasurementError, match="bit90_phase"):
+        datasheet.make_row("bit90_slice", dict(PHASE_ROW, min=2.5, max=-2.5), {"corners": []})
+
+
 # ----------------------------------------------------------------------------
 #  Tables of a complete run
 # ----------------------------------------------------------------------------
@@ -113,6 +143,113 @@ def test_values_in_reverse_order_give_the_same_tables(run):
         lines = path.read_text().splitlines()
         path.write_text("\n".join(lines[:1] + lines[:0:-1]) + "\n")
     assert generate(run) == before
+
+
+def test_drawn_cells_with_their_checks_and_extraction(run):
+    block = generate(run)["slice"]
+    assert cells_of(table_line(block, "`bit180_core`"))[1:] == [
+        "112.66", "80.96", "9121", "pass, no violation", "pass, 20 devices and 14 ports match", "223.4", "yes",
+        "bit180_slice"]
+    assert cells_of(table_line(block, "`drv`"))[6:] == ["6.6", "no", "bit180_slice"]
+
+
+def test_wiring_table_of_a_known_log(run):
+    block = generate(run)["wiring"]
+    assert "`signoff run signoff/lasquad.toml`" in block.splitlines()[0]
+    assert cells_of(table_line(block, "`bit90_core`", "`mp1`"))[2:] == ["12.12", "10.00", "2.12", "0.212", "yes"]
+    assert cells_of(table_line(block, "`bit180_core`", "`ms1`"))[2:] == ["3.62", "3.05", "0.57", "0.187", "yes"]
+    assert cells_of(table_line(block, "`bit22_core`", "`m2`"))[2:] == ["21.50", "21.50", "0.00", "0.000", "yes"]
+    assert "The worst arm is `mp1` of `bit90_core`, whose wiring adds 0.212" in block
+
+
+def raise_arm(log):
+    """bit180's ms1 over the quarter: 1.00 ohm of wiring on 3.05 ohm."""
+    edit(log, "bit180_ms1_netlist_ohm = 3.62", "bit180_ms1_netlist_ohm = 4.05")
+    edit(log, "bit180_ms1_wiring_ohm = 0.57", "bit180_ms1_wiring_ohm = 1")
+    edit(log, "bit180_ms1_wiring_share = 0.1869", "bit180_ms1_wiring_share = 0.3279")
+    edit(log, "worst_wiring_share = 0.212", "worst_wiring_share = 0.3279")
+
+
+@pytest.mark.parametrize("raised", [False, True])
+def test_worst_arm_found_in_either_order(run, raised):
+    log = run / "run" / RESISTANCE
+    if raised:
+        raise_arm(log)
+    before = generate(run)["wiring"]
+    lines = log.read_text().splitlines()
+    log.write_text("\n".join(lines[::-1]) + "\n")
+    after = generate(run)["wiring"]
+    assert after == before
+    if raised:
+        assert "The worst arm is `ms1` of `bit180_core`, whose wiring adds 0.328" in after
+        assert cells_of(table_line(after, "`bit180_core`", "`ms1`"))[5:] == ["0.328", "no"]
+    else:
+        assert "The worst arm is `mp1` of `bit90_core`" in after
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("bit90_mp1_wiring_share = 0.212", "bit90_mp1_wiring_share = 0.424", "share 0.424 is not"),
+    ("bit90_mp1_wiring_share = 0.212", "bit90_mp1_wiring_share = 0.2.12", "is not a number"),
+    ("bit90_mp1_wiring_share = 0.212", "bit90_mp1_wiring_share 0.212", "has no wiring_share"),
+    ("bit90_mp1_wiring_ohm = 2.12", "bit90_mp1_wiring_ohm = -2.12", "wiring -2.12 ohm is not"),
+    ("bit90_mp1_netlist_ohm = 12.12", "bit90_mp1_netlist_ohm = 11.12", "wiring 2.12 ohm is not"),
+    ("bit90_mp1_schematic_ohm = 10", "bit90_mp1_schematic_ohm = 0", "reads 0 ohm on the schematic"),
+    ("bit90_mp1_wiring_ohm = 2.12", "bit90_mp1_gate_ohm = 2.12", "unexpected figure"),
+    ("worst_wiring_share = 0.212", "worst_wiring_share = 0.1869", "but arm mp1 of bit90_core has 0.212"),
+    ("worst_wiring_share = 0.212", "worst_share = 0.212", "unexpected figure"),
+])
+def test_garbled_resistance_log_fails(run, old, new, reason):
+    edit(run / "run" / RESISTANCE, old, new)
+    with pytest.raises(MeasurementError, match=reason):
+        generate(run)
+
+
+def test_missing_resistance_log_fails_unless_its_row_is_pending(run):
+    os.remove(run / "run" / RESISTANCE)
+    with pytest.raises(MeasurementError, match="missing log"):
+        generate(run)
+    (run / "pending").write_text("lasquad:spec:arm_wiring   the resistance bench waits for the drawn cores\n")
+    block = generate(run)["wiring"]
+    assert block.startswith("This part is not built yet")
+    assert "the resistance bench waits for the drawn cores" in block
+
+
+def test_drawn_cell_absent_from_every_slice_configuration_fails(run):
+    with open(run / "run" / SIZES, "a") as handle:
+        handle.write("bit45_core: 40.00 x 30.00 um\n")
+    with pytest.raises(MeasurementError, match="bit45_core drawn, but listed by no slice configuration"):
+        generate(run)
+
+
+def test_listed_cell_without_size_or_figure_fails(run):
+    drop_lines(run / "run" / SIZES, "drv:")
+    with pytest.raises(MeasurementError, match="no size of drv"):
+        generate(run)
+
+
+def test_listed_cell_without_wiring_figure_fails(run):
+    edit(run / "run" / "signoff" / "bit180_slice" / "report.json", '"drv.wiring_fF"', '"drv.wiring"')
+    with pytest.raises(MeasurementError, match="no area or wiring figure of drv"):
+        generate(run)
+
+
+def test_another_slice_configuration_is_taken_in(run, tmp_path):
+    root = tmp_path / "root"
+    shutil.copytree(os.path.join(ROOT, "signoff"), root / "signoff")
+    for name in ("bit180_slice.toml", "bit180_slice.limits.toml"):
+        text = (root / "signoff" / name).read_text()
+        (root / "signoff" / name.replace("bit180", "bit45")).write_text(text.replace("bit180", "bit45"))
+    shutil.copytree(run / "run" / "signoff" / "bit180_slice", run / "run" / "signoff" / "bit45_slice")
+    for name in ("report.json", os.path.join("spec", "values.csv")):
+        path = run / "run" / "signoff" / "bit45_slice" / name
+        path.write_text(path.read_text().replace("bit180", "bit45").replace('"PASS"', '"OPEN"'))
+    with open(run / "run" / SIZES, "a") as handle:
+        handle.write("bit45_core: 112.66 x 80.96 um\n")
+    blocks = generate(run, root)
+    assert "`signoff run signoff/bit45_slice.toml` in SIGNOFF OPEN" in blocks["summary"]
+    assert "bit45_slice" in table_line(blocks["summary"], "bit45_spread")
+    assert cells_of(table_line(blocks["slice"], "`bit45_core`"))[-2:] == ["yes", "bit45_slice"]
+    assert cells_of(table_line(blocks["slice"], "`drv`"))[-1] == "bit180_slice"
 
 
 # ----------------------------------------------------------------------------
