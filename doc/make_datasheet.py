@@ -591,7 +591,11 @@ def read_sizes(path):
             match = SIZE_LINE.fullmatch(line.rstrip("\n"))
             if not match:
                 raise MeasurementError(f"{path}:{line_number}: unexpected line '{line.rstrip()}'")
+            if match.group(1) in sizes:
+                raise MeasurementError(f"{path}:{line_number}: {match.group(1)} given twice")
             sizes[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    if not sizes:
+        raise MeasurementError(f"{path}: no cell")
     return sizes
 
 
