@@ -204,6 +204,12 @@ def test_garbled_resistance_log_fails(run, old, new, reason):
         generate(run)
 
 
+def test_resistance_log_without_a_core_fails(run):
+    drop_lines(run / "run" / RESISTANCE, "bit22_")
+    with pytest.raises(MeasurementError, match="no arm of bit22_core"):
+        generate(run)
+
+
 def test_missing_resistance_log_fails_unless_its_row_is_pending(run):
     os.remove(run / "run" / RESISTANCE)
     with pytest.raises(MeasurementError, match="missing log"):
