@@ -145,12 +145,18 @@ def test_values_in_reverse_order_give_the_same_tables(run):
     assert generate(run) == before
 
 
+def test_two_sided_row_of_a_slice_in_the_summary(run):
+    line = table_line(generate(run)["summary"], "bit90_phase")
+    assert cells_of(line)[2:] == ["-2.5 to 2.5 deg", "-1.87 deg", "tt", "slice", "bit90_slice", "met"]
+
+
 def test_drawn_cells_with_their_checks_and_extraction(run):
     block = generate(run)["slice"]
     assert cells_of(table_line(block, "`bit180_core`"))[1:] == [
         "112.66", "80.96", "9121", "pass, no violation", "pass, 20 devices and 14 ports match", "223.4", "yes",
         "bit180_slice"]
     assert cells_of(table_line(block, "`drv`"))[6:] == ["6.6", "no", "bit180_slice"]
+    assert cells_of(table_line(block, "`bit90_core`"))[6:] == ["145.5", "yes", "bit90_slice"]
 
 
 def test_wiring_table_of_a_known_log(run):

@@ -477,7 +477,7 @@ The table below holds the change of each bit's shift at 12.2 GHz for 2 fF added 
 | bit180 | lgnd1+lgnd2+lgnd3       | x 1.5  |      -0.708 |
 <!-- end generated -->
 
-### 10.4 Drawn 90 degree core
+### 10.5 Drawn 90 degree core
 
 `bit90_core` is drawn by layout/slice.py from its own placement table. The series switch lies on the signal axis with its drain and source bars under 5 um straps, the two shunt arms mirror each other about the series switch's centre line, and every strap joins its bar through a via array at every level. The core is 52.40 by 39.20 um (2054 um2), and its extraction with wire resistance holds 145.5 fF of wiring, most of it between the drain and source strips of the switches (`signoff run signoff/bit90_slice.toml`, which ended in SIGNOFF PASS with a phase-shift error of -0.28 degree at tt).
 
