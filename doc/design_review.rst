@@ -257,3 +257,74 @@ made at its cause and the run or test that covers it.
        order, and swapping two words must change the figures
      - ``test_known_state_errors``, ``test_bit_shift_error_and_sign``,
        ``test_states_fed_in_reverse_give_same_figures``
+
+3. Findings on the drawn slice
+------------------------------
+
+The drawn 180 degree core was extracted with wire resistance and the
+measurement tool was run on held-out sets. The findings below give the
+failing case and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - One or two via cuts per level added 20 to 42 ohm to every arm of
+       ``bit180_core`` (series1 to mid 40.8 against 3.04 ohm), and the chain
+       at tt read 13.90 dB of loss and 39.1 degrees of worst state error
+     - Serious
+     - Straps 5 um or wider on the upper metals, a via array at every level
+       change, and every drawn RF core extracted with wire resistance
+       (``parasitics = "rc"``) in every configuration that lists it
+     - Row ``arm_wiring`` (``resistance`` bench, each arm's wiring against a
+       quarter of its switch's Ron) and ``make resistance``; the chain rows
+       at every corner with ``bit180_core`` and ``bit90_core`` extracted
+       with wire resistance
+   * - L2
+     - The routing channel put 223 fF of wiring on ``bit180_core`` against
+       end-shunt C' of 89 fF, and extraction moved the bit +16 degrees
+     - Moderate
+     - Short straps along the signal axis, the bit re-centred on its
+       extracted netlist
+     - Figure ``CELL.wiring_fF`` of each drawn cell in the datasheet's
+       table of drawn cells
+   * - L3
+     - Metal stacked beside every switch finger would add 0.35 to 0.5 fF of
+       drain-to-source capacitance per um of width
+     - Serious
+     - Strips doubled in Metal2 only, drain and source gathered by
+       via-arrayed bars at opposite ends of the fingers; the coupling that
+       remains (about 0.29 fF/um) is counted in C'
+     - ``make bits`` on the extracted cores at every corner and crossing
+       (``doc/design_failures.rst``, section 6)
+   * - C1
+     - The 22.5 and 45 degree bits were loaded lines, low-pass pi networks
+       in both states
+     - Serious
+     - Embedded high-pass/low-pass pi networks with a fixed return
+       inductor at each port, after three recorded attempts
+       (``doc/design_failures.rst``, section 7); each core's file tables
+       its high-pass and low-pass elements
+     - Every chain row at every corner and crossing with these bits;
+       the missed shares stand in ``signoff/pending``
+   * - T1
+     - A valid Touchstone set in plain decimals, or with numbers of
+       different lengths, was refused
+     - Moderate
+     - Every Touchstone 1.x number is read, and truncation is caught by the
+       structure (nine numbers a row, the last row ended by a newline, the
+       frequency grid)
+     - ``test_other_number_forms_read_the_same_set`` (MA, DB and RI sets of
+       known answer), ``test_truncated_by_structure_fails``
+   * - B1
+     - Netlists extracted with wire resistance make every bench slower,
+       and the settle transient most of all
+     - Moderate
+     - Every bench is costed again in a fresh clone's CI run
+     - The README gives the CI time of a fresh clone

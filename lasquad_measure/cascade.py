@@ -8,7 +8,7 @@ from . import STATES, MeasurementError
 from .sparams import chain_figures
 
 # bit files in signal order from rfin, with the word bit that switches each
-CHAIN_ORDER = [("bit90", 2), ("bit22", 0), ("bit180", 3), ("bit45", 1)]
+CHAIN_ORDER = [("bit22", 0), ("bit180", 3), ("bit90", 2), ("bit45", 1)]
 
 
 def word_network(blocks, word, order=CHAIN_ORDER):

@@ -21,8 +21,8 @@ module lasquad_model (
   localparam real SNAP       = 1e-9;
   localparam real PASSIVE    = 1.001;
 
-  // word bit of each block from rfin: bit90, bit22, bit180, bit45
-  localparam int CHAIN [BITS] = '{2, 0, 3, 1};
+  // word bit of each block from rfin: bit22, bit180, bit90, bit45
+  localparam int CHAIN [BITS] = '{0, 3, 2, 1};
 
   // ----------------------------------------------------------------------------
   //  Block data

@@ -9,10 +9,10 @@
 .subckt lasquad rfin rfout b3 b2 b1 b0 vdd vss
 
 * signal path
-xbit90   rfin      net90_22   hp2  lp2  vss  bit90
-xbit22   net90_22  net22_180  hp0  lp0  vss  bit22
-xbit180  net22_180 net180_45  hp3  lp3  vss  bit180
-xbit45   net180_45 rfout      hp1  lp1  vss  bit45
+xbit22   rfin      net22_180  hp0  lp0  vss  bit22
+xbit180  net22_180 net180_90  hp3  lp3  vss  bit180
+xbit90   net180_90 net90_45   hp2  lp2  vss  bit90
+xbit45   net90_45  rfout      hp1  lp1  vss  bit45
 
 * gate drivers
 xdrv0    b0  hp0  lp0  vdd  vss  drv

@@ -5,14 +5,14 @@ Lasquad is a 4-bit passive phase shifter IP for the 11.7 to 12.7 GHz receive cha
 
 ## 1. Block diagram
 
-Bit k is high-pass when b_k is 0 and low-pass when it is 1, so word 0000 is the reference state and word n lags it by n x 22.5 degrees. The bit order is the one that gives the highest return loss in the T-matrix cascade of the bits' own runs over every corner and crossing (11.40 dB against 9.45 dB for the earlier order bit45, bit180, bit90, bit22, from the runs of `make bits`).
+Bit k is high-pass when b_k is 0 and low-pass when it is 1, so word 0000 is the reference state and word n lags it by n x 22.5 degrees. The bit order is the one that gives the highest return loss in the T-matrix cascade of the bits' own runs over every corner and crossing, with the 90 and 180 degree cores extracted with wire resistance. `make orders` on the runs of `make bits` at all twelve corners ranks it first with 11.84 dB at ff_wcs_cold_high, against 11.17 dB for the earlier order bit90, bit22, bit180, bit45, at a worst-state error of 7.09 against 5.22 degrees.
 
 ```
-            b2          b0          b3          b1
+            b0          b3          b2          b1
             |           |           |           |
          [drv]       [drv]       [drv]       [drv]
           hp lp       hp lp       hp lp       hp lp
-rfin --[ bit90 ]---[ bit22 ]---[ bit180 ]---[ bit45 ]-- rfout
+rfin --[ bit22 ]---[ bit180 ]---[ bit90 ]---[ bit45 ]-- rfout
 ```
 
 The macro `lasquad` (spice/lasquad.spice) has the following ports.

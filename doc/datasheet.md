@@ -20,20 +20,22 @@ Bit k is high-pass when b_k is 0 and low-pass when it is 1, so word 0000 is the 
                    +-------------------------+
                    |      lasquad_ctrl       |--- vdd_logic
                    +-------------------------+
-                      b2|      b0|      b3|      b1|
+                      b0|      b3|      b2|      b1|
                      [drv]    [drv]    [drv]    [drv]   --- vdd
                      hp lp    hp lp    hp lp    hp lp
- rfin ---[ bit90 ]---[ bit22 ]---[ bit180 ]---[ bit45 ]--- rfout
+ rfin ---[ bit22 ]---[ bit180 ]---[ bit90 ]---[ bit45 ]--- rfout
 ```
 
 The bits are listed below in signal order from rfin. The order gives the highest return loss in the cascade of the bits' own runs over every corner.
 
 | Bit | Pin | Network | View in the chain |
 |---|---|---|---|
+| `bit22` | b0 | Embedded high-pass/low-pass pi, series MIM reached through a high-pass switch, switched MIM shunts and a fixed return inductor at each port | Schematic with estimated wire loads |
+| `bit180` | b3 | Five-element embedded pi, two ±45 degree sections sharing the middle shunt | `bit180_core` extracted from its layout with wire resistance |
 | `bit90` | b2 | Bridged embedded pi with a fixed return inductor at each port | `bit90_core` extracted from its layout with wire resistance |
-| `bit22` | b0 | Loaded line with a switched tap arm at each end | Schematic with estimated wire loads |
-| `bit180` | b3 | Five-element embedded pi, two ±45 degree sections sharing the middle shunt | `bit180_core` and `drv` extracted from their layout |
-| `bit45` | b1 | Loaded line with a switched tap arm at each end | Schematic with estimated wire loads |
+| `bit45` | b1 | Embedded high-pass/low-pass pi, as the 22.5 degree bit | Schematic with estimated wire loads |
+
+`drv` is extracted from its layout with capacitance only in every view.
 
 ## 2. Pins
 
