@@ -54,14 +54,19 @@ xctrl  word3 word2 word1 word0 load rst_n b3 b2 b1 b0 vdd_logic 0 lasquad_ctrl
 xdut   rfin rfout b3 b2 b1 b0 vdd 0 lasquad
 
 * With load low and rst_n high a flop's operating point may settle in
-* either state, so the .sp runs start each b pin and slave latch (net5 of
-* sg13g2_dfrbpq_1) near the word they hold. The starts are 10 and 90
-* percent of vdd_logic, because a nodeset of exactly 0 V sent this
-* operating point into gmin stepping, which loses the latch states.
-.nodeset v(b3)={vdd_logic*(0.1+0.8*w3)} v(xctrl.xb3.net5)={vdd_logic*(0.1+0.8*w3)}
-.nodeset v(b2)={vdd_logic*(0.1+0.8*w2)} v(xctrl.xb2.net5)={vdd_logic*(0.1+0.8*w2)}
-.nodeset v(b1)={vdd_logic*(0.1+0.8*w1)} v(xctrl.xb1.net5)={vdd_logic*(0.1+0.8*w1)}
-.nodeset v(b0)={vdd_logic*(0.1+0.8*w0)} v(xctrl.xb0.net5)={vdd_logic*(0.1+0.8*w0)}
+* either state, and a .nodeset keeps the value that its expression had when
+* the deck was read, whatever word alterparam sets later. For the .sp runs
+* each slave latch (net5 of sg13g2_dfrbpq_1) is therefore pulled to its
+* word through 1 kohm, which outweighs the latch's keeper. With held=0 the
+* pull is 1e15 ohm, so the transient runs the register alone.
+vpre3  pre3  0  dc {w3*vdd_logic}
+vpre2  pre2  0  dc {w2*vdd_logic}
+vpre1  pre1  0  dc {w1*vdd_logic}
+vpre0  pre0  0  dc {w0*vdd_logic}
+rpre3  pre3  xctrl.xb3.net5  {1k + (1 - held)*1e15}
+rpre2  pre2  xctrl.xb2.net5  {1k + (1 - held)*1e15}
+rpre1  pre1  xctrl.xb1.net5  {1k + (1 - held)*1e15}
+rpre0  pre0  xctrl.xb0.net5  {1k + (1 - held)*1e15}
 
 .control
 set wr_singlescale

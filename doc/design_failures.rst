@@ -502,3 +502,18 @@ against those of the 180 degree bit.
    0.07 and 0.06 dB, because the high-pass switch that balances the loss
    difference adds its own loss and the port returns carry about 0.3 dB
    at Q = 15.
+
+8. Benches
+----------
+
+8.1 Register state of the settle bench's final .sp runs
+   With every core drawn and the high-pass/low-pass small bits in place,
+   the operating point of the final .sp runs started from a singular
+   matrix and went through gmin stepping, and at ss_cold, ss_bcs_cold_low
+   and ss_bcs_typ the register's flops came out in the wrong state (words
+   0111 and 1111 ran as 1000 and 0000), so the post refused those corners.
+   The .nodeset lines had never followed the word, because ngspice keeps
+   the value that a .nodeset expression has when the deck is read. Each
+   slave latch is now pulled to its word through 1 kohm in the .sp runs
+   only (1e15 ohm in the transient), and a run of the ss_cold deck gave
+   every b level of the four words.

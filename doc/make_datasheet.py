@@ -736,15 +736,15 @@ def wiring_block(run):
         rows.append([f"`{cell}`", f"`{arm}`"] + [fmt(figures[figure], "ohm") for figure in ARM_FIGURES[:3]]
                     + [f"{figures['wiring_share']:.3f}", "yes" if figures["wiring_share"] <= row.limit else "no"])
     config = run.configs["lasquad"]
-    cores = [cell for cell in config["library"].get("cells", []) if re.fullmatch(r"bit\d+_core", cell)]
+    cores = [entry["name"] for entry in config["cells"]
+             if re.fullmatch(r"bit\d+_core", entry["name"]) and entry.get("layout")]
     absent = [cell for cell in cores if cell not in {core for core, _ in arms}]
     if absent:
         raise MeasurementError(f"{path}: no arm of {', '.join(absent)}")
-    extracted = [f"`{entry['name']}`" for entry in config["cells"] if entry["name"] in cores and entry.get("layout")]
-    drawn = (f"{listed(extracted)} {'is' if len(extracted) == 1 else 'are'} extracted from "
-             f"{'its' if len(extracted) == 1 else 'their'} layout, and the other cores are simulated from their "
-             "schematic on both netlists." if extracted else
-             "No core is drawn, so every core is simulated from its schematic on both netlists.")
+    extracted = [f"`{cell}`" for cell in cores]
+    drawn = (f"The drawn cores {listed(extracted)} are measured, each extracted from its layout. A core that is "
+             "still schematic has no wiring of its own." if extracted else
+             "No core is drawn, so no arm is measured.")
     lines = ["The table below holds the DC resistance of every switched arm at tt, port to port through its on "
              "switch, from the resistance bench of `signoff run signoff/lasquad.toml` (source extracted cores). "
              "Each arm is read on the netlist that the chain simulates and on the core's schematic, whose arm is "

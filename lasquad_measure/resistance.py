@@ -1,9 +1,9 @@
 # ============================================================================
 #  resistance.py           DC resistance of every switched arm
 # ============================================================================
-# Usage: python -m lasquad_measure.resistance (as the command of a bench
-# listing the bit cores, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR
-# set)
+# Usage: python -m lasquad_measure.resistance CORE [CORE ...] (as the
+# command of a bench listing the bit cores, with SIGNOFF_HEADER,
+# SIGNOFF_NETLIST and SIGNOFF_DIR set), naming the drawn cores
 #
 # An arm is the path between two core ports through the switches that one
 # gate control turns on. 1 mA is forced into one port with the other at 0 V
@@ -19,7 +19,6 @@ from . import MeasurementError
 from .dcpath import SWITCH_MODELS, read_subcircuits
 from .ngspice import run_spice
 
-CORES = ["bit22_core", "bit45_core", "bit90_core", "bit180_core"]
 CONTROLS = ("hp", "lp")
 FORCED_A = 1e-3
 RESULT = re.compile(r"^(arm\d+)\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -130,7 +129,10 @@ def figures(cell, arm_list, netlist_ohms, schematic_ohms):
     return lines, worst
 
 
-def main():
+def main(cores):
+    if not cores:
+        print("resistance: name the drawn cores to measure", file=sys.stderr)
+        return 1
     try:
         header = os.environ["SIGNOFF_HEADER"]
         folder = os.environ["SIGNOFF_DIR"]
@@ -142,7 +144,7 @@ def main():
 
     lines, shares = [], []
     try:
-        for cell in CORES:
+        for cell in cores:
             schematic = os.path.abspath(os.path.join("spice", f"{cell}.spice"))
             ports, instances = read_subcircuits([schematic])[cell]
             arm_list = arms(ports, instances)
@@ -160,4 +162,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -210,9 +210,11 @@ def test_garbled_resistance_log_fails(run, old, new, reason):
         generate(run)
 
 
-def test_resistance_log_without_a_core_fails(run):
+def test_resistance_log_without_a_drawn_core_fails(run):
     drop_lines(run / "run" / RESISTANCE, "bit22_")
-    with pytest.raises(MeasurementError, match="no arm of bit22_core"):
+    assert "bit22_core" not in generate(run)["wiring"]
+    drop_lines(run / "run" / RESISTANCE, "bit180_")
+    with pytest.raises(MeasurementError, match="no arm of bit180_core"):
         generate(run)
 
 
