@@ -28,6 +28,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "Substrate": (40, 0),
 }
 PIN_PURPOSE = 2
 TEXT_PURPOSE = 25
@@ -36,6 +37,7 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 # cut size, cut space, lower enclosure, upper enclosure
 CUT_RULES = {
+    "Cont": (160, 180, 70, 50),
     "Via1": (190, 290, 50, 50), "Via2": (190, 290, 50, 50), "Via3": (190, 290, 50, 50),
     "Via4": (190, 290, 50, 50), "TopVia1": (420, 420, 100, 420), "TopVia2": (900, 1060, 500, 500),
 }
@@ -291,6 +293,15 @@ SOURCE_GAP      = 250             # active to source bar
 DRAIN_GAP       = 700             # active to drain bar, clear of the gate strap
 PLATE_MARGIN    = 600             # Metal5 plate beyond the MIM, and TopMetal1 clearance to it
 TOP_METAL_WIDTH = 1640            # narrowest TopMetal1, wider than the plate of a small MIM
+RING_WIDTH      = 1000            # ptap body ring around every switch
+RING_GAP        = 300             # ring to the switch's active and gate poly
+POLY_END        = 180             # gate poly beyond the active at the source end
+GATE_TOP        = 460             # joined gate poly above the active
+GATE_STRAP      = (180, 440)      # gate strap's Metal1 above the active
+RING_EXIT_SPACE = 250             # ring Metal1 to the gate strap where it leaves
+PSD_ENCLOSURE   = 30              # pSD beyond the tap diffusion
+TAP_CONTACT_INSET = 80            # tap diffusion to its contacts across the ring
+TAP_CONTACT_END = 210             # and along it, clear of the next side's contacts
 
 
 def placed(canvas, trans, layer, x0, y0, x1, y1):
@@ -298,13 +309,15 @@ def placed(canvas, trans, layer, x0, y0, x1, y1):
     return canvas.box(layer, rect.left, rect.bottom, rect.right, rect.top)
 
 
-def switch(canvas, parameters, trans):
-    """An RF nMOS switch from the kit's nmos PCell.
+def switch(canvas, parameters, trans, gate_exit="left", ring=True):
+    """An RF nMOS switch from the kit's nmos PCell, inside its own body ring.
 
     In its own frame the fingers run from y = 0 to the finger width, the
     source bar lies below them and the drain bar above, beyond the joined
-    gates. Returns the placed Metal2 bars ("s", "d") and the Metal1 gate
-    strap ("g").
+    gates. The ptap ring leaves a gap on the gate_exit side ("left" or
+    "right") for the gate strap's Metal1. Returns the placed Metal2 bars
+    ("s", "d"), the Metal1 gate strap ("g") and the ring's outer box
+    ("ring") and Metal1 sides ("left", "right", "top", "bottom").
     """
     width, length, fingers = um(parameters["w"] * 1e6), um(parameters["l"] * 1e6), int(parameters["ng"])
     finger = width // fingers
@@ -344,7 +357,55 @@ def switch(canvas, parameters, trans):
     left, right = centres[0] - first, centres[-1] + first
     source = placed(canvas, trans, "Metal2", left, -SOURCE_GAP - BAR_HEIGHT, right, -SOURCE_GAP)
     drain = placed(canvas, trans, "Metal2", left, finger + DRAIN_GAP, right, finger + DRAIN_GAP + BAR_HEIGHT)
-    return {"s": source, "d": drain, "g": gate}
+    bars = {"s": source, "d": drain, "g": gate}
+    if ring:
+        bars.update(body_ring(canvas, trans, fingers * pitch + 300, finger, gate_exit))
+    return bars
+
+
+def body_ring(canvas, trans, active_width, finger, gate_exit):
+    """A ptap ring tight around a switch's active and joined gates.
+
+    The body of every finger reaches the ring within a few um of
+    substrate, so the body network is set by the drawing and not by taps
+    far away. The diffusion runs all round, and its contacts and Metal1
+    are broken on one side where the gate strap leaves.
+    """
+    if gate_exit not in ("left", "right"):
+        raise ValueError(f"gate exit {gate_exit} is neither left nor right")
+    inner = db.Box(-RING_GAP, -POLY_END - RING_GAP, active_width + RING_GAP, finger + GATE_TOP + RING_GAP)
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    sides = {
+        "bottom": [db.Box(outer.left, outer.bottom, outer.right, inner.bottom)],
+        "top": [db.Box(outer.left, inner.top, outer.right, outer.top)],
+        "left": [db.Box(outer.left, inner.bottom, inner.left, inner.top)],
+        "right": [db.Box(inner.right, inner.bottom, outer.right, inner.top)],
+    }
+    for pieces in sides.values():
+        for piece in pieces:
+            placed(canvas, trans, "Activ", piece.left, piece.bottom, piece.right, piece.top)
+            placed(canvas, trans, "Substrate", piece.left, piece.bottom, piece.right, piece.top)
+    for piece in (outer.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE), ):
+        ring_implant = db.Region(piece) - db.Region(inner.enlarged(-PSD_ENCLOSURE, -PSD_ENCLOSURE))
+        for implant in ring_implant.transformed(trans).each():
+            canvas.cell.shapes(canvas.index["pSD"]).insert(implant)
+
+    column = sides[gate_exit][0]
+    gap_low, gap_high = finger + GATE_STRAP[0] - RING_EXIT_SPACE, finger + GATE_STRAP[1] + RING_EXIT_SPACE
+    sides[gate_exit] = [db.Box(column.left, column.bottom, column.right, gap_low),
+                        db.Box(column.left, gap_high, column.right, column.top)]
+    for name, pieces in sides.items():
+        for piece in pieces:
+            across, along = (TAP_CONTACT_INSET, TAP_CONTACT_END) if name in ("left", "right") else \
+                            (TAP_CONTACT_END, TAP_CONTACT_INSET)
+            size = CUT_RULES["Cont"][0]
+            if piece.width() - 2 * across >= size and piece.height() - 2 * along >= size:
+                contacts = db.Box(piece.left + across, piece.bottom + along, piece.right - across, piece.top - along)
+                canvas.cuts("Cont", contacts.transformed(trans))
+            placed(canvas, trans, "Metal1", piece.left, piece.bottom, piece.right, piece.top)
+    ring = {"ring": outer.transformed(trans)}
+    ring.update({name: [piece.transformed(trans) for piece in pieces] for name, pieces in sides.items()})
+    return ring
 
 
 def strap(canvas, rect, metals, landings=()):
@@ -461,7 +522,7 @@ def draw_arm(half, devices, names, x, shared_inner):
     inner_bottom = 0 if shared_inner else SPLIT_GAP // 2
     inner_top = SHARED_HALF if shared_inner else inner_bottom + STRAP_WIDTH
     switch_x = x + FEED_EDGE + FEED_GAP
-    bars = switch(half.canvas, switch_size, half.trans(db.Vector(switch_x, inner_top + SOURCE_GAP)))
+    bars = switch(half.canvas, switch_size, half.trans(db.Vector(switch_x, inner_top + SOURCE_GAP)), ring=False)
     source_bar, drain_bar, gate_strap = (half.upper(bars[key]) for key in ("s", "d", "g"))
 
     # MIM beside it, top edge level with the outer strap
@@ -706,13 +767,13 @@ def draw_bit90(layout, path=None):
     bridge_y = -half - 500 - bridge_height
 
     # devices
-    shunt1 = switch(canvas, size["xmp1"], db.Trans(db.Trans.M0, db.Vector(shunt_x, shunt_y)))
-    shunt2 = switch(canvas, size["xmp2"], db.Trans(db.Trans.R180, db.Vector(mirror_x(shunt_x), shunt_y)))
+    shunt1 = switch(canvas, size["xmp1"], db.Trans(db.Trans.M0, db.Vector(shunt_x, shunt_y)), "right", ring=False)
+    shunt2 = switch(canvas, size["xmp2"], db.Trans(db.Trans.R180, db.Vector(mirror_x(shunt_x), shunt_y)), "right", ring=False)
     cap1 = mim(canvas, size["xcp1"], db.Trans(db.Vector(mim_x, mim_y)))
     cap2 = mim(canvas, size["xcp2"], db.Trans(db.Vector(mirror_x(mim_x + shunt_width), mim_y)))
     feed1 = gate_feed(canvas, size["xrp1"], db.Trans(db.Trans.M0, db.Vector(feed_x, feed_y)))
     feed2 = gate_feed(canvas, size["xrp2"], db.Trans(db.Trans.R180, db.Vector(mirror_x(feed_x), feed_y)))
-    series = switch(canvas, size["xms"], db.Trans(db.Trans.R90, db.Vector(series_x, series_y)))
+    series = switch(canvas, size["xms"], db.Trans(db.Trans.R90, db.Vector(series_x, series_y)), ring=False)
     series_cap = mim(canvas, size["xcs"], db.Trans(db.Vector(series_mim_x, series_mim_y)))
     series_feed = gate_feed(canvas, size["xrs"], db.Trans(db.Vector(series_feed_x, series_feed_y)))
     bridge = mim(canvas, size["xcb"], db.Trans(db.Vector(bridge_x, bridge_y)))
