@@ -9,7 +9,7 @@ CORNER   ?=
 SIM_DIR   = build/signoff/lasquad.sim.$(1)/spec/$(1)/$(or $(CORNER),tt)
 TABLE     = $(VENV)/bin/python -m lasquad_measure table --dir build/signoff/lasquad.sim.$(1)/spec/$(1) --figures
 
-.PHONY: all setup sweep bits orders sensitivity resistance layout layout-plots plots datasheet ctrl-netlist test check clean
+.PHONY: all setup sweep bits orders sensitivity resistance body layout layout-plots plots datasheet ctrl-netlist test check clean
 
 all: sweep
 
@@ -57,6 +57,11 @@ sensitivity: setup
 resistance: setup layout
 	signoff sim signoff/lasquad.toml resistance --corner $(or $(CORNER),tt) > /dev/null
 	@cat $(call SIM_DIR,resistance)/command.log
+
+# each drawn bit with its body network as extracted, shorted and ten times
+body: setup layout
+	@signoff sim signoff/lasquad.toml body --corner $(or $(CORNER),tt) > /dev/null; status=$$?; \
+	  cat $(call SIM_DIR,body)/command.log; exit $$status
 
 # ----------------------------------------------------------------------------
 #  Layout

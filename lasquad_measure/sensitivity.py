@@ -46,11 +46,11 @@ xbit  in  out  hp  lp   0  {bit}
 .control
 alterparam word=0
 reset
-sp lin 1 {frequency} {frequency}
+sp lin {points} {start} {stop}
 wrs2p {name}_hp.s2p
 alterparam word=1
 reset
-sp lin 1 {frequency} {frequency}
+sp lin {points} {start} {stop}
 wrs2p {name}_lp.s2p
 .endc
 .end
@@ -131,7 +131,8 @@ def shift(folder, name):
     return float((s21_phase_deg(high) - s21_phase_deg(low))[0])
 
 
-def run(folder, name, header, cells_text, wrapper_text, bit):
+def run_bit(folder, name, header, cells_text, wrapper_text, bit, points=1, start=CENTRE_HZ, stop=CENTRE_HZ):
+    """One bit with its driver in both states, written to name_hp.s2p and name_lp.s2p."""
     cells = os.path.join(folder, f"{name}.cells.spice")
     wrapper = os.path.join(folder, f"{name}.wrapper.spice")
     with open(cells, "w") as handle:
@@ -139,7 +140,11 @@ def run(folder, name, header, cells_text, wrapper_text, bit):
     with open(wrapper, "w") as handle:
         handle.write(wrapper_text)
     run_spice(folder, name, DECK.format(header=header, cells=cells, wrapper=wrapper, bit=bit, name=name,
-                                        frequency=f"{CENTRE_HZ:.6g}"))
+                                        points=points, start=f"{start:.6g}", stop=f"{stop:.6g}"))
+
+
+def run(folder, name, header, cells_text, wrapper_text, bit):
+    run_bit(folder, name, header, cells_text, wrapper_text, bit)
     return shift(folder, name)
 
 
