@@ -28,7 +28,7 @@ OUTPUTS = ["doc/datasheet.md", "README.md"]
 
 # what each bench simulates; a bench named after one bit runs its slice
 SOURCES = {"sparams": "chain", "settle": "chain", "idle": "chain", "p1db": "chain", "model": "model",
-           "ctrl": "RTL", "flow": "routed", "resistance": "extracted cores"}
+           "ctrl": "RTL", "flow": "routed", "resistance": "extracted cores", "body": "extracted cores"}
 SLICE_BENCH = re.compile(r"bit\d+")
 LOGIC_BENCHES = {"ctrl", "flow"}
 MODEL_FIGURES = [("phase_error_deg", "Phase error", "magnitude", "deg"),
@@ -46,6 +46,9 @@ SIZE_LINE = re.compile(r"(\w+): (\d+\.\d+) x (\d+\.\d+) um")
 P1DB_LINE = re.compile(r"word ([01]{4}): input P1dB ([-+]?\d+\.\d+) dBm")
 SWING_LINE = re.compile(r"off switch (\S+) at ([-+]\d+) dBm in ([01]{4}): vds ([-+]\d+\.\d+) to ([-+]\d+\.\d+) V")
 SENSITIVITY_LINE = re.compile(r"(bit\d+) (\S+)\s+(\+\d+ fF|x [\d.]+)\s+([-+]\d+\.\d+) deg")
+BODY_LINE = re.compile(r"(bit\d+) body x (\S+)\s+(\d+) resistors  shift\s+(-?[\d.]+) deg  loss ([\d.]+) / ([\d.]+) dB"
+                       r"  return loss ([\d.]+) / ([\d.]+) dB  loss difference ([\d.]+) dB")
+BODY_SCALES = ["1", "0.001", "10"]
 ARM_LINE = re.compile(r"(bit\d+)_(\w+)_(netlist_ohm|schematic_ohm|wiring_ohm|wiring_share)")
 ARM_FIGURES = ("netlist_ohm", "schematic_ohm", "wiring_ohm", "wiring_share")
 MARKER = re.compile(r"<!-- generated: (\w+) -->\n.*?<!-- end generated -->", re.S)
@@ -782,6 +785,67 @@ def sensitivity_block(run):
     return lines + table(["Bit", "Node or estimate", "Change", "Shift (deg)"], rows, "lllr")
 
 
+def body_block(run):
+    row = run.row("lasquad", "body_shift")
+    path = run.path("lasquad", "spec", "body", "tt", "command.log")
+    if not os.path.isfile(path) and run.row_pending(row):
+        return not_built_text(run.row_pending(row))
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing {path}")
+    figures = read_figures(path)
+    found = {}
+    with open(path) as handle:
+        for line_number, line in enumerate(handle, start=1):
+            text = line.rstrip("\n")
+            match = BODY_LINE.fullmatch(text)
+            if match:
+                bit, scale = match.group(1), match.group(2)
+                if (bit, scale) in found:
+                    raise MeasurementError(f"{path}:{line_number}: {bit} at x {scale} given twice")
+                found[(bit, scale)] = match.groups()[2:]
+            elif " = " not in text:
+                raise MeasurementError(f"{path}:{line_number}: unexpected line '{text}'")
+    bits = sorted({bit for bit, _ in found}, key=lambda bit: core_order(bit + "_core"))
+    if not bits:
+        raise MeasurementError(f"{path}: no body run")
+    rows = []
+    for bit in bits:
+        missing = [scale for scale in BODY_SCALES if (bit, scale) not in found]
+        if missing:
+            raise MeasurementError(f"{path}: {bit} has no run at x {', '.join(missing)}")
+        for name in ("shift_move_deg", "return_loss_move_db", "loss_difference_move_db"):
+            if f"{bit}_body_{name}" not in figures:
+                raise MeasurementError(f"{path}: no figure {bit}_body_{name}")
+        for scale in BODY_SCALES:
+            count, shift, loss_hp, loss_lp, return_hp, return_lp, difference = found[(bit, scale)]
+            rows.append([bit, f"x {scale}", count, shift, loss_hp, loss_lp, return_hp, return_lp, difference])
+    config = run.configs["lasquad"]
+    cores = [entry["name"].removesuffix("_core") for entry in config["cells"]
+             if re.fullmatch(r"bit\d+_core", entry["name"]) and entry.get("layout")]
+    absent = [bit for bit in cores if bit not in bits]
+    if absent:
+        raise MeasurementError(f"{path}: no body run of {', '.join(absent)}")
+    lines = ["The table below holds each drawn bit alone with its driver at tt, from the body bench of "
+             "`signoff run signoff/lasquad.toml` (source extracted cores). Every resistor of the extracted core "
+             "whose two nodes are both vss nodes is the network from the switch bodies to vss. It is taken as "
+             "extracted, shorted (x 0.001) and at ten times. Shift is at 12.2 GHz, loss at 12.2 GHz, return "
+             "loss the worst across the band taken up to 20 dB, and loss difference the largest across the band.",
+             ""]
+    lines += table(["Bit", "Body network", "Resistors", "Shift (deg)", "HP loss (dB)", "LP loss (dB)",
+                    "HP return loss (dB)", "LP return loss (dB)", "Loss difference (dB)"], rows, "llrrrrrrr")
+    moves = []
+    for bit in bits:
+        moves.append([bit, fmt(figures[f"{bit}_body_shift_move_deg"], "deg"),
+                      fmt(BIT_SHARES[bit]["phase_error_deg"] / 3, "deg"),
+                      fmt(figures[f"{bit}_body_return_loss_move_db"], "dB"),
+                      fmt(figures[f"{bit}_body_loss_difference_move_db"], "dB")])
+    lines += ["", "The largest move of each bit from the run as extracted is given below against its bounds: a third "
+              "of the bit's phase share, 1.5 dB of return loss in either state and 0.1 dB of loss difference "
+              "(rows body_shift, body_return_loss and body_loss_difference).", ""]
+    return lines + table(["Bit", "Shift move", "Third of share", "Return-loss move", "Loss-difference move"],
+                         moves, "lrrrr")
+
+
 # ----------------------------------------------------------------------------
 #  README
 # ----------------------------------------------------------------------------
@@ -801,7 +865,7 @@ BLOCKS = {"corners": corners_block, "summary": summary_block, "by_corner": by_co
           "words": words_block, "open": open_block, "budget": budget_block,
           "budget_corners": budget_corners_block, "mismatch": mismatch_block, "switching": switching_block,
           "linearity": linearity_block, "register": register_block, "slice": slice_block, "wiring": wiring_block,
-          "sensitivity": sensitivity_block, "headline": headline_block}
+          "sensitivity": sensitivity_block, "body": body_block, "headline": headline_block}
 
 
 # ----------------------------------------------------------------------------

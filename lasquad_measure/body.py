@@ -19,12 +19,11 @@ import sys
 import numpy as np
 
 from . import BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, MeasurementError
+from .results import BIT_DEGREES, BIT_SHARES
 from .sensitivity import run_bit, subcircuit_lines
 from .sparams import bit_figures, centre_index, s21_phase_deg, wrap_deg
 from .touchstone import band_grid, read_two_port
 
-SHARES_DEG = {"bit22": 1.0, "bit45": 1.5, "bit90": 2.5, "bit180": 4.0}
-NOMINAL_DEG = {"bit22": 22.5, "bit45": 45.0, "bit90": 90.0, "bit180": 180.0}
 SCALES = (1.0, 1e-3, 10.0)
 RETURN_LOSS_CAP_DB = 20.0
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
@@ -67,7 +66,7 @@ def with_body_scaled(text, cell, factor):
 def state_figures(high_pass, low_pass, bit):
     """Shift at 12.2 GHz, each state's return loss up to the cap, loss difference."""
     centre = centre_index(high_pass)
-    nominal = NOMINAL_DEG[bit]
+    nominal = BIT_DEGREES[bit]
     shift = nominal + float(wrap_deg(s21_phase_deg(high_pass) - s21_phase_deg(low_pass) - nominal)[centre])
     figures = bit_figures(high_pass, low_pass, nominal)
     return {
@@ -110,7 +109,7 @@ def main(cores):
     try:
         for cell in cores:
             bit = cell.removesuffix("_core")
-            if bit not in SHARES_DEG:
+            if bit not in BIT_SHARES:
                 raise MeasurementError(f"{cell} is not a bit core")
             with open(os.path.join("spice", f"{bit}.spice")) as handle:
                 wrapper_text = handle.read()
@@ -128,7 +127,7 @@ def main(cores):
                              f"  return loss {run['return_loss_hp_db']:.2f} / {run['return_loss_lp_db']:.2f} dB"
                              f"  loss difference {run['loss_difference_db']:.3f} dB")
             shift, return_loss, difference = moves(runs)
-            third = SHARES_DEG[bit] / 3
+            third = BIT_SHARES[bit]["phase_error_deg"] / 3
             lines += [f"{bit}_body_shift_move_deg = {shift:.4g}",
                       f"{bit}_body_return_loss_move_db = {return_loss:.4g}",
                       f"{bit}_body_loss_difference_move_db = {difference:.4g}"]

@@ -49,6 +49,9 @@ SINGLE_VALUES = {
     "flow_slack_slow":     0.412,
     "flow_slack_fast":     0.087,
     "arm_wiring":          0.212,
+    "body_shift":          0.41,
+    "body_return_loss":    0.62,
+    "body_loss_difference": 0.031,
 }
 SIGMAS = {"bit180_spread": 0.0396, "lag_1111_spread": 0.0654}
 SAMPLE_WORST = (17, 1.32)
@@ -264,6 +267,32 @@ def write_resistance():
         handle.write("\n".join(lines) + "\n")
 
 
+# bit, scale, shift, losses, return losses and loss difference of each body run
+BODY_RUNS = [
+    ("bit90",  "1",     89.723, 1.847, 1.911, 13.70, 14.23, 0.151),
+    ("bit90",  "0.001", 89.914, 1.850, 1.915, 13.75, 14.10, 0.156),
+    ("bit90",  "10",    89.380, 1.860, 1.940, 13.60, 14.85, 0.170),
+    ("bit180", "1",     179.892, 3.224, 3.155, 11.83, 16.68, 0.451),
+    ("bit180", "0.001", 180.120, 3.230, 3.160, 11.85, 16.40, 0.455),
+    ("bit180", "10",    179.700, 3.260, 3.190, 11.70, 16.06, 0.482),
+]
+
+
+def write_body():
+    lines = []
+    for bit, scale, shift, loss_hp, loss_lp, return_hp, return_lp, difference in BODY_RUNS:
+        lines.append(f"{bit} body x {scale:<6s}   19 resistors  shift {shift:8.3f} deg  loss {loss_hp:.3f} / "
+                     f"{loss_lp:.3f} dB  return loss {return_hp:.2f} / {return_lp:.2f} dB  loss difference "
+                     f"{difference:.3f} dB")
+    lines += ["bit90_body_shift_move_deg = 0.343", "bit90_body_return_loss_move_db = 0.62",
+              "bit90_body_loss_difference_move_db = 0.019", "bit180_body_shift_move_deg = 0.228",
+              "bit180_body_return_loss_move_db = 0.62", "bit180_body_loss_difference_move_db = 0.031",
+              "worst_shift_move_share = 0.41", "worst_return_loss_move_db = 0.62",
+              "worst_loss_difference_move_db = 0.031"]
+    with open(path("signoff", "lasquad", "spec", "body", "tt", "command.log"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def slice_names():
     return sorted(os.path.basename(name).removesuffix(".toml") for name in glob.glob("signoff/*_slice.toml"))
 
@@ -310,6 +339,7 @@ def main():
     write_p1db()
     write_sensitivity()
     write_resistance()
+    write_body()
     write_slices()
 
 

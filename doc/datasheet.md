@@ -434,11 +434,18 @@ The wiring of a drawn core lies in series with each on switch, and it may add at
 <!-- generated: wiring -->
 <!-- end generated -->
 
-### 10.3 Shift from schematic to extraction
+### 10.3 Switch bodies
+
+Each switch sits inside its own ptap ring, 0.3 um from its active and joined gates, and the ring joins the core's vss pin through wide metal. The body of every finger then reaches vss through a few ohm that the drawing sets, and the bit is centred on it. The body bench runs each drawn bit with that network as extracted, shorted and at ten times.
+
+<!-- generated: body -->
+<!-- end generated -->
+
+### 10.4 Shift from schematic to extraction
 
 The first extraction moved the 180 degree bit by +16 degrees at tt. Its phase-shift error was +1.83 degrees on the schematic and +17.76 degrees extracted, and its loss difference rose from 0.37 to 1.59 dB, both from the bits bench at tt (`signoff sim signoff/lasquad.toml bits --corner tt`). Split by parts, the extracted devices moved it +1.3 degrees and the extracted wiring +11.8 degrees. Gate nets routed beside their switches brought the shift to +15 degrees. The bit was then re-centred on its MIM sizes and the three inductors of its wrapper. The extracted bit reached 3.9 degrees of phase-shift error over the twelve corners and a loss difference of 0.48 dB, with 11.0 dB of return loss against 14.2 dB on the schematic. The lower return loss of the drawn bit is why the bit order was chosen again on the cascade. These figures are recorded in doc/design_failures.rst, section 4.
 
-### 10.4 Wiring sensitivity
+### 10.5 Wiring sensitivity
 
 Adding 2 fF to any one core node, or half again the wrapper's ground estimate, must move a bit's shift by no more than 1 degree, so that the wiring of the schematic bits cannot shift them further than their estimates allow.
 
@@ -479,7 +486,7 @@ The table below holds the change of each bit's shift at 12.2 GHz for 2 fF added 
 | bit180 | lgnd1+lgnd2+lgnd3       | x 1.5  |      -0.708 |
 <!-- end generated -->
 
-### 10.5 Drawn 90 degree core
+### 10.6 Drawn 90 degree core
 
 `bit90_core` is drawn by layout/slice.py from its own placement table. The series switch lies on the signal axis with its drain and source bars under 5 um straps, the two shunt arms mirror each other about the series switch's centre line, and every strap joins its bar through a via array at every level. The core is 52.40 by 39.20 um (2054 um2), and its extraction with wire resistance holds 145.5 fF of wiring, most of it between the drain and source strips of the switches (`signoff run signoff/bit90_slice.toml`, which ended in SIGNOFF PASS with a phase-shift error of -0.28 degree at tt).
 
