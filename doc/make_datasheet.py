@@ -842,7 +842,8 @@ def body_block(run):
     lines += ["", "The largest move of each bit from the run as extracted is given below against its bounds: a third "
               "of the bit's phase share, 1.5 dB of return loss in either state and 0.1 dB of loss difference "
               "(rows body_shift, body_return_loss and body_loss_difference).", ""]
-    return lines + table(["Bit", "Shift move", "Third of share", "Return-loss move", "Loss-difference move"],
+    return lines + table(["Bit", "Shift move (deg)", "Third of share (deg)", "Return-loss move (dB)",
+                          "Loss-difference move (dB)"],
                          moves, "lrrrr")
 
 

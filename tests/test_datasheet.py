@@ -384,3 +384,33 @@ def test_budget_plot_with_a_figure_missing_fails(run, tmp_path):
     drop_lines(run / "run" / MODEL / "ff_cold" / "command.log", "bit180_mean_loss_db")
     with pytest.raises(MeasurementError, match="bit180_mean_loss_db"):
         plots.budget(str(run / "run"), str(tmp_path), "case")
+
+
+BODY = os.path.join("signoff", "lasquad", "spec", "body", "tt", "command.log")
+
+
+def test_body_table_of_a_known_log(run):
+    block = generate(run)["body"]
+    assert "`signoff run signoff/lasquad.toml`" in block.splitlines()[0]
+    assert cells_of(table_line(block, "bit180", "x 0.001"))[2:] == [
+        "19", "180.120", "3.230", "3.160", "11.85", "16.40", "0.455"]
+    assert cells_of(table_line(block, "bit90", "x 10"))[3] == "89.380"
+    assert cells_of(table_line(block, "bit90", "0.34"))[2:] == ["0.83", "0.62", "0.019"]
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("bit90 body x 10", "bit90 body x 100", "bit90 has no run at x 10"),
+    ("shift   89.380 deg", "shift   89.380 dg", "unexpected line"),
+    ("bit180_body_shift_move_deg = 0.228", "bit180_shift_move_deg = 0.228", "no figure bit180_body_shift_move_deg"),
+    ("bit180 body x 0.001", "bit180 body x 1    ", "given twice"),
+])
+def test_garbled_body_log_fails(run, old, new, reason):
+    edit(run / "run" / BODY, old, new)
+    with pytest.raises(MeasurementError, match=reason):
+        generate(run)
+
+
+def test_body_log_without_a_drawn_bit_fails(run):
+    drop_lines(run / "run" / BODY, "bit180")
+    with pytest.raises(MeasurementError, match="no body run of bit180"):
+        generate(run)
