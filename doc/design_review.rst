@@ -328,3 +328,38 @@ failing case and its cover.
      - Moderate
      - Every bench is costed again in a fresh clone's CI run
      - The README gives the CI time of a fresh clone
+   * - U1
+     - Magic joins every switch body to vss through the tap diffusion and
+       rail wiring that it extracts, 400 to 420 ohm in ``bit180_core``, and
+       the MIM sizes were centred on it. With that network shorted the
+       extracted 180 degree bit moved 2.78 degrees and its low-pass return
+       loss fell from 16.7 to 9.8 dB, and the 90 degree bit moved
+       5.86 degrees against its 2.5 degree share
+     - Serious
+     - A ptap ring 0.3 um around the active and gates of every switch,
+       joined to the core's vss pin through wide metal, so that the body
+       network is a few ohm set by the drawing, and every drawn bit centred
+       on it
+     - Rows ``body_shift``, ``body_return_loss`` and
+       ``body_loss_difference`` at tt (``body`` bench, ``make body``), each
+       drawn bit with its vss-to-vss network as extracted, shorted and at
+       ten times; the datasheet's section 10.3 tables the runs
+   * - W1
+     - In ``bit22_core`` and ``bit45_core`` the high-pass switch sits behind
+       the series MIM and the port-shunt switches behind their MIMs, so no
+       DC path from port to port runs through them and the resistance run
+       stops with "not a port"
+     - Serious
+     - The inner nodes (``balance``, ``shunt1``, ``shunt2``) are labelled
+       as pins of the drawn cores, so that the DC run reaches every switch
+     - Row ``arm_wiring`` over every arm of all four cores
+       (``resistance`` bench, ``make resistance``)
+   * - W4
+     - A body cover that measures the shift alone misses the match, which
+       lost 6.9 dB in the low-pass state of the 180 degree bit with its body
+       network shorted
+     - Serious
+     - The cover holds each state's return loss, taken up to 20 dB, within
+       1.5 dB and the loss difference within 0.1 dB as well. The bodies are
+       tied by rings, so no isolated well and no well junction is needed
+     - Rows ``body_return_loss`` and ``body_loss_difference`` at tt
