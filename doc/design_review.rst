@@ -31,7 +31,7 @@ on the first cut of the chain and on the revised plan.
      - ``sparams`` rows ``states_typical``, ``states`` and ``phase_error``
        at every corner and crossing; each bit's phase-shift error against
        its share from the ``model`` bench at every corner
-       (``doc/datasheet.md``, section 5)
+       (Lasquad datasheet, section 5)
    * - R2
      - 15 dB of return loss per bit lines up to 8.1 dB for the chain
      - Serious
@@ -61,7 +61,7 @@ on the first cut of the chain and on the revised plan.
        switch off-capacitance
      - ``sparams`` at ss_cold, ss_hot, ff_cold and the eight crossings;
        per-bit figures of the ``model`` bench at every corner
-       (``doc/datasheet.md``, section 5)
+       (Lasquad datasheet, section 5)
    * - R6
      - Extraction sets pre_layout=0 and moves the 180 degree bit by up to
        7.5 degrees at ff_cold
@@ -166,7 +166,7 @@ made at its cause and the run or test that covers it.
        across the inductor; floorplan wire estimates in the schematic;
        ground and lead inductance estimates in every wrapper; the drawn
        core is extracted and re-centred on its MIM sizes
-     - ``make sensitivity`` (``doc/datasheet.md``, section 10.4); the chain
+     - ``make sensitivity`` (Lasquad datasheet, section 10.4); the chain
        with the extracted core at every corner
    * - D3
      - The chain read 11.58 dB of return loss while every bit alone had
@@ -302,14 +302,14 @@ failing case and its cover.
        via-arrayed bars at opposite ends of the fingers; the coupling that
        remains (about 0.29 fF/um) is counted in C'
      - ``make bits`` on the extracted cores at every corner and crossing
-       (``doc/design_failures.rst``, section 6)
+       (Design failures, section 6)
    * - C1
      - The 22.5 and 45 degree bits were loaded lines, low-pass pi networks
        in both states
      - Serious
      - Embedded high-pass/low-pass pi networks with a fixed return
        inductor at each port, after three recorded attempts
-       (``doc/design_failures.rst``, section 7); each core's file tables
+       (Design failures, section 7); each core's file tables
        its high-pass and low-pass elements
      - Every chain row at every corner and crossing with these bits;
        the missed shares stand in ``signoff/pending``

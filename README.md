@@ -51,7 +51,7 @@ Synthesis maps the register to four sg13g2_dfrbpq_1 flip-flops. `make ctrl-netli
 
 ## 2. Results
 
-The chain is judged at the four locked corners and at eight crossings of MOS against MIM corners, which are corners of signoff/lasquad.toml, so every row holds at all twelve (doc/datasheet.md, section 3). The first cut failed the state and return-loss rows at ff_wcs_cold_low and the return-loss row at ff_wcs_cold_high, and came within 1 degree or 1 dB of a limit at the others. All eight crossings are kept.
+The chain is judged at the four locked corners and at eight crossings of MOS against MIM corners, which are corners of signoff/lasquad.toml, so every row holds at all twelve (Lasquad datasheet, section 3). The first cut failed the state and return-loss rows at ff_wcs_cold_low and the return-loss row at ff_wcs_cold_high, and came within 1 degree or 1 dB of a limit at the others. All eight crossings are kept.
 
 <!-- generated: headline -->
 The table below holds the worst figure of each row over its corners or samples, from `signoff run signoff/lasquad.toml`, which ended in SIGNOFF PASS. Source chain is the schematic with `bit180_core` and `drv` extracted from their layout, slice the extracted 180 degree bit and driver alone, and model the real-number model against the chain.
@@ -75,15 +75,15 @@ The table below holds the worst figure of each row over its corners or samples, 
 | Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples |   max 1.5 deg |    0.065 deg | tt, sigma of 20 samples | chain  | met (stretch)    |
 <!-- end generated -->
 
-The 180 degree slice alone is judged by `signoff run signoff/bit180_slice.toml` (DRC, LVS and extraction of both cells, and the extracted bit's mismatch), and the 90 degree slice by `signoff run signoff/bit90_slice.toml` (DRC, LVS, extraction with wire resistance, and the extracted bit's phase-shift error at tt). doc/datasheet.md holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register and the drawn slice.
+The 180 degree slice alone is judged by `signoff run signoff/bit180_slice.toml` (DRC, LVS and extraction of both cells, and the extracted bit's mismatch), and the 90 degree slice by `signoff run signoff/bit90_slice.toml` (DRC, LVS, extraction with wire resistance, and the extracted bit's phase-shift error at tt). The Lasquad datasheet holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register and the drawn slice.
 
-The model agrees with the chain to about 1e-5 degree and 1e-5 dB at every corner, because the top netlist holds only the bit wrappers and their drivers, so the chain is exactly the cascade of the block runs. The planted swap of one driver's hp and lp nets fails the model's phase row by 43 to 47 degrees. The register's bench, reset test and flow rows are met (doc/datasheet.md, section 9), and the settle row is judged with the register's netlist on transistors in front of the macro at every corner.
+The model agrees with the chain to about 1e-5 degree and 1e-5 dB at every corner, because the top netlist holds only the bit wrappers and their drivers, so the chain is exactly the cascade of the block runs. The planted swap of one driver's hp and lp nets fails the model's phase row by 43 to 47 degrees. The register's bench, reset test and flow rows are met (Lasquad datasheet, section 9), and the settle row is judged with the register's netlist on transistors in front of the macro at every corner.
 
-The design aims at 2 degrees of margin on the state and RMS phase rows and 1.5 dB on return loss at the worst corner. Return loss is the thinnest row, because the drawn 180 degree bit alone has about 11 dB of return loss against 14.2 dB on its schematic (doc/design_failures.rst, section 4).
+The design aims at 2 degrees of margin on the state and RMS phase rows and 1.5 dB on return loss at the worst corner. Return loss is the thinnest row, because the drawn 180 degree bit alone has about 11 dB of return loss against 14.2 dB on its schematic (Design failures, section 4).
 
 ## 3. Bits and their shares
 
-Each bit is held to a share of the error budget at every corner and crossing across the band. doc/datasheet.md tables every bit against its share at every corner from the model bench (section 5), and `make bits` runs the bits alone while designing. The shares still missed stand in signoff/pending. The chain rows hold with them, because the bits' errors at 12.2 GHz and their signs at each corner do not add up to the worst case of the budget.
+Each bit is held to a share of the error budget at every corner and crossing across the band. The datasheet tables every bit against its share at every corner from the model bench (section 5), and `make bits` runs the bits alone while designing. The shares still missed stand in signoff/pending. The chain rows hold with them, because the bits' errors at 12.2 GHz and their signs at each corner do not add up to the worst case of the budget.
 
 ## 4. Use
 
@@ -132,7 +132,7 @@ The project needs these tools on the machine:
 | signoff/ | The locked limits, the three configurations and the pending list |
 | doc/ | Datasheet and its table generator, design review table, design failures and plots |
 
-The plots below come from `make datasheet` (tt) and `make layout-plots`, and are committed with their generators, lasquad_measure/plots.py and layout/picture.py. doc/datasheet.md holds them with the model and budget plots.
+The plots below come from `make datasheet` (tt) and `make layout-plots`, and are committed with their generators, lasquad_measure/plots.py and layout/picture.py. The datasheet holds them with the model and budget plots.
 
 ![Relative phase of the 16 words](doc/plots/phase.png)
 ![Insertion and return loss of the 16 words](doc/plots/loss.png)

@@ -317,7 +317,7 @@ The plot below shows the worst figure of each bit over the corners against its s
 
 ![Error budget per bit](plots/budget.png)
 
-A share that a bit misses stands in signoff/pending (section 4.6). The chain rows hold with those errors, because the bits' errors at each corner do not all take one sign. Two rules of the architecture are not kept by the 180 degree bit. Its shunt arms take 22 to 26 percent of their C' from MIM against 74 percent in its series arms, because the junctions of the shunt switches and the inductor windings fill most of those C', and its series arm resonates at 16.4 GHz at wcs, on the limit. With alike MIM fractions and every arm above 16.4 GHz, the best design found was 7.7 degrees off its share over the corners (doc/design_failures.rst, section 3.3).
+A share that a bit misses stands in signoff/pending (section 4.6). The chain rows hold with those errors, because the bits' errors at each corner do not all take one sign. Two rules of the architecture are not kept by the 180 degree bit. Its shunt arms take 22 to 26 percent of their C' from MIM against 74 percent in its series arms, because the junctions of the shunt switches and the inductor windings fill most of those C', and its series arm resonates at 16.4 GHz at wcs, on the limit. With alike MIM fractions and every arm above 16.4 GHz, the best design found was 7.7 degrees off its share over the corners (Design failures, section 3.3).
 
 ## 6. Mismatch
 
@@ -336,7 +336,7 @@ The table below holds every mismatch row, each from fixed seeds at tt. A row wit
 
 ## 7. Switching
 
-A word edge reaches each switch gate through `drv` and the 2.5 kohm rppd, whose time constant with the gate capacitance is held to 4 ns per switch at ss_hot, so that 20 ns is five time constants. The settle bench runs the whole circuit in a 12.2 GHz transient, with the register's synthesised netlist in the PDK's standard-cell SPICE in front of the macro. vdd_logic ramps from 0 V in 1 ns with rst_n held low through 50 ohm, rst_n is released at 2 ns, and the words 0111, 1000, 0111, 0000, 1111 and 0000 are loaded by strobes 22 ns apart, from word and load sources of 50 ohm with 100 ps edges. The register's b outputs drive the macro's b pins. The bench fails if any b pin sits between 10 and 90 percent of vdd_logic after reset, before each load or 20 ns after it. It measures the phase in windows of 10 cycles and prints the largest distance from the phase of the target word's `.sp`, 20 ns after each load. That figure includes the offset of the 1 ps gear transient against the `.sp` of the same word, which the bench prints before every edge (doc/design_failures.rst, section 2.2). The settling figure of every corner is in section 4.3.
+A word edge reaches each switch gate through `drv` and the 2.5 kohm rppd, whose time constant with the gate capacitance is held to 4 ns per switch at ss_hot, so that 20 ns is five time constants. The settle bench runs the whole circuit in a 12.2 GHz transient, with the register's synthesised netlist in the PDK's standard-cell SPICE in front of the macro. vdd_logic ramps from 0 V in 1 ns with rst_n held low through 50 ohm, rst_n is released at 2 ns, and the words 0111, 1000, 0111, 0000, 1111 and 0000 are loaded by strobes 22 ns apart, from word and load sources of 50 ohm with 100 ps edges. The register's b outputs drive the macro's b pins. The bench fails if any b pin sits between 10 and 90 percent of vdd_logic after reset, before each load or 20 ns after it. It measures the phase in windows of 10 cycles and prints the largest distance from the phase of the target word's `.sp`, 20 ns after each load. That figure includes the offset of the 1 ps gear transient against the `.sp` of the same word, which the bench prints before every edge (Design failures, section 2.2). The settling figure of every corner is in section 4.3.
 
 <!-- generated: switching -->
 The table below holds, by corner, the phase error that the model prints for its timed state change (transition_error_deg) and the gate time constant that it takes for each bit from the block transient, from the model bench of `signoff run signoff/lasquad.toml` (source model).
@@ -443,7 +443,7 @@ Each switch sits inside its own ptap ring, 0.3 um from its active and joined gat
 
 ### 10.4 Shift from schematic to extraction
 
-The first extraction moved the 180 degree bit by +16 degrees at tt. Its phase-shift error was +1.83 degrees on the schematic and +17.76 degrees extracted, and its loss difference rose from 0.37 to 1.59 dB, both from the bits bench at tt (`signoff sim signoff/lasquad.toml bits --corner tt`). Split by parts, the extracted devices moved it +1.3 degrees and the extracted wiring +11.8 degrees. Gate nets routed beside their switches brought the shift to +15 degrees. The bit was then re-centred on its MIM sizes and the three inductors of its wrapper. The extracted bit reached 3.9 degrees of phase-shift error over the twelve corners and a loss difference of 0.48 dB, with 11.0 dB of return loss against 14.2 dB on the schematic. The lower return loss of the drawn bit is why the bit order was chosen again on the cascade. These figures are recorded in doc/design_failures.rst, section 4.
+The first extraction moved the 180 degree bit by +16 degrees at tt. Its phase-shift error was +1.83 degrees on the schematic and +17.76 degrees extracted, and its loss difference rose from 0.37 to 1.59 dB, both from the bits bench at tt (`signoff sim signoff/lasquad.toml bits --corner tt`). Split by parts, the extracted devices moved it +1.3 degrees and the extracted wiring +11.8 degrees. Gate nets routed beside their switches brought the shift to +15 degrees. The bit was then re-centred on its MIM sizes and the three inductors of its wrapper. The extracted bit reached 3.9 degrees of phase-shift error over the twelve corners and a loss difference of 0.48 dB, with 11.0 dB of return loss against 14.2 dB on the schematic. The lower return loss of the drawn bit is why the bit order was chosen again on the cascade. These figures are recorded in Design failures, section 4.
 
 ### 10.5 Wiring sensitivity
 
@@ -498,4 +498,4 @@ The table below gives the resistance of each arm from port to port through its o
 | shunt at in | `xmp1` | 11.62 | 10.00 | 1.62 | 16 % |
 | shunt at out | `xmp2` | 11.60 | 10.00 | 1.60 | 16 % |
 
-Extraction moved the bit's phase-shift error from -2.39 to +2.47 degrees on the schematic to +11.3 to +17.0 degrees over the twelve corners, because the finger strips add 0.29 to 0.30 fF per um of switch width between drain and source. The MIM sizes were re-centred on the extracted core, and the bit now stays within -1.91 to +1.97 degrees of its 2.5 degree share, with a loss difference of 0.31 dB at most (`make bits`). doc/design_failures.rst, section 6.2, records each attempt.
+Extraction moved the bit's phase-shift error from -2.39 to +2.47 degrees on the schematic to +11.3 to +17.0 degrees over the twelve corners, because the finger strips add 0.29 to 0.30 fF per um of switch width between drain and source. The MIM sizes were re-centred on the extracted core, and the bit now stays within -1.91 to +1.97 degrees of its 2.5 degree share, with a loss difference of 0.31 dB at most (`make bits`). Design failures, section 6.2, records each attempt.
