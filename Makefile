@@ -61,8 +61,7 @@ resistance: setup layout
 # ----------------------------------------------------------------------------
 #  Layout
 # ----------------------------------------------------------------------------
-# The drawn 180 and 90 degree cores and the driver slice, from the
-# schematic's sizes.
+# The drawn bit cores and the driver slice, from the schematic's sizes.
 
 PYTHON_EXE ?= /opt/eda/bin/python
 
@@ -70,7 +69,7 @@ layout:
 	$(PYTHON_EXE) layout/slice.py build/layout
 
 layout-plots: layout
-	$(PYTHON_EXE) layout/picture.py build/layout doc/plots bit180_core bit90_core drv
+	$(PYTHON_EXE) layout/picture.py build/layout doc/plots bit180_core bit90_core bit45_core bit22_core drv
 
 # ----------------------------------------------------------------------------
 #  Word register netlist

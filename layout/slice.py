@@ -9,6 +9,7 @@
 import os
 import re
 import sys
+from functools import partial
 
 ROOT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path.append(os.path.join(ROOT, "python"))
@@ -855,10 +856,280 @@ def draw_bit90(layout, path=None):
     return cell
 
 
+# ----------------------------------------------------------------------------
+#  Small bit cores
+# ----------------------------------------------------------------------------
+# bit22_core and bit45_core hold the same devices and nets, so one drawing
+# serves both. The series arm stands on the centre line, and the port-shunt
+# arms mirror each other about it, below the signal axis at the two ends.
+# Names ending in 1 are drawn at the in end and those ending in 2 as their
+# mirror images at the out end.
+#
+#   device      place                                          orientation   gate exit
+#   xms         on the axis at the centre line                 R90           below
+#   xmh         above xms, source bars on one strap            R90           above
+#   xcs         above xmh, bottom plate on the balance strap   R0
+#   xcb         below xms, between its two straps              R0
+#   xrs         below xcb, under the xms gate                  R0
+#   xrh         above xmh, under xcs                           M0
+#   xrb         beside the balance strap                       R0
+#   xca1, xca2  under the port straps, a mirrored pair         R0
+#   xma1, xma2  under their MIMs, drain bar on the shunt strap R0            towards the centre
+#   xra1, xra2  beside the shunt switch, towards the centre    R0
+#   xrd1, xrd2  beyond the gate feed, down from the shunt strap M0
+#
+# Every ring joins a vss tie of Metal1 and Metal2 with via arrays. The
+# series rings meet a tie across the core between xms and xmh, which holds
+# the vss pin, and the shunt rings a column at the core's edge that runs up
+# to it. Ptap rows close the core at the top and the bottom.
+
+SMALL_NODES = {
+    "xms":  ["series1", "gs", "series2", "vss"],  "xrs":  ["lp", "gs", "vss"],  "xcb": ["series1", "series2"],
+    "xcs":  ["series1", "balance"],               "xmh":  ["balance", "gh", "series2", "vss"],
+    "xrh":  ["hp", "gh", "vss"],                  "xrb":  ["balance", "vss", "vss"],
+    "xca1": ["in", "shunt1"],                     "xma1": ["shunt1", "ga1", "ground1", "vss"],
+    "xra1": ["lp", "ga1", "vss"],                 "xrd1": ["shunt1", "vss", "vss"],
+    "xca2": ["out", "shunt2"],                    "xma2": ["shunt2", "ga2", "ground2", "vss"],
+    "xra2": ["lp", "ga2", "vss"],                 "xrd2": ["shunt2", "vss", "vss"],
+}
+SMALL_PAIRS     = (("xma1", "xma2"), ("xra1", "xra2"), ("xrd1", "xrd2"))
+VSS_COLUMN      = 4000            # Metal1 and Metal2 column at each edge of the core
+SPLIT_SPACE     = 1000            # between straps of two RF nets
+RING_SPACE      = 1000            # between the rings of xms and xmh
+PORT_DROP       = 700             # port strap to the top edge of its MIM, clear of MIM.e
+SERIES_SPACE    = 1500            # shunt arm's DC return to the series1 strap
+RETURN_PAD      = (-100, -1130, 600, -130)   # Metal1 beyond an rppd's first terminal, in its frame
+
+
+def rppd_pad(trans):
+    """The Metal1 pad beyond an rppd's first terminal, wide enough for a via array."""
+    return db.Box(*RETURN_PAD).transformed(trans)
+
+
+def draw_small(layout, cell_name, path=None):
+    ports, devices = read_devices(cell_name, path)
+    for name, nodes in SMALL_NODES.items():
+        if name not in devices or devices[name][0] != nodes:
+            raise ValueError(f"{cell_name}: {name} is not {nodes} as drawn")
+    if sorted(devices) != sorted(SMALL_NODES):
+        raise ValueError(f"{cell_name}: devices {sorted(devices)} are not the drawn {sorted(SMALL_NODES)}")
+    for first, second in SMALL_PAIRS:
+        if devices[first][2] != devices[second][2]:
+            raise ValueError(f"{first} and {second} differ, so they cannot be drawn as a mirrored pair")
+    cell = layout.create_cell(cell_name)
+    canvas = Canvas(layout, cell)
+    size = {name: devices[name][2] for name in devices}
+    stack = ["Metal3", "Metal4", "Metal5"]
+    half = STRAP_WIDTH // 2
+
+    def snap(value):
+        return GRID * round(value / GRID)
+
+    def extent(parameters):
+        fingers = int(parameters["ng"])
+        return um(parameters["w"] * 1e6) // fingers, fingers * (um(parameters["l"] * 1e6) + GATE_PITCH_EXTRA) + 300
+
+    def length(name):
+        return um(size[name]["l"] * 1e6)
+
+    def width(name):
+        return um(size[name]["w"] * 1e6)
+
+    # The vss pieces abut, so each via array keeps clear of its piece's
+    # edges and arrays of neighbouring pieces never meet.
+    def stacked(rect):
+        for metal in ("Metal1", "Metal2"):
+            canvas.box(metal, rect.left, rect.bottom, rect.right, rect.top)
+        canvas.via("Metal1", "Metal2", rect.enlarged(-200, -200))
+        return rect
+
+    # shunt arm at in, in the frame of the in end
+    shunt_finger, shunt_active = extent(size["xma1"])
+    shunt_x = VSS_COLUMN + RING_WIDTH + RING_GAP
+    ring_right = shunt_x + shunt_active + RING_GAP + RING_WIDTH
+    feed_x = ring_right + FEED_GAP
+    return_x = feed_x + 500 + FEED_GAP
+    mim_top = -half - PORT_DROP
+    mim_height = max(length("xca1"), length("xca2"))
+    shunt_top = snap(mim_top - mim_height - PLATE_MARGIN + 500)
+    shunt_y = snap(shunt_top - 500 - BAR_HEIGHT - DRAIN_GAP - shunt_finger)
+    return_y = snap(shunt_top - STRAP_WIDTH // 2 - 280)
+
+    # series arm on the centre line
+    series_finger, series_active = extent(size["xms"])
+    series1_left = return_x + 680 + SERIES_SPACE
+    series_x = snap(series1_left + STRAP_WIDTH + series_finger + DRAIN_GAP)
+    series_y = snap(-series_active / 2)
+    centre = snap(series_x - series_finger / 2)
+    balance_y = snap(series_y + series_active + 2 * (RING_GAP + RING_WIDTH) + RING_SPACE)
+    edge = 2 * centre
+
+    frames = (db.Trans(), db.Trans(db.Trans.M90, db.Vector(edge, 0)))
+
+    # shunt arms
+    shunt_arms = []
+    for frame, number in zip(frames, "12"):
+        def local(rect, frame=frame):
+            return rect.transformed(frame)
+        bars = switch(canvas, size["xma" + number], frame * db.Trans(db.Vector(shunt_x, shunt_y)), "right")
+        capacitor_width = width("xca" + number)
+        capacitor_x = snap(shunt_x + shunt_active / 2 - capacitor_width / 2)
+        capacitor = mim(canvas, size["xca" + number],
+                        frame * db.Trans(db.Vector(capacitor_x, snap(mim_top - length("xca" + number)))))
+        gate_length = length("xra" + number)
+        gate = bars["g"].transformed(frame.inverted())
+        feed_y = snap(gate.top - gate_length - 430)
+        feed = gate_feed(canvas, size["xra" + number], frame * db.Trans(db.Vector(feed_x, feed_y)))
+        return_trans = frame * db.Trans(db.Trans.M0, db.Vector(return_x, return_y))
+        dc_return = gate_feed(canvas, size["xrd" + number], return_trans)
+        shunt_arms.append({"frame": frame, "bars": bars, "capacitor": capacitor, "feed": feed, "return": dc_return,
+                           "pad": rppd_pad(return_trans), "local": local, "gate": gate})
+
+    # port straps, shunt straps and ground straps
+    plates = [arm["capacitor"]["minus"].transformed(arm["frame"].inverted()) for arm in shunt_arms]
+    drain = shunt_arms[0]["bars"]["d"]
+    shunt_strap = db.Box(min(min(plate.left for plate in plates), drain.left), shunt_top - STRAP_WIDTH,
+                         rppd_pad(db.Trans(db.Trans.M0, db.Vector(return_x, return_y))).right + 500, shunt_top)
+    source = shunt_arms[0]["bars"]["s"]
+    ground_strap = db.Box(source.left, source.top - STRAP_WIDTH, source.right, source.top)
+    in_end = max(plate.right for plate in plates)
+    port_strap = db.Box(0, -half, in_end, half)
+    labels = {}
+    for arm, number, port in zip(shunt_arms, "12", ("in", "out")):
+        local = arm["local"]
+        strap(canvas, local(port_strap), ["TopMetal1"])
+        plus, minus = arm["capacitor"]["plus"], arm["capacitor"]["minus"]
+        canvas.box("TopMetal1", plus.left, plus.bottom, plus.right, local(port_strap).bottom)
+        canvas.box("Metal5", minus.left, local(shunt_strap).top - 500, minus.right, minus.bottom + 100)
+        strap(canvas, local(shunt_strap), stack, [("Metal2", arm["bars"]["d"])])
+        canvas.via("Metal1", "Metal3", arm["pad"])
+        strap(canvas, local(ground_strap), stack, [("Metal2", arm["bars"]["s"])])
+
+        # gate out through the ring's gap to its feed
+        gate, feed_end = arm["gate"], arm["feed"]["2"].transformed(arm["frame"].inverted())
+        joint = local(db.Box(gate.right - 200, gate.bottom, feed_end.right, gate.top))
+        canvas.box("Metal1", joint.left, joint.bottom, joint.right, joint.top)
+
+        labels[port] = ("TopMetal1", local(db.Box(0, -half, PIN_LENGTH, half)))
+        labels["shunt" + number] = ("Metal5", local(db.Box(shunt_strap.left, shunt_strap.bottom,
+                                                            shunt_strap.left + PIN_LENGTH, shunt_strap.top)))
+        labels["ground" + number] = ("Metal5", local(ground_strap))
+
+    # series switches, source bars on one series2 strap
+    series = switch(canvas, size["xms"], db.Trans(db.Trans.R90, db.Vector(series_x, series_y)), "left")
+    balance = switch(canvas, size["xmh"], db.Trans(db.Trans.R90, db.Vector(series_x, balance_y)), "right")
+    series1_strap = db.Box(series1_left, series["d"].bottom, series["d"].right, series["d"].top)
+    strap(canvas, series1_strap, stack + ["TopMetal1"], [("Metal2", series["d"])])
+
+    # xcb below xms
+    bridge_top = snap(series["ring"].bottom - 1000)
+    bridge_x = snap(centre - width("xcb") / 2)
+    bridge = mim(canvas, size["xcb"], db.Trans(db.Vector(bridge_x, snap(bridge_top - length("xcb")))))
+
+    # xcs above xmh, its bottom plate on the balance strap
+    balance_right = balance["d"].right
+    balance_left = balance_right - STRAP_WIDTH
+    series_cap_y = snap(balance["s"].top + SPLIT_SPACE + PLATE_MARGIN)
+    series_cap = mim(canvas, size["xcs"], db.Trans(db.Vector(snap(balance_left + PLATE_MARGIN), series_cap_y)))
+    balance_strap = db.Box(balance_left, balance["d"].bottom, balance_right, series_cap["minus"].bottom + 500)
+    strap(canvas, balance_strap, stack, [("Metal2", balance["d"])])
+    series2_strap = db.Box(series["s"].left, bridge["minus"].bottom, series["s"].left + STRAP_WIDTH, balance["s"].top)
+    strap(canvas, series2_strap, stack, [("Metal2", series["s"]), ("Metal2", balance["s"])])
+    canvas.box("Metal5", bridge["minus"].left, bridge["minus"].bottom, series2_strap.right, bridge["minus"].top)
+
+    # series1 in TopMetal1 up to the xcs plate and down over the xcb plate
+    canvas.box("TopMetal1", series1_left, series1_strap.top, series1_left + STRAP_WIDTH, series_cap["plus"].top)
+    # One box crosses the whole top edge of xcb, so that no TopMetal1 edge
+    # runs beside the MIM closer than MIM.e allows.
+    canvas.box("TopMetal1", series1_left, bridge["plus"].bottom, max(series1_left + STRAP_WIDTH, bridge["plus"].right),
+               series1_strap.bottom)
+
+    # gate feeds of the series arm
+    gate = series["g"]
+    series_feed_x = snap(gate.left - 120)
+    series_feed_y = snap(bridge["minus"].bottom - 1000 - length("xrs") - 430)
+    series_feed = gate_feed(canvas, size["xrs"], db.Trans(db.Vector(series_feed_x, series_feed_y)))
+    canvas.box("Metal1", gate.left, series_feed["2"].bottom, gate.right, gate.bottom + 200)
+    gate = balance["g"]
+    balance_feed_y = snap(balance["ring"].top + 600 + length("xrh") + 610)
+    balance_feed_trans = db.Trans(db.Trans.M0, db.Vector(snap(gate.left - 120), balance_feed_y))
+    balance_feed = gate_feed(canvas, size["xrh"], balance_feed_trans)
+    canvas.box("Metal1", gate.left, gate.top - 200, gate.right, balance_feed["2"].top)
+    hp_pad = rppd_pad(balance_feed_trans)
+    stacked(hp_pad)
+
+    # DC return of balance, left of its strap
+    balance_return_x = snap(balance_left - 1500)
+    balance_return_y = snap(balance["d"].bottom + 350 + 430)
+    balance_return = gate_feed(canvas, size["xrb"], db.Trans(db.Vector(balance_return_x, balance_return_y)))
+    # The return lands on Metal2 beside the drain bar and joins it there,
+    # because a via array of its own under the bar would crowd the bar's.
+    end = balance_return["1"]
+    landing = db.Box(balance_left + 100, end.bottom - 350, balance["d"].left - 200, end.top + 350)
+    canvas.box("Metal1", end.left, end.bottom, landing.right, end.top)
+    canvas.via("Metal1", "Metal2", landing)
+    canvas.box("Metal2", landing.left, landing.bottom, balance["d"].left + 300, landing.top)
+
+    # rails and ptap rows
+    lowest = min(min(arm["return"]["2"].bottom for arm in shunt_arms), series_feed["1"].bottom,
+                 shunt_arms[0]["feed"]["1"].bottom, ground_strap.bottom, bridge["minus"].bottom)
+    highest = max(series_cap["minus"].top, balance_return["2"].top, hp_pad.top)
+    inner_left, inner_right = VSS_COLUMN + 500, edge - VSS_COLUMN - 500
+    lp_rail = db.Box(inner_left, lowest - RAIL_SPACE - RAIL_WIDTH, inner_right, lowest - RAIL_SPACE)
+    hp_rail = db.Box(inner_left, highest + RAIL_SPACE, inner_right, highest + RAIL_SPACE + RAIL_WIDTH)
+    canvas.box("Metal2", lp_rail.left, lp_rail.bottom, lp_rail.right, lp_rail.top)
+    canvas.box("Metal2", hp_rail.left, hp_rail.bottom, hp_rail.right, hp_rail.top)
+    bottom_row = db.Box(0, lp_rail.bottom - RAIL_SPACE - TAP_HEIGHT, edge, lp_rail.bottom - RAIL_SPACE)
+    top_row = db.Box(0, hp_rail.top + RAIL_SPACE, edge, hp_rail.top + RAIL_SPACE + TAP_HEIGHT)
+    for row in (bottom_row, top_row):
+        substrate_tap(canvas, row)
+        stacked(row)
+
+    # control and return lines
+    for arm in shunt_arms:
+        control = arm["feed"]["1"]
+        canvas.box("Metal1", control.left, lp_rail.bottom, control.right, control.top)
+        canvas.via("Metal1", "Metal2", db.Box(control.left, lp_rail.bottom, control.right, lp_rail.top))
+        ground = arm["return"]["2"]
+        canvas.box("Metal1", ground.left, bottom_row.top - 100, ground.right, ground.top)
+    control = series_feed["1"]
+    canvas.box("Metal1", control.left, lp_rail.bottom, control.right, control.top)
+    canvas.via("Metal1", "Metal2", db.Box(control.left, lp_rail.bottom, control.right, lp_rail.top))
+    canvas.box("Metal2", hp_pad.left, hp_pad.bottom, hp_pad.right, hp_rail.top)
+    ground = balance_return["2"]
+    canvas.box("Metal1", ground.left, ground.bottom, ground.right, top_row.top - 100)
+
+    # vss tie between the series rings, columns at the edges
+    tie = db.Box(0, series["ring"].top - RING_WIDTH, edge, balance["ring"].bottom + RING_WIDTH)
+    stacked(tie)
+    for frame, arm in zip(frames, shunt_arms):
+        ring = arm["bars"]["ring"].transformed(frame.inverted())
+        for bottom, top in ((bottom_row.top, tie.bottom), (tie.top, top_row.bottom)):
+            stacked(db.Box(0, bottom, VSS_COLUMN, top).transformed(frame))
+        stacked(db.Box(VSS_COLUMN, ring.bottom, ring.left + RING_WIDTH, ring.top).transformed(frame))
+
+    # ports
+    labels.update({
+        "series1": ("TopMetal1", series1_strap),
+        "series2": ("Metal5", db.Box(series2_strap.left, series["s"].bottom, series2_strap.right, series["s"].top)),
+        "balance": ("Metal5", db.Box(balance_strap.left, balance["d"].bottom, balance_strap.right, balance["d"].top)),
+        "hp": ("Metal2", hp_rail),
+        "lp": ("Metal2", lp_rail),
+        "vss": ("Metal1", db.Box(centre - 2000, tie.bottom, centre + 2000, tie.top)),
+    })
+    if sorted(labels) != sorted(ports):
+        raise ValueError(f"{cell_name} ports {ports} are not the drawn {sorted(labels)}")
+    for net, (metal, rect) in labels.items():
+        canvas.label(metal, rect, net)
+    return cell
+
+
 def main(output):
     os.makedirs(output, exist_ok=True)
     sizes = []
-    for name, draw in (("bit180_core", draw_core), ("bit90_core", draw_bit90), ("drv", draw_drv)):
+    for name, draw in (("bit180_core", draw_core), ("bit90_core", draw_bit90),
+                       ("bit22_core", partial(draw_small, cell_name="bit22_core")),
+                       ("bit45_core", partial(draw_small, cell_name="bit45_core")), ("drv", draw_drv)):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)

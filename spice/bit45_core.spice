@@ -10,56 +10,59 @@
 * wrapper tune out the capacitance that both states leave at the ports, so
 * the port shunt is inductive in high-pass and capacitive in low-pass.
 *
-* Realised split at tt (fF, pH, ohm). The series C' holds xcs, xcb and the
-* off capacitance of xms, and its resonance with the series inductance
-* (leads included) is given at the wcs MIM corner.
+* Realised split at tt (fF, pH, ohm), on the core extracted with wire
+* resistance and re-centred on it (make bits, and make resistance for the
+* Ron and wiring R). The series C' holds xcs, xcb, the off capacitance of xms
+* (PSP, pre_layout=0) and the extracted wiring across it, mostly the
+* drain-to-source coupling of its Metal2-doubled strips. Its resonance with
+* the series inductance (xls1, xls2 and their lead estimates) is given at the
+* wcs MIM corner. The port shunt's high-pass C is xca in series with the off
+* xma, its strip coupling, junction and wire at shunt1 or shunt2. Wiring R is
+* the extracted resistance added to the switch's Ron, port to port through
+* the on switch.
 *
-*   element      state       MIM        Coff   junction   value                switch                Ron    resonance
-*   series       high-pass   334        12     22 x 2     C' 345, 97 % MIM     xmh 32.69u ng=7 on    19.0   17.3 GHz
-*   series       low-pass                                 L 224 pH             xms 89.28u ng=18 on   7.0
-*   port shunt   high-pass   128, 148   11     22         C 28, 29, 78 % MIM   xma off
-*   port shunt   low-pass    128, 148                     C 128, 148           xma 86.19u ng=17 on   7.2
+*   element      state       MIM         Coff   wiring   value              switch                  Ron    wiring R   resonance
+*   series       high-pass   214 + 42    14     34.6     C' 305, 84 % MIM   xmh 32.69u ng=7 on      19.33  2.29       20.0 GHz
+*   series       low-pass                                L 192 pH           xms 107.8u ng=22 on     5.79   0.82
+*   port shunt   high-pass   151, 152    12     26.7     C 48, 49           xma off
+*   port shunt   low-pass    151, 152                    C 151, 152         xma 94.24u ng=19 on     6.62   0.89
 *
-* The series junctions sit at series1 and series2 in both states, with
-* 8 fF more at balance and series2 from xmh. The port shunt's high-pass C is
-* xca in series with the off xma, its junction and wire.
+* The series junctions and wiring to vss sit at series1 and series2 (9 and
+* 15 fF of wiring), with 7 fF more at balance and 10 fF of xmh strip coupling
+* from balance to series2. xms and xma are wider than the schematic first
+* needed, because the extracted wiring adds 12 to 14 % to every Ron and the
+* low-pass state carries two of them.
 
-.subckt bit45_core in out series1 series2 ground1 ground2 hp lp vss
+.subckt bit45_core in out series1 series2 balance shunt1 shunt2 ground1 ground2 hp lp vss
+
+* Every switch carries pre_layout=0 to match the extracted device. The core
+* is drawn, so its wiring and finger coupling come from the extraction and
+* no capacitive estimate is kept here.
 
 * series arm, low-pass switch
-xms   series1  gs   series2  vss  sg13_lv_nmos  w=89.28u  l=0.13u  ng=18  pre_layout=0  ; 7.0 ohm, sets the low-pass series loss
+xms   series1  gs   series2  vss  sg13_lv_nmos  w=107.8u  l=0.13u  ng=22  pre_layout=0  ; 5.8 ohm, sized with its wiring to hold the low-pass loss level with high-pass
 xrs   lp       gs   vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
-xcb   series1  series2            cap_cmim  w=6.575u  l=6.575u  ; 66 fF of C', across xms
+xcb   series1  series2            cap_cmim  w=5.26u  l=5.26u  ; 42 fF of C', across xms
 
 * series arm, high-pass switch
 * xmh is narrow on purpose. Its Ron in series with xcs gives the high-pass
 * state the loss that xms gives the low-pass state, and both follow Ron over
 * the corners.
-xcs   series1  balance            cap_cmim  w=13.305u  l=13.305u  ; 268 fF of C'
-xmh   balance  gh   series2  vss  sg13_lv_nmos  w=32.69u  l=0.13u  ng=7  pre_layout=0  ; 19.0 ohm, high-pass loss against xms
+xcs   series1  balance            cap_cmim  w=11.9u  l=11.9u  ; 214 fF of C', centres the shift on the extracted core
+xmh   balance  gh   series2  vss  sg13_lv_nmos  w=32.69u  l=0.13u  ng=7  pre_layout=0  ; 19.3 ohm, high-pass loss against xms
 xrh   hp       gh   vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrb   balance  vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of balance while xmh is off, 10 kohm or more
 
 * port shunt at in
-xca1  in       shunt1             cap_cmim  w=9.19u  l=9.19u  ; 128 fF, low-pass shunt C
-xma1  shunt1   ga1  ground1  vss  sg13_lv_nmos  w=86.19u  l=0.13u  ng=17  pre_layout=0  ; 7.2 ohm, off it leaves 33 fF under xca1
+xca1  in       shunt1             cap_cmim  w=9.99u  l=9.99u  ; 151 fF, low-pass shunt C
+xma1  shunt1   ga1  ground1  vss  sg13_lv_nmos  w=94.24u  l=0.13u  ng=19  pre_layout=0  ; 6.6 ohm, off it leaves 48 fF under xca1 with its strips
 xra1  lp       ga1  vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrd1  shunt1   vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of shunt1 in high-pass
 
 * port shunt at out
-xca2  out      shunt2             cap_cmim  w=9.89u  l=9.89u  ; 148 fF, low-pass shunt C
-xma2  shunt2   ga2  ground2  vss  sg13_lv_nmos  w=86.19u  l=0.13u  ng=17  pre_layout=0  ; 7.2 ohm, off it leaves 33 fF under xca2
+xca2  out      shunt2             cap_cmim  w=10.03u  l=10.03u  ; 152 fF, low-pass shunt C
+xma2  shunt2   ga2  ground2  vss  sg13_lv_nmos  w=94.24u  l=0.13u  ng=19  pre_layout=0  ; as xma1
 xra2  lp       ga2  vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrd2  shunt2   vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of shunt2 in high-pass
-
-* wire loads
-* TopMetal2 straps 6 um wide, about 0.1 fF per um of length
-cwin   in       vss  4f  ; estimate, 40 um port strap to xca1 and the inductor pads
-cwout  out      vss  4f  ; estimate, as cwin
-cws1   series1  vss  3f  ; estimate, 30 um from xls1 to xms, xcs and xcb
-cws2   series2  vss  3f  ; estimate, 30 um from xms, xmh and xcb to xls2
-cwb    balance  vss  3f  ; estimate, 30 um from xcs to xmh
-cwp1   shunt1   vss  3f  ; estimate, 30 um from xca1 to xma1
-cwp2   shunt2   vss  3f  ; estimate, as cwp1
 
 .ends bit45_core

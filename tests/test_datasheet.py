@@ -164,7 +164,7 @@ def test_wiring_table_of_a_known_log(run):
     assert "`signoff run signoff/lasquad.toml`" in block.splitlines()[0]
     assert cells_of(table_line(block, "`bit90_core`", "`mp1`"))[2:] == ["12.12", "10.00", "2.12", "0.212", "yes"]
     assert cells_of(table_line(block, "`bit180_core`", "`ms1`"))[2:] == ["3.62", "3.05", "0.57", "0.187", "yes"]
-    assert cells_of(table_line(block, "`bit22_core`", "`m2`"))[2:] == ["21.50", "21.50", "0.00", "0.000", "yes"]
+    assert cells_of(table_line(block, "`bit22_core`", "`ma2`"))[2:] == ["13.70", "12.19", "1.51", "0.124", "yes"]
     assert "The worst arm is `mp1` of `bit90_core`, whose wiring adds 0.212" in block
 
 
@@ -212,9 +212,7 @@ def test_garbled_resistance_log_fails(run, old, new, reason):
 
 def test_resistance_log_without_a_drawn_core_fails(run):
     drop_lines(run / "run" / RESISTANCE, "bit22_")
-    assert "bit22_core" not in generate(run)["wiring"]
-    drop_lines(run / "run" / RESISTANCE, "bit180_")
-    with pytest.raises(MeasurementError, match="no arm of bit180_core"):
+    with pytest.raises(MeasurementError, match="no arm of bit22_core"):
         generate(run)
 
 
@@ -230,8 +228,8 @@ def test_missing_resistance_log_fails_unless_its_row_is_pending(run):
 
 def test_drawn_cell_absent_from_every_slice_configuration_fails(run):
     with open(run / "run" / SIZES, "a") as handle:
-        handle.write("bit45_core: 40.00 x 30.00 um\n")
-    with pytest.raises(MeasurementError, match="bit45_core drawn, but listed by no slice configuration"):
+        handle.write("spare_core: 40.00 x 30.00 um\n")
+    with pytest.raises(MeasurementError, match="spare_core drawn, but listed by no slice configuration"):
         generate(run)
 
 
@@ -250,6 +248,10 @@ def test_listed_cell_without_wiring_figure_fails(run):
 def test_another_slice_configuration_is_taken_in(run, tmp_path):
     root = tmp_path / "root"
     shutil.copytree(os.path.join(ROOT, "signoff"), root / "signoff")
+
+    # the 45 degree slice comes back as a copy of the 180 degree one
+    os.remove(root / "signoff" / "bit45_slice.toml")
+    shutil.rmtree(run / "run" / "signoff" / "bit45_slice")
     for name in ("bit180_slice.toml", "bit180_slice.limits.toml"):
         text = (root / "signoff" / name).read_text()
         (root / "signoff" / name.replace("bit180", "bit45")).write_text(text.replace("bit180", "bit45"))
@@ -257,8 +259,6 @@ def test_another_slice_configuration_is_taken_in(run, tmp_path):
     for name in ("report.json", os.path.join("spec", "values.csv")):
         path = run / "run" / "signoff" / "bit45_slice" / name
         path.write_text(path.read_text().replace("bit180", "bit45").replace('"PASS"', '"OPEN"'))
-    with open(run / "run" / SIZES, "a") as handle:
-        handle.write("bit45_core: 112.66 x 80.96 um\n")
     blocks = generate(run, root)
     assert "`signoff run signoff/bit45_slice.toml` in SIGNOFF OPEN" in blocks["summary"]
     assert "bit45_slice" in table_line(blocks["summary"], "bit45_spread")

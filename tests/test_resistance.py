@@ -51,6 +51,14 @@ def test_gate_feed_is_read_either_way_round(tmp_path):
     assert arms(ports, instances)[0] == ("xms1", "series", "mid", "lp")
 
 
+@pytest.mark.parametrize("cell", ["bit22_core", "bit45_core"])
+def test_small_cores_bring_every_arm_to_ports(cell):
+    path = os.path.join(os.path.dirname(__file__), "..", "spice", f"{cell}.spice")
+    ports, instances = read_subcircuits([path])[cell]
+    assert [arm[1:] for arm in arms(ports, instances)] == [
+        ("series1", "series2", "lp"), ("balance", "series2", "hp"), ("shunt1", "ground1", "lp"), ("shunt2", "ground2", "lp")]
+
+
 def test_switch_off_the_ports_fails(tmp_path):
     ports, instances = core(tmp_path, CORE.replace("xms1  series  gs1  mid", "xms1  series  gs1  inner"))
     with pytest.raises(MeasurementError, match="not a port"):

@@ -62,6 +62,8 @@ TWO_SIDED_WORSTS = {"bit90_phase": ("tt", -1.87)}
 CELLS = {
     "bit180_core": (112.66, 80.96, 9120.95, 223.4, "20 devices and 14 ports match"),
     "bit90_core":  (52.40, 39.20, 2054.08, 145.5, "9 devices and 9 ports match"),
+    "bit45_core":  (56.92, 76.86, 4374.60, 208.1, "15 devices and 12 ports match"),
+    "bit22_core":  (49.74, 81.17, 4037.10, 197.8, "15 devices and 12 ports match"),
     "drv":         (12.90, 8.74, 112.75, 6.59, "6 devices and 5 ports match"),
 }
 OTHER_CELL = (40.00, 30.00, 1200.00, 50.0, "devices and ports match")
@@ -69,8 +71,8 @@ OTHER_CELL = (40.00, 30.00, 1200.00, 50.0, "devices and ports match")
 # switched arms of each core in netlist order: switch, netlist and schematic ohm;
 # the worst share is that of xmp1 in bit90_core, 2.12 on 10.00 ohm
 ARMS = {
-    "bit22_core":  [("xm1", 21.50, 21.50), ("xm2", 21.50, 21.50)],
-    "bit45_core":  [("xm1", 8.60, 8.60), ("xm2", 8.60, 8.60)],
+    "bit22_core":  [("xms", 7.25, 6.35), ("xmh", 11.25, 9.96), ("xma1", 13.73, 12.19), ("xma2", 13.70, 12.19)],
+    "bit45_core":  [("xms", 7.99, 7.00), ("xmh", 21.61, 19.33), ("xma1", 8.22, 7.24), ("xma2", 8.20, 7.24)],
     "bit90_core":  [("xms", 4.37, 3.78), ("xmp1", 12.12, 10.00), ("xmp2", 11.60, 10.00)],
     "bit180_core": [("xms1", 3.62, 3.05), ("xms2", 3.58, 3.05), ("xme1", 9.41, 8.32), ("xme2", 9.37, 8.32),
                     ("xmm1", 6.31, 5.71)],
