@@ -271,6 +271,12 @@ def write_resistance():
 
 # bit, scale, shift, losses, return losses and loss difference of each body run
 BODY_RUNS = [
+    ("bit22",  "1",     22.837, 0.701, 0.712, 20.00, 19.89, 0.019),
+    ("bit22",  "0.001", 22.822, 0.701, 0.713, 20.00, 19.95, 0.020),
+    ("bit22",  "10",    22.974, 0.705, 0.719, 20.00, 19.21, 0.010),
+    ("bit45",  "1",     45.516, 1.012, 0.998, 20.00, 20.00, 0.087),
+    ("bit45",  "0.001", 45.508, 1.012, 0.999, 20.00, 20.00, 0.089),
+    ("bit45",  "10",    45.599, 1.020, 1.001, 20.00, 19.83, 0.067),
     ("bit90",  "1",     89.723, 1.847, 1.911, 13.70, 14.23, 0.151),
     ("bit90",  "0.001", 89.914, 1.850, 1.915, 13.75, 14.10, 0.156),
     ("bit90",  "10",    89.380, 1.860, 1.940, 13.60, 14.85, 0.170),
@@ -286,7 +292,10 @@ def write_body():
         lines.append(f"{bit} body x {scale:<6s}   19 resistors  shift {shift:8.3f} deg  loss {loss_hp:.3f} / "
                      f"{loss_lp:.3f} dB  return loss {return_hp:.2f} / {return_lp:.2f} dB  loss difference "
                      f"{difference:.3f} dB")
-    lines += ["bit90_body_shift_move_deg = 0.343", "bit90_body_return_loss_move_db = 0.62",
+    lines += ["bit22_body_shift_move_deg = 0.137", "bit22_body_return_loss_move_db = 0.68",
+              "bit22_body_loss_difference_move_db = 0.009", "bit45_body_shift_move_deg = 0.083",
+              "bit45_body_return_loss_move_db = 0.17", "bit45_body_loss_difference_move_db = 0.02",
+              "bit90_body_shift_move_deg = 0.343", "bit90_body_return_loss_move_db = 0.62",
               "bit90_body_loss_difference_move_db = 0.019", "bit180_body_shift_move_deg = 0.228",
               "bit180_body_return_loss_move_db = 0.62", "bit180_body_loss_difference_move_db = 0.031",
               "worst_shift_move_share = 0.41", "worst_return_loss_move_db = 0.62",
