@@ -477,14 +477,19 @@ STRAP_WIDTH     = 5000            # every RF strap
 SHARED_HALF     = BAR_HEIGHT      # half of an inner strap that both halves share
 SPLIT_GAP       = 600             # between the inner straps of two nets
 FEED_EDGE       = 680             # gate feed origin to the edge of its implant
-FEED_GAP        = 1000            # gate feed to the switch active
+FEED_GAP        = 2800            # gate feed to the switch active, across the body ring
 MIM_GAP         = 1200            # switch bar to the MIM
 ARM_GAP         = 2000
-RETURN_CLEAR    = 1000            # arms to the DC returns
+BODY_COLUMN     = 3000            # Metal1 and Metal2 from each ring up to the vss bus
+BUS_SPACE       = 600             # arms to the vss bus
+BUS_HEIGHT      = 4000
+RETURN_CLEAR    = 1000            # vss bus to the DC returns
 RAIL_WIDTH      = 400
 RAIL_SPACE      = 1000
 TAP_HEIGHT      = 1000
 JOIN_SPACE      = 1200            # left ends of the rails
+VSS_JOIN_WIDTH  = 4000            # vss join of both halves, beyond the rail joins
+VSS_STACK       = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 
 class Half:
@@ -522,8 +527,8 @@ def draw_arm(half, devices, names, x, shared_inner):
     inner_bottom = 0 if shared_inner else SPLIT_GAP // 2
     inner_top = SHARED_HALF if shared_inner else inner_bottom + STRAP_WIDTH
     switch_x = x + FEED_EDGE + FEED_GAP
-    bars = switch(half.canvas, switch_size, half.trans(db.Vector(switch_x, inner_top + SOURCE_GAP)), ring=False)
-    source_bar, drain_bar, gate_strap = (half.upper(bars[key]) for key in ("s", "d", "g"))
+    bars = switch(half.canvas, switch_size, half.trans(db.Vector(switch_x, inner_top + SOURCE_GAP)))
+    source_bar, drain_bar, gate_strap, ring = (half.upper(bars[key]) for key in ("s", "d", "g", "ring"))
 
     # MIM beside it, top edge level with the outer strap
     length = um(capacitor_size["l"] * 1e6)
@@ -547,8 +552,12 @@ def draw_arm(half, devices, names, x, shared_inner):
     feed_gate_end, feed_control_end = half.upper(feed["2"]), half.upper(feed["1"])
     half.box("Metal1", db.Box(feed_gate_end.left, gate_strap.bottom, gate_strap.left + 200, gate_strap.top))
 
+    # body column under the MIM, from the ring's far side
+    column = db.Box(ring.right - RING_WIDTH, ring.bottom, ring.right + BODY_COLUMN - RING_WIDTH, ring.top)
+
     return {"source": source_bar, "drain": drain_bar, "outer": outer, "inner": inner, "plate": plate, "lead": lead,
-            "control": feed_control_end, "right": bottom_plate.right,
+            "control": feed_control_end, "right": bottom_plate.right, "column": column,
+            "top": max(bottom_plate.top, plate.top),
             "nets": {"inner": source, "outer": drain, "control": control}}
 
 
@@ -559,6 +568,8 @@ def draw_core(layout, cell_name="bit180_core", path=None):
     halves = (Half(canvas, db.Trans()), Half(canvas, db.Trans(db.Trans.M0, db.Vector(0, 0))))
     labels = {}
     controls = []
+    columns = []
+    plate_top = 0
 
     # arms
     x = 0
@@ -603,6 +614,8 @@ def draw_core(layout, cell_name="bit180_core", path=None):
 
         for half, arm in zip(halves, arms):
             controls.append((half, arm["control"], arm["nets"]["control"]))
+            columns.append((half, arm["column"]))
+            plate_top = max(plate_top, arm["top"])
         x = right + ARM_GAP
     core_right = x - ARM_GAP
 
@@ -610,9 +623,19 @@ def draw_core(layout, cell_name="bit180_core", path=None):
     (port, ground, body), _, return_size = devices[CORE_RETURN + "1"]
     if devices[CORE_RETURN + "2"][1:] != devices[CORE_RETURN + "1"][1:] or (ground, body) != ("vss", "vss"):
         raise ValueError(f"{CORE_RETURN}1 and {CORE_RETURN}2 are not a mirrored pair of returns to vss")
-    arm_top = max(max(shape.top for _, shape, _ in controls), max(label[1].top for label in labels.values()))
+    arm_top = max(max(shape.top for _, shape, _ in controls), max(label[1].top for label in labels.values()),
+                  plate_top)
+
+    # vss bus above the arms, each body column rising into it
+    # The bus keeps off Metal1, which carries the control lines across it.
+    bus = db.Box(0, arm_top + BUS_SPACE, core_right, arm_top + BUS_SPACE + BUS_HEIGHT)
+    for half in halves:
+        strap(canvas, half.placed(bus), VSS_STACK[1:])
+    for half, column in columns:
+        strap(canvas, half.placed(db.Box(column.left, column.bottom, column.right, bus.top)), VSS_STACK[:2])
+
     return_length = um(return_size["l"] * 1e6)
-    return_y = arm_top + RETURN_CLEAR + 180
+    return_y = bus.top + RETURN_CLEAR + 180
     return_ends = []
     for half, number in zip(halves, "12"):
         name = CORE_RETURN + number
@@ -636,7 +659,7 @@ def draw_core(layout, cell_name="bit180_core", path=None):
         rails[net] = db.Box(left, rails[net].bottom, rails[net].right, rails[net].top)
         joins[net] = db.Box(left, -rails[net].top, left + RAIL_WIDTH, rails[net].top)
         left -= JOIN_SPACE
-    left -= TAP_HEIGHT
+    left -= VSS_JOIN_WIDTH
     tap = db.Box(left, tap.bottom, tap.right, tap.top)
     for half in halves:
         for net, rail in rails.items():
@@ -644,9 +667,11 @@ def draw_core(layout, cell_name="bit180_core", path=None):
         substrate_tap(canvas, half.placed(tap))
     for net, join in joins.items():
         canvas.box("Metal2", join.left, join.bottom, join.right, join.top)
-    vss_join = db.Box(left, -tap.top, left + TAP_HEIGHT, tap.top)
-    canvas.box("Metal1", vss_join.left, vss_join.bottom, vss_join.right, vss_join.top)
-    labels["vss"] = ("Metal1", db.Box(tap.left + 80, tap.bottom + 80, tap.right - 80, tap.top - 80))
+    # The vss pin sits on the join at the axis, so that both halves reach it alike.
+    vss_join = strap(canvas, db.Box(left, -tap.top, left + VSS_JOIN_WIDTH, tap.top), VSS_STACK)
+    for half in halves:
+        strap(canvas, half.placed(db.Box(vss_join.right, bus.bottom, 0, bus.top)), VSS_STACK[2:])
+    labels["vss"] = ("Metal1", db.Box(vss_join.left, -VSS_JOIN_WIDTH // 2, vss_join.right, VSS_JOIN_WIDTH // 2))
     for net in ("lp", "hp"):
         labels[net] = ("Metal2", rails[net])
 
@@ -699,10 +724,13 @@ BIT90_NODES = {
     "xmp2": ["out", "gp2", "shunt2", "vss"],      "xcp2": ["out", "shunt2"],      "xrp2": ["hp", "gp2", "vss"],
 }
 ARM_SPACE       = 1500            # between neighbouring arms
-FEED_SPACE      = 1200            # switch active to its gate resistor
+FEED_SPACE      = 2800            # switch active to its gate resistor, across the body ring
+SERIES_FEED_SPACE = 2800          # series switch active to its gate resistor
 M5_CLEAR        = 350             # Metal5 of one net to a MIM plate of another
 PIN_LENGTH      = 2000
-ROW_HEIGHT      = 1000            # ptap rows and the Metal1 ring
+FRAME_WIDTH     = 3000            # vss frame round the core, ptap rows included
+FRAME_SPACE     = 1500            # frame to the port straps
+TIE_INSET       = 700             # series body tie to the gate line and feed
 
 
 def draw_bit90(layout, path=None):
@@ -754,7 +782,7 @@ def draw_bit90(layout, path=None):
     series_mim_x = snap(centre - series_width / 2)
     series_mim_y = bar_top + M5_CLEAR + PLATE_MARGIN
     series_feed_x = series_x - series_finger - 460
-    series_feed_y = series_y - 1500 - 430 - series_feed_length
+    series_feed_y = series_y - SERIES_FEED_SPACE - 430 - series_feed_length
 
     def mirror_x(x):
         return 2 * centre - x
@@ -767,13 +795,13 @@ def draw_bit90(layout, path=None):
     bridge_y = -half - 500 - bridge_height
 
     # devices
-    shunt1 = switch(canvas, size["xmp1"], db.Trans(db.Trans.M0, db.Vector(shunt_x, shunt_y)), "right", ring=False)
-    shunt2 = switch(canvas, size["xmp2"], db.Trans(db.Trans.R180, db.Vector(mirror_x(shunt_x), shunt_y)), "right", ring=False)
+    shunt1 = switch(canvas, size["xmp1"], db.Trans(db.Trans.M0, db.Vector(shunt_x, shunt_y)), "right")
+    shunt2 = switch(canvas, size["xmp2"], db.Trans(db.Trans.R180, db.Vector(mirror_x(shunt_x), shunt_y)), "right")
     cap1 = mim(canvas, size["xcp1"], db.Trans(db.Vector(mim_x, mim_y)))
     cap2 = mim(canvas, size["xcp2"], db.Trans(db.Vector(mirror_x(mim_x + shunt_width), mim_y)))
     feed1 = gate_feed(canvas, size["xrp1"], db.Trans(db.Trans.M0, db.Vector(feed_x, feed_y)))
     feed2 = gate_feed(canvas, size["xrp2"], db.Trans(db.Trans.R180, db.Vector(mirror_x(feed_x), feed_y)))
-    series = switch(canvas, size["xms"], db.Trans(db.Trans.R90, db.Vector(series_x, series_y)), ring=False)
+    series = switch(canvas, size["xms"], db.Trans(db.Trans.R90, db.Vector(series_x, series_y)))
     series_cap = mim(canvas, size["xcs"], db.Trans(db.Vector(series_mim_x, series_mim_y)))
     series_feed = gate_feed(canvas, size["xrs"], db.Trans(db.Vector(series_feed_x, series_feed_y)))
     bridge = mim(canvas, size["xcb"], db.Trans(db.Vector(bridge_x, bridge_y)))
@@ -824,14 +852,28 @@ def draw_bit90(layout, path=None):
         canvas.via("Metal1", "Metal2", feed)
         canvas.box("Metal2", feed.left, feed.bottom, feed.right, bus.top)
 
-    # ptap rows and the vss ring
-    left, right = -ROW_HEIGHT - 1500, out_end + ROW_HEIGHT + 1500
-    bottom = min(series_feed["1"].bottom - 600, bridge["minus"].bottom) - 1500 - ROW_HEIGHT
-    row_top = bus.top + 1500
-    upper = substrate_tap(canvas, db.Box(left, row_top, right, row_top + ROW_HEIGHT))
-    lower = substrate_tap(canvas, db.Box(left, bottom, right, bottom + ROW_HEIGHT))
-    for x in (left, right - ROW_HEIGHT):
-        canvas.box("Metal1", x + 80, lower.bottom, x + ROW_HEIGHT - 80, upper.top)
+    # ptap rows and the vss frame
+    left, right = -FRAME_WIDTH - FRAME_SPACE, out_end + FRAME_WIDTH + FRAME_SPACE
+    bottom = min(series_feed["1"].bottom - 600, bridge["minus"].bottom) - FRAME_SPACE - FRAME_WIDTH
+    row_top = bus.top + FRAME_SPACE
+    upper = db.Box(left, row_top, right, row_top + FRAME_WIDTH)
+    lower = db.Box(left, bottom, right, bottom + FRAME_WIDTH)
+    sides = [db.Box(x, lower.top, x + FRAME_WIDTH, upper.bottom) for x in (left, right - FRAME_WIDTH)]
+    for row in (upper, lower):
+        substrate_tap(canvas, row)
+        strap(canvas, row, VSS_STACK)
+    for side in sides:
+        strap(canvas, side, VSS_STACK)
+
+    # body ties, each ring to the frame on Metal1 and Metal2
+    # The shunt ties keep between the port strap and the shunt strap, clear
+    # of both RF nets' upper metals.
+    for shunt, side in ((shunt1, sides[0]), (shunt2, sides[1])):
+        ring_side = shunt["left"][0]
+        low, high = max(ring_side.bottom, half), min(ring_side.top, shunt_strap.bottom)
+        strap(canvas, db.Box(min(side.right, ring_side.left), low, max(side.left, ring_side.right), high), VSS_STACK[:2])
+    ring_side = max(series["left"], key=lambda piece: piece.width())
+    strap(canvas, db.Box(ring_side.left + TIE_INSET, lower.top, ring_side.right, ring_side.top), VSS_STACK[:2])
 
     # ports
     named = {
