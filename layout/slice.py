@@ -464,6 +464,11 @@ def substrate_tap(canvas, rect):
 # one strap for both halves where they share the net. Its outer net (drain
 # and MIM top plate) runs on TopMetal1, and a TopMetal1 strap beyond the
 # MIM joins the two halves where they share it.
+#
+# Each switch's body ring rises on a Metal1 and Metal2 column under its MIM
+# into a vss bus of Metal2 to Metal5 above the arms. The buses of both
+# halves meet on a full-stack join at the left edge, which carries the vss
+# pin at the axis.
 
 # arms from left to right: switch, capacitor, gate feed
 CORE_ARMS = [
@@ -713,9 +718,11 @@ def draw_core(layout, cell_name="bit180_core", path=None):
 #   xrp2    mirror of xrp1                           R180
 #
 # Port and arm straps are 5 um stacks of Metal3 to Metal5, with TopMetal1
-# added where a MIM top plate joins them. A ptap row above and below the
-# core keeps every switch within the latch-up distance, and a Metal1 ring
-# joins both rows to vss.
+# added where a MIM top plate joins them. A 3 um vss frame of Metal1 to
+# Metal5 runs round the core over ptap rows at top and bottom, with the vss
+# pin on the bottom row under the series switch. Each shunt switch's body
+# ring reaches the frame beside it on a short Metal1 and Metal2 tie, and the
+# series ring reaches the bottom row on a column below it.
 
 BIT90_NODES = {
     "xms":  ["series1", "gs", "series2", "vss"],  "xcs":  ["series1", "series2"], "xrs":  ["lp", "gs", "vss"],
@@ -779,7 +786,9 @@ def draw_bit90(layout, path=None):
     series_y = snap(-series_length / 2)
     centre = snap(series_x - series_finger / 2)
     bar_top = series_y + series_length - 5
-    series_mim_x = snap(centre - series_width / 2)
+    # A small series MIM is pushed off the series1 strap, so that the strap's
+    # TopMetal1 keeps its space to the MIM.
+    series_mim_x = max(snap(centre - series_width / 2), series1_left + STRAP_WIDTH + PLATE_MARGIN)
     series_mim_y = bar_top + M5_CLEAR + PLATE_MARGIN
     series_feed_x = series_x - series_finger - 460
     series_feed_y = series_y - SERIES_FEED_SPACE - 430 - series_feed_length

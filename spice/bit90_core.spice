@@ -25,15 +25,18 @@
 * outside C' and are absorbed into the match.
 *
 *   arm      L        MIM    Coff   wiring  C'     MIM share  junction        winding          switch              Ron       wiring R   wcs resonance
-*   series   438 pH    60    21.5   48.1    129     46 %      42 at series1   11 at series1    xms   165u ng=33    3.8 ohm   0.59 ohm   20.7 GHz
-*                                                             42 at series2   11 at series2
-*   shunt    969 pH    10     8.3   18.9     37     27 %      16 at port      31 at each end   xmp1  62.4u ng=12   10 ohm    1.62 ohm   26.1 GHz
+*   series   488 pH    44    21.5   47.7    113     39 %      42 at series1   12 at series1    xms   165u ng=33    3.8 ohm   0.59 ohm   21.0 GHz
+*                                                             42 at series2   12 at series2
+*   shunt    956 pH    12.5   8.3   18.9     40     31 %      16 at port      31 at each end   xmp1  62.4u ng=12   10 ohm    1.62 ohm   25.4 GHz
 *                                                             16 at shunt1/2
-*   bridge   100 pH    65     0      0       65    100 %      none            none             none                none      none       59 GHz
+*   bridge   100 pH    75     0      0       75    100 %      none            none             none                none      none       55 GHz
 *
-* The shunt arms hold a smaller MIM share than the series arm, because the
-* finger coupling fills most of their C'. The bit still meets its share at
-* every corner and crossing.
+* The wiring comes from signoff run signoff/bit90_slice.toml and the wiring
+* R from make resistance. The shunt arms hold a smaller MIM share than the
+* series arm, because the finger coupling fills most of their C'. Every
+* switch sits in its own ptap ring, tied to vss through wide metal, so the
+* junctions see a body held at vss within a few ohm. The bit still meets
+* its share at every corner and crossing.
 
 .subckt bit90_core in out series1 series2 shunt1 shunt2 bridge hp lp vss
 
@@ -43,20 +46,20 @@
 
 * series arm
 xms   series1  gs   series2  vss  sg13_lv_nmos  w=165u  l=0.13u  ng=33  pre_layout=0  ; 3.8 ohm on, sets the low-pass loss against the high-pass loss
-xcs   series1  series2       cap_cmim  w=6.25u  l=6.25u                ; 60 fF, with Coff and finger coupling places the arm at 20.7 GHz at wcs
+xcs   series1  series2       cap_cmim  w=5.365u l=5.365u               ; 44 fF, with Coff and finger coupling places the arm at 21.0 GHz at wcs
 xrs   lp       gs   vss      rppd      w=0.5u   l=4.65u  b=0           ; 2.5 kohm gate feed, 0.7 ns
 
 * bridge
-xcb   bridge   out           cap_cmim  w=6.55u  l=6.55u                ; 65 fF, flattens the shift across the band
+xcb   bridge   out           cap_cmim  w=7.03u  l=7.03u                ; 75 fF, flattens the shift across the band
 
 * shunt arm at in
 xmp1  in       gp1  shunt1   vss  sg13_lv_nmos  w=62.4u l=0.13u  ng=12  pre_layout=0  ; 10 ohm on, its Coff and finger coupling fill most of C'
-xcp1  in       shunt1        cap_cmim  w=2.55u  l=2.55u                ; 10 fF, low-pass shunt capacitance left after the port load
+xcp1  in       shunt1        cap_cmim  w=2.835u l=2.835u               ; 12 fF, low-pass shunt capacitance left after the port load
 xrp1  hp       gp1  vss      rppd      w=0.5u   l=4.65u  b=0           ; 2.5 kohm gate feed, 0.3 ns
 
 * shunt arm at out
 xmp2  out      gp2  shunt2   vss  sg13_lv_nmos  w=62.4u l=0.13u  ng=12  pre_layout=0  ; as xmp1
-xcp2  out      shunt2        cap_cmim  w=2.55u  l=2.55u                ; as xcp1
+xcp2  out      shunt2        cap_cmim  w=2.835u l=2.835u               ; as xcp1
 xrp2  hp       gp2  vss      rppd      w=0.5u   l=4.65u  b=0           ; as xrp1
 
 .ends bit90_core
