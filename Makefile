@@ -9,7 +9,7 @@ CORNER   ?=
 SIM_DIR   = build/signoff/lasquad.sim.$(1)/spec/$(1)/$(or $(CORNER),tt)
 TABLE     = $(VENV)/bin/python -m lasquad_measure table --dir build/signoff/lasquad.sim.$(1)/spec/$(1) --figures
 
-.PHONY: all setup sweep bits orders sensitivity resistance layout layout-plots plots datasheet ctrl-netlist test check clean
+.PHONY: all setup sweep bits orders sensitivity step-accuracy resistance layout layout-plots plots datasheet ctrl-netlist test check clean
 
 all: sweep
 
@@ -52,6 +52,11 @@ orders: setup
 sensitivity: setup
 	signoff sim signoff/lasquad.toml sensitivity --corner $(or $(CORNER),tt) > /dev/null
 	@cat $(call SIM_DIR,sensitivity)/command.log
+
+# Transient phase of a held word against its .sp, by method and step
+step-accuracy: setup layout ctrl-netlist
+	signoff sim signoff/lasquad.toml step_accuracy --corner $(or $(CORNER),tt) > /dev/null
+	@cat $(call SIM_DIR,step_accuracy)/post.log
 
 # DC resistance of every switched arm, drawn netlist against schematic
 resistance: setup layout
@@ -101,21 +106,29 @@ $(CTRL_DIR)/lasquad_ctrl.spice: $(CTRL_DIR)/lasquad_ctrl.json lasquad_measure/ga
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-# A run passes only when its last line is SIGNOFF PASS or SIGNOFF OPEN.
+# The configurations run side by side, each into its own log. A run passes
+# only when its last line is SIGNOFF PASS or SIGNOFF OPEN, and a missing log
+# fails.
 check: test layout ctrl-netlist
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@cat signoff/pending
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
-	  mkdir -p build; \
-	  signoff run $$config > $$log 2>&1; status=$$?; \
-	  cat $$log; \
-	  verdict=$$(tail -n 1 $$log); \
+	  rm -f $$log $$log.status; \
+	  { signoff run $$config > $$log 2>&1; echo $$? > $$log.status; } & \
+	done; wait
+	@failed=0; \
+	for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  if [ -f $$log ]; then cat $$log; verdict=$$(tail -n 1 $$log); else verdict="no log $$log"; fi; \
+	  status=$$(cat $$log.status 2>/dev/null || echo none); \
 	  case "$$verdict" in \
 	    "SIGNOFF PASS "*|"SIGNOFF OPEN "*) ;; \
-	    *) echo "$$config: '$$verdict' (exit $$status)"; exit 1 ;; \
+	    *) echo "$$config: '$$verdict' (exit $$status)"; failed=1 ;; \
 	  esac; \
-	done
+	done; \
+	exit $$failed
 
 clean:
 	rm -rf build

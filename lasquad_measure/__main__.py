@@ -21,11 +21,15 @@ from .demod import read_columns, word_edges
 from .results import read_figures
 from .touchstone import band_grid, read_states, read_two_port
 
-BITS = {"bit22": 22.5, "bit45": 45.0, "bit90": 90.0, "bit180": 180.0}
-WORD_COLUMNS = ["v(b0)", "v(b1)", "v(b2)", "v(b3)"]
-WORD_INPUTS = ["v(word0)", "v(word1)", "v(word2)", "v(word3)"]
-WORD_PINS = {"b0": 0, "b1": 1, "b2": 2, "b3": 3}
-POWER_STEPS = 16                  # -10 to +20 dBm in 2 dB steps, as the p1db deck sweeps
+BITS           = {"bit22": 22.5, "bit45": 45.0, "bit90": 90.0, "bit180": 180.0}
+WORD_COLUMNS   = ["v(b0)", "v(b1)", "v(b2)", "v(b3)"]
+WORD_INPUTS    = ["v(word0)", "v(word1)", "v(word2)", "v(word3)"]
+WORD_PINS      = {"b0": 0, "b1": 1, "b2": 2, "b3": 3}
+POWER_STEPS    = 16                  # -10 to +20 dBm in 2 dB steps, as the p1db deck sweeps
+SCHEMES        = ("gear", "trap")    # methods and maximum steps of the step_accuracy deck
+STEPS_PS       = (1, 2, 4)
+HELD_GRID      = (12.1e9, 12.2e9, 12.3e9)
+HELD_CENTRES_S = (4e-9, 8e-9, 11.5e-9)
 
 
 def figure(name, value):
@@ -161,6 +165,9 @@ def bit(arguments):
 
 
 def settle(arguments):
+    """Phase error after every edge of the record, which must load exactly the words of --loads."""
+    if not arguments.loads or not all(re.fullmatch(r"[01]{4}", word) for word in arguments.loads):
+        raise MeasurementError(f"give the words the deck loads, as --loads 0111 1000, not {' '.join(arguments.loads) or 'none'}")
     vdd_logic = logic_supply(arguments)
     columns = read_columns(os.path.join(arguments.dir, "settle.txt"),
                            ["time", "v(src)", "v(rfout)"] + WORD_COLUMNS + WORD_INPUTS + ["v(load)", "v(rst_n)"])
@@ -171,6 +178,10 @@ def settle(arguments):
                                        columns["v(load)"], columns["v(rst_n)"], vdd_logic)
     lines = [f"b3 to b0 {' '.join(f'{round(level, 3) + 0.0:.3f}' for level in reversed(levels))} V, {expected:04b}, {description}"
              for _, description, levels, expected in checks]
+    # the checks come in pairs, before each load and after it
+    loaded = [f"{expected:04b}" for _, _, _, expected in checks[1::2]]
+    if loaded != arguments.loads:
+        raise MeasurementError(f"the record loads {' '.join(loaded) or 'no word'}, not {' '.join(arguments.loads)}")
 
     finals = {}
     for path in glob.glob(os.path.join(arguments.dir, "final_*.s2p")):
@@ -183,6 +194,8 @@ def settle(arguments):
     half_logic = 0.5 * vdd_logic
     edges = transient.settle_errors(
         columns["time"], columns["v(src)"], columns["v(rfout)"], bits, half_logic, CENTRE_HZ, finals)
+    if [f"{word:04b}" for _, word, _ in edges] != arguments.loads:
+        raise MeasurementError(f"b steps to {' '.join(f'{word:04b}' for _, word, _ in edges)}, not {' '.join(arguments.loads)}")
     lines += [f"edge at {edge_time * 1e9:.2f} ns to {word:04b}: {error:+.3f} deg" for edge_time, word, error in edges]
     # the settled phase just before each edge against the .sp of the word held,
     # a check of the transient's own accuracy
@@ -196,6 +209,42 @@ def settle(arguments):
                          f"{sparams.wrap_deg(measured - finals[word]):+.3f} deg")
     worst = max(edges, key=lambda edge: abs(edge[2]))
     return lines + [figure("phase_error_deg", abs(worst[2]))]
+
+
+def accuracy(arguments):
+    """Transient phase of the held word against its .sp, for every method and step."""
+    if len(arguments.words) != 1 or not re.fullmatch(r"[01]{4}", arguments.words[0]):
+        raise MeasurementError(f"give the one held word, as --words 1000, not {' '.join(arguments.words)}")
+    word = int(arguments.words[0], 2)
+    vdd_logic = logic_supply(arguments)
+    check_final_levels(os.path.join(arguments.dir, "held_b.txt"), word, vdd_logic)
+    network = read_two_port(os.path.join(arguments.dir, "held.s2p"), HELD_GRID)
+    phase = np.unwrap(np.radians(sparams.s21_phase_deg(network)))
+    final = float(sparams.s21_phase_deg(network)[1])
+    group_delay = -(phase[2] - phase[0]) / (2 * np.pi * (HELD_GRID[2] - HELD_GRID[0]))
+    if not group_delay > 0:
+        raise MeasurementError(f"group delay of {group_delay:.4g} s from {os.path.join(arguments.dir, 'held.s2p')}")
+
+    lines = [f"word {word:04b}: S21 {final:+.3f} deg at 12.2 GHz, group delay {group_delay * 1e12:.1f} ps",
+             "offset of the transient phase from the .sp, in degrees, over windows centred at",
+             "method  step" + "".join(f"{f'{centre * 1e9:.1f} ns':>10s}" for centre in HELD_CENTRES_S)
+             + "     f shift    CPU (s)   points"]
+    figures = []
+    for scheme in SCHEMES:
+        for step in STEPS_PS:
+            name = f"{scheme}_{step}ps"
+            columns = read_columns(os.path.join(arguments.dir, f"held_{name}.txt"),
+                                   ["time", "v(src)", "v(rfout)"] + WORD_COLUMNS)
+            offsets = transient.held_word_offsets(
+                columns["time"], columns["v(src)"], columns["v(rfout)"], [columns[column] for column in WORD_COLUMNS],
+                word, vdd_logic, final, HELD_CENTRES_S, CENTRE_HZ)
+            seconds, points = transient.read_cost(os.path.join(arguments.dir, f"cost_{name}.txt"))
+            # a higher apparent frequency reads as extra lag over the group delay
+            shift = -offsets[-1] / (360.0 * CENTRE_HZ * group_delay)
+            lines.append(f"{scheme:6s}  {step} ps" + "".join(f"{offset:+10.3f}" for offset in offsets)
+                         + f"   {100 * shift:+7.3f} %  {seconds:9.1f}   {points:6d}")
+            figures += [figure(f"offset_{name}_deg", offsets[-1]), figure(f"cpu_{name}_s", seconds)]
+    return lines + [figure("group_delay_ps", group_delay * 1e12)] + figures
 
 
 def idle(arguments):
@@ -259,7 +308,7 @@ def off_switch_swings(path, netlists, top, word):
 
 
 COMMANDS = {"chain": chain, "bits": bits, "orders": orders, "table": table, "bit": bit, "bit180": bit180,
-            "settle": settle, "idle": idle, "p1db": p1db}
+            "settle": settle, "accuracy": accuracy, "idle": idle, "p1db": p1db}
 
 
 def main(argv=None):
@@ -269,6 +318,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--vdd-logic", type=float)
     parser.add_argument("--words", nargs="+", default=["0000", "1111"])
+    parser.add_argument("--loads", nargs="+", default=[])
     parser.add_argument("--figures", nargs="+", default=[])
     parser.add_argument("--netlist", nargs="+", default=[])
     parser.add_argument("--top", default="lasquad")

@@ -2,6 +2,8 @@
 #  transient.py            settling, idle current and compression
 # ============================================================================
 
+import re
+
 import numpy as np
 
 from . import MeasurementError
@@ -102,6 +104,45 @@ def register_levels(time, bits, words, load, reset, vdd_logic, delay=SETTLE_DELA
     if problems:
         raise MeasurementError("; ".join(problems))
     return results
+
+
+def held_word_offsets(time, source, output, bits, word, vdd_logic, final_phase_deg, centres,
+                      frequency, cycles=WINDOW_CYCLES):
+    """Phase against the word's own .sp over windows about each centre.
+
+    Every b level of the record must stay on the word's side, below 10 or
+    above 90 percent of vdd_logic. Returns one offset in degrees a centre.
+    """
+    for bit, level in enumerate(bits):
+        share = np.asarray(level) / vdd_logic
+        wanted = (word >> bit) & 1
+        wrong = share < LEVEL_HIGH if wanted else share > LEVEL_LOW
+        if np.any(wrong):
+            instant = time[np.argmax(wrong)]
+            raise MeasurementError(f"b{bit} leaves {wanted} at {instant * 1e9:.3f} ns, so word {word:04b} is not held")
+    return [float(wrap_deg(transfer_phase_deg(time, source, output, frequency, centre, cycles) - final_phase_deg))
+            for centre in centres]
+
+
+def read_cost(path):
+    """CPU seconds and time points of one transient, as ngspice's rusage prints them."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    values = {}
+    for key, name in (("seconds", "Transient analysis time"), ("points", "Transient timepoints")):
+        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasurementError(f"{path}: {len(found)} lines of {name}, expected 1")
+        try:
+            values[key] = float(found[0])
+        except ValueError as error:
+            raise MeasurementError(f"{path}: {error}") from error
+        if not np.isfinite(values[key]) or values[key] <= 0:
+            raise MeasurementError(f"{path}: {name} of {found[0]}")
+    return values["seconds"], int(values["points"])
 
 
 def transfer_phase_deg(time, source, output, frequency, centre, cycles=WINDOW_CYCLES):

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import shutil
 
 import numpy as np
@@ -331,7 +332,7 @@ def test_garbled_transient_fails():
 
 
 def test_missing_transient_fails(tmp_path, capsys):
-    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd-logic", "1.2")
+    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd-logic", "1.2", "--loads", "0111", "1000")
     assert code != 0
     assert " = " not in out
 
@@ -344,21 +345,22 @@ VDD_LOGIC = 1.2
 LOADS = [(5e-9 + 22e-9 * index, word) for index, word in enumerate([0b0111, 0b1000, 0b0111, 0b0000, 0b1111, 0b0000])]
 CLOCK_TO_B_S = 0.3e-9
 FINAL_DEG = {word: -30.0 - 22.5 * word for word in (0b0000, 0b0111, 0b1000, 0b1111)}
+ALL_LOADS = ["--loads"] + [f"{word:04b}" for _, word in LOADS]
 
 
-def register_record(time, stuck_bit=None, middle=None):
+def register_record(time, stuck_bit=None, middle=None, loads=LOADS):
     """Register pins as the settle deck drives them: rst_n released at 2 ns,
     each word 2 ns ahead of its load, b following 0.3 ns after the load.
     stuck_bit stays at 0; middle = (bit, start, stop) sits at half supply."""
     ramp = 0.05e-9
     reset = np.interp(time, [2e-9 - ramp, 2e-9 + ramp], [0.0, VDD_LOGIC])
     strobe = []
-    for edge, _ in LOADS:
+    for edge, _ in loads:
         strobe += [(edge - ramp, 0.0), (edge + ramp, VDD_LOGIC), (edge + 5e-9 - ramp, VDD_LOGIC), (edge + 5e-9 + ramp, 0.0)]
     load = np.interp(time, [point[0] for point in strobe], [point[1] for point in strobe])
     words = [np.zeros(len(time)) for _ in range(4)]
     bits = [np.zeros(len(time)) for _ in range(4)]
-    for edge, word in LOADS:
+    for edge, word in loads:
         for bit in range(4):
             level = VDD_LOGIC * ((word >> bit) & 1)
             words[bit][time >= edge - 2e-9] = level
@@ -432,13 +434,13 @@ def write_final(folder, word, levels=None):
             handle.write(f"v(b{bit}) = {levels[bit]:.10e}\n")
 
 
-def write_settle_record(folder, errors, **faults):
+def write_settle_record(folder, errors, loads=LOADS, stop=136e-9, **faults):
     """A settle record whose phase sits errors[n] degrees from the final value
     of the n-th word loaded, from its edge to the next."""
-    time = uniform_time(136e-9, 4e-12)
-    bits, words, load, reset = register_record(time, **faults)
+    time = uniform_time(stop, 4e-12)
+    bits, words, load, reset = register_record(time, loads=loads, **faults)
     phase = np.full(len(time), FINAL_DEG[0])
-    for index, (edge, word) in enumerate(LOADS):
+    for index, (edge, word) in enumerate(loads):
         phase[time >= edge + CLOCK_TO_B_S] = FINAL_DEG[word] + errors.get(index, 0.0)
     source = 0.2 * np.cos(2 * np.pi * F0 * time)
     output = 0.1 * np.cos(2 * np.pi * F0 * time + np.radians(phase))
@@ -453,7 +455,7 @@ def write_settle_record(folder, errors, **faults):
 @pytest.mark.parametrize("errors", [{1: 2.0, 4: -3.5}, {1: -3.5, 4: 2.0}])
 def test_settle_command_takes_the_worst_edge_in_both_orders(tmp_path, capsys, errors):
     write_settle_record(tmp_path, errors)
-    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd-logic", str(VDD_LOGIC))
+    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd-logic", str(VDD_LOGIC), *ALL_LOADS)
     assert code == 0
     assert figures_of(out)["phase_error_deg"] == pytest.approx(3.5, abs=0.05)
     assert "b3 to b0 0.000 1.200 1.200 1.200 V, 0111, 20 ns after the load at 5.00 ns" in out
@@ -463,7 +465,7 @@ def test_settle_command_takes_the_worst_edge_in_both_orders(tmp_path, capsys, er
 
 def test_settle_command_with_a_mid_level_b_prints_no_figure(tmp_path, capsys):
     write_settle_record(tmp_path, {}, middle=(1, 100e-9, 114e-9))
-    code = cli.main(["settle", "--dir", str(tmp_path), "--vdd-logic", str(VDD_LOGIC)])
+    code = cli.main(["settle", "--dir", str(tmp_path), "--vdd-logic", str(VDD_LOGIC), *ALL_LOADS])
     captured = capsys.readouterr()
     assert code != 0
     assert " = " not in captured.out
@@ -473,7 +475,7 @@ def test_settle_command_with_a_mid_level_b_prints_no_figure(tmp_path, capsys):
 def test_settle_command_with_a_wrong_sp_state_fails(tmp_path, capsys):
     write_settle_record(tmp_path, {})
     write_final(tmp_path, 0b1000, levels=[0.0, 0.0, 0.0, 0.0])
-    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd-logic", str(VDD_LOGIC))
+    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd-logic", str(VDD_LOGIC), *ALL_LOADS)
     assert code != 0
     assert " = " not in out
 
@@ -481,7 +483,43 @@ def test_settle_command_with_a_wrong_sp_state_fails(tmp_path, capsys):
 def test_settle_command_without_the_logic_supply_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD_LOGIC", raising=False)
     write_settle_record(tmp_path, {})
-    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path))
+    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), *ALL_LOADS)
+    assert code != 0
+    assert " = " not in out
+
+
+EDGE_LOADS = [(5e-9, 0b0111), (27e-9, 0b1000)]
+
+
+@pytest.mark.parametrize("errors, worst", [({0: 1.5, 1: -4.0}, 4.0), ({0: -4.0, 1: 1.5}, 4.0), ({0: 0.7, 1: 0.2}, 0.7)])
+def test_edge_bench_takes_its_worst_edge_in_both_orders(tmp_path, capsys, errors, worst):
+    write_settle_record(tmp_path, errors, loads=EDGE_LOADS, stop=48e-9)
+    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd-logic", str(VDD_LOGIC), "--loads", "0111", "1000")
+    assert code == 0
+    assert figures_of(out)["phase_error_deg"] == pytest.approx(worst, abs=0.05)
+    edges = dict(re.findall(r"^edge at \S+ ns to ([01]{4}): (\S+) deg$", out, re.MULTILINE))
+    assert float(edges["0111"]) == pytest.approx(errors[0], abs=0.05)
+    assert float(edges["1000"]) == pytest.approx(errors[1], abs=0.05)
+
+
+@pytest.mark.parametrize("loads", [["1000", "0111"], ["0111"], ["0111", "1000", "0000"], []])
+def test_edge_bench_of_other_loads_prints_no_figure(tmp_path, capsys, loads):
+    write_settle_record(tmp_path, {}, loads=EDGE_LOADS, stop=48e-9)
+    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd-logic", str(VDD_LOGIC), *(["--loads", *loads] if loads else []))
+    assert code != 0
+    assert " = " not in out
+
+
+def test_edge_bench_with_a_stray_b_step_prints_no_figure(tmp_path, capsys):
+    write_settle_record(tmp_path, {}, loads=EDGE_LOADS, stop=48e-9)
+    path = tmp_path / "settle.txt"
+    data = np.loadtxt(path, skiprows=1)
+    with open(path) as handle:
+        header = handle.readline()
+    stray = (data[:, 0] > 36e-9) & (data[:, 0] < 38e-9)
+    data[stray, 3] = VDD_LOGIC
+    np.savetxt(path, data, header=header.strip(), comments=" ")
+    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd-logic", str(VDD_LOGIC), "--loads", "0111", "1000")
     assert code != 0
     assert " = " not in out
 
@@ -552,3 +590,117 @@ def test_swing_without_a_switch_node_fails(tmp_path, capsys):
     code, out = run_cli(capsys, "p1db", "--dir", str(tmp_path), *TEE)
     assert code != 0
     assert " = " not in out
+
+
+# ----------------------------------------------------------------------------
+#  Integrator offset of a held word
+# ----------------------------------------------------------------------------
+
+HELD_WORD = 0b1000
+HELD_DELAY_S = 120e-12
+OFFSETS_DEG = {"gear_1ps": -1.1, "gear_2ps": -3.7, "gear_4ps": -14.0,
+               "trap_1ps": -0.25, "trap_2ps": -1.0, "trap_4ps": -4.2}
+
+
+def held_phase_deg(frequency):
+    return 40.0 - 360.0 * frequency * HELD_DELAY_S
+
+
+def write_held_run(folder, offsets=OFFSETS_DEG, drop=None, bits_word=HELD_WORD):
+    """An accuracy run of HELD_WORD whose transient sits offsets[name] from its .sp."""
+    with open(folder / "held.s2p", "w") as handle:
+        handle.write("! held word of an accuracy test\n# Hz S RI R 50\n")
+        for frequency in (12.1e9, 12.2e9, 12.3e9):
+            s21 = 0.5 * np.exp(1j * np.radians(held_phase_deg(frequency)))
+            values = [0.05, 0.0, s21.real, s21.imag, s21.real, s21.imag, 0.05, 0.0]
+            handle.write(f" {frequency:.6e} " + " ".join(f"{value: .6e}" for value in values) + "\n")
+    with open(folder / "held_b.txt", "w") as handle:
+        for bit in (3, 2, 1, 0):
+            handle.write(f"v(b{bit}) = {VDD_LOGIC * ((HELD_WORD >> bit) & 1):.10e}\n")
+    time = uniform_time(12e-9, 2e-12)
+    names = ["time", "v(src)", "v(rfout)"] + [f"v(b{bit})" for bit in range(4)]
+    for number, (name, offset) in enumerate(offsets.items()):
+        if name == drop:
+            continue
+        source = 0.2 * np.cos(2 * np.pi * F0 * time)
+        output = 0.1 * np.cos(2 * np.pi * F0 * time + np.radians(held_phase_deg(F0) + offset))
+        bits = [np.full(len(time), VDD_LOGIC * ((bits_word >> bit) & 1)) for bit in range(4)]
+        np.savetxt(folder / f"held_{name}.txt", np.column_stack([time, source, output] + bits),
+                   header=" ".join(names), comments=" ")
+        with open(folder / f"cost_{name}.txt", "w") as handle:
+            handle.write(f"Transient analysis time = {10.0 * (number + 1)}\n\nTransient timepoints = {1000 * (number + 1)}\n")
+
+
+def run_accuracy(capsys, folder, *words):
+    return run_cli(capsys, "accuracy", "--dir", str(folder), "--vdd-logic", str(VDD_LOGIC),
+                   "--words", *(words or ("1000",)))
+
+
+def test_accuracy_offsets_and_costs_of_known_runs(tmp_path, capsys):
+    write_held_run(tmp_path)
+    code, out = run_accuracy(capsys, tmp_path)
+    assert code == 0
+    figures = figures_of(out)
+    assert figures["group_delay_ps"] == pytest.approx(120.0, abs=0.1)
+    for number, (name, offset) in enumerate(OFFSETS_DEG.items()):
+        assert figures[f"offset_{name}_deg"] == pytest.approx(offset, abs=0.01)
+        assert figures[f"cpu_{name}_s"] == pytest.approx(10.0 * (number + 1))
+    # -1.1 deg over 120 ps at 12.2 GHz is the chain seen 0.209 percent high
+    assert "+0.209 %" in [line for line in out.splitlines() if line.startswith("gear    1 ps")][0]
+
+
+def test_accuracy_keeps_each_run_to_its_own_name(tmp_path, capsys):
+    swapped = dict(OFFSETS_DEG, trap_1ps=OFFSETS_DEG["trap_2ps"], trap_2ps=OFFSETS_DEG["trap_1ps"])
+    write_held_run(tmp_path, offsets=swapped)
+    code, out = run_accuracy(capsys, tmp_path)
+    assert code == 0
+    assert figures_of(out)["offset_trap_1ps_deg"] == pytest.approx(-1.0, abs=0.01)
+    assert figures_of(out)["offset_trap_2ps_deg"] == pytest.approx(-0.25, abs=0.01)
+
+
+@pytest.mark.parametrize("drop", ["gear_4ps", "trap_1ps"])
+def test_accuracy_with_a_run_missing_prints_no_figure(tmp_path, capsys, drop):
+    write_held_run(tmp_path, drop=drop)
+    code, out = run_accuracy(capsys, tmp_path)
+    assert code != 0
+    assert " = " not in out
+
+
+def test_accuracy_with_a_garbled_cost_fails(tmp_path, capsys):
+    write_held_run(tmp_path)
+    with open(tmp_path / "cost_trap_2ps.txt", "w") as handle:
+        handle.write("Transient analysis time = 1.2.3\n\nTransient timepoints = 1000\n")
+    code, out = run_accuracy(capsys, tmp_path)
+    assert code != 0
+    assert " = " not in out
+
+
+def test_accuracy_with_the_word_not_held_fails(tmp_path, capsys):
+    write_held_run(tmp_path, bits_word=0b1001)
+    code, out = run_accuracy(capsys, tmp_path)
+    assert code != 0
+    assert " = " not in out
+
+
+@pytest.mark.parametrize("words", [("0111",), ("1000", "0111"), ("10x0",)])
+def test_accuracy_of_another_word_fails(tmp_path, capsys, words):
+    write_held_run(tmp_path)
+    code, out = run_accuracy(capsys, tmp_path, *words)
+    assert code != 0
+    assert " = " not in out
+
+
+def test_cost_of_a_known_rusage(tmp_path):
+    path = tmp_path / "cost.txt"
+    path.write_text("Transient analysis time = 191.95\n\nTransient timepoints = 12026\n")
+    assert transient.read_cost(path) == (pytest.approx(191.95), 12026)
+
+
+@pytest.mark.parametrize("text", ["Transient analysis time = 191.95\n",
+                                  "Transient analysis time = 1\nTransient analysis time = 2\nTransient timepoints = 5\n",
+                                  "Transient analysis time = 0\nTransient timepoints = 5\n"])
+def test_cost_that_is_short_doubled_or_zero_fails(tmp_path, text):
+    path = tmp_path / "cost.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        transient.read_cost(path)
