@@ -3,8 +3,8 @@ Lasquad phase settling through the 0111 to 0000 edge
 *  settle_0111_0000.sp     12.2 GHz transient, 0111 then 0000
 * ============================================================================
 * Word 0111 is loaded out of reset at 5 ns and word 0000 at 27 ns, so
-* 0111 is held for 22 ns before its edge to 0000, as in the full word
-* sequence. Both edges are judged 20 ns after each.
+* 0111 is held for 22 ns before its edge. The phase is judged 20 ns after
+* each of the two edges.
 
 .include spice/bit22.spice
 .include spice/bit45.spice

@@ -3,8 +3,8 @@ Lasquad phase settling through the 1000 to 0111 edge
 *  settle_1000_0111.sp     12.2 GHz transient, 1000 then 0111
 * ============================================================================
 * Word 1000 is loaded out of reset at 5 ns and word 0111 at 27 ns, so
-* 1000 is held for 22 ns before its edge to 0111, as in the full word
-* sequence. Both edges are judged 20 ns after each.
+* 1000 is held for 22 ns before its edge. The phase is judged 20 ns after
+* each of the two edges.
 
 .include spice/bit22.spice
 .include spice/bit45.spice

@@ -502,6 +502,15 @@ def test_edge_bench_takes_its_worst_edge_in_both_orders(tmp_path, capsys, errors
     assert float(edges["1000"]) == pytest.approx(errors[1], abs=0.05)
 
 
+@pytest.mark.parametrize("error", [-2.6, 2.6])
+def test_edge_bench_of_one_load_out_of_reset(tmp_path, capsys, error):
+    write_settle_record(tmp_path, {0: error}, loads=[(5e-9, 0b1111)], stop=26e-9)
+    code, out = run_cli(capsys, "settle", "--dir", str(tmp_path), "--vdd-logic", str(VDD_LOGIC), "--loads", "1111")
+    assert code == 0
+    assert figures_of(out)["phase_error_deg"] == pytest.approx(2.6, abs=0.05)
+    assert f"edge at 5.30 ns to 1111: {error:+.3f} deg" in out
+
+
 @pytest.mark.parametrize("loads", [["1000", "0111"], ["0111"], ["0111", "1000", "0000"], []])
 def test_edge_bench_of_other_loads_prints_no_figure(tmp_path, capsys, loads):
     write_settle_record(tmp_path, {}, loads=EDGE_LOADS, stop=48e-9)
