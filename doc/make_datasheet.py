@@ -27,9 +27,8 @@ LOCKED = "signoff/lasquad.limits.toml"
 OUTPUTS = ["doc/datasheet.md", "README.md"]
 
 # what each bench simulates; a bench named after one bit runs its slice
-SOURCES = {"sparams": "chain", "settle": "chain", "settle_1000_0111": "chain", "settle_0111_0000": "chain",
-           "settle_1111_0000": "chain", "settle_0000_1111": "chain", "idle": "chain", "p1db": "chain", "model": "model",
-           "ctrl": "RTL", "flow": "routed", "resistance": "extracted cores"}
+SOURCES = {"sparams": "chain", "settle": "chain", "settle_0000_1111": "chain", "idle": "chain", "p1db": "chain",
+           "model": "model", "ctrl": "RTL", "flow": "routed", "resistance": "extracted cores"}
 SLICE_BENCH = re.compile(r"bit\d+")
 LOGIC_BENCHES = {"ctrl", "flow"}
 MODEL_FIGURES = [("phase_error_deg", "Phase error", "magnitude", "deg"),
