@@ -14,9 +14,9 @@
 * on that extraction.
 *
 *   arm            MIM    Coff   wiring  C'     MIM share  junction  winding  switch         Ron   wire  resonance
-*   series (2)     116.1   26.8   59.8   202.7    57 %      53.4      17.6    205u ng=41      3.0   0.48  16.5
-*   end shunt (2)    9.0    9.8   22.3    90.8    10 %      19.5      26.9    75u ng=15       8.3   1.24  18.5
-*   middle shunt     8.2   14.4   35.9   118.7     7 %      28.7      23.1    2 x 55u ng=11   5.7   0.89  18.0
+*   series (2)     123.7   26.8   59.8   210.3    59 %      53.4      17.6    205u ng=41      3.0   0.48  16.1
+*   end shunt (2)    8.8    9.8   22.3    90.6    10 %      19.5      26.9    75u ng=15       8.3   1.24  17.8
+*   middle shunt     7.6   14.4   35.9   118.1     6 %      28.7      23.1    2 x 55u ng=11   5.7   0.89  18.3
 *
 * The shunt arms' MIM share is far below the series arms' because their
 * junction, winding and strip wiring fill most of C'. The MIM corner
@@ -37,8 +37,8 @@ xms1  series1   gs1  mid       vss  sg13_lv_nmos  w=205u  l=0.13u  ng=41  pre_la
 xms2  series2   gs2  mid       vss  sg13_lv_nmos  w=205u  l=0.13u  ng=41  pre_layout=0  ; mirror of xms1
 xrs1  lp        gs1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.94 ns at ss_hot
 xrs2  lp        gs2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.94 ns at ss_hot
-xcs1  series1   mid                      cap_cmim  w=8.745u  l=8.745u  ; 116 fF of the 203 fF C'
-xcs2  series2   mid                      cap_cmim  w=8.745u  l=8.745u  ; mirror of xcs1
+xcs1  series1   mid                      cap_cmim  w=9.025u  l=9.025u  ; 124 fF of the 210 fF C'
+xcs2  series2   mid                      cap_cmim  w=9.025u  l=9.025u  ; mirror of xcs1
 
 * end shunt arms, on in high-pass
 * The inductor sits at the port and the switch and MIM return to vss
@@ -49,8 +49,8 @@ xme1  shunt1    ge1  ground1   vss  sg13_lv_nmos  w=75u  l=0.13u  ng=15  pre_lay
 xme2  shunt2    ge2  ground2   vss  sg13_lv_nmos  w=75u  l=0.13u  ng=15  pre_layout=0  ; mirror of xme1
 xre1  hp        ge1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.34 ns at ss_hot
 xre2  hp        ge2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.34 ns at ss_hot
-xce1  shunt1    ground1                  cap_cmim  w=2.400u  l=2.400u  ; 9 fF of the 91 fF C'
-xce2  shunt2    ground2                  cap_cmim  w=2.400u  l=2.400u  ; mirror of xce1
+xce1  shunt1    ground1                  cap_cmim  w=2.37u  l=2.37u  ; 9 fF of the 91 fF C'
+xce2  shunt2    ground2                  cap_cmim  w=2.37u  l=2.37u  ; mirror of xce1
 
 * middle shunt arm, on in high-pass
 * Built like the end arms and split into equal halves, one either side of
@@ -59,8 +59,8 @@ xmm1  shunt_mid gm1  ground3   vss  sg13_lv_nmos  w=55u  l=0.13u  ng=11  pre_lay
 xmm2  shunt_mid gm2  ground3   vss  sg13_lv_nmos  w=55u  l=0.13u  ng=11  pre_layout=0  ; mirror of xmm1
 xrm1  hp        gm1  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.25 ns at ss_hot
 xrm2  hp        gm2  vss       rppd  w=0.5u  l=4.65u  b=0  ; 2.5 kohm, gate tau 0.25 ns at ss_hot
-xcm1  shunt_mid ground3                  cap_cmim  w=1.605u  l=1.605u  ; half of the 8 fF MIM share
-xcm2  shunt_mid ground3                  cap_cmim  w=1.605u  l=1.605u  ; mirror of xcm1
+xcm1  shunt_mid ground3                  cap_cmim  w=1.545u  l=1.545u  ; half of the 7.6 fF MIM share
+xcm2  shunt_mid ground3                  cap_cmim  w=1.545u  l=1.545u  ; mirror of xcm1
 
 * DC returns
 * In low-pass every shunt switch is off and the ports, series nodes, shunt

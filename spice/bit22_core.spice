@@ -22,10 +22,10 @@
 * the on switch.
 *
 *   element      state       MIM        Coff   wiring   value              switch                  Ron    wiring R   resonance
-*   series       high-pass   421 + 68   17     42.6     C' 549, 89 % MIM   xmh 62.92u ng=13 on     9.96   1.30       18.6 GHz
-*   series       low-pass                               L 123 pH           xms 131.04u ng=26 on    4.76   0.72
-*   port shunt   high-pass   67, 80     8      16.2     C 27, 29           xma off
-*   port shunt   low-pass    67, 80                     C 67, 80           xma 57.2u ng=11 on      10.91  1.42
+*   series       high-pass   470 + 69   17     42.6     C' 599, 90 % MIM   xmh 62.92u ng=13 on     9.96   1.30       18.6 GHz
+*   series       low-pass                               L 113 pH           xms 131.04u ng=26 on    4.76   0.72
+*   port shunt   high-pass   75, 89     8      16.2     C 28, 30           xma off
+*   port shunt   low-pass    75, 89                     C 75, 89           xma 57.2u ng=11 on      10.91  1.42
 *
 * The series junctions and wiring to vss sit at series1 and series2 (10 and
 * 16 fF of wiring), with 9 fF more at balance and 18 fF of xmh strip coupling
@@ -42,25 +42,25 @@
 * series arm, low-pass switch
 xms   series1  gs   series2  vss  sg13_lv_nmos  w=131.04u  l=0.13u  ng=26  pre_layout=0  ; 4.8 ohm, sized with its wiring to hold the low-pass loss level with high-pass
 xrs   lp       gs   vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
-xcb   series1  series2            cap_cmim  w=6.67u  l=6.67u  ; 68 fF of C', across xms
+xcb   series1  series2            cap_cmim  w=6.735u  l=6.735u  ; 69 fF of C', across xms
 
 * series arm, high-pass switch
 * xmh is narrow on purpose. Its Ron in series with xcs gives the high-pass
 * state the loss that xms gives the low-pass state, and both follow Ron over
 * the corners.
-xcs   series1  balance            cap_cmim  w=16.7u  l=16.7u  ; 421 fF of C', centres the shift on the extracted core
+xcs   series1  balance            cap_cmim  w=17.645u  l=17.645u  ; 470 fF of C', centres the shift on the extracted core
 xmh   balance  gh   series2  vss  sg13_lv_nmos  w=62.92u  l=0.13u  ng=13  pre_layout=0  ; 10.0 ohm, high-pass loss against xms
 xrh   hp       gh   vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrb   balance  vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of balance while xmh is off, 10 kohm or more
 
 * port shunt at in
-xca1  in       shunt1             cap_cmim  w=6.65u  l=6.65u  ; 67 fF, low-pass shunt C
+xca1  in       shunt1             cap_cmim  w=7.025u  l=7.025u  ; 75 fF, low-pass shunt C
 xma1  shunt1   ga1  ground1  vss  sg13_lv_nmos  w=57.2u  l=0.13u  ng=11  pre_layout=0  ; 10.9 ohm, off it leaves 27 fF under xca1 with its strips
 xra1  lp       ga1  vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrd1  shunt1   vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of shunt1 in high-pass
 
 * port shunt at out
-xca2  out      shunt2             cap_cmim  w=7.27u  l=7.27u  ; 80 fF, low-pass shunt C, larger than xca1 for the out port's match
+xca2  out      shunt2             cap_cmim  w=7.67u  l=7.67u  ; 89 fF, low-pass shunt C, larger than xca1 for the out port's match
 xma2  shunt2   ga2  ground2  vss  sg13_lv_nmos  w=57.2u  l=0.13u  ng=11  pre_layout=0  ; as xma1
 xra2  lp       ga2  vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrd2  shunt2   vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of shunt2 in high-pass

@@ -7,8 +7,8 @@
 xcore  in  out  series1  series2  balance  shunt1  shunt2  ground1  ground2  hp  lp  vss  bit45_core
 
 * series arm
-xls1   in            series1_lead  vss  ind_q15  inductance=148.5p
-xls2   series2_lead  out           vss  ind_q15  inductance=23.4p
+xls1   in            series1_lead  vss  ind_q15  inductance=160.7p
+xls2   series2_lead  out           vss  ind_q15  inductance=24.56p
 lls1   series1       series1_lead  10p  ; estimate, 15 um TopMetal2 lead at 0.7 pH/um
 lls2   series2       series2_lead  10p  ; estimate, as lls1
 
@@ -16,8 +16,8 @@ lls2   series2       series2_lead  10p  ; estimate, as lls1
 * Both states leave nearly the same capacitance at each port (windings,
 * junctions, the shunt arm and wire), so a fixed inductor tunes it out. It
 * is also the DC return of the port in every word.
-xlr1   in_return     return1       vss  ind_q15  inductance=754p
-xlr2   out_return    return2       vss  ind_q15  inductance=679p
+xlr1   in_return     return1       vss  ind_q15  inductance=710.6p
+xlr2   out_return    return2       vss  ind_q15  inductance=730p
 llr1   in            in_return     10p  ; estimate, as lls1
 llr2   out           out_return    10p  ; estimate, as lls1
 

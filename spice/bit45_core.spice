@@ -22,10 +22,10 @@
 * the on switch.
 *
 *   element      state       MIM         Coff   wiring   value              switch                  Ron    wiring R   resonance
-*   series       high-pass   214 + 42    14     34.6     C' 305, 84 % MIM   xmh 32.69u ng=7 on      19.33  2.29       20.0 GHz
-*   series       low-pass                                L 192 pH           xms 107.8u ng=22 on     5.79   0.82
-*   port shunt   high-pass   151, 152    12     26.7     C 48, 49           xma off
-*   port shunt   low-pass    151, 152                    C 151, 152         xma 94.24u ng=19 on     6.62   0.89
+*   series       high-pass   235 + 41    14     34.6     C' 325, 85 % MIM   xmh 32.69u ng=7 on      19.33  2.29       18.7 GHz
+*   series       low-pass                                L 205 pH           xms 107.8u ng=22 on     5.79   0.82
+*   port shunt   high-pass   171, 151    12     26.7     C 50, 49           xma off
+*   port shunt   low-pass    171, 151                    C 171, 151         xma 94.24u ng=19 on     6.62   0.89
 *
 * The series junctions and wiring to vss sit at series1 and series2 (9 and
 * 15 fF of wiring), with 7 fF more at balance and 10 fF of xmh strip coupling
@@ -42,25 +42,25 @@
 * series arm, low-pass switch
 xms   series1  gs   series2  vss  sg13_lv_nmos  w=107.8u  l=0.13u  ng=22  pre_layout=0  ; 5.8 ohm, sized with its wiring to hold the low-pass loss level with high-pass
 xrs   lp       gs   vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
-xcb   series1  series2            cap_cmim  w=5.26u  l=5.26u  ; 42 fF of C', across xms
+xcb   series1  series2            cap_cmim  w=5.2u  l=5.2u  ; 41 fF of C', across xms
 
 * series arm, high-pass switch
 * xmh is narrow on purpose. Its Ron in series with xcs gives the high-pass
 * state the loss that xms gives the low-pass state, and both follow Ron over
 * the corners.
-xcs   series1  balance            cap_cmim  w=11.9u  l=11.9u  ; 214 fF of C', centres the shift on the extracted core
+xcs   series1  balance            cap_cmim  w=12.47u  l=12.47u  ; 235 fF of C', centres the shift on the extracted core
 xmh   balance  gh   series2  vss  sg13_lv_nmos  w=32.69u  l=0.13u  ng=7  pre_layout=0  ; 19.3 ohm, high-pass loss against xms
 xrh   hp       gh   vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrb   balance  vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of balance while xmh is off, 10 kohm or more
 
 * port shunt at in
-xca1  in       shunt1             cap_cmim  w=9.99u  l=9.99u  ; 151 fF, low-pass shunt C
+xca1  in       shunt1             cap_cmim  w=10.63u  l=10.63u  ; 171 fF, low-pass shunt C
 xma1  shunt1   ga1  ground1  vss  sg13_lv_nmos  w=94.24u  l=0.13u  ng=19  pre_layout=0  ; 6.6 ohm, off it leaves 48 fF under xca1 with its strips
 xra1  lp       ga1  vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrd1  shunt1   vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of shunt1 in high-pass
 
 * port shunt at out
-xca2  out      shunt2             cap_cmim  w=10.03u  l=10.03u  ; 152 fF, low-pass shunt C
+xca2  out      shunt2             cap_cmim  w=9.98u  l=9.98u  ; 151 fF, low-pass shunt C
 xma2  shunt2   ga2  ground2  vss  sg13_lv_nmos  w=94.24u  l=0.13u  ng=19  pre_layout=0  ; as xma1
 xra2  lp       ga2  vss           rppd      w=0.5u  l=4.65u  b=0     ; 2.5 kohm gate feed
 xrd2  shunt2   vss  vss           rppd      w=0.5u  l=22u    b=0     ; DC return of shunt2 in high-pass

@@ -7,19 +7,19 @@
 xcore  in  out  series1  series2  shunt1  shunt2  bridge  hp  lp  vss  bit90_core
 
 * series arm
-xls1   in       series1  vss  ind_q15  inductance=244p
-xls2   series2  out      vss  ind_q15  inductance=244p
+xls1   in       series1  vss  ind_q15  inductance=218p
+xls2   series2  out      vss  ind_q15  inductance=218p
 
 * shunt arms
-xlp1   shunt1   ground1  vss  ind_q15  inductance=956p
-xlp2   shunt2   ground2  vss  ind_q15  inductance=956p
+xlp1   shunt1   ground1  vss  ind_q15  inductance=881.5p
+xlp2   shunt2   ground2  vss  ind_q15  inductance=881.5p
 
 * port returns
 * Both states leave the same excess capacitance at each port (windings,
 * junctions and wire), so a fixed inductor tunes it out. It is also the DC
 * return of the port in both states.
-xlr1   in       return1  vss  ind_q15  inductance=1141p
-xlr2   out      return2  vss  ind_q15  inductance=1141p
+xlr1   in       return1  vss  ind_q15  inductance=1303p
+xlr2   out      return2  vss  ind_q15  inductance=1213p
 
 * bridge lead
 lbridge  in     bridge   100p   ; estimate, 200 um TopMetal2 strap from in to xcb at 0.5 pH/um

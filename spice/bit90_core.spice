@@ -25,11 +25,11 @@
 * outside C' and are absorbed into the match.
 *
 *   arm      L        MIM    Coff   wiring  C'     MIM share  junction        winding          switch              Ron       wiring R   wcs resonance
-*   series   488 pH    44    21.5   47.7    113     39 %      42 at series1   12 at series1    xms   165u ng=33    3.8 ohm   0.59 ohm   21.0 GHz
+*   series   436 pH    50.5  21.5   47.7    120     42 %      42 at series1   12 at series1    xms   165u ng=33    3.8 ohm   0.59 ohm   21.6 GHz
 *                                                             42 at series2   12 at series2
-*   shunt    956 pH    12.5   8.3   18.9     40     31 %      16 at port      31 at each end   xmp1  62.4u ng=12   10 ohm    1.62 ohm   25.4 GHz
+*   shunt    882 pH    13.9   8.3   18.9     41     34 %      16 at port      31 at each end   xmp1  62.4u ng=12   10 ohm    1.62 ohm   26.0 GHz
 *                                                             16 at shunt1/2
-*   bridge   100 pH    75     0      0       75    100 %      none            none             none                none      none       55 GHz
+*   bridge   100 pH    85     0      0       85    100 %      none            none             none                none      none       52 GHz
 *
 * The wiring comes from signoff run signoff/bit90_slice.toml and the wiring
 * R from make resistance. The shunt arms hold a smaller MIM share than the
@@ -46,20 +46,20 @@
 
 * series arm
 xms   series1  gs   series2  vss  sg13_lv_nmos  w=165u  l=0.13u  ng=33  pre_layout=0  ; 3.8 ohm on, sets the low-pass loss against the high-pass loss
-xcs   series1  series2       cap_cmim  w=5.365u l=5.365u               ; 44 fF, with Coff and finger coupling places the arm at 21.0 GHz at wcs
+xcs   series1  series2       cap_cmim  w=5.745u  l=5.745u               ; 50 fF, with Coff and finger coupling places the arm at 21.6 GHz at wcs
 xrs   lp       gs   vss      rppd      w=0.5u   l=4.65u  b=0           ; 2.5 kohm gate feed, 0.7 ns
 
 * bridge
-xcb   bridge   out           cap_cmim  w=7.03u  l=7.03u                ; 75 fF, flattens the shift across the band
+xcb   bridge   out           cap_cmim  w=7.495u  l=7.495u                ; 85 fF, flattens the shift across the band
 
 * shunt arm at in
 xmp1  in       gp1  shunt1   vss  sg13_lv_nmos  w=62.4u l=0.13u  ng=12  pre_layout=0  ; 10 ohm on, its Coff and finger coupling fill most of C'
-xcp1  in       shunt1        cap_cmim  w=2.835u l=2.835u               ; 12 fF, low-pass shunt capacitance left after the port load
+xcp1  in       shunt1        cap_cmim  w=2.985u  l=2.985u               ; 14 fF, low-pass shunt capacitance left after the port load
 xrp1  hp       gp1  vss      rppd      w=0.5u   l=4.65u  b=0           ; 2.5 kohm gate feed, 0.3 ns
 
 * shunt arm at out
 xmp2  out      gp2  shunt2   vss  sg13_lv_nmos  w=62.4u l=0.13u  ng=12  pre_layout=0  ; as xmp1
-xcp2  out      shunt2        cap_cmim  w=2.835u l=2.835u               ; as xcp1
+xcp2  out      shunt2        cap_cmim  w=2.985u  l=2.985u               ; as xcp1
 xrp2  hp       gp2  vss      rppd      w=0.5u   l=4.65u  b=0           ; as xrp1
 
 .ends bit90_core
