@@ -517,3 +517,105 @@ against those of the 180 degree bit.
    slave latch is now pulled to its word through 1 kohm in the .sp runs
    only (1e15 ohm in the transient), and a run of the ss_cold deck gave
    every b level of the four words.
+
+8.2 Settle transient past the bench time limit
+   The 136 ns settle transient of the whole chain at a 1 ps gear step, with
+   the register on transistors and two cores extracted with wire
+   resistance, ran past signoff's 30 minute limit at tt on a loaded
+   machine, so the settling row had no value. A run that holds word 1000
+   through 12 ns (``step_accuracy`` bench, ``make step-accuracy``) showed
+   that gear at 1 ps reads the held word 1.07 degrees from its own .sp,
+   trapezoidal at 1 ps 0.29 degree, and every other step and method one
+   degree or more. By 20 ns every edge kind had settled to within
+   0.002 degree of its end word's held offset. The record was split into a
+   48 ns bench (0000 to 0111, then 0111 to 1000) and a 26 ns bench (0000
+   to 1111), both on trapezoidal 1 ps steps and both out of reset. The
+   edges that end in 1000 or 1111 were the worst at tt, ss_hot, ss_cold
+   and ss_bcs_hot_low, 0.30 degree at most.
+
+9. Switch bodies and the drawn small bits
+-----------------------------------------
+
+9.1 Bits centred on the extractor's body network
+   The switch bodies of the drawn 180 and 90 degree cores reached vss
+   through the tap rows under the rails, 400 to 420 ohm of extracted
+   substrate and tap wiring. The body bench at tt read the extracted
+   90 degree bit at 89.73 degrees as extracted and 83.86 degrees with that
+   network shorted, and the 180 degree bit at 179.89 and 182.67 degrees,
+   with its low-pass return loss falling from 16.7 to 9.8 dB (``make body``
+   on those cores). Every switch now sits inside a ptap ring 0.3 um from
+   its active and joined gates, whose contacts and Metal1 are broken only
+   where the gate strap leaves. A lone 62.4 um switch with such a ring
+   extracted at about 15.4 ohm from each finger's body to a common ring
+   node and 0.23 ohm from there to the vss label, about 1.3 ohm for the
+   switch. The first ring drew its sides from ptap1 PCells, whose contact
+   grids overlapped at the corners (Cnt.b) and, on a gap piece too short
+   for a contact, were mirrored into the gap. The ring is now drawn from
+   Activ, pSD and a contact array of its own, and a piece too short for a
+   contact carries none.
+
+9.2 180 and 90 degree cores redrawn with body rings
+   The gate feeds of the 180 degree core moved out past the rings (2.8 um
+   from the active), a 4 um Metal2 to Metal5 vss bus runs above the arms of
+   each half, and each ring reaches it through a 3 um Metal1 and Metal2
+   column under the MIM. In the 90 degree core a 3 um frame of Metal1 to
+   Metal5 replaced the tap rows, and each ring ties to it beside its
+   switch. The body network is now 2.4 and 3.2 ohm per half of the 180
+   degree core and 1.8 ohm for the 90 degree core's shunt switches. The
+   first redraw overlapped the via arrays of the new bus and of the vss
+   join on two grids (V3.a, V4.a, M4.c1 and M5.c1, 128 each), and the
+   bus now abuts the join. At the old sizes the tied bodies moved the
+   extracted 180 degree bit by +3.85 degrees and the 90 degree bit by
+   -7.60 degrees at tt, and over the twelve corners the 180 degree bit read
+   +2.74 to +7.72 degrees with 1.33 dB of loss difference and the 90
+   degree bit -9.54 to -6.42 degrees (``make bits``). Re-centring both on
+   their MIM sizes and inductors in a design loop on the extracted netlist,
+   redrawn and extracted twice, gave -4.41 to +4.39 degrees and 0.44 dB for
+   the 180 degree bit and -2.48 to +2.50 degrees for the 90 degree bit. A
+   smaller series MIM in the 90 degree core came 0.52 um from the series1
+   strap's TopMetal1 (MIM.e), and the MIM is now held 0.6 um off it. The
+   undersized-capacitor fault could not take a fifth of the new series MIM
+   length, which is shorter than the kit's shortest MIM, so it takes that
+   shortest length (1.14 um).
+
+9.3 Small bits drawn
+   bit22_core and bit45_core are drawn by one function from one placement
+   table, with the series arm on the centre line and the two port-shunt
+   arms as a mirrored pair. Extraction moved the 22.5 degree bit from
+   -0.02 to -3.23 degrees and the 45 degree bit from -0.18 to
+   -7.16 degrees at tt, and their loss differences to 0.30 and 0.51 dB at
+   ss_hot (``make bits``), because the strips of the off switches add 15
+   to 39 fF across them and the wiring adds 12 to 15 percent to every Ron.
+   A search over the MIM sizes and inductors alone left the 45 degree bit
+   at 2.26 dB of mean loss, so xms and xma were widened as well. The
+   drawing met MIM.e between the port straps and the port MIMs, overlapping
+   via arrays where the vss columns, rows and tie met, a balance return
+   landing on the drain bar's Via2 array, an off-grid switch from a
+   4.963 um finger, an off-grid implant from an odd finger width (every
+   finger is now a multiple of 10 nm) and TopMetal1 beside xcb, each
+   mended in the drawing. The first re-centring reached -0.69 to
+   +0.68 degrees for the 22.5 degree bit and -1.85 to +1.72 degrees for the
+   45 degree bit, whose shift moves about 3.5 degrees between the MIM
+   corners.
+
+9.4 Chain return loss of the four drawn bits
+   With all four bits drawn, bodies tied and each bit centred alone, every
+   bit kept 10.5 dB or more of return loss, but the cascade of the bits
+   read 8.10 dB at ff_cold, and no bit order gave more than 8.74 dB
+   (``make bits``, ``make orders``). The reflections of the 180 degree bit
+   (10.5 to 11 dB) and of its neighbours lined up. Port shunts alone,
+   taken as changes of the neighbours' return inductors, reached 10.2 dB.
+   The four bits were then re-centred together. Each inductor of the
+   wrappers and each MIM of the cores was scaled by 3 percent in turn in
+   copies of the bits deck and the extracted netlists at every corner, the
+   chain's return loss, worst state and RMS phase were taken from the
+   linear model of those runs, and the sizes that raised the lowest return
+   loss with the chain's phase rows held were drawn, extracted and run
+   again. The first pass reached 11.16 dB, with the 180 degree bit at
+   +7.30 degrees, and the second 11.39 dB at ss_hot, with a worst state of
+   5.68 degrees and an RMS phase error of 5.16 degrees at ff_cold. The bits
+   then read -5.07 to +5.78 degrees (180), -2.29 to +3.29 degrees (90),
+   -1.90 to +1.96 degrees (45) and -0.88 to +1.03 degrees (22.5), and
+   the shares that they miss stand in signoff/pending with these figures.
+   The 180 degree bit's series arms now resonate at 16.1 GHz at the wcs
+   MIM corner, below the 16.4 GHz rule.
