@@ -354,6 +354,29 @@ failing case and its cover.
        as pins of the drawn cores, so that the DC run reaches every switch
      - Row ``arm_wiring`` over every arm of all four cores
        (``resistance`` bench, ``make resistance``)
+   * - W2
+     - Twelve settle transients of 136 ns at a 1 ps step took 15 to
+       20 minutes each in two waves on 8 cores, and the configurations ran
+       one after another, so CI took 48.5 minutes
+     - Serious
+     - Each settle record is cut to the edges that can be the worst (a
+       48 ns bench and a 26 ns bench out of reset), the step and method are
+       set by the step-accuracy run, and the configurations of
+       ``make check`` run side by side. No row is cut
+     - Rows ``settling`` and ``settling_0000_1111`` at every corner and
+       crossing; the README gives the CI time of a fresh clone
+   * - W3
+     - Gear integration raises the apparent 12.2 GHz by 0.2 to 0.7 percent
+       at 1 to 4 ps steps, which reads as unsettled phase, and a comparison
+       with the finest step hides the finest step's own offset
+     - Serious
+     - One word is held through a transient of the chain and its phase is
+       compared with its own .sp at 1, 2 and 4 ps with gear and trapezoidal
+       integration. Gear at 1 ps read 1.07 degrees and trapezoidal at 1 ps
+       0.29 degree, so the settle benches run trapezoidal at 1 ps
+     - ``step_accuracy`` bench (``make step-accuracy``) at tt, and the
+       offset of each held word printed before every edge of the settle
+       benches
    * - W4
      - A body cover that measures the shift alone misses the match, which
        lost 6.9 dB in the low-pass state of the 180 degree bit with its body
