@@ -166,7 +166,7 @@ made at its cause and the run or test that covers it.
        across the inductor; floorplan wire estimates in the schematic;
        ground and lead inductance estimates in every wrapper; the drawn
        core is extracted and re-centred on its MIM sizes
-     - ``make sensitivity`` (Lasquad datasheet, section 10.4); the chain
+     - ``make sensitivity`` (Lasquad datasheet, section 10.5); the chain
        with the extracted core at every corner
    * - D3
      - The chain read 11.58 dB of return loss while every bit alone had

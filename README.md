@@ -5,7 +5,7 @@ Lasquad is a 4-bit passive phase shifter IP for the 11.7 to 12.7 GHz receive cha
 
 ## 1. Block diagram
 
-Bit k is high-pass when b_k is 0 and low-pass when it is 1, so word 0000 is the reference state and word n lags it by n x 22.5 degrees. The bit order is the one that gives the highest return loss in the T-matrix cascade of the bits' own runs over every corner and crossing, with the 90 and 180 degree cores extracted with wire resistance. `make orders` on the runs of `make bits` at all twelve corners ranks it first with 11.84 dB at ff_wcs_cold_high, against 11.17 dB for the earlier order bit90, bit22, bit180, bit45, at a worst-state error of 7.09 against 5.22 degrees.
+Bit k is high-pass when b_k is 0 and low-pass when it is 1, so word 0000 is the reference state and word n lags it by n x 22.5 degrees. The bit order is the one that gives the highest return loss in the T-matrix cascade of the bits' own runs over every corner and crossing, with all four cores extracted with wire resistance. `make orders` on the runs of `make bits` at all twelve corners ranks it first with 11.40 dB at ss_hot and a worst-state error of 5.68 degrees, against 11.08 dB for the next order, bit22, bit180, bit45, bit90.
 
 ```
             b0          b3          b2          b1
@@ -24,7 +24,7 @@ The macro `lasquad` (spice/lasquad.spice) has the following ports.
 | vdd | supply | Driver supply, 1.08 to 1.32 V |
 | vss | supply | Ground and substrate |
 
-Each inductor is a lumped pi model with a Q of 15 at 12.2 GHz and the winding capacitance of an octagonal TopMetal2 spiral at each terminal (spice/ind_q15.spice, `python -m lasquad_measure.spiral` for the geometry). The 180 and 90 degree cores (`bit180_core`, `bit90_core`) and the driver slice (`drv`) are drawn by layout/slice.py from the kit's PCells, with every size read from their netlists, and the chain is simulated with all three extracted. The 90 degree core is extracted with wire resistance as well as capacitance.
+Each inductor is a lumped pi model with a Q of 15 at 12.2 GHz and the winding capacitance of an octagonal TopMetal2 spiral at each terminal (spice/ind_q15.spice, `python -m lasquad_measure.spiral` for the geometry). The four bit cores (`bit22_core`, `bit45_core`, `bit90_core`, `bit180_core`) and the driver slice (`drv`) are drawn by layout/slice.py from the kit's PCells, with every size read from their netlists, and the chain is simulated with all five extracted. The bit cores are extracted with wire resistance as well as capacitance, and `drv` with capacitance only. Every switch sits inside its own ptap body ring, tied to the core's vss pin through wide metal, so that its body is set by the drawing.
 
 The real-number model (model/lasquad_model.sv) holds each bit's two-port in both states from block runs at the same corner, each bit wrapper with its own driver between 50 ohm ports. It cascades their T-matrices in chain order, so the reflections between bits are kept. After a word edge each changed bit moves exponentially from its old to its new two-port with the time constant of its slowest switch gate, evaluated every 100 ps. The `model` bench runs the blocks and the transistor chain, builds the model with Verilator and compares the two at 12.2 GHz. The module `lasquad_model` has the following ports.
 
@@ -75,15 +75,15 @@ The table below holds the worst figure of each row over its corners or samples, 
 | Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples |   max 1.5 deg |    0.065 deg | tt, sigma of 20 samples | chain  | met (stretch)    |
 <!-- end generated -->
 
-The 180 degree slice alone is judged by `signoff run signoff/bit180_slice.toml` (DRC, LVS and extraction of both cells, and the extracted bit's mismatch), and the 90 degree slice by `signoff run signoff/bit90_slice.toml` (DRC, LVS, extraction with wire resistance, and the extracted bit's phase-shift error at tt). The Lasquad datasheet holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register and the drawn slice.
+Each drawn bit alone with its driver is judged by a slice configuration of its own (`signoff run signoff/bitNN_slice.toml`): DRC, LVS and extraction with wire resistance of the core, and the extracted bit's phase-shift error at tt against its share, with the 180 degree bit's mismatch in its place. The Lasquad datasheet holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register and the drawn cores.
 
 The model agrees with the chain to about 1e-5 degree and 1e-5 dB at every corner, because the top netlist holds only the bit wrappers and their drivers, so the chain is exactly the cascade of the block runs. The planted swap of one driver's hp and lp nets fails the model's phase row by 43 to 47 degrees. The register's bench, reset test and flow rows are met (Lasquad datasheet, section 9), and the settle row is judged with the register's netlist on transistors in front of the macro at every corner.
 
-The design aims at 2 degrees of margin on the state and RMS phase rows and 1.5 dB on return loss at the worst corner. Return loss is the thinnest row, because the drawn 180 degree bit alone has about 11 dB of return loss against 14.2 dB on its schematic (Design failures, section 4).
+The design aims at 2 degrees of margin on the state and RMS phase rows and 1.5 dB on return loss at the worst corner. Return loss is the thinnest row. With the bodies tied and every bit drawn, the bits centred one at a time cascaded to only 8.10 dB at ff_cold, so the four bits were re-centred together on the chain's return loss (Design failures, section 9.4). The cascade of `make bits` then reads 11.39 dB at ss_hot, 0.11 dB short of the 1.5 dB aim, while the state and RMS phase rows keep more than 5 degrees of margin.
 
 ## 3. Bits and their shares
 
-Each bit is held to a share of the error budget at every corner and crossing across the band. The datasheet tables every bit against its share at every corner from the model bench (section 5), and `make bits` runs the bits alone while designing. The shares still missed stand in signoff/pending. The chain rows hold with them, because the bits' errors at 12.2 GHz and their signs at each corner do not add up to the worst case of the budget.
+Each bit is held to a share of the error budget at every corner and crossing across the band. The datasheet tables every bit against its share at every corner from the model bench (section 5), and `make bits` runs the bits alone while designing. The shares still missed stand in signoff/pending with their figures. Every bit misses its phase share at some corner (the 180 degree bit by up to 1.78 degrees), because the phase shares gave way to the chain's return loss. The chain rows hold with them, because the bits' errors at 12.2 GHz and their signs at each corner do not add up to the worst case of the budget.
 
 ## 4. Use
 
@@ -95,7 +95,11 @@ The other targets are tools of the design work.
 |---|---|
 | `make bits` | Each bit alone with its driver at every corner and crossing (or `CORNER=name`), with its phase-shift error, return loss, loss difference and the chain cascade of the bit runs |
 | `make sensitivity` | The change of each bit's shift for 2 fF on one core node at a time and for half again its ground estimates |
-| `make layout` | build/layout/bit180_core.gds, bit90_core.gds and drv.gds from their netlists, with their sizes in size.txt |
+| `make resistance` | The DC wiring resistance of every switched arm of the drawn cores against its switch's Ron |
+| `make body` | Each drawn bit at tt with its body network as extracted, shorted and at ten times |
+| `make step-accuracy` | The transient phase of a held word against its `.sp` for 1, 2 and 4 ps steps, gear and trapezoidal |
+| `make orders` | The chain cascade of the last `make bits` run in every bit order, best first |
+| `make layout` | build/layout/bit22_core.gds, bit45_core.gds, bit90_core.gds, bit180_core.gds and drv.gds from their netlists, with their sizes in size.txt |
 | `make layout-plots` | The PNG views of the drawn cells in doc/plots |
 | `make plots` | The phase and loss plots in doc/plots from a new tt sweep |
 | `make datasheet` | The tables of doc/datasheet.md and section 2, and the plots in doc/plots, from the runs in build/ (no simulation) |
@@ -125,11 +129,11 @@ The project needs these tools on the machine:
 | rtl/ | The word register in SystemVerilog |
 | flow/ | The register's OpenROAD flow script, settings and SDC, and its Yosys script for ngspice |
 | layout/ | The layout script of the drawn cores and the driver, and its PNG views |
-| benches/ | ngspice decks (sparams, bit180, bit90, settle, idle, p1db and bits) and the register's testbench and reset test |
-| lasquad_measure/ | Measurement package that reduces Touchstone sets and transients to figures, the cascade, the sensitivity run, the model bench, the winding estimate and the standard-cell netlist writer |
+| benches/ | ngspice decks (sparams, bit22, bit45, bit90, bit180, settle, settle_0000_1111, step_accuracy, idle, p1db and bits) and the register's testbench and reset test |
+| lasquad_measure/ | Measurement package that reduces Touchstone sets and transients to figures, the cascade, the sensitivity, resistance and body runs, the model bench, the winding estimate and the standard-cell netlist writer |
 | model/ | Real-number SystemVerilog model of the chain and its sweep of words and edges |
 | tests/ | pytest tests, their generated inputs in tests/cases and planted faults in tests/faults |
-| signoff/ | The locked limits, the three configurations and the pending list |
+| signoff/ | The locked limits, the chain configuration, the four slice configurations and the pending list |
 | doc/ | Datasheet and its table generator, design review table, design failures and plots |
 
 The plots below come from `make datasheet` (tt) and `make layout-plots`, and are committed with their generators, lasquad_measure/plots.py and layout/picture.py. The datasheet holds them with the model and budget plots.
@@ -138,4 +142,6 @@ The plots below come from `make datasheet` (tt) and `make layout-plots`, and are
 ![Insertion and return loss of the 16 words](doc/plots/loss.png)
 ![Drawn 180 degree core](doc/plots/layout_bit180_core.png)
 ![Drawn 90 degree core](doc/plots/layout_bit90_core.png)
+![Drawn 45 degree core](doc/plots/layout_bit45_core.png)
+![Drawn 22.5 degree core](doc/plots/layout_bit22_core.png)
 ![Drawn driver slice](doc/plots/layout_drv.png)

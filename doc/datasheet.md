@@ -26,14 +26,14 @@ Bit k is high-pass when b_k is 0 and low-pass when it is 1, so word 0000 is the 
  rfin ---[ bit22 ]---[ bit180 ]---[ bit90 ]---[ bit45 ]--- rfout
 ```
 
-The bits are listed below in signal order from rfin. The order gives the highest return loss in the cascade of the bits' own runs over every corner.
+The bits are listed below in signal order from rfin. The order gives the highest return loss in the cascade of the bits' own runs over every corner and crossing (`make orders`: 11.40 dB at ss_hot, against 11.08 dB for the next order, bit22, bit180, bit45, bit90).
 
 | Bit | Pin | Network | View in the chain |
 |---|---|---|---|
-| `bit22` | b0 | Embedded high-pass/low-pass pi, series MIM reached through a high-pass switch, switched MIM shunts and a fixed return inductor at each port | Schematic with estimated wire loads |
+| `bit22` | b0 | Embedded high-pass/low-pass pi, series MIM reached through a high-pass switch, switched MIM shunts and a fixed return inductor at each port | `bit22_core` extracted from its layout with wire resistance |
 | `bit180` | b3 | Five-element embedded pi, two ±45 degree sections sharing the middle shunt | `bit180_core` extracted from its layout with wire resistance |
 | `bit90` | b2 | Bridged embedded pi with a fixed return inductor at each port | `bit90_core` extracted from its layout with wire resistance |
-| `bit45` | b1 | Embedded high-pass/low-pass pi, as the 22.5 degree bit | Schematic with estimated wire loads |
+| `bit45` | b1 | Embedded high-pass/low-pass pi, as the 22.5 degree bit | `bit45_core` extracted from its layout with wire resistance |
 
 `drv` is extracted from its layout with capacitance only in every view.
 
@@ -106,8 +106,9 @@ Every figure names the netlist that it comes from, as listed below.
 
 | Source | Netlist |
 |---|---|
-| chain | The whole macro on transistors. `bit22`, `bit45` and `bit90` are schematic with estimated wire loads, `bit180_core` is extracted from its layout with wire resistance and `drv` with capacitance only. The sign-off tool labels these figures "schematic", because part of the chain stays schematic |
-| slice | The 180 degree bit wrapper with `bit180_core` and `drv` extracted from their layout, alone |
+| chain | The whole macro on transistors. The four bit cores are extracted from their layout with wire resistance and `drv` with capacitance only, and the lumped inductors with their lead and ground estimates stay in the wrappers. The sign-off tool labels these figures "schematic", because the wrappers and the top netlist are schematic |
+| slice | One bit wrapper with its core and `drv` extracted from their layout, alone |
+| extracted cores | Each drawn core alone, extracted with wire resistance: DC resistance of its switched arms, and each bit with its body network scaled |
 | model | The real-number model, which cascades the bits' two-ports from block runs at the same corner, against the chain |
 | RTL | `lasquad_ctrl` under Verilator with the model, and its reset test under Icarus |
 | routed | `lasquad_ctrl` after the stock OpenROAD flow of the PDK |
@@ -317,7 +318,7 @@ The plot below shows the worst figure of each bit over the corners against its s
 
 ![Error budget per bit](plots/budget.png)
 
-A share that a bit misses stands in signoff/pending (section 4.6). The chain rows hold with those errors, because the bits' errors at each corner do not all take one sign. Two rules of the architecture are not kept by the 180 degree bit. Its shunt arms take 22 to 26 percent of their C' from MIM against 74 percent in its series arms, because the junctions of the shunt switches and the inductor windings fill most of those C', and its series arm resonates at 16.4 GHz at wcs, on the limit. With alike MIM fractions and every arm above 16.4 GHz, the best design found was 7.7 degrees off its share over the corners (Design failures, section 3.3).
+A share that a bit misses stands in signoff/pending (section 4.6). The chain rows hold with those errors, because the bits' errors at each corner do not all take one sign. The four bits were re-centred together on the chain's return loss, which is the thinnest row, and the bits' phase shares gave way to it (Design failures, section 9.4). Two rules of the architecture are not kept by the 180 degree bit. Its shunt arms take 6 to 10 percent of their C' from MIM against 59 percent in its series arms, because the junctions of the shunt switches, their strip coupling and the inductor windings fill most of those C', and its series arms resonate at 16.1 GHz at wcs, below the 16.4 GHz rule. The MIM corner therefore moves its shift by about 5 degrees each way.
 
 ## 6. Mismatch
 
@@ -336,7 +337,7 @@ The table below holds every mismatch row, each from fixed seeds at tt. A row wit
 
 ## 7. Switching
 
-A word edge reaches each switch gate through `drv` and the 2.5 kohm rppd, whose time constant with the gate capacitance is held to 4 ns per switch at ss_hot, so that 20 ns is five time constants. The settle bench runs the whole circuit in a 12.2 GHz transient, with the register's synthesised netlist in the PDK's standard-cell SPICE in front of the macro. vdd_logic ramps from 0 V in 1 ns with rst_n held low through 50 ohm, rst_n is released at 2 ns, and the words 0111, 1000, 0111, 0000, 1111 and 0000 are loaded by strobes 22 ns apart, from word and load sources of 50 ohm with 100 ps edges. The register's b outputs drive the macro's b pins. The bench fails if any b pin sits between 10 and 90 percent of vdd_logic after reset, before each load or 20 ns after it. It measures the phase in windows of 10 cycles and prints the largest distance from the phase of the target word's `.sp`, 20 ns after each load. That figure includes the offset of the 1 ps gear transient against the `.sp` of the same word, which the bench prints before every edge (Design failures, section 2.2). The settling figure of every corner is in section 4.3.
+A word edge reaches each switch gate through `drv` and the 2.5 kohm rppd, whose time constant with the gate capacitance is held to 4 ns per switch at ss_hot, so that 20 ns is five time constants. Two settle benches run the whole circuit in a 12.2 GHz transient, with the register's synthesised netlist in the PDK's standard-cell SPICE in front of the macro. In each, vdd_logic ramps from 0 V in 1 ns with rst_n held low through 50 ohm, rst_n is released at 2 ns, and words are loaded by strobes 22 ns apart from word and load sources of 50 ohm with 100 ps edges. `settle` loads 0111 and then 1000 (48 ns), and `settle_0000_1111` loads 1111 out of reset (26 ns). The register's b outputs drive the macro's b pins, and a bench fails if any b pin sits between 10 and 90 percent of vdd_logic after reset, before each load or 20 ns after it. The phase is measured in windows of 10 cycles and the largest distance from the phase of the target word's `.sp` 20 ns after each load is printed. The transients run trapezoidal integration at a 1 ps step. The `step_accuracy` bench holds word 1000 through 12 ns and reads its phase 0.29 degree from its own `.sp` with that setting, against 1.07 degrees for gear at 1 ps and a degree or more for every longer step, so nearly all of the settle figure is that integrator offset, which each bench prints before every edge. The edges ending in 1000 and 1111 were the worst at tt, ss_hot, ss_cold and ss_bcs_hot_low among every edge kind of the earlier 136 ns record (Design failures, section 8.2). The settling figure of every corner is in section 4.3.
 
 <!-- generated: switching -->
 The table below holds, by corner, the phase error that the model prints for its timed state change (transition_error_deg) and the gate time constant that it takes for each bit from the block transient, from the model bench of `signoff run signoff/lasquad.toml` (source model).
@@ -407,24 +408,21 @@ The table below holds the rows of the control register from the ctrl and flow be
 | flow_slack_fast | Worst setup or hold slack, fast corner, 5 percent derate     | min 0 ns | 0.125 ns | tt  | routed | lasquad | met    |
 <!-- end generated -->
 
-## 10. Layout of the drawn slice
+## 10. Layout of the drawn cores
 
 ### 10.1 Cells
 
-`bit180_core` and `drv` are drawn by layout/slice.py from the PCells of the PDK, and every device size is read from their schematic netlists, so a re-centring of the schematic is drawn again by rerunning the script. Each pair of devices (switches and capacitors whose names end in 1 and 2) is placed at one x, the first above the signal axis and the second mirrored below it, and every net runs in a routing channel along the axis. A substrate tap is placed before every switch pair. The inductor terminals are pins, and the lumped inductors stay in the wrapper `bit180`.
+The four bit cores and `drv` are drawn by layout/slice.py from the PCells of the PDK, and every device size is read from their schematic netlists, so a re-centring of the schematic is drawn again by rerunning the script. The switch, strap, MIM, gate feed, tap and body ring drawing is shared. `bit180_core` places each pair of devices (names ending in 1 and 2) at one x, the first above the signal axis and the second mirrored below it. `bit90_core` lays its series switch on the signal axis and mirrors its two shunt arms about the series switch's centre line. `bit22_core` and `bit45_core` are drawn by one function from one placement table, with the series arm on the centre line and the two port-shunt arms as a mirrored pair. Every RF net runs on 5 um straps of Metal3 to Metal5 or TopMetal1, and every level change is a via array. The inductor terminals are pins, and the lumped inductors stay in the wrappers. The inner nodes of the small bits (`balance`, `shunt1`, `shunt2`) are pins as well, so that the DC resistance run reaches every switch.
 
 <!-- generated: slice -->
-The table below holds the drawn cells of the slice. Width and height are those of the layout drawn by `make layout`, and the checks come from `signoff run signoff/bit180_slice.toml`, which ended in SIGNOFF PASS (source slice).
-
-| Cell          | Width (um) | Height (um) | Area (um2) | DRC                | LVS                                 | Wiring (fF) |
-|---------------|-----------:|------------:|-----------:|--------------------|-------------------------------------|------------:|
-| `bit180_core` |     112.66 |       80.96 |       9121 | pass, no violation | pass, 20 devices and 14 ports match |       223.4 |
-| `drv`         |      12.90 |        8.74 |        113 | pass, no violation | pass, 6 devices and 5 ports match   |         6.6 |
 <!-- end generated -->
 
 The views below are made by `make layout-plots` from the layout of `make layout`.
 
 ![Drawn 180 degree core](plots/layout_bit180_core.png)
+![Drawn 90 degree core](plots/layout_bit90_core.png)
+![Drawn 45 degree core](plots/layout_bit45_core.png)
+![Drawn 22.5 degree core](plots/layout_bit22_core.png)
 ![Drawn driver slice](plots/layout_drv.png)
 
 ### 10.2 Wiring of the switched arms
@@ -436,66 +434,18 @@ The wiring of a drawn core lies in series with each on switch, and it may add at
 
 ### 10.3 Switch bodies
 
-Each switch sits inside its own ptap ring, 0.3 um from its active and joined gates, and the ring joins the core's vss pin through wide metal. The body of every finger then reaches vss through a few ohm that the drawing sets, and the bit is centred on it. The body bench runs each drawn bit with that network as extracted, shorted and at ten times.
+Each switch sits inside its own ptap ring, 0.3 um from its active and joined gates, whose contacts and Metal1 are broken only where the gate strap leaves. Each ring joins the core's vss pin through wide via-arrayed metal, so that the body of every finger reaches vss through a few ohm that the drawing sets, and every bit is centred on that. The body bench runs each drawn bit with that network as extracted, shorted and at ten times.
 
 <!-- generated: body -->
 <!-- end generated -->
 
 ### 10.4 Shift from schematic to extraction
 
-The first extraction moved the 180 degree bit by +16 degrees at tt. Its phase-shift error was +1.83 degrees on the schematic and +17.76 degrees extracted, and its loss difference rose from 0.37 to 1.59 dB, both from the bits bench at tt (`signoff sim signoff/lasquad.toml bits --corner tt`). Split by parts, the extracted devices moved it +1.3 degrees and the extracted wiring +11.8 degrees. Gate nets routed beside their switches brought the shift to +15 degrees. The bit was then re-centred on its MIM sizes and the three inductors of its wrapper. The extracted bit reached 3.9 degrees of phase-shift error over the twelve corners and a loss difference of 0.48 dB, with 11.0 dB of return loss against 14.2 dB on the schematic. The lower return loss of the drawn bit is why the bit order was chosen again on the cascade. These figures are recorded in Design failures, section 4.
+Extraction moves every bit, because the Metal2-doubled finger strips add 0.29 to 0.30 fF per um of switch width between drain and source, the wiring adds 12 to 16 percent to every Ron, and the body ties put the junctions on vss. At the sizes of the schematic centring, the extracted 22.5 and 45 degree bits moved from -0.02 to -3.23 degrees and from -0.18 to -7.16 degrees at tt, and the redrawn 180 and 90 degree bits read +2.74 to +7.72 degrees and -9.54 to -6.42 degrees over the twelve corners (`make bits`). Every bit was re-centred on its extracted netlist, and then all four together on the chain's return loss, which the cascade of the separately centred bits held at only 8.10 dB at ff_cold. Design failures, sections 9.1 to 9.4, records each attempt.
 
 ### 10.5 Wiring sensitivity
 
-Adding 2 fF to any one core node, or half again the wrapper's ground estimate, must move a bit's shift by no more than 1 degree, so that the wiring of the schematic bits cannot shift them further than their estimates allow.
+Adding 2 fF to any one core node, or half again the wrapper's ground estimate, must move a bit's shift by no more than 1 degree, so that the wiring of the schematic bits cannot shift them further than their estimates allow. Nodes of the extracted cores carry the extractor's names.
 
 <!-- generated: sensitivity -->
-The table below holds the change of each bit's shift at 12.2 GHz for 2 fF added to one core node, and for every ground estimate of the wrapper at 1.5 times, from `make sensitivity` at tt. Nodes of the extracted core that carry no device terminal read 0.000 degree and are left out.
-
-| Bit    | Node or estimate        | Change | Shift (deg) |
-|--------|-------------------------|--------|------------:|
-| bit22  | left                    | +2 fF  |      +0.005 |
-| bit22  | right                   | +2 fF  |      +0.005 |
-| bit22  | tap1                    | +2 fF  |      -0.207 |
-| bit22  | tap2                    | +2 fF  |      -0.207 |
-| bit22  | lgnd1                   | x 1.5  |      +0.549 |
-| bit45  | left                    | +2 fF  |      +0.000 |
-| bit45  | right                   | +2 fF  |      +0.000 |
-| bit45  | tap1                    | +2 fF  |      -0.214 |
-| bit45  | tap2                    | +2 fF  |      -0.214 |
-| bit45  | lgnd1                   | x 1.5  |      +0.723 |
-| bit90  | in                      | +2 fF  |      +0.033 |
-| bit90  | out                     | +2 fF  |      +0.019 |
-| bit90  | series1                 | +2 fF  |      -0.082 |
-| bit90  | series2                 | +2 fF  |      -0.096 |
-| bit90  | shunt1                  | +2 fF  |      -0.073 |
-| bit90  | shunt2                  | +2 fF  |      -0.080 |
-| bit90  | bridge                  | +2 fF  |      +0.033 |
-| bit90  | lgnd1+lgnd2+lgnd3+lgnd4 | x 1.5  |      -0.094 |
-| bit180 | in                      | +2 fF  |      +0.005 |
-| bit180 | out                     | +2 fF  |      +0.005 |
-| bit180 | series1                 | +2 fF  |      -0.287 |
-| bit180 | series2                 | +2 fF  |      -0.288 |
-| bit180 | shunt1                  | +2 fF  |      +0.669 |
-| bit180 | shunt2                  | +2 fF  |      +0.660 |
-| bit180 | mid                     | +2 fF  |      -0.152 |
-| bit180 | shunt_mid               | +2 fF  |      +0.501 |
-| bit180 | ground1                 | +2 fF  |      -0.000 |
-| bit180 | ground2                 | +2 fF  |      -0.000 |
-| bit180 | ground3                 | +2 fF  |      -0.000 |
-| bit180 | lgnd1+lgnd2+lgnd3       | x 1.5  |      -0.708 |
 <!-- end generated -->
-
-### 10.6 Drawn 90 degree core
-
-`bit90_core` is drawn by layout/slice.py from its own placement table. The series switch lies on the signal axis with its drain and source bars under 5 um straps, the two shunt arms mirror each other about the series switch's centre line, and every strap joins its bar through a via array at every level. The core is 52.40 by 39.20 um (2054 um2), and its extraction with wire resistance holds 145.5 fF of wiring, most of it between the drain and source strips of the switches (`signoff run signoff/bit90_slice.toml`, which ended in SIGNOFF PASS with a phase-shift error of -0.28 degree at tt).
-
-The table below gives the resistance of each arm from port to port through its on switch, from a DC run of 1 mA at tt on the extracted core and on the schematic (`make resistance`).
-
-| Arm | Switch | Extracted (ohm) | Schematic (ohm) | Wiring (ohm) | Wiring share of Ron |
-|---|---|---:|---:|---:|---:|
-| series | `xms` | 4.37 | 3.78 | 0.59 | 16 % |
-| shunt at in | `xmp1` | 11.62 | 10.00 | 1.62 | 16 % |
-| shunt at out | `xmp2` | 11.60 | 10.00 | 1.60 | 16 % |
-
-Extraction moved the bit's phase-shift error from -2.39 to +2.47 degrees on the schematic to +11.3 to +17.0 degrees over the twelve corners, because the finger strips add 0.29 to 0.30 fF per um of switch width between drain and source. The MIM sizes were re-centred on the extracted core, and the bit now stays within -1.91 to +1.97 degrees of its 2.5 degree share, with a loss difference of 0.31 dB at most (`make bits`). Design failures, section 6.2, records each attempt.
