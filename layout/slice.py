@@ -146,6 +146,13 @@ class Canvas:
                 self.box(metal, grown.left, grown.bottom, grown.right, grown.top)
                 self.box(metal, rect.left, rect.bottom, rect.right, rect.top)
 
+    def pins(self, cell_name, ports, named):
+        """Label every port of the schematic, each on its drawn (metal, rect)."""
+        if sorted(named) != sorted(ports):
+            raise ValueError(f"{cell_name} ports {ports} are not the drawn {sorted(named)}")
+        for name, (metal, rect) in named.items():
+            self.label(metal, rect, name)
+
     def label(self, metal, rect, text):
         rect = db.Box(*(GRID * round(value / GRID) for value in (rect.left, rect.bottom, rect.right, rect.top)))
         layer, _ = LAYERS[metal]
@@ -275,10 +282,7 @@ def draw_drv(layout):
     # ports
     named = {"b": ("Metal1", inputs[0]), "lp": ("Metal2", outputs[1]), "hp": ("Metal2", outputs[2]),
              "vdd": ("Metal1", vdd), "vss": ("Metal1", vss)}
-    if sorted(named) != sorted(ports):
-        raise ValueError(f"drv ports {ports} are not the drawn {sorted(named)}")
-    for name, (metal, rect) in named.items():
-        canvas.label(metal, rect, name)
+    canvas.pins("drv", ports, named)
     return cell
 
 
@@ -692,10 +696,7 @@ def draw_core(layout, cell_name="bit180_core", path=None):
         half.box("Metal1", db.Box(end.left, end.bottom, end.right, tap.top))
 
     # ports
-    if sorted(labels) != sorted(ports):
-        raise ValueError(f"{cell_name} ports {ports} are not the drawn {sorted(labels)}")
-    for net, (metal, rect) in labels.items():
-        canvas.label(metal, rect, net)
+    canvas.pins(cell_name, ports, labels)
     return cell
 
 # ----------------------------------------------------------------------------
@@ -900,10 +901,7 @@ def draw_bit90(layout, path=None):
         "lp": ("Metal1", series_feed["1"]),
         "vss": ("Metal1", lower),
     }
-    if sorted(named) != sorted(ports):
-        raise ValueError(f"bit90_core ports {ports} are not the drawn {sorted(named)}")
-    for name, (metal, rect) in named.items():
-        canvas.label(metal, rect, name)
+    canvas.pins("bit90_core", ports, named)
     return cell
 
 
@@ -1168,10 +1166,7 @@ def draw_small(layout, cell_name, path=None):
         "lp": ("Metal2", lp_rail),
         "vss": ("Metal1", db.Box(centre - 2000, tie.bottom, centre + 2000, tie.top)),
     })
-    if sorted(labels) != sorted(ports):
-        raise ValueError(f"{cell_name} ports {ports} are not the drawn {sorted(labels)}")
-    for net, (metal, rect) in labels.items():
-        canvas.label(metal, rect, net)
+    canvas.pins(cell_name, ports, labels)
     return cell
 
 
