@@ -781,8 +781,9 @@ def sensitivity_block(run):
     if missing:
         raise MeasurementError(f"{path}: no line of {', '.join(missing)}")
     lines = ["The table below holds the change of each bit's shift at 12.2 GHz for 2 fF added to one core node, "
-             "and for every ground estimate of the wrapper at 1.5 times, from `make sensitivity` at tt. Nodes of "
-             "the extracted core that carry no device terminal read 0.000 degree and are left out.", ""]
+             "and for every ground estimate of the wrapper at 1.5 times, from `make sensitivity` at tt. A drawn core "
+             "takes the capacitor at each of its ports, one node a net, and nodes that carry no device terminal "
+             "read 0.000 degree and are left out.", ""]
     return lines + table(["Bit", "Node or estimate", "Change", "Shift (deg)"], rows, "lllr")
 
 

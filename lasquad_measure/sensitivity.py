@@ -74,7 +74,11 @@ def subcircuit_lines(text, name):
 
 
 def rf_nodes(text, name):
-    """Every node of the subcircuit but supplies, controls and MOS gates."""
+    """Every node of the subcircuit but supplies, controls and MOS gates.
+
+    An extracted core splits each net into many wire nodes (named like
+    series1__label2xt15), so there only its ports, one node a net, are taken.
+    """
     lines, start, end = subcircuit_lines(text, name)
     body = []
     for line in lines[start + 1:end]:
@@ -99,6 +103,9 @@ def rf_nodes(text, name):
         else:
             continue
         nodes += terminals
+    ports = [word for word in lines[start].split()[2:] if "=" not in word]
+    if any("__" in node for node in nodes):
+        nodes = ports
     ordered = []
     for node in nodes:
         if node not in ordered and node not in FIXED_NODES and node not in gates:

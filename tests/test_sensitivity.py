@@ -51,3 +51,17 @@ def test_only_ground_estimates_are_scaled():
 def test_missing_subcircuit_fails():
     with pytest.raises(MeasurementError):
         rf_nodes(CORE, "bit90_core")
+
+
+EXTRACTED = """.subckt arm_core in out tap hp lp vss
+X0 in__label1xt0 g__a_100_n20 tap__label2xt3 vss__label4xt0 sg13_lv_nmos w=5u l=0.13u
+Rw1 in in__label1xt0 0.12
+Rw2 tap tap__label2xt3 0.3
+X1 hp g__a_100_n20 vss rppd w=0.5u l=4.65u b=0
+C1 in__label1xt0 vss 1.2f
+.ends arm_core
+"""
+
+
+def test_extracted_core_takes_its_ports_only():
+    assert rf_nodes(EXTRACTED, "arm_core") == ["in", "out", "tap"]

@@ -445,7 +445,7 @@ Extraction moves every bit, because the Metal2-doubled finger strips add 0.29 to
 
 ### 10.5 Wiring sensitivity
 
-Adding 2 fF to any one core node, or half again the wrapper's ground estimate, must move a bit's shift by no more than 1 degree, so that the wiring of the schematic bits cannot shift them further than their estimates allow. Nodes of the extracted cores carry the extractor's names.
+Adding 2 fF to any one core node, or half again the wrapper's ground estimate, must move a bit's shift by no more than 1 degree, so that the wiring of the schematic bits cannot shift them further than their estimates allow.
 
 <!-- generated: sensitivity -->
 <!-- end generated -->
