@@ -13,8 +13,9 @@ Lasquad phase settling through the 0111 to 1000 edge
 .include spice/lasquad.spice
 .include build/ctrl/lasquad_ctrl.spice
 
-* Trapezoidal integration at a 1 ps maximum step leaves the chain's phase
-* 0.3 degree from its .sp, where gear at 1 ps leaves 1.1 degree.
+* Trapezoidal integration at a 2 ps maximum step leaves the chain's phase
+* 1.1 degree from its .sp (0.3 degree at 1 ps, which took 30 minutes a
+* corner with the four cores extracted with wire resistance).
 .option method=trap reltol=1e-4
 .csparam Rbase=50
 .param w3=0 w2=0 w1=0 w0=0
@@ -110,7 +111,7 @@ alterparam w1=0
 alterparam w0=0
 reset
 save v(src) v(rfout) v(b0) v(b1) v(b2) v(b3) v(word0) v(word1) v(word2) v(word3) v(load) v(rst_n)
-tran 1p 48n 0 1p
+tran 2p 48n 0 2p
 wrdata settle.txt v(src) v(rfout) v(b0) v(b1) v(b2) v(b3) v(word0) v(word1) v(word2) v(word3) v(load) v(rst_n)
 .endc
 
