@@ -531,7 +531,11 @@ against those of the 180 degree bit.
    48 ns bench (0000 to 0111, then 0111 to 1000) and a 26 ns bench (0000
    to 1111), both on trapezoidal 1 ps steps and both out of reset. The
    edges that end in 1000 or 1111 were the worst at tt, ss_hot, ss_cold
-   and ss_bcs_hot_low, 0.30 degree at most.
+   and ss_bcs_hot_low, 0.30 degree at most. Once all four cores were
+   extracted with wire resistance, the 48 ns bench took 29 minutes a corner
+   in a fresh clone's CI and two corners ran past the 30 minute limit, so
+   both benches now run trapezoidal at 2 ps, which the step-accuracy run
+   puts 1.08 degrees from the .sp, in about half the time.
 
 9. Switch bodies and the drawn small bits
 -----------------------------------------

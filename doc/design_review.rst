@@ -372,8 +372,11 @@ failing case and its cover.
      - Serious
      - One word is held through a transient of the chain and its phase is
        compared with its own .sp at 1, 2 and 4 ps with gear and trapezoidal
-       integration. Gear at 1 ps read 1.07 degrees and trapezoidal at 1 ps
-       0.29 degree, so the settle benches run trapezoidal at 1 ps
+       integration. Gear at 1 ps read 1.07 degrees, trapezoidal at 1 ps
+       0.29 degree and at 2 ps 1.08 degrees. Trapezoidal at 1 ps ran past
+       the bench time limit on the four extracted cores, so the settle
+       benches run trapezoidal at 2 ps and carry 1.08 degrees of integrator
+       offset against the 5 degree limit
      - ``step_accuracy`` bench (``make step-accuracy``) at tt, and the
        offset of each held word printed before every edge of the settle
        benches

@@ -337,7 +337,7 @@ The table below holds every mismatch row, each from fixed seeds at tt. A row wit
 
 ## 7. Switching
 
-A word edge reaches each switch gate through `drv` and the 2.5 kohm rppd, whose time constant with the gate capacitance is held to 4 ns per switch at ss_hot, so that 20 ns is five time constants. Two settle benches run the whole circuit in a 12.2 GHz transient, with the register's synthesised netlist in the PDK's standard-cell SPICE in front of the macro. In each, vdd_logic ramps from 0 V in 1 ns with rst_n held low through 50 ohm, rst_n is released at 2 ns, and words are loaded by strobes 22 ns apart from word and load sources of 50 ohm with 100 ps edges. `settle` loads 0111 and then 1000 (48 ns), and `settle_0000_1111` loads 1111 out of reset (26 ns). The register's b outputs drive the macro's b pins, and a bench fails if any b pin sits between 10 and 90 percent of vdd_logic after reset, before each load or 20 ns after it. The phase is measured in windows of 10 cycles and the largest distance from the phase of the target word's `.sp` 20 ns after each load is printed. The transients run trapezoidal integration at a 1 ps step. The `step_accuracy` bench holds word 1000 through 12 ns and reads its phase 0.29 degree from its own `.sp` with that setting, against 1.07 degrees for gear at 1 ps and a degree or more for every longer step, so nearly all of the settle figure is that integrator offset, which each bench prints before every edge. The edges ending in 1000 and 1111 were the worst at tt, ss_hot, ss_cold and ss_bcs_hot_low among every edge kind of the earlier 136 ns record (Design failures, section 8.2). The settling figure of every corner is in section 4.3.
+A word edge reaches each switch gate through `drv` and the 2.5 kohm rppd, whose time constant with the gate capacitance is held to 4 ns per switch at ss_hot, so that 20 ns is five time constants. Two settle benches run the whole circuit in a 12.2 GHz transient, with the register's synthesised netlist in the PDK's standard-cell SPICE in front of the macro. In each, vdd_logic ramps from 0 V in 1 ns with rst_n held low through 50 ohm, rst_n is released at 2 ns, and words are loaded by strobes 22 ns apart from word and load sources of 50 ohm with 100 ps edges. `settle` loads 0111 and then 1000 (48 ns), and `settle_0000_1111` loads 1111 out of reset (26 ns). The register's b outputs drive the macro's b pins, and a bench fails if any b pin sits between 10 and 90 percent of vdd_logic after reset, before each load or 20 ns after it. The phase is measured in windows of 10 cycles and the largest distance from the phase of the target word's `.sp` 20 ns after each load is printed. The transients run trapezoidal integration at a 2 ps step. The `step_accuracy` bench holds word 1000 through 12 ns and reads its phase 1.08 degrees from its own `.sp` with that setting, against 0.29 degree for trapezoidal at 1 ps, 1.07 degrees for gear at 1 ps and 2.5 degrees or more at 4 ps, so nearly all of the settle figure is that integrator offset, which each bench prints before every edge. At 1 ps a 48 ns record took about 30 minutes a corner with the four cores extracted with wire resistance, at the limit of a bench's run time, so the step was doubled. The edges ending in 1000 and 1111 were the worst at tt, ss_hot, ss_cold and ss_bcs_hot_low among every edge kind of the earlier 136 ns record (Design failures, section 8.2). The settling figure of every corner is in section 4.3.
 
 <!-- generated: switching -->
 The table below holds, by corner, the phase error that the model prints for its timed state change (transition_error_deg) and the gate time constant that it takes for each bit from the block transient, from the model bench of `signoff run signoff/lasquad.toml` (source model).
