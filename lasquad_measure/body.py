@@ -20,6 +20,7 @@ import numpy as np
 
 from . import BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, MeasurementError
 from .results import BIT_DEGREES, BIT_SHARES
+from .ngspice import command_inputs
 from .sensitivity import run_bit, subcircuit_lines
 from .sparams import bit_figures, centre_index, s21_phase_deg, wrap_deg
 from .touchstone import band_grid, read_two_port
@@ -96,11 +97,8 @@ def main(cores):
         print("body: name the drawn cores to run", file=sys.stderr)
         return 1
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        folder = os.environ["SIGNOFF_DIR"]
-        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-            cells_text = handle.read()
-    except (KeyError, OSError) as error:
+        header, folder, cells_text = command_inputs()
+    except MeasurementError as error:
         print(f"body: {error}", file=sys.stderr)
         return 1
 

@@ -40,3 +40,16 @@ def bench_deck(root, name, header, cells):
             line = f".include {os.path.join(root, words[1])}"
         lines.append(line)
     return "\n".join(lines)
+
+
+def command_inputs():
+    """Header, run folder and netlist text that signoff hands a command bench."""
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        folder = os.environ["SIGNOFF_DIR"]
+        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+            return header, folder, handle.read()
+    except KeyError as error:
+        raise MeasurementError(f"no {error} in the environment") from error
+    except OSError as error:
+        raise MeasurementError(str(error)) from error

@@ -16,7 +16,7 @@ import re
 import sys
 
 from . import CENTRE_HZ, MeasurementError
-from .ngspice import run_spice
+from .ngspice import command_inputs, run_spice
 from .sparams import s21_phase_deg, wrap_deg
 from .touchstone import read_two_port
 
@@ -157,11 +157,8 @@ def run(folder, name, header, cells_text, wrapper_text, bit):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        folder = os.environ["SIGNOFF_DIR"]
-        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-            cells_text = handle.read()
-    except (KeyError, OSError) as error:
+        header, folder, cells_text = command_inputs()
+    except MeasurementError as error:
         print(f"sensitivity: {error}", file=sys.stderr)
         return 1
 
