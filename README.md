@@ -54,25 +54,30 @@ Synthesis maps the register to four sg13g2_dfrbpq_1 flip-flops. `make ctrl-netli
 The chain is judged at the four locked corners and at eight crossings of MOS against MIM corners, which are corners of signoff/lasquad.toml, so every row holds at all twelve (Lasquad datasheet, section 3). The first cut failed the state and return-loss rows at ff_wcs_cold_low and the return-loss row at ff_wcs_cold_high, and came within 1 degree or 1 dB of a limit at the others. All eight crossings are kept.
 
 <!-- generated: headline -->
-The table below holds the worst figure of each row over its corners or samples, from `signoff run signoff/lasquad.toml`, which ended in SIGNOFF PASS. Source chain is the schematic with `bit180_core` and `drv` extracted from their layout, slice the extracted 180 degree bit and driver alone, and model the real-number model against the chain.
+The table below holds the worst figure of each row over its corners or samples, from `signoff run signoff/lasquad.toml`, which ended in SIGNOFF PASS. Source chain is the schematic with `bit180_core`, `bit90_core`, `bit22_core` and `bit45_core` extracted from their layout with wire resistance and `drv` with capacitance only, slice each drawn bit with its driver alone, extracted cores the DC resistance of the cores' switched arms, and model the real-number model against the chain.
 
-| Row                                                                             |         Limit |        Worst | At                      | Source | Status           |
-|---------------------------------------------------------------------------------|--------------:|-------------:|-------------------------|--------|------------------|
-| Worst state error at 12.2 GHz, 16 states, typical corner                        | max 11.25 deg |     1.18 deg | tt                      | chain  | met              |
-| Worst state error at 12.2 GHz, 16 states                                        | max 11.25 deg |     4.82 deg | ss_bcs_hot_low          | chain  | met              |
-| RMS phase error, 16 states, 11.7 to 12.7 GHz                                    |    max 10 deg |     4.01 deg | ff_cold                 | chain  | met              |
-| RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                |      max 1 dB |      0.41 dB | ff_hot_low              | chain  | met              |
-| Mean insertion loss over 16 states at 12.2 GHz                                  |     max 15 dB |      7.35 dB | ss_bcs_hot_low          | chain  | met              |
-| Input and output return loss, 16 states, 11.7 to 12.7 GHz                       |     min 10 dB |     11.40 dB | ff_cold                 | chain  | met              |
-| Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                 |   max 1.5 deg |    0.040 deg | tt, sigma of 30 samples | slice  | met              |
-| Phase distance from final value 20 ns after a control-word edge                 |     max 5 deg |     1.54 deg | ss_hot                  | chain  | met              |
-| Static driver supply current, worst state                                       |      max 1 uA |     0.033 uA | tt                      | chain  | met              |
-| Model against transistors, phase of S21 at 12.2 GHz, worst state                |     max 2 deg | 0.000026 deg | ff_wcs_hot_low          | model  | met              |
-| Model against transistors, magnitude of S21 at 12.2 GHz, worst state            |    max 0.3 dB |  0.000003 dB | ff_wcs_hot_low          | model  | met              |
-| Input 1 dB compression from transient, worst state                              |     min 8 dBm |     6.21 dBm | tt                      | chain  | missed (stretch) |
-| RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                    |     max 6 deg |     1.50 deg | tt                      | chain  | met (stretch)    |
-| Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain    | max 11.25 deg |     1.32 deg | tt sample 17            | chain  | met              |
-| Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples |   max 1.5 deg |    0.065 deg | tt, sigma of 20 samples | chain  | met (stretch)    |
+| Row                                                                                                                         |         Limit |        Worst | At                      | Source          | Status                                                                                                                                                                     |
+|-----------------------------------------------------------------------------------------------------------------------------|--------------:|-------------:|-------------------------|-----------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| Worst state error at 12.2 GHz, 16 states, typical corner                                                                    | max 11.25 deg |     1.87 deg | tt                      | chain           | met                                                                                                                                                                        |
+| Worst state error at 12.2 GHz, 16 states                                                                                    | max 11.25 deg |     5.68 deg | ff_cold                 | chain           | met                                                                                                                                                                        |
+| RMS phase error, 16 states, 11.7 to 12.7 GHz                                                                                |    max 10 deg |     5.15 deg | ff_cold                 | chain           | met                                                                                                                                                                        |
+| RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                                                            |      max 1 dB |      0.47 dB | ss_hot                  | chain           | met                                                                                                                                                                        |
+| Mean insertion loss over 16 states at 12.2 GHz                                                                              |     max 15 dB |      9.25 dB | ss_hot                  | chain           | met                                                                                                                                                                        |
+| Input and output return loss, 16 states, 11.7 to 12.7 GHz                                                                   |     min 10 dB |     11.40 dB | ss_hot                  | chain           | met                                                                                                                                                                        |
+| Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                                                             |   max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | met                                                                                                                                                                        |
+| Phase distance from final value 20 ns after a control-word edge                                                             |     max 5 deg |     1.46 deg | ss_bcs_hot_low          | chain           | met                                                                                                                                                                        |
+| Static driver supply current, worst state                                                                                   |      max 1 uA |     0.040 uA | tt                      | chain           | met                                                                                                                                                                        |
+| Model against transistors, phase of S21 at 12.2 GHz, worst state                                                            |     max 2 deg | 0.000033 deg | ff_hot_low              | model           | met                                                                                                                                                                        |
+| Model against transistors, magnitude of S21 at 12.2 GHz, worst state                                                        |    max 0.3 dB |  0.000003 dB | ff_wcs_hot_low          | model           | met                                                                                                                                                                        |
+| Input 1 dB compression from transient, worst state                                                                          |     min 8 dBm |    not built |                         | chain           | not yet built: not measured in the run that made these tables, because the compression sweep ran past the 30 minute bench limit of that run (the bench now has 90 minutes) |
+| RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                                                                |     max 6 deg |     2.81 deg | tt                      | chain           | met (stretch)                                                                                                                                                              |
+| Phase distance from final value 20 ns after the 0000 to 1111 edge, out of reset                                             |     max 5 deg |     1.37 deg | ss_hot                  | chain           | met                                                                                                                                                                        |
+| Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain                                                | max 11.25 deg |     1.97 deg | tt sample 2             | chain           | met                                                                                                                                                                        |
+| Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples                                             |   max 1.5 deg |    0.053 deg | tt, sigma of 20 samples | chain           | met (stretch)                                                                                                                                                              |
+| Wiring resistance of the worst switched arm over its switch's own Ron, drawn cores                                          |      max 0.25 |       0.1618 | tt                      | extracted cores | met                                                                                                                                                                        |
+| Largest move of a drawn bit's shift with its body network shorted or at ten times, over a third of its phase share          |         max 1 |       0.4133 | tt                      | extracted cores | met                                                                                                                                                                        |
+| Largest move of a drawn bit's return loss in either state, taken up to 20 dB, with its body network shorted or at ten times |    max 1.5 dB |      1.22 dB | tt                      | extracted cores | met                                                                                                                                                                        |
+| Largest move of a drawn bit's loss difference with its body network shorted or at ten times                                 |    max 0.1 dB |     0.079 dB | tt                      | extracted cores | met                                                                                                                                                                        |
 <!-- end generated -->
 
 Each drawn bit alone with its driver is judged by a slice configuration of its own (`signoff run signoff/bitNN_slice.toml`): DRC, LVS and extraction with wire resistance of the core, and the extracted bit's phase-shift error at tt against its share, with the 180 degree bit's mismatch in its place. The Lasquad datasheet holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register and the drawn cores.
@@ -87,7 +92,9 @@ Each bit is held to a share of the error budget at every corner and crossing acr
 
 ## 4. Use
 
-Two commands cover the work. `make` sets up the Python environment and runs the main job, the 16-word S-parameter sweep at tt, printing the results table. `make check` draws the slice, writes the register's netlist, runs the measurement tests and `signoff run` on every configuration in signoff/, and fails unless every run ends in SIGNOFF PASS or SIGNOFF OPEN. Only a run whose last line is SIGNOFF PASS is signed off. In a fresh clone `.ci/run` (which calls `make check`) took 28 minutes on 8 cores, and both configurations ended in SIGNOFF PASS. Most of that time is the twelve settle transients, about 11 minutes each, because the register's 128 transistors run beside the macro in every one.
+Two commands cover the work. `make` sets up the Python environment and runs the main job, the 16-word S-parameter sweep at tt, printing the results table. `make check` draws the cores, writes the register's netlist, runs the measurement tests and `signoff run` on every configuration in signoff/ side by side, and fails unless every run ends in SIGNOFF PASS or SIGNOFF OPEN. Only a run whose last line is SIGNOFF PASS is signed off.
+
+In a fresh clone with an empty HOME, `.ci/run` (which calls `make check`) took 66 minutes on 8 cores, and all five configurations ended in SIGNOFF PASS. That is well over the 30 minute aim. With the four cores extracted with wire resistance each settle transient takes about 17 minutes a corner at a 2 ps step, and the compression sweep at tt ran past the 30 minute limit of a bench, so its stretch row was not measured in that run. The sweep now has 90 minutes, which adds about 15 to 25 minutes to CI. Cutting the sweep's 33 transients and the settle records further is the next step for the CI time.
 
 The other targets are tools of the design work.
 

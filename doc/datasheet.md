@@ -116,31 +116,39 @@ Every figure names the netlist that it comes from, as listed below.
 ### 4.2 Summary
 
 <!-- generated: summary -->
-The table below holds every row of the specification with the worst figure over its corners or samples. `signoff run signoff/lasquad.toml` ended in SIGNOFF PASS and `signoff run signoff/bit180_slice.toml` in SIGNOFF PASS. Run names the configuration, Source the netlist (section 4.1), and Status is the verdict of that run.
+The table below holds every row of the specification with the worst figure over its corners or samples, and a two-sided row the figure nearest a limit with its sign. `signoff run signoff/lasquad.toml` ended in SIGNOFF PASS, `signoff run signoff/bit180_slice.toml` in SIGNOFF PASS, `signoff run signoff/bit22_slice.toml` in SIGNOFF PASS, `signoff run signoff/bit45_slice.toml` in SIGNOFF PASS and `signoff run signoff/bit90_slice.toml` in SIGNOFF PASS. Run names the configuration, Source the netlist (section 4.1), and Status is the verdict of that run.
 
-| Row                 | Description                                                                     |         Limit |        Worst | At                      | Source | Run          | Status           |
-|---------------------|---------------------------------------------------------------------------------|--------------:|-------------:|-------------------------|--------|--------------|------------------|
-| states_typical      | Worst state error at 12.2 GHz, 16 states, typical corner                        | max 11.25 deg |     1.18 deg | tt                      | chain  | lasquad      | met              |
-| states              | Worst state error at 12.2 GHz, 16 states                                        | max 11.25 deg |     4.82 deg | ss_bcs_hot_low          | chain  | lasquad      | met              |
-| phase_error         | RMS phase error, 16 states, 11.7 to 12.7 GHz                                    |    max 10 deg |     4.01 deg | ff_cold                 | chain  | lasquad      | met              |
-| amplitude_error     | RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                |      max 1 dB |      0.41 dB | ff_hot_low              | chain  | lasquad      | met              |
-| insertion_loss      | Mean insertion loss over 16 states at 12.2 GHz                                  |     max 15 dB |      7.35 dB | ss_bcs_hot_low          | chain  | lasquad      | met              |
-| return_loss         | Input and output return loss, 16 states, 11.7 to 12.7 GHz                       |     min 10 dB |     11.40 dB | ff_cold                 | chain  | lasquad      | met              |
-| bit180_spread       | Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                 |   max 1.5 deg |    0.040 deg | tt, sigma of 30 samples | slice  | lasquad      | met              |
-| settling            | Phase distance from final value 20 ns after a control-word edge                 |     max 5 deg |     1.54 deg | ss_hot                  | chain  | lasquad      | met              |
-| driver_current      | Static driver supply current, worst state                                       |      max 1 uA |     0.033 uA | tt                      | chain  | lasquad      | met              |
-| model_phase         | Model against transistors, phase of S21 at 12.2 GHz, worst state                |     max 2 deg | 0.000026 deg | ff_wcs_hot_low          | model  | lasquad      | met              |
-| model_gain          | Model against transistors, magnitude of S21 at 12.2 GHz, worst state            |    max 0.3 dB |  0.000003 dB | ff_wcs_hot_low          | model  | lasquad      | met              |
-| ctrl_bench          | Self-checking bench of the control register around the model                    |         max 0 |            0 | tt                      | RTL    | lasquad      | met              |
-| ctrl_reset          | Unknown outputs after reset, Icarus                                             |         max 0 |            0 | tt                      | RTL    | lasquad      | met              |
-| flow_violations     | Routing and DRC violations of the stock OpenROAD flow                           |         max 0 |            0 | tt                      | routed | lasquad      | met              |
-| flow_slack_slow     | Worst setup or hold slack, slow corner, 5 percent derate                        |      min 0 ns |     0.369 ns | tt                      | routed | lasquad      | met              |
-| flow_slack_fast     | Worst setup or hold slack, fast corner, 5 percent derate                        |      min 0 ns |     0.125 ns | tt                      | routed | lasquad      | met              |
-| p1db_stretch        | Input 1 dB compression from transient, worst state                              |     min 8 dBm |     6.21 dBm | tt                      | chain  | lasquad      | missed (stretch) |
-| phase_error_stretch | RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                    |     max 6 deg |     1.50 deg | tt                      | chain  | lasquad      | met (stretch)    |
-| states_mismatch     | Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain    | max 11.25 deg |     1.32 deg | tt sample 17            | chain  | lasquad      | met              |
-| lag_1111_spread     | Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples |   max 1.5 deg |    0.065 deg | tt, sigma of 20 samples | chain  | lasquad      | met (stretch)    |
-| bit180_spread       | Sigma of the extracted 180 degree bit's phase shift at 12.2 GHz, mismatch       |   max 1.5 deg |    0.040 deg | tt, sigma of 30 samples | slice  | bit180_slice | met              |
+| Row                  | Description                                                                                                                 |           Limit |        Worst | At                      | Source          | Run          | Status                                                                                                                                                                     |
+|----------------------|-----------------------------------------------------------------------------------------------------------------------------|----------------:|-------------:|-------------------------|-----------------|--------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| states_typical       | Worst state error at 12.2 GHz, 16 states, typical corner                                                                    |   max 11.25 deg |     1.87 deg | tt                      | chain           | lasquad      | met                                                                                                                                                                        |
+| states               | Worst state error at 12.2 GHz, 16 states                                                                                    |   max 11.25 deg |     5.68 deg | ff_cold                 | chain           | lasquad      | met                                                                                                                                                                        |
+| phase_error          | RMS phase error, 16 states, 11.7 to 12.7 GHz                                                                                |      max 10 deg |     5.15 deg | ff_cold                 | chain           | lasquad      | met                                                                                                                                                                        |
+| amplitude_error      | RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                                                            |        max 1 dB |      0.47 dB | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                        |
+| insertion_loss       | Mean insertion loss over 16 states at 12.2 GHz                                                                              |       max 15 dB |      9.25 dB | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                        |
+| return_loss          | Input and output return loss, 16 states, 11.7 to 12.7 GHz                                                                   |       min 10 dB |     11.40 dB | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                        |
+| bit180_spread        | Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                                                             |     max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | lasquad      | met                                                                                                                                                                        |
+| settling             | Phase distance from final value 20 ns after a control-word edge                                                             |       max 5 deg |     1.46 deg | ss_bcs_hot_low          | chain           | lasquad      | met                                                                                                                                                                        |
+| driver_current       | Static driver supply current, worst state                                                                                   |        max 1 uA |     0.040 uA | tt                      | chain           | lasquad      | met                                                                                                                                                                        |
+| model_phase          | Model against transistors, phase of S21 at 12.2 GHz, worst state                                                            |       max 2 deg | 0.000033 deg | ff_hot_low              | model           | lasquad      | met                                                                                                                                                                        |
+| model_gain           | Model against transistors, magnitude of S21 at 12.2 GHz, worst state                                                        |      max 0.3 dB |  0.000003 dB | ff_wcs_hot_low          | model           | lasquad      | met                                                                                                                                                                        |
+| ctrl_bench           | Self-checking bench of the control register around the model                                                                |           max 0 |            0 | tt                      | RTL             | lasquad      | met                                                                                                                                                                        |
+| ctrl_reset           | Unknown outputs after reset, Icarus                                                                                         |           max 0 |            0 | tt                      | RTL             | lasquad      | met                                                                                                                                                                        |
+| flow_violations      | Routing and DRC violations of the stock OpenROAD flow                                                                       |           max 0 |            0 | tt                      | routed          | lasquad      | met                                                                                                                                                                        |
+| flow_slack_slow      | Worst setup or hold slack, slow corner, 5 percent derate                                                                    |        min 0 ns |     0.369 ns | tt                      | routed          | lasquad      | met                                                                                                                                                                        |
+| flow_slack_fast      | Worst setup or hold slack, fast corner, 5 percent derate                                                                    |        min 0 ns |     0.125 ns | tt                      | routed          | lasquad      | met                                                                                                                                                                        |
+| p1db_stretch         | Input 1 dB compression from transient, worst state                                                                          |       min 8 dBm |    not built |                         | chain           | lasquad      | not yet built: not measured in the run that made these tables, because the compression sweep ran past the 30 minute bench limit of that run (the bench now has 90 minutes) |
+| phase_error_stretch  | RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                                                                |       max 6 deg |     2.81 deg | tt                      | chain           | lasquad      | met (stretch)                                                                                                                                                              |
+| settling_0000_1111   | Phase distance from final value 20 ns after the 0000 to 1111 edge, out of reset                                             |       max 5 deg |     1.37 deg | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                        |
+| states_mismatch      | Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain                                                |   max 11.25 deg |     1.97 deg | tt sample 2             | chain           | lasquad      | met                                                                                                                                                                        |
+| lag_1111_spread      | Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples                                             |     max 1.5 deg |    0.053 deg | tt, sigma of 20 samples | chain           | lasquad      | met (stretch)                                                                                                                                                              |
+| arm_wiring           | Wiring resistance of the worst switched arm over its switch's own Ron, drawn cores                                          |        max 0.25 |       0.1618 | tt                      | extracted cores | lasquad      | met                                                                                                                                                                        |
+| body_shift           | Largest move of a drawn bit's shift with its body network shorted or at ten times, over a third of its phase share          |           max 1 |       0.4133 | tt                      | extracted cores | lasquad      | met                                                                                                                                                                        |
+| body_return_loss     | Largest move of a drawn bit's return loss in either state, taken up to 20 dB, with its body network shorted or at ten times |      max 1.5 dB |      1.22 dB | tt                      | extracted cores | lasquad      | met                                                                                                                                                                        |
+| body_loss_difference | Largest move of a drawn bit's loss difference with its body network shorted or at ten times                                 |      max 0.1 dB |     0.079 dB | tt                      | extracted cores | lasquad      | met                                                                                                                                                                        |
+| bit180_spread        | Sigma of the extracted 180 degree bit's phase shift at 12.2 GHz, mismatch                                                   |     max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | bit180_slice | met                                                                                                                                                                        |
+| bit22_phase          | Phase-shift error of the extracted 22.5 degree bit at 12.2 GHz, against its 1.0 deg share                                   |     -1 to 1 deg |    +0.15 deg | tt                      | slice           | bit22_slice  | met                                                                                                                                                                        |
+| bit45_phase          | Phase-shift error of the extracted 45 degree bit at 12.2 GHz, against its 1.5 deg share                                     | -1.5 to 1.5 deg |    +0.16 deg | tt                      | slice           | bit45_slice  | met                                                                                                                                                                        |
+| bit90_phase          | Phase-shift error of the extracted 90 degree bit at 12.2 GHz, against its 2.5 deg share                                     | -2.5 to 2.5 deg |    -0.12 deg | tt                      | slice           | bit90_slice  | met                                                                                                                                                                        |
 <!-- end generated -->
 
 ### 4.3 By corner
@@ -148,20 +156,20 @@ The table below holds every row of the specification with the worst figure over 
 <!-- generated: by_corner -->
 The table below holds every row that is judged at all corners, by corner, from `signoff run signoff/lasquad.toml`. Columns are named by row as in section 4.2.
 
-| Corner           | states (deg) | phase_error (deg) | amplitude_error (dB) | insertion_loss (dB) | return_loss (dB) | settling (deg) | model_phase (deg) | model_gain (dB) |
-|------------------|-------------:|------------------:|---------------------:|--------------------:|-----------------:|---------------:|------------------:|----------------:|
-| tt               |         1.18 |              1.50 |                 0.28 |                6.48 |            13.39 |           1.44 |          0.000006 |        0.000001 |
-| ss_cold          |         2.21 |              1.89 |                 0.28 |                6.77 |            14.13 |           1.46 |          0.000011 |        0.000001 |
-| ss_hot           |         4.43 |              3.55 |                 0.33 |                7.31 |            13.51 |           1.54 |          0.000011 |        0.000001 |
-| ff_cold          |         4.01 |              4.01 |                 0.30 |                6.20 |            11.40 |           1.38 |          0.000022 |        0.000003 |
-| ff_wcs_cold_low  |         2.95 |              3.28 |                 0.27 |                6.52 |            13.89 |           1.41 |          0.000015 |        0.000001 |
-| ff_wcs_cold_high |         3.45 |              3.83 |                 0.23 |                6.13 |            14.07 |           1.42 |          0.000022 |        0.000001 |
-| fs_wcs_cold_low  |         2.24 |              2.81 |                 0.26 |                6.55 |            13.98 |           1.42 |          0.000007 |        0.000002 |
-| ff_wcs_hot_low   |         2.58 |              2.06 |                 0.30 |                7.04 |            13.68 |           1.48 |          0.000026 |        0.000003 |
-| ss_bcs_hot_low   |         4.82 |              2.94 |                 0.40 |                7.35 |            12.37 |           1.49 |          0.000007 |        0.000002 |
-| ss_bcs_cold_low  |         2.47 |              1.99 |                 0.35 |                6.82 |            11.94 |           1.41 |          0.000012 |        0.000002 |
-| ss_bcs_typ       |         2.80 |              2.14 |                 0.32 |                6.64 |            11.99 |           1.44 |          0.000007 |        0.000002 |
-| ff_hot_low       |         2.11 |              1.82 |                 0.41 |                7.09 |            11.94 |           1.44 |          0.000016 |        0.000002 |
+| Corner           | states (deg) | phase_error (deg) | amplitude_error (dB) | insertion_loss (dB) | return_loss (dB) | settling (deg) | model_phase (deg) | model_gain (dB) | settling_0000_1111 (deg) |
+|------------------|-------------:|------------------:|---------------------:|--------------------:|-----------------:|---------------:|------------------:|----------------:|-------------------------:|
+| tt               |         1.87 |              2.81 |                 0.31 |                7.76 |            13.08 |           1.37 |          0.000012 |        0.000002 |                     1.28 |
+| ss_cold          |         3.26 |              2.44 |                 0.43 |                8.29 |            11.86 |           1.35 |          0.000008 |        0.000002 |                     1.30 |
+| ss_hot           |         5.15 |              3.43 |                 0.47 |                9.25 |            11.40 |           1.43 |          0.000019 |        0.000002 |                     1.37 |
+| ff_cold          |         5.68 |              5.15 |                 0.24 |                7.13 |            11.40 |           1.34 |          0.000024 |        0.000002 |                     1.21 |
+| ff_wcs_cold_low  |         3.17 |              2.46 |                 0.40 |                7.82 |            12.22 |           1.30 |          0.000013 |        0.000002 |                     1.26 |
+| ff_wcs_cold_high |         3.77 |              3.17 |                 0.37 |                7.15 |            11.68 |           1.31 |          0.000027 |        0.000002 |                     1.27 |
+| fs_wcs_cold_low  |         2.89 |              2.36 |                 0.40 |                7.90 |            12.34 |           1.32 |          0.000009 |        0.000001 |                     1.27 |
+| ff_wcs_hot_low   |         4.09 |              2.69 |                 0.44 |                8.74 |            12.24 |           1.37 |          0.000027 |        0.000003 |                     1.32 |
+| ss_bcs_hot_low   |         3.41 |              3.28 |                 0.25 |                9.18 |            11.41 |           1.46 |          0.000013 |        0.000001 |                     1.32 |
+| ss_bcs_cold_low  |         2.72 |              3.41 |                 0.25 |                8.24 |            12.73 |           1.38 |          0.000012 |        0.000002 |                     1.24 |
+| ss_bcs_typ       |         2.76 |              3.54 |                 0.27 |                7.95 |            12.66 |           1.42 |          0.000009 |        0.000002 |                     1.28 |
+| ff_hot_low       |         2.51 |              3.17 |                 0.24 |                8.66 |            12.81 |           1.40 |          0.000033 |        0.000003 |                     1.26 |
 <!-- end generated -->
 
 ### 4.4 Words at tt
@@ -171,22 +179,22 @@ The table below holds every word at tt across the band, reduced by the measureme
 
 | Word | Ideal lag (deg) | Lag at 12.2 GHz (deg) | Error at 12.2 GHz (deg) | Worst error in band (deg) | Loss at 12.2 GHz (dB) | Return loss, worst in band (dB) |
 |------|----------------:|----------------------:|------------------------:|--------------------------:|----------------------:|--------------------------------:|
-| 0000 |             0.0 |                  0.00 |                   +0.00 |                     +0.00 |                  6.61 |                           14.23 |
-| 0001 |            22.5 |                 22.15 |                   +0.35 |                     +0.70 |                  6.60 |                           14.83 |
-| 0010 |            45.0 |                 45.20 |                   -0.20 |                     -0.27 |                  6.58 |                           15.47 |
-| 0011 |            67.5 |                 67.36 |                   +0.14 |                     +0.57 |                  6.56 |                           16.40 |
-| 0100 |            90.0 |                 88.82 |                   +1.18 |                     +1.19 |                  6.44 |                           16.12 |
-| 0101 |           112.5 |                111.72 |                   +0.78 |                     +1.11 |                  6.36 |                           16.05 |
-| 0110 |           135.0 |                133.97 |                   +1.03 |                     +1.04 |                  6.41 |                           15.92 |
-| 0111 |           157.5 |                156.85 |                   +0.65 |                     +0.96 |                  6.33 |                           16.13 |
-| 1000 |           180.0 |                180.22 |                   -0.22 |                     -2.41 |                  6.61 |                           13.39 |
-| 1001 |           202.5 |                202.39 |                   +0.11 |                     -1.83 |                  6.58 |                           13.99 |
-| 1010 |           225.0 |                225.49 |                   -0.49 |                     -2.54 |                  6.57 |                           15.55 |
-| 1011 |           247.5 |                247.67 |                   -0.17 |                     -1.95 |                  6.55 |                           16.33 |
-| 1100 |           270.0 |                269.19 |                   +0.81 |                     -1.61 |                  6.42 |                           15.20 |
-| 1101 |           292.5 |                292.11 |                   +0.39 |                     -1.40 |                  6.36 |                           15.50 |
-| 1110 |           315.0 |                314.41 |                   +0.59 |                     -1.75 |                  6.40 |                           16.65 |
-| 1111 |           337.5 |                337.31 |                   +0.19 |                     -1.54 |                  6.33 |                           17.65 |
+| 0000 |             0.0 |                  0.00 |                   +0.00 |                     +0.00 |                  7.62 |                           14.76 |
+| 0001 |            22.5 |                 22.94 |                   -0.44 |                     -0.85 |                  7.60 |                           14.41 |
+| 0010 |            45.0 |                 43.82 |                   +1.18 |                     +1.89 |                  7.65 |                           13.38 |
+| 0011 |            67.5 |                 66.70 |                   +0.80 |                     +1.89 |                  7.63 |                           13.10 |
+| 0100 |            90.0 |                 89.80 |                   +0.20 |                     -2.05 |                  7.76 |                           15.33 |
+| 0101 |           112.5 |                112.79 |                   -0.29 |                     -2.97 |                  7.75 |                           13.96 |
+| 0110 |           135.0 |                136.12 |                   -1.12 |                     -3.62 |                  7.88 |                           14.84 |
+| 0111 |           157.5 |                159.16 |                   -1.66 |                     -4.60 |                  7.87 |                           13.08 |
+| 1000 |           180.0 |                180.55 |                   -0.55 |                     -4.29 |                  7.73 |                           15.71 |
+| 1001 |           202.5 |                203.42 |                   -0.92 |                     -4.23 |                  7.72 |                           15.43 |
+| 1010 |           225.0 |                224.61 |                   +0.39 |                     -2.73 |                  7.77 |                           14.50 |
+| 1011 |           247.5 |                247.43 |                   +0.07 |                     -2.60 |                  7.75 |                           14.20 |
+| 1100 |           270.0 |                270.32 |                   -0.32 |                     -3.46 |                  7.80 |                           15.24 |
+| 1101 |           292.5 |                293.23 |                   -0.73 |                     -3.43 |                  7.80 |                           14.33 |
+| 1110 |           315.0 |                316.40 |                   -1.40 |                     -4.15 |                  7.91 |                           15.29 |
+| 1111 |           337.5 |                339.37 |                   -1.87 |                     -4.19 |                  7.91 |                           13.38 |
 <!-- end generated -->
 
 The plots below show the 16 words at tt across the band. They are made by `make datasheet` from the same Touchstone files, and each title names its run.
@@ -207,13 +215,20 @@ The model agrees with the chain to within rounding of the Touchstone files, abou
 <!-- generated: open -->
 The table below lists every item that stands in signoff/pending, with its reason.
 
-| Item                       | Reason                                                                                                                                                                                                                                      |
-|----------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `p1db_stretch`             | stretch row missed at +6.21 dBm against +8 dBm at tt (signoff run signoff/lasquad.toml), the switch junctions at 0 V clamp the RF nodes, and the biased RF path behind DC blocks that +8 dBm needs, with its own start-up row, is not built |
-| `bits:budget:bit45_phase`  | -1.83 deg at ss_bcs_hot_low and +1.82 deg at ff_wcs_cold_high against its 1.5 deg share (model bench of signoff run signoff/lasquad.toml), the switch corner moves the shift by -1.4 to +1.1 deg                                            |
-| `bits:budget:bit22_phase`  | -1.29 deg at ss_bcs_hot_low and +1.28 deg at ff_wcs_cold_high against its 1.0 deg share (model bench of signoff run signoff/lasquad.toml), the switch corner moves the shift by -0.7 to +0.5 deg                                            |
-| `bits:budget:bit22_loss`   | 0.22 dB HP/LP difference at ss_hot against its 0.2 dB share (model bench of signoff run signoff/lasquad.toml), a smaller switch trades it for phase error                                                                                   |
-| `bits:budget:bit180_phase` | +4.06 deg at ff_cold against its 4.0 deg share on the extracted core (model bench of signoff run signoff/lasquad.toml), the switch and MIM corners move its shift by -3.7 to +4.1 deg                                                       |
+| Item                          | Reason                                                                                                                                                                                                                                      |
+|-------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `p1db_stretch`                | stretch row missed at +6.21 dBm against +8 dBm at tt (signoff run signoff/lasquad.toml), the switch junctions at 0 V clamp the RF nodes, and the biased RF path behind DC blocks that +8 dBm needs, with its own start-up row, is not built |
+| `bits:budget:bit180_phase`    | +5.78 deg at ff_cold and -5.07 deg at ss_hot against its 4.0 deg share (make bits), the MIM corner moves the shift by 5 deg each way since the bodies are tied and the chain's return loss was traded in                                    |
+| `bits:budget:bit180_loss`     | 0.60 dB HP/LP difference at ss_hot against its 0.5 dB share (make bits), MIM sizes and inductors trade it against the phase share and the chain's return loss                                                                               |
+| `bits:budget:bit90_phase`     | +3.29 deg at ff_cold and -2.29 deg at ss_hot against its 2.5 deg share (make bits), re-centred with the other bits for the chain's return loss                                                                                              |
+| `bits:budget:bit90_loss`      | 0.50 dB HP/LP difference at ss_bcs_hot_low against its 0.4 dB share (make bits), re-centred with the other bits for the chain's return loss                                                                                                 |
+| `bits:budget:bit45_phase`     | +1.96 deg at ff_wcs_cold_low and -1.90 deg at ss_bcs_hot_low against its 1.5 deg share (make bits), the MIM corner moves the shift by about 3.9 deg from bcs to wcs                                                                         |
+| `bits:budget:bit45_loss`      | 0.40 dB HP/LP difference at ss_hot against its 0.3 dB share (make bits), the extracted wiring adds 12 to 15 percent to every Ron                                                                                                            |
+| `bits:budget:bit45_mean_loss` | 2.20 dB at ss_hot against its 2.0 dB share (make bits), the high-pass switch that balances the loss difference adds its own loss                                                                                                            |
+| `bits:budget:bit22_phase`     | +1.03 deg at ff_wcs_cold_high against its 1.0 deg share (make bits), re-centred with the other bits for the chain's return loss                                                                                                             |
+| `bits:budget:bit22_mean_loss` | 1.56 dB at ss_hot against its 1.5 dB share (make bits), the high-pass switch that balances the loss difference adds its own loss                                                                                                            |
+| `bits:rule:bit180_resonance`  | the series arms resonate at 16.1 GHz at the wcs MIM corner against the 16.4 GHz rule, and their MIM share is 59 percent against 6 to 10 percent in the shunt arms, whose junctions and windings fill their C'                               |
+| `lasquad:spec:p1db_stretch`   | not measured in the run that made these tables, because the compression sweep ran past the 30 minute bench limit of that run (the bench now has 90 minutes)                                                                                 |
 <!-- end generated -->
 
 ## 5. Error budget across the bits
@@ -221,27 +236,27 @@ The table below lists every item that stands in signoff/pending, with its reason
 Bit errors add per state. Each bit is given a share of the phase error, of the loss difference between its two states and of the mean loss, so that with every share of one sign word 1111 carries 9.0 degrees against the 11.25 degree state limit and the RMS phase error over the 15 shifted words is 5.3 degrees. The remaining 2.25 degrees are left for interaction between the bits and for extraction. Return loss is not split. Reflections that line up through the low-loss bits add up, so that 15 dB per bit would leave the chain near 8.1 dB, and each bit's return loss is therefore judged through the cascade at every corner.
 
 <!-- generated: budget -->
-The table below holds each bit's worst figure over the corners against its share of the error budget. The figures come from the block runs of the model bench of `signoff run signoff/lasquad.toml`, each bit alone with its driver at the corner, with `bit180_core` and `drv` extracted as in the chain. The return-loss share is set from the chain at each corner, so the chain's worst return loss stands beside it.
+The table below holds each bit's worst figure over the corners against its share of the error budget. The figures come from the block runs of the model bench of `signoff run signoff/lasquad.toml`, each bit alone with its driver at the corner and its drawn cells extracted as in the chain. The return-loss share is set from the chain at each corner, so the chain's worst return loss stands beside it.
 
-| Bit (deg) | Figure                | Share          |     Worst | At              |
-|-----------|-----------------------|----------------|----------:|-----------------|
-| 180       | Phase error           | 4 deg          | +4.06 deg | ff_cold         |
-| 180       | HP/LP loss difference | 0.5 dB         |   0.48 dB | ss_hot          |
-| 180       | Mean loss             | 4 dB           |   3.54 dB | ss_hot          |
-| 180       | Return loss           | from the chain |  11.04 dB | ff_wcs_cold_low |
-| 90        | Phase error           | 2.5 deg        | -2.45 deg | ss_bcs_hot_low  |
-| 90        | HP/LP loss difference | 0.4 dB         |   0.40 dB | ss_bcs_hot_low  |
-| 90        | Mean loss             | 3 dB           |   1.57 dB | ss_hot          |
-| 90        | Return loss           | from the chain |  17.49 dB | ff_wcs_cold_low |
-| 45        | Phase error           | 1.5 deg        | -1.83 deg | ss_bcs_hot_low  |
-| 45        | HP/LP loss difference | 0.3 dB         |   0.23 dB | ss_hot          |
-| 45        | Mean loss             | 2 dB           |   1.32 dB | ff_hot_low      |
-| 45        | Return loss           | from the chain |  19.99 dB | ss_hot          |
-| 22.5      | Phase error           | 1 deg          | -1.29 deg | ss_bcs_hot_low  |
-| 22.5      | HP/LP loss difference | 0.2 dB         |   0.22 dB | ss_hot          |
-| 22.5      | Mean loss             | 1.5 dB         |   1.13 dB | ss_hot          |
-| 22.5      | Return loss           | from the chain |  19.92 dB | ss_hot          |
-| chain     | Return loss           | min 10 dB      |  11.40 dB | ff_cold         |
+| Bit (deg) | Figure                | Share          |     Worst | At               |
+|-----------|-----------------------|----------------|----------:|------------------|
+| 180       | Phase error           | 4 deg          | +5.78 deg | ff_cold          |
+| 180       | HP/LP loss difference | 0.5 dB         |   0.60 dB | ss_hot           |
+| 180       | Mean loss             | 4 dB           |   3.95 dB | ss_bcs_hot_low   |
+| 180       | Return loss           | from the chain |  10.42 dB | ff_wcs_cold_low  |
+| 90        | Phase error           | 2.5 deg        | +3.29 deg | ff_cold          |
+| 90        | HP/LP loss difference | 0.4 dB         |   0.50 dB | ss_bcs_hot_low   |
+| 90        | Mean loss             | 3 dB           |   1.71 dB | ss_hot           |
+| 90        | Return loss           | from the chain |  15.33 dB | ss_bcs_hot_low   |
+| 45        | Phase error           | 1.5 deg        | +1.96 deg | ff_wcs_cold_low  |
+| 45        | HP/LP loss difference | 0.3 dB         |   0.40 dB | ss_hot           |
+| 45        | Mean loss             | 2 dB           |   2.20 dB | ss_hot           |
+| 45        | Return loss           | from the chain |  16.12 dB | ss_hot           |
+| 22.5      | Phase error           | 1 deg          | +1.03 deg | ff_wcs_cold_high |
+| 22.5      | HP/LP loss difference | 0.2 dB         |   0.18 dB | ss_hot           |
+| 22.5      | Mean loss             | 1.5 dB         |   1.56 dB | ss_hot           |
+| 22.5      | Return loss           | from the chain |  13.98 dB | ss_bcs_hot_low   |
+| chain     | Return loss           | min 10 dB      |  11.40 dB | ss_hot           |
 <!-- end generated -->
 
 <!-- generated: budget_corners -->
@@ -249,69 +264,69 @@ The table below holds each bit's signed worst phase-shift error across the band 
 
 | Corner           | bit22 | bit45 | bit90 | bit180 | states |
 |------------------|------:|------:|------:|-------:|-------:|
-| tt               | +0.57 | +0.54 | -0.95 |  +2.28 |   1.18 |
-| ss_cold          | +0.62 | +0.41 | -1.07 |  -2.53 |   2.21 |
-| ss_hot           | +0.14 | -0.77 | -1.95 |  -3.66 |   4.43 |
-| ff_cold          | +0.86 | +1.36 | +2.44 |  +4.06 |   4.01 |
-| ff_wcs_cold_low  | +1.14 | +1.70 | +0.86 |  +1.82 |   2.95 |
-| ff_wcs_cold_high | +1.28 | +1.82 | +1.15 |  +2.45 |   3.45 |
-| fs_wcs_cold_low  | +1.00 | +1.35 | +0.65 |  -1.92 |   2.24 |
-| ff_wcs_hot_low   | +0.69 | +0.78 | -1.17 |  -2.79 |   2.58 |
-| ss_bcs_hot_low   | -1.29 | -1.83 | -2.45 |  +1.90 |   4.82 |
-| ss_bcs_cold_low  | -0.82 | -0.81 | -1.47 |  +2.87 |   2.47 |
-| ss_bcs_typ       | -0.90 | -1.10 | -1.59 |  +2.88 |   2.80 |
-| ff_hot_low       | -0.68 | -0.34 | -1.44 |  +2.73 |   2.11 |
+| tt               | +0.42 | +0.49 | +1.37 |  +3.65 |   1.87 |
+| ss_cold          | +0.77 | +1.63 | -1.25 |  -4.01 |   3.26 |
+| ss_hot           | +0.52 | +1.36 | -2.29 |  -5.07 |   5.15 |
+| ff_cold          | +0.40 | -1.08 | +3.29 |  +5.78 |   5.68 |
+| ff_wcs_cold_low  | +1.02 | +1.96 | +0.90 |  -3.38 |   3.17 |
+| ff_wcs_cold_high | +1.03 | +1.86 | +1.35 |  +2.79 |   3.77 |
+| fs_wcs_cold_low  | +0.96 | +1.87 | +0.73 |  -3.49 |   2.89 |
+| ff_wcs_hot_low   | +0.84 | +1.80 | -1.28 |  -4.36 |   4.09 |
+| ss_bcs_hot_low   | -0.88 | -1.90 | -2.20 |  +4.22 |   3.41 |
+| ss_bcs_cold_low  | -0.58 | -1.51 | +2.02 |  +4.88 |   2.72 |
+| ss_bcs_typ       | -0.64 | -1.62 | +2.02 |  +5.11 |   2.76 |
+| ff_hot_low       | -0.52 | -1.37 | +1.91 |  +4.48 |   2.51 |
 
 The table below holds each bit's worst HP/LP loss difference across the band (dB) by corner from the model bench, with the chain RMS amplitude of the sparams bench (amplitude_error) at the same corner.
 
 | Corner           | bit22 | bit45 | bit90 | bit180 | amplitude_error |
 |------------------|------:|------:|------:|-------:|----------------:|
-| tt               |  0.10 |  0.14 |  0.23 |   0.30 |            0.28 |
-| ss_cold          |  0.15 |  0.13 |  0.31 |   0.37 |            0.28 |
-| ss_hot           |  0.22 |  0.23 |  0.39 |   0.48 |            0.33 |
-| ff_cold          | 0.097 |  0.23 |  0.32 |   0.28 |            0.30 |
-| ff_wcs_cold_low  |  0.12 | 0.099 |  0.27 |   0.34 |            0.27 |
-| ff_wcs_cold_high | 0.078 |  0.17 |  0.22 |   0.29 |            0.23 |
-| fs_wcs_cold_low  |  0.12 | 0.097 |  0.28 |   0.32 |            0.26 |
-| ff_wcs_hot_low   |  0.20 |  0.20 |  0.34 |   0.33 |            0.30 |
-| ss_bcs_hot_low   |  0.19 |  0.22 |  0.40 |   0.38 |            0.40 |
-| ss_bcs_cold_low  |  0.12 |  0.14 |  0.36 |   0.34 |            0.35 |
-| ss_bcs_typ       | 0.095 |  0.17 |  0.37 |   0.31 |            0.32 |
-| ff_hot_low       |  0.18 |  0.21 |  0.36 |   0.43 |            0.41 |
+| tt               | 0.040 |  0.14 |  0.33 |   0.44 |            0.31 |
+| ss_cold          |  0.15 |  0.32 |  0.23 |   0.48 |            0.43 |
+| ss_hot           |  0.18 |  0.40 |  0.24 |   0.60 |            0.47 |
+| ff_cold          | 0.053 | 0.022 |  0.42 |   0.35 |            0.24 |
+| ff_wcs_cold_low  |  0.14 |  0.28 |  0.21 |   0.35 |            0.40 |
+| ff_wcs_cold_high |  0.10 |  0.22 |  0.21 |   0.33 |            0.37 |
+| fs_wcs_cold_low  |  0.14 |  0.29 |  0.21 |   0.37 |            0.40 |
+| ff_wcs_hot_low   |  0.17 |  0.36 |  0.22 |   0.43 |            0.44 |
+| ss_bcs_hot_low   | 0.057 | 0.072 |  0.50 |   0.52 |            0.25 |
+| ss_bcs_cold_low  | 0.055 | 0.041 |  0.47 |   0.45 |            0.25 |
+| ss_bcs_typ       | 0.066 | 0.041 |  0.48 |   0.49 |            0.27 |
+| ff_hot_low       | 0.039 | 0.067 |  0.47 |   0.40 |            0.24 |
 
 The table below holds each bit's mean loss of the two states (dB) by corner from the model bench, with the chain loss of the sparams bench (insertion_loss) at the same corner.
 
 | Corner           | bit22 | bit45 | bit90 | bit180 | insertion_loss |
 |------------------|------:|------:|------:|-------:|---------------:|
-| tt               |  1.06 |  1.24 |  1.39 |   2.96 |           6.48 |
-| ss_cold          |  1.11 |  1.27 |  1.47 |   3.17 |           6.77 |
-| ss_hot           |  1.13 |  1.31 |  1.57 |   3.54 |           7.31 |
-| ff_cold          |  1.02 |  1.24 |  1.33 |   2.68 |           6.20 |
-| ff_wcs_cold_low  |  1.10 |  1.25 |  1.44 |   2.97 |           6.52 |
-| ff_wcs_cold_high |  1.07 |  1.21 |  1.35 |   2.74 |           6.13 |
-| fs_wcs_cold_low  |  1.10 |  1.25 |  1.44 |   3.01 |           6.55 |
-| ff_wcs_hot_low   |  1.13 |  1.30 |  1.54 |   3.31 |           7.04 |
-| ss_bcs_hot_low   |  1.08 |  1.32 |  1.54 |   3.52 |           7.35 |
-| ss_bcs_cold_low  |  1.05 |  1.28 |  1.44 |   3.13 |           6.82 |
-| ss_bcs_typ       |  1.04 |  1.26 |  1.40 |   3.04 |           6.64 |
-| ff_hot_low       |  1.08 |  1.32 |  1.51 |   3.28 |           7.09 |
+| tt               |  1.28 |  1.77 |  1.51 |   3.34 |           7.76 |
+| ss_cold          |  1.39 |  1.95 |  1.58 |   3.54 |           8.29 |
+| ss_hot           |  1.56 |  2.20 |  1.71 |   3.93 |           9.25 |
+| ff_cold          |  1.15 |  1.58 |  1.44 |   3.06 |           7.13 |
+| ff_wcs_cold_low  |  1.30 |  1.85 |  1.53 |   3.31 |           7.82 |
+| ff_wcs_cold_high |  1.17 |  1.65 |  1.44 |   3.08 |           7.15 |
+| fs_wcs_cold_low  |  1.31 |  1.86 |  1.54 |   3.36 |           7.90 |
+| ff_wcs_hot_low   |  1.47 |  2.09 |  1.66 |   3.67 |           8.74 |
+| ss_bcs_hot_low   |  1.51 |  2.07 |  1.70 |   3.95 |           9.18 |
+| ss_bcs_cold_low  |  1.35 |  1.85 |  1.58 |   3.54 |           8.24 |
+| ss_bcs_typ       |  1.30 |  1.77 |  1.54 |   3.46 |           7.95 |
+| ff_hot_low       |  1.42 |  1.98 |  1.65 |   3.68 |           8.66 |
 
 The table below holds each bit's worst return loss of either state and port across the band (dB) by corner from the model bench, with the chain return loss of the sparams bench (return_loss) at the same corner.
 
 | Corner           | bit22 | bit45 | bit90 | bit180 | return_loss |
 |------------------|------:|------:|------:|-------:|------------:|
-| tt               | 20.70 | 24.26 | 20.33 |  11.60 |       13.39 |
-| ss_cold          | 20.18 | 21.28 | 18.33 |  11.50 |       14.13 |
-| ss_hot           | 19.92 | 19.99 | 18.57 |  11.42 |       13.51 |
-| ff_cold          | 21.77 | 20.75 | 17.64 |  11.79 |       11.40 |
-| ff_wcs_cold_low  | 20.18 | 22.57 | 17.49 |  11.04 |       13.89 |
-| ff_wcs_cold_high | 20.18 | 22.57 | 17.61 |  11.13 |       14.07 |
-| fs_wcs_cold_low  | 20.18 | 22.57 | 17.75 |  11.18 |       13.98 |
-| ff_wcs_hot_low   | 20.17 | 21.90 | 17.86 |  11.16 |       13.68 |
-| ss_bcs_hot_low   | 21.67 | 25.64 | 18.57 |  11.05 |       12.37 |
-| ss_bcs_cold_low  | 21.73 | 23.19 | 19.35 |  11.31 |       11.94 |
-| ss_bcs_typ       | 21.71 | 23.87 | 19.63 |  11.21 |       11.99 |
-| ff_hot_low       | 21.72 | 22.52 | 19.00 |  11.47 |       11.94 |
+| tt               | 16.22 | 19.25 | 17.44 |  11.37 |       13.08 |
+| ss_cold          | 15.65 | 16.49 | 17.56 |  10.74 |       11.86 |
+| ss_hot           | 14.79 | 16.12 | 16.56 |  10.64 |       11.40 |
+| ff_cold          | 16.95 | 17.90 | 17.72 |  11.94 |       11.40 |
+| ff_wcs_cold_low  | 16.76 | 17.21 | 18.32 |  10.42 |       12.22 |
+| ff_wcs_cold_high | 16.63 | 17.10 | 18.70 |  10.50 |       11.68 |
+| fs_wcs_cold_low  | 16.45 | 17.01 | 18.20 |  10.52 |       12.34 |
+| ff_wcs_hot_low   | 16.14 | 16.86 | 17.55 |  10.47 |       12.24 |
+| ss_bcs_hot_low   | 13.98 | 19.98 | 15.33 |  11.48 |       11.41 |
+| ss_bcs_cold_low  | 15.13 | 19.08 | 16.34 |  11.69 |       12.73 |
+| ss_bcs_typ       | 14.97 | 19.10 | 16.17 |  11.65 |       12.66 |
+| ff_hot_low       | 15.33 | 19.05 | 16.51 |  11.56 |       12.81 |
 <!-- end generated -->
 
 The plot below shows the worst figure of each bit over the corners against its share. It is made by `make datasheet` from the model bench of `signoff run signoff/lasquad.toml`, and its title names the run.
@@ -327,12 +342,12 @@ Mismatch uses the mismatch sections of the PDK with fixed seeds at tt. Every swi
 <!-- generated: mismatch -->
 The table below holds every mismatch row, each from fixed seeds at tt. A row without a statistic must hold in every sample, so its worst and least samples are given.
 
-| Row             | Run          | Source | Samples | Statistic    |                  Figure |                   Least |         Limit |
-|-----------------|--------------|--------|--------:|--------------|------------------------:|------------------------:|--------------:|
-| bit180_spread   | lasquad      | slice  |      30 | sigma        |               0.040 deg |                         |   max 1.5 deg |
-| states_mismatch | lasquad      | chain  |      20 | every sample | 1.32 deg (tt sample 17) | 1.01 deg (tt sample 11) | max 11.25 deg |
-| lag_1111_spread | lasquad      | chain  |      20 | sigma        |               0.065 deg |                         |   max 1.5 deg |
-| bit180_spread   | bit180_slice | slice  |      30 | sigma        |               0.040 deg |                         |   max 1.5 deg |
+| Row             | Run          | Source | Samples | Statistic    |                 Figure |                  Least |         Limit |
+|-----------------|--------------|--------|--------:|--------------|-----------------------:|-----------------------:|--------------:|
+| bit180_spread   | lasquad      | slice  |      30 | sigma        |              0.028 deg |                        |   max 1.5 deg |
+| states_mismatch | lasquad      | chain  |      20 | every sample | 1.97 deg (tt sample 2) | 1.75 deg (tt sample 1) | max 11.25 deg |
+| lag_1111_spread | lasquad      | chain  |      20 | sigma        |              0.053 deg |                        |   max 1.5 deg |
+| bit180_spread   | bit180_slice | slice  |      30 | sigma        |              0.028 deg |                        |   max 1.5 deg |
 <!-- end generated -->
 
 ## 7. Switching
@@ -344,18 +359,18 @@ The table below holds, by corner, the phase error that the model prints for its 
 
 | Corner           | Transition error (deg) | bit22 tau (ns) | bit45 tau (ns) | bit90 tau (ns) | bit180 tau (ns) |
 |------------------|-----------------------:|---------------:|---------------:|---------------:|----------------:|
-| tt               |               0.000000 |          0.355 |          0.707 |          0.811 |           1.151 |
-| ss_cold          |               0.000030 |          0.453 |          0.849 |          0.881 |           1.814 |
-| ss_hot           |               0.000040 |          0.464 |          0.884 |          0.912 |           1.788 |
-| ff_cold          |               0.000000 |          0.303 |          0.627 |          0.755 |           1.008 |
-| ff_wcs_cold_low  |               0.000000 |          0.382 |          0.772 |          0.897 |           1.244 |
-| ff_wcs_cold_high |               0.000000 |          0.335 |          0.709 |          0.877 |           1.147 |
-| fs_wcs_cold_low  |               0.000001 |          0.403 |          0.789 |          0.905 |           1.407 |
-| ff_wcs_hot_low   |               0.000001 |          0.392 |          0.802 |          0.915 |           1.305 |
-| ss_bcs_hot_low   |               0.000003 |          0.446 |          0.839 |          0.819 |           1.838 |
-| ss_bcs_cold_low  |               0.000031 |          0.437 |          0.807 |          0.791 |           1.862 |
-| ss_bcs_typ       |               0.000001 |          0.373 |          0.711 |          0.754 |           1.396 |
-| ff_hot_low       |               0.000000 |          0.365 |          0.732 |          0.801 |           1.183 |
+| tt               |               0.000000 |          0.814 |          0.780 |          0.808 |           1.201 |
+| ss_cold          |                0.00011 |          0.996 |          1.001 |          0.901 |           1.932 |
+| ss_hot           |                0.00012 |          1.040 |          1.048 |          0.933 |           1.907 |
+| ff_cold          |               0.000000 |          0.699 |          0.649 |          0.733 |           1.048 |
+| ff_wcs_cold_low  |               0.000000 |          0.871 |          0.826 |          0.883 |           1.294 |
+| ff_wcs_cold_high |               0.000000 |          0.787 |          0.718 |          0.851 |           1.187 |
+| fs_wcs_cold_low  |               0.000005 |          0.909 |          0.875 |          0.900 |           1.505 |
+| ff_wcs_hot_low   |               0.000001 |          0.911 |          0.871 |          0.906 |           1.359 |
+| ss_bcs_hot_low   |               0.000025 |          0.980 |          1.011 |          0.838 |           1.953 |
+| ss_bcs_cold_low  |               0.000040 |          0.950 |          0.966 |          0.832 |           1.976 |
+| ss_bcs_typ       |               0.000002 |          0.833 |          0.832 |          0.763 |           1.489 |
+| ff_hot_low       |               0.000000 |          0.832 |          0.814 |          0.793 |           1.236 |
 <!-- end generated -->
 
 ## 8. Linearity
@@ -363,27 +378,7 @@ The table below holds, by corner, the phase error that the model prints for its 
 Compression is taken from a 12.2 GHz transient power sweep from -10 to +20 dBm in 2 dB steps, in words 0000 and 1111, through 50 ohm. The drain and source junctions of the switches sit at 0 V and clamp the RF nodes, so the stretch row of +8 dBm is missed in word 1111. Reaching it needs the RF nodes biased above 0 V behind DC blocks, which is left until every binding row is met.
 
 <!-- generated: linearity -->
-The table below holds the input 1 dB compression point of each word swept, from the 12.2 GHz transient power sweep of the p1db bench at tt in `signoff run signoff/lasquad.toml` (source chain).
-
-| Word | Input P1dB (dBm) |
-|------|-----------------:|
-| 0000 |            +8.37 |
-| 1111 |            +6.21 |
-
-The table below holds the drain-source swing of every switch that is off in word 1111, over the last nanosecond of the same bench at +4 dBm input.
-
-| Switch               | Vds least (V) | Vds greatest (V) |
-|----------------------|--------------:|-----------------:|
-| `xbit90.xcore.xmp1`  |        -0.820 |           +0.819 |
-| `xbit90.xcore.xmp2`  |        -0.813 |           +0.807 |
-| `xbit22.xcore.xm1`   |        -0.564 |           +0.572 |
-| `xbit22.xcore.xm2`   |        -0.423 |           +0.411 |
-| `xbit180.xcore.xme1` |        -0.563 |           +0.621 |
-| `xbit180.xcore.xme2` |        -0.485 |           +0.510 |
-| `xbit180.xcore.xmm1` |        -0.499 |           +0.553 |
-| `xbit180.xcore.xmm2` |        -0.499 |           +0.553 |
-| `xbit45.xcore.xm1`   |        -0.319 |           +0.301 |
-| `xbit45.xcore.xm2`   |        -0.337 |           +0.322 |
+This part is not built yet, so the table is left out (signoff/pending: not measured in the run that made these tables, because the compression sweep ran past the 30 minute bench limit of that run (the bench now has 90 minutes)).
 <!-- end generated -->
 
 ## 9. Control register
@@ -415,6 +410,15 @@ The table below holds the rows of the control register from the ctrl and flow be
 The four bit cores and `drv` are drawn by layout/slice.py from the PCells of the PDK, and every device size is read from their schematic netlists, so a re-centring of the schematic is drawn again by rerunning the script. The switch, strap, MIM, gate feed, tap and body ring drawing is shared. `bit180_core` places each pair of devices (names ending in 1 and 2) at one x, the first above the signal axis and the second mirrored below it. `bit90_core` lays its series switch on the signal axis and mirrors its two shunt arms about the series switch's centre line. `bit22_core` and `bit45_core` are drawn by one function from one placement table, with the series arm on the centre line and the two port-shunt arms as a mirrored pair. Every RF net runs on 5 um straps of Metal3 to Metal5 or TopMetal1, and every level change is a via array. The inductor terminals are pins, and the lumped inductors stay in the wrappers. The inner nodes of the small bits (`balance`, `shunt1`, `shunt2`) are pins as well, so that the DC resistance run reaches every switch.
 
 <!-- generated: slice -->
+The table below holds every drawn cell. Width and height are those of the layout drawn by `make layout`. Area, checks and wiring capacitance come from the slice configuration under Run, the first in name order that lists the cell, and Wire resistance says whether its extraction holds the resistance of the wiring as well as its capacitance. `signoff run signoff/bit180_slice.toml` ended in SIGNOFF PASS, `signoff run signoff/bit22_slice.toml` in SIGNOFF PASS, `signoff run signoff/bit45_slice.toml` in SIGNOFF PASS and `signoff run signoff/bit90_slice.toml` in SIGNOFF PASS (source slice).
+
+| Cell          | Width (um) | Height (um) | Area (um2) | DRC                | LVS                                 | Wiring (fF) | Wire resistance | Run          |
+|---------------|-----------:|------------:|-----------:|--------------------|-------------------------------------|------------:|-----------------|--------------|
+| `bit180_core` |      81.17 |       56.34 |       4573 | pass, no violation | pass, 20 devices and 14 ports match |       398.9 | yes             | bit180_slice |
+| `bit90_core`  |      60.47 |       43.99 |       2660 | pass, no violation | pass, 10 devices and 10 ports match |       162.5 | yes             | bit90_slice  |
+| `bit45_core`  |      66.10 |       78.61 |       5196 | pass, no violation | pass, 15 devices and 12 ports match |       227.4 | yes             | bit45_slice  |
+| `bit22_core`  |      58.08 |       80.14 |       4655 | pass, no violation | pass, 15 devices and 12 ports match |       219.0 | yes             | bit22_slice  |
+| `drv`         |      12.90 |        8.74 |        113 | pass, no violation | pass, 6 devices and 5 ports match   |         6.6 | no              | bit180_slice |
 <!-- end generated -->
 
 The views below are made by `make layout-plots` from the layout of `make layout`.
@@ -430,6 +434,28 @@ The views below are made by `make layout-plots` from the layout of `make layout`
 The wiring of a drawn core lies in series with each on switch, and it may add at most a quarter of that switch's own Ron, so that extraction adds little to the loss of the bit.
 
 <!-- generated: wiring -->
+The table below holds the DC resistance of every switched arm at tt, port to port through its on switch, from the resistance bench of `signoff run signoff/lasquad.toml` (source extracted cores). Each arm is read on the netlist that the chain simulates and on the core's schematic, whose arm is the switch's own Ron. The wiring is their difference, and its share is taken of that Ron. The drawn cores `bit180_core`, `bit90_core`, `bit22_core` and `bit45_core` are measured, each extracted from its layout. A core that is still schematic has no wiring of its own.
+
+| Core          | Arm   | Netlist (ohm) | Schematic (ohm) | Wiring (ohm) | Share of Ron | Within 0.25 |
+|---------------|-------|--------------:|----------------:|-------------:|-------------:|-------------|
+| `bit180_core` | `me1` |          9.58 |            8.33 |         1.24 |        0.149 | yes         |
+| `bit180_core` | `me2` |          9.58 |            8.33 |         1.24 |        0.149 | yes         |
+| `bit180_core` | `mm1` |          6.56 |            5.67 |         0.89 |        0.157 | yes         |
+| `bit180_core` | `ms1` |          3.52 |            3.04 |         0.48 |        0.158 | yes         |
+| `bit180_core` | `ms2` |          3.52 |            3.04 |         0.48 |        0.158 | yes         |
+| `bit90_core`  | `mp1` |         11.62 |           10.00 |         1.62 |        0.162 | yes         |
+| `bit90_core`  | `mp2` |         11.60 |           10.00 |         1.59 |        0.159 | yes         |
+| `bit90_core`  | `ms`  |          4.37 |            3.78 |         0.59 |        0.157 | yes         |
+| `bit45_core`  | `ma1` |          7.51 |            6.62 |         0.89 |        0.134 | yes         |
+| `bit45_core`  | `ma2` |          7.51 |            6.62 |         0.89 |        0.134 | yes         |
+| `bit45_core`  | `mh`  |         21.62 |           19.33 |         2.29 |        0.118 | yes         |
+| `bit45_core`  | `ms`  |          6.62 |            5.79 |         0.82 |        0.142 | yes         |
+| `bit22_core`  | `ma1` |         12.33 |           10.91 |         1.42 |        0.130 | yes         |
+| `bit22_core`  | `ma2` |         12.33 |           10.91 |         1.42 |        0.130 | yes         |
+| `bit22_core`  | `mh`  |         11.26 |            9.96 |         1.30 |        0.131 | yes         |
+| `bit22_core`  | `ms`  |          5.48 |            4.75 |         0.72 |        0.152 | yes         |
+
+The worst arm is `mp1` of `bit90_core`, whose wiring adds 0.162 of its switch's Ron against the limit of 0.25 (row arm_wiring).
 <!-- end generated -->
 
 ### 10.3 Switch bodies
@@ -437,6 +463,31 @@ The wiring of a drawn core lies in series with each on switch, and it may add at
 Each switch sits inside its own ptap ring, 0.3 um from its active and joined gates, whose contacts and Metal1 are broken only where the gate strap leaves. Each ring joins the core's vss pin through wide via-arrayed metal, so that the body of every finger reaches vss through a few ohm that the drawing sets, and every bit is centred on that. The body bench runs each drawn bit with that network as extracted, shorted and at ten times.
 
 <!-- generated: body -->
+The table below holds each drawn bit alone with its driver at tt, from the body bench of `signoff run signoff/lasquad.toml` (source extracted cores). Every resistor of the extracted core whose two nodes are both vss nodes is the network from the switch bodies to vss. It is taken as extracted, shorted (x 0.001) and at ten times. Shift is at 12.2 GHz, loss at 12.2 GHz, return loss the worst across the band taken up to 20 dB, and loss difference the largest across the band.
+
+| Bit    | Body network | Resistors | Shift (deg) | HP loss (dB) | LP loss (dB) | HP return loss (dB) | LP return loss (dB) | Loss difference (dB) |
+|--------|--------------|----------:|------------:|-------------:|-------------:|--------------------:|--------------------:|---------------------:|
+| bit180 | x 1          |       110 |     180.014 |        3.319 |        3.370 |               11.37 |               11.88 |                0.441 |
+| bit180 | x 0.001      |       110 |     180.112 |        3.234 |        3.296 |               11.45 |               11.76 |                0.453 |
+| bit180 | x 10         |       110 |     179.628 |        3.996 |        3.960 |               10.57 |               13.10 |                0.362 |
+| bit90  | x 1          |       207 |      89.876 |        1.595 |        1.431 |               17.44 |               19.74 |                0.334 |
+| bit90  | x 0.001      |       207 |      89.867 |        1.583 |        1.428 |               17.51 |               19.71 |                0.327 |
+| bit90  | x 10         |       207 |      90.008 |        1.702 |        1.463 |               16.84 |               20.00 |                0.394 |
+| bit45  | x 1          |       367 |      45.156 |        1.739 |        1.800 |               20.00 |               19.25 |                0.139 |
+| bit45  | x 0.001      |       367 |      45.149 |        1.720 |        1.784 |               20.00 |               19.31 |                0.142 |
+| bit45  | x 10         |       367 |      45.247 |        1.900 |        1.938 |               20.00 |               18.83 |                0.106 |
+| bit22  | x 1          |       288 |      22.656 |        1.275 |        1.285 |               16.22 |               17.34 |                0.040 |
+| bit22  | x 0.001      |       288 |      22.644 |        1.246 |        1.260 |               16.14 |               17.35 |                0.044 |
+| bit22  | x 10         |       288 |      22.794 |        1.513 |        1.504 |               17.11 |               17.33 |                0.025 |
+
+The largest move of each bit from the run as extracted is given below against its bounds: a third of the bit's phase share, 1.5 dB of return loss in either state and 0.1 dB of loss difference (rows body_shift, body_return_loss and body_loss_difference).
+
+| Bit    | Shift move (deg) | Third of share (deg) | Return-loss move (dB) | Loss-difference move (dB) |
+|--------|-----------------:|---------------------:|----------------------:|--------------------------:|
+| bit180 |             0.39 |                 1.33 |                  1.22 |                     0.079 |
+| bit90  |             0.13 |                 0.83 |                  0.59 |                     0.061 |
+| bit45  |            0.091 |                 0.50 |                  0.43 |                     0.032 |
+| bit22  |             0.14 |                 0.33 |                  0.89 |                     0.015 |
 <!-- end generated -->
 
 ### 10.4 Shift from schematic to extraction
@@ -448,4 +499,48 @@ Extraction moves every bit, because the Metal2-doubled finger strips add 0.29 to
 Adding 2 fF to any one core node, or half again the wrapper's ground estimate, must move a bit's shift by no more than 1 degree, so that the wiring of the schematic bits cannot shift them further than their estimates allow.
 
 <!-- generated: sensitivity -->
+The table below holds the change of each bit's shift at 12.2 GHz for 2 fF added to one core node, and for every ground estimate of the wrapper at 1.5 times, from `make sensitivity` at tt. A drawn core takes the capacitor at each of its ports, one node a net, and nodes that carry no device terminal read 0.000 degree and are left out.
+
+| Bit    | Node or estimate        | Change | Shift (deg) |
+|--------|-------------------------|--------|------------:|
+| bit22  | in                      | +2 fF  |      -0.025 |
+| bit22  | out                     | +2 fF  |      -0.004 |
+| bit22  | series1                 | +2 fF  |      -0.029 |
+| bit22  | series2                 | +2 fF  |      -0.017 |
+| bit22  | balance                 | +2 fF  |      -0.033 |
+| bit22  | shunt1                  | +2 fF  |      -0.081 |
+| bit22  | shunt2                  | +2 fF  |      -0.082 |
+| bit22  | ground1                 | +2 fF  |      +0.000 |
+| bit22  | ground2                 | +2 fF  |      +0.000 |
+| bit22  | lgnd1+lgnd2+lgnd3+lgnd4 | x 1.5  |      +0.057 |
+| bit45  | in                      | +2 fF  |      -0.024 |
+| bit45  | out                     | +2 fF  |      -0.014 |
+| bit45  | series1                 | +2 fF  |      -0.079 |
+| bit45  | series2                 | +2 fF  |      -0.023 |
+| bit45  | balance                 | +2 fF  |      -0.042 |
+| bit45  | shunt1                  | +2 fF  |      -0.102 |
+| bit45  | shunt2                  | +2 fF  |      -0.095 |
+| bit45  | ground1                 | +2 fF  |      +0.000 |
+| bit45  | ground2                 | +2 fF  |      +0.000 |
+| bit45  | lgnd1+lgnd2+lgnd3+lgnd4 | x 1.5  |      +0.255 |
+| bit90  | in                      | +2 fF  |      +0.032 |
+| bit90  | out                     | +2 fF  |      +0.011 |
+| bit90  | series1                 | +2 fF  |      -0.073 |
+| bit90  | series2                 | +2 fF  |      -0.095 |
+| bit90  | shunt1                  | +2 fF  |      -0.132 |
+| bit90  | shunt2                  | +2 fF  |      -0.142 |
+| bit90  | bridge                  | +2 fF  |      +0.033 |
+| bit90  | lgnd1+lgnd2+lgnd3+lgnd4 | x 1.5  |      -0.251 |
+| bit180 | in                      | +2 fF  |      +0.012 |
+| bit180 | out                     | +2 fF  |      +0.012 |
+| bit180 | series1                 | +2 fF  |      -0.256 |
+| bit180 | series2                 | +2 fF  |      -0.257 |
+| bit180 | shunt1                  | +2 fF  |      +0.793 |
+| bit180 | shunt2                  | +2 fF  |      +0.794 |
+| bit180 | mid                     | +2 fF  |      -0.155 |
+| bit180 | shunt_mid               | +2 fF  |      +0.465 |
+| bit180 | ground1                 | +2 fF  |      -0.000 |
+| bit180 | ground2                 | +2 fF  |      -0.000 |
+| bit180 | ground3                 | +2 fF  |      -0.000 |
+| bit180 | lgnd1+lgnd2+lgnd3       | x 1.5  |      -0.684 |
 <!-- end generated -->
