@@ -62,6 +62,10 @@ class NotBuilt:
         self.reason = reason
 
 
+class NotMeasured(NotBuilt):
+    """A stretch row that the run could not measure, which gates nothing."""
+
+
 @dataclass
 class Row:
     config: str
@@ -123,7 +127,7 @@ def row_least(entries, row):
 def fmt(value, unit="", signed=False):
     """A figure in the decimals of its unit, and at least two significant digits."""
     if isinstance(value, NotBuilt):
-        return "not built"
+        return "not measured" if isinstance(value, NotMeasured) else "not built"
     digits = UNIT_DECIMALS.get(unit, 2)
     while 0 < abs(value) < 10.0 ** (1 - digits) and digits < 6:
         digits += 1
@@ -186,6 +190,8 @@ def pending_note(cells):
 
 
 def not_built_text(reason):
+    if isinstance(reason, NotMeasured):
+        return [f"This part was not measured in the run, so the table is left out ({reason.reason})."]
     return [f"This part is not built yet, so the table is left out (signoff/pending: {reason})."]
 
 
@@ -234,21 +240,33 @@ class Run:
                 return reason
         return None
 
+    def unmeasured(self, row):
+        """The run's note on a stretch row that it could not measure, or None."""
+        if not row.stretch:
+            return None
+        for note in self.reports[row.config]["checks"]["spec"]["notes"]:
+            prefix = f"stretch row {row.name}, not measured: "
+            if note.startswith(prefix):
+                return NotMeasured(note[len(prefix):])
+        return None
+
     def bench_pending(self, config, bench):
         for row in self.rows[config]:
             if row.bench == bench and self.row_pending(row):
                 return self.row_pending(row)
+            if row.bench == bench and self.unmeasured(row):
+                return self.unmeasured(row)
         return None
 
     # figures of a row, by corner or sample
     def entries(self, row):
         found = {where: value for (name, where), (value, _, _) in self.values[row.config].items() if name == row.name}
-        reason = self.row_pending(row)
+        reason = self.row_pending(row) or self.unmeasured(row)
         source = f"{self.path(row.config, 'spec', 'values.csv')}: row {row.name}"
         if row.samples:
             expected = 1 if row.statistic else row.samples
             if not found and reason:
-                return {"": NotBuilt(reason)}
+                return {"": reason if isinstance(reason, NotBuilt) else NotBuilt(reason)}
             if len(found) != expected:
                 raise MeasurementError(f"{source} has {len(found)} values, expected {expected}")
             return found
@@ -260,7 +278,7 @@ class Run:
             if corner in found:
                 entries[corner] = found[corner]
             elif reason:
-                entries[corner] = NotBuilt(reason)
+                entries[corner] = reason if isinstance(reason, NotBuilt) else NotBuilt(reason)
             else:
                 raise MeasurementError(f"{source} has no value at {corner}, and the row is not pending")
         return entries
@@ -276,6 +294,9 @@ class Run:
         report = self.reports[row.config]["checks"]["spec"]
         built = not isinstance(self.worst(row)[1], NotBuilt)
         if not built:
+            missing = self.worst(row)[1]
+            if isinstance(missing, NotMeasured):
+                return f"not measured (stretch): {missing.reason}"
             return f"not yet built: {self.row_pending(row)}"
         if row.stretch:
             for note in report["notes"]:
@@ -301,7 +322,7 @@ class Run:
             return read_figures(os.path.join(folder, log))
         reason = self.bench_pending(config, bench)
         if reason:
-            return NotBuilt(reason)
+            return reason if isinstance(reason, NotBuilt) else NotBuilt(reason)
         if not entries:
             raise MeasurementError(f"signoff/{config}.toml has no bench {bench}, and none of its rows is pending")
         raise MeasurementError(f"missing log {os.path.join(folder, log)}")
@@ -549,6 +570,8 @@ def switching_block(run):
 
 def linearity_block(run):
     figures = run.log_figures("p1db", "tt")
+    if isinstance(figures, NotMeasured):
+        return not_built_text(figures)
     if isinstance(figures, NotBuilt):
         return not_built_text(figures.reason)
     path = run.path("lasquad", "spec", "p1db", "tt", "post.log")

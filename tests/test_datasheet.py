@@ -414,3 +414,21 @@ def test_body_log_without_a_drawn_bit_fails(run):
     drop_lines(run / "run" / BODY, "bit180")
     with pytest.raises(MeasurementError, match="no body run of bit180"):
         generate(run)
+
+
+def test_stretch_row_not_measured_prints_the_run_note(run):
+    drop_lines(run / "run" / VALUES, "p1db_stretch,")
+    os.remove(run / "run" / "signoff" / "lasquad" / "spec" / "p1db" / "tt" / "post.log")
+    report = run / "run" / "signoff" / "lasquad" / "report.json"
+    edit(report, "stretch row p1db_stretch, missed on the schematic: synthetic figure",
+         "stretch row p1db_stretch, not measured: 1 of 1 runs gave no value")
+    blocks = generate(run)
+    assert blocks["linearity"].startswith("This part was not measured in the run")
+    assert "1 of 1 runs gave no value" in blocks["linearity"]
+    assert "not measured (stretch): 1 of 1 runs gave no value" in blocks["headline"]
+
+
+def test_stretch_row_without_value_or_note_fails(run):
+    drop_lines(run / "run" / VALUES, "p1db_stretch,")
+    with pytest.raises(MeasurementError, match="row p1db_stretch has no value at tt"):
+        generate(run)

@@ -56,28 +56,28 @@ The chain is judged at the four locked corners and at eight crossings of MOS aga
 <!-- generated: headline -->
 The table below holds the worst figure of each row over its corners or samples, from `signoff run signoff/lasquad.toml`, which ended in SIGNOFF PASS. Source chain is the schematic with `bit180_core`, `bit90_core`, `bit22_core` and `bit45_core` extracted from their layout with wire resistance and `drv` with capacitance only, slice each drawn bit with its driver alone, extracted cores the DC resistance of the cores' switched arms, and model the real-number model against the chain.
 
-| Row                                                                                                                         |         Limit |        Worst | At                      | Source          | Status                                                                                                                                                                     |
-|-----------------------------------------------------------------------------------------------------------------------------|--------------:|-------------:|-------------------------|-----------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| Worst state error at 12.2 GHz, 16 states, typical corner                                                                    | max 11.25 deg |     1.87 deg | tt                      | chain           | met                                                                                                                                                                        |
-| Worst state error at 12.2 GHz, 16 states                                                                                    | max 11.25 deg |     5.68 deg | ff_cold                 | chain           | met                                                                                                                                                                        |
-| RMS phase error, 16 states, 11.7 to 12.7 GHz                                                                                |    max 10 deg |     5.15 deg | ff_cold                 | chain           | met                                                                                                                                                                        |
-| RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                                                            |      max 1 dB |      0.47 dB | ss_hot                  | chain           | met                                                                                                                                                                        |
-| Mean insertion loss over 16 states at 12.2 GHz                                                                              |     max 15 dB |      9.25 dB | ss_hot                  | chain           | met                                                                                                                                                                        |
-| Input and output return loss, 16 states, 11.7 to 12.7 GHz                                                                   |     min 10 dB |     11.40 dB | ss_hot                  | chain           | met                                                                                                                                                                        |
-| Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                                                             |   max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | met                                                                                                                                                                        |
-| Phase distance from final value 20 ns after a control-word edge                                                             |     max 5 deg |     1.46 deg | ss_bcs_hot_low          | chain           | met                                                                                                                                                                        |
-| Static driver supply current, worst state                                                                                   |      max 1 uA |     0.040 uA | tt                      | chain           | met                                                                                                                                                                        |
-| Model against transistors, phase of S21 at 12.2 GHz, worst state                                                            |     max 2 deg | 0.000033 deg | ff_hot_low              | model           | met                                                                                                                                                                        |
-| Model against transistors, magnitude of S21 at 12.2 GHz, worst state                                                        |    max 0.3 dB |  0.000003 dB | ff_wcs_hot_low          | model           | met                                                                                                                                                                        |
-| Input 1 dB compression from transient, worst state                                                                          |     min 8 dBm |    not built |                         | chain           | not yet built: not measured in the run that made these tables, because the compression sweep ran past the 30 minute bench limit of that run (the bench now has 90 minutes) |
-| RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                                                                |     max 6 deg |     2.81 deg | tt                      | chain           | met (stretch)                                                                                                                                                              |
-| Phase distance from final value 20 ns after the 0000 to 1111 edge, out of reset                                             |     max 5 deg |     1.37 deg | ss_hot                  | chain           | met                                                                                                                                                                        |
-| Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain                                                | max 11.25 deg |     1.97 deg | tt sample 2             | chain           | met                                                                                                                                                                        |
-| Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples                                             |   max 1.5 deg |    0.053 deg | tt, sigma of 20 samples | chain           | met (stretch)                                                                                                                                                              |
-| Wiring resistance of the worst switched arm over its switch's own Ron, drawn cores                                          |      max 0.25 |       0.1618 | tt                      | extracted cores | met                                                                                                                                                                        |
-| Largest move of a drawn bit's shift with its body network shorted or at ten times, over a third of its phase share          |         max 1 |       0.4133 | tt                      | extracted cores | met                                                                                                                                                                        |
-| Largest move of a drawn bit's return loss in either state, taken up to 20 dB, with its body network shorted or at ten times |    max 1.5 dB |      1.22 dB | tt                      | extracted cores | met                                                                                                                                                                        |
-| Largest move of a drawn bit's loss difference with its body network shorted or at ten times                                 |    max 0.1 dB |     0.079 dB | tt                      | extracted cores | met                                                                                                                                                                        |
+| Row                                                                                                                         |         Limit |        Worst | At                      | Source          | Status                                                                                                                                                                                    |
+|-----------------------------------------------------------------------------------------------------------------------------|--------------:|-------------:|-------------------------|-----------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| Worst state error at 12.2 GHz, 16 states, typical corner                                                                    | max 11.25 deg |     1.87 deg | tt                      | chain           | met                                                                                                                                                                                       |
+| Worst state error at 12.2 GHz, 16 states                                                                                    | max 11.25 deg |     5.68 deg | ff_cold                 | chain           | met                                                                                                                                                                                       |
+| RMS phase error, 16 states, 11.7 to 12.7 GHz                                                                                |    max 10 deg |     5.15 deg | ff_cold                 | chain           | met                                                                                                                                                                                       |
+| RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                                                            |      max 1 dB |      0.47 dB | ss_hot                  | chain           | met                                                                                                                                                                                       |
+| Mean insertion loss over 16 states at 12.2 GHz                                                                              |     max 15 dB |      9.25 dB | ss_hot                  | chain           | met                                                                                                                                                                                       |
+| Input and output return loss, 16 states, 11.7 to 12.7 GHz                                                                   |     min 10 dB |     11.40 dB | ss_hot                  | chain           | met                                                                                                                                                                                       |
+| Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                                                             |   max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | met                                                                                                                                                                                       |
+| Phase distance from final value 20 ns after a control-word edge                                                             |     max 5 deg |     1.46 deg | ss_bcs_hot_low          | chain           | met                                                                                                                                                                                       |
+| Static driver supply current, worst state                                                                                   |      max 1 uA |     0.040 uA | tt                      | chain           | met                                                                                                                                                                                       |
+| Model against transistors, phase of S21 at 12.2 GHz, worst state                                                            |     max 2 deg | 0.000033 deg | ff_hot_low              | model           | met                                                                                                                                                                                       |
+| Model against transistors, magnitude of S21 at 12.2 GHz, worst state                                                        |    max 0.3 dB |  0.000003 dB | ff_wcs_hot_low          | model           | met                                                                                                                                                                                       |
+| Input 1 dB compression from transient, worst state                                                                          |     min 8 dBm | not measured |                         | chain           | not measured (stretch): 1 of 1 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/lasquad/spec/p1db/tt/run.log |
+| RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                                                                |     max 6 deg |     2.81 deg | tt                      | chain           | met (stretch)                                                                                                                                                                             |
+| Phase distance from final value 20 ns after the 0000 to 1111 edge, out of reset                                             |     max 5 deg |     1.37 deg | ss_hot                  | chain           | met                                                                                                                                                                                       |
+| Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain                                                | max 11.25 deg |     1.97 deg | tt sample 2             | chain           | met                                                                                                                                                                                       |
+| Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples                                             |   max 1.5 deg |    0.053 deg | tt, sigma of 20 samples | chain           | met (stretch)                                                                                                                                                                             |
+| Wiring resistance of the worst switched arm over its switch's own Ron, drawn cores                                          |      max 0.25 |       0.1618 | tt                      | extracted cores | met                                                                                                                                                                                       |
+| Largest move of a drawn bit's shift with its body network shorted or at ten times, over a third of its phase share          |         max 1 |       0.4133 | tt                      | extracted cores | met                                                                                                                                                                                       |
+| Largest move of a drawn bit's return loss in either state, taken up to 20 dB, with its body network shorted or at ten times |    max 1.5 dB |      1.22 dB | tt                      | extracted cores | met                                                                                                                                                                                       |
+| Largest move of a drawn bit's loss difference with its body network shorted or at ten times                                 |    max 0.1 dB |     0.079 dB | tt                      | extracted cores | met                                                                                                                                                                                       |
 <!-- end generated -->
 
 Each drawn bit alone with its driver is judged by a slice configuration of its own (`signoff run signoff/bitNN_slice.toml`): DRC, LVS and extraction with wire resistance of the core, and the extracted bit's phase-shift error at tt against its share, with the 180 degree bit's mismatch in its place. The Lasquad datasheet holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register and the drawn cores.

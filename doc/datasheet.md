@@ -118,37 +118,37 @@ Every figure names the netlist that it comes from, as listed below.
 <!-- generated: summary -->
 The table below holds every row of the specification with the worst figure over its corners or samples, and a two-sided row the figure nearest a limit with its sign. `signoff run signoff/lasquad.toml` ended in SIGNOFF PASS, `signoff run signoff/bit180_slice.toml` in SIGNOFF PASS, `signoff run signoff/bit22_slice.toml` in SIGNOFF PASS, `signoff run signoff/bit45_slice.toml` in SIGNOFF PASS and `signoff run signoff/bit90_slice.toml` in SIGNOFF PASS. Run names the configuration, Source the netlist (section 4.1), and Status is the verdict of that run.
 
-| Row                  | Description                                                                                                                 |           Limit |        Worst | At                      | Source          | Run          | Status                                                                                                                                                                     |
-|----------------------|-----------------------------------------------------------------------------------------------------------------------------|----------------:|-------------:|-------------------------|-----------------|--------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| states_typical       | Worst state error at 12.2 GHz, 16 states, typical corner                                                                    |   max 11.25 deg |     1.87 deg | tt                      | chain           | lasquad      | met                                                                                                                                                                        |
-| states               | Worst state error at 12.2 GHz, 16 states                                                                                    |   max 11.25 deg |     5.68 deg | ff_cold                 | chain           | lasquad      | met                                                                                                                                                                        |
-| phase_error          | RMS phase error, 16 states, 11.7 to 12.7 GHz                                                                                |      max 10 deg |     5.15 deg | ff_cold                 | chain           | lasquad      | met                                                                                                                                                                        |
-| amplitude_error      | RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                                                            |        max 1 dB |      0.47 dB | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                        |
-| insertion_loss       | Mean insertion loss over 16 states at 12.2 GHz                                                                              |       max 15 dB |      9.25 dB | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                        |
-| return_loss          | Input and output return loss, 16 states, 11.7 to 12.7 GHz                                                                   |       min 10 dB |     11.40 dB | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                        |
-| bit180_spread        | Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                                                             |     max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | lasquad      | met                                                                                                                                                                        |
-| settling             | Phase distance from final value 20 ns after a control-word edge                                                             |       max 5 deg |     1.46 deg | ss_bcs_hot_low          | chain           | lasquad      | met                                                                                                                                                                        |
-| driver_current       | Static driver supply current, worst state                                                                                   |        max 1 uA |     0.040 uA | tt                      | chain           | lasquad      | met                                                                                                                                                                        |
-| model_phase          | Model against transistors, phase of S21 at 12.2 GHz, worst state                                                            |       max 2 deg | 0.000033 deg | ff_hot_low              | model           | lasquad      | met                                                                                                                                                                        |
-| model_gain           | Model against transistors, magnitude of S21 at 12.2 GHz, worst state                                                        |      max 0.3 dB |  0.000003 dB | ff_wcs_hot_low          | model           | lasquad      | met                                                                                                                                                                        |
-| ctrl_bench           | Self-checking bench of the control register around the model                                                                |           max 0 |            0 | tt                      | RTL             | lasquad      | met                                                                                                                                                                        |
-| ctrl_reset           | Unknown outputs after reset, Icarus                                                                                         |           max 0 |            0 | tt                      | RTL             | lasquad      | met                                                                                                                                                                        |
-| flow_violations      | Routing and DRC violations of the stock OpenROAD flow                                                                       |           max 0 |            0 | tt                      | routed          | lasquad      | met                                                                                                                                                                        |
-| flow_slack_slow      | Worst setup or hold slack, slow corner, 5 percent derate                                                                    |        min 0 ns |     0.369 ns | tt                      | routed          | lasquad      | met                                                                                                                                                                        |
-| flow_slack_fast      | Worst setup or hold slack, fast corner, 5 percent derate                                                                    |        min 0 ns |     0.125 ns | tt                      | routed          | lasquad      | met                                                                                                                                                                        |
-| p1db_stretch         | Input 1 dB compression from transient, worst state                                                                          |       min 8 dBm |    not built |                         | chain           | lasquad      | not yet built: not measured in the run that made these tables, because the compression sweep ran past the 30 minute bench limit of that run (the bench now has 90 minutes) |
-| phase_error_stretch  | RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                                                                |       max 6 deg |     2.81 deg | tt                      | chain           | lasquad      | met (stretch)                                                                                                                                                              |
-| settling_0000_1111   | Phase distance from final value 20 ns after the 0000 to 1111 edge, out of reset                                             |       max 5 deg |     1.37 deg | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                        |
-| states_mismatch      | Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain                                                |   max 11.25 deg |     1.97 deg | tt sample 2             | chain           | lasquad      | met                                                                                                                                                                        |
-| lag_1111_spread      | Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples                                             |     max 1.5 deg |    0.053 deg | tt, sigma of 20 samples | chain           | lasquad      | met (stretch)                                                                                                                                                              |
-| arm_wiring           | Wiring resistance of the worst switched arm over its switch's own Ron, drawn cores                                          |        max 0.25 |       0.1618 | tt                      | extracted cores | lasquad      | met                                                                                                                                                                        |
-| body_shift           | Largest move of a drawn bit's shift with its body network shorted or at ten times, over a third of its phase share          |           max 1 |       0.4133 | tt                      | extracted cores | lasquad      | met                                                                                                                                                                        |
-| body_return_loss     | Largest move of a drawn bit's return loss in either state, taken up to 20 dB, with its body network shorted or at ten times |      max 1.5 dB |      1.22 dB | tt                      | extracted cores | lasquad      | met                                                                                                                                                                        |
-| body_loss_difference | Largest move of a drawn bit's loss difference with its body network shorted or at ten times                                 |      max 0.1 dB |     0.079 dB | tt                      | extracted cores | lasquad      | met                                                                                                                                                                        |
-| bit180_spread        | Sigma of the extracted 180 degree bit's phase shift at 12.2 GHz, mismatch                                                   |     max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | bit180_slice | met                                                                                                                                                                        |
-| bit22_phase          | Phase-shift error of the extracted 22.5 degree bit at 12.2 GHz, against its 1.0 deg share                                   |     -1 to 1 deg |    +0.15 deg | tt                      | slice           | bit22_slice  | met                                                                                                                                                                        |
-| bit45_phase          | Phase-shift error of the extracted 45 degree bit at 12.2 GHz, against its 1.5 deg share                                     | -1.5 to 1.5 deg |    +0.16 deg | tt                      | slice           | bit45_slice  | met                                                                                                                                                                        |
-| bit90_phase          | Phase-shift error of the extracted 90 degree bit at 12.2 GHz, against its 2.5 deg share                                     | -2.5 to 2.5 deg |    -0.12 deg | tt                      | slice           | bit90_slice  | met                                                                                                                                                                        |
+| Row                  | Description                                                                                                                 |           Limit |        Worst | At                      | Source          | Run          | Status                                                                                                                                                                                    |
+|----------------------|-----------------------------------------------------------------------------------------------------------------------------|----------------:|-------------:|-------------------------|-----------------|--------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| states_typical       | Worst state error at 12.2 GHz, 16 states, typical corner                                                                    |   max 11.25 deg |     1.87 deg | tt                      | chain           | lasquad      | met                                                                                                                                                                                       |
+| states               | Worst state error at 12.2 GHz, 16 states                                                                                    |   max 11.25 deg |     5.68 deg | ff_cold                 | chain           | lasquad      | met                                                                                                                                                                                       |
+| phase_error          | RMS phase error, 16 states, 11.7 to 12.7 GHz                                                                                |      max 10 deg |     5.15 deg | ff_cold                 | chain           | lasquad      | met                                                                                                                                                                                       |
+| amplitude_error      | RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                                                            |        max 1 dB |      0.47 dB | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                                       |
+| insertion_loss       | Mean insertion loss over 16 states at 12.2 GHz                                                                              |       max 15 dB |      9.25 dB | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                                       |
+| return_loss          | Input and output return loss, 16 states, 11.7 to 12.7 GHz                                                                   |       min 10 dB |     11.40 dB | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                                       |
+| bit180_spread        | Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                                                             |     max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | lasquad      | met                                                                                                                                                                                       |
+| settling             | Phase distance from final value 20 ns after a control-word edge                                                             |       max 5 deg |     1.46 deg | ss_bcs_hot_low          | chain           | lasquad      | met                                                                                                                                                                                       |
+| driver_current       | Static driver supply current, worst state                                                                                   |        max 1 uA |     0.040 uA | tt                      | chain           | lasquad      | met                                                                                                                                                                                       |
+| model_phase          | Model against transistors, phase of S21 at 12.2 GHz, worst state                                                            |       max 2 deg | 0.000033 deg | ff_hot_low              | model           | lasquad      | met                                                                                                                                                                                       |
+| model_gain           | Model against transistors, magnitude of S21 at 12.2 GHz, worst state                                                        |      max 0.3 dB |  0.000003 dB | ff_wcs_hot_low          | model           | lasquad      | met                                                                                                                                                                                       |
+| ctrl_bench           | Self-checking bench of the control register around the model                                                                |           max 0 |            0 | tt                      | RTL             | lasquad      | met                                                                                                                                                                                       |
+| ctrl_reset           | Unknown outputs after reset, Icarus                                                                                         |           max 0 |            0 | tt                      | RTL             | lasquad      | met                                                                                                                                                                                       |
+| flow_violations      | Routing and DRC violations of the stock OpenROAD flow                                                                       |           max 0 |            0 | tt                      | routed          | lasquad      | met                                                                                                                                                                                       |
+| flow_slack_slow      | Worst setup or hold slack, slow corner, 5 percent derate                                                                    |        min 0 ns |     0.369 ns | tt                      | routed          | lasquad      | met                                                                                                                                                                                       |
+| flow_slack_fast      | Worst setup or hold slack, fast corner, 5 percent derate                                                                    |        min 0 ns |     0.125 ns | tt                      | routed          | lasquad      | met                                                                                                                                                                                       |
+| p1db_stretch         | Input 1 dB compression from transient, worst state                                                                          |       min 8 dBm | not measured |                         | chain           | lasquad      | not measured (stretch): 1 of 1 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/lasquad/spec/p1db/tt/run.log |
+| phase_error_stretch  | RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                                                                |       max 6 deg |     2.81 deg | tt                      | chain           | lasquad      | met (stretch)                                                                                                                                                                             |
+| settling_0000_1111   | Phase distance from final value 20 ns after the 0000 to 1111 edge, out of reset                                             |       max 5 deg |     1.37 deg | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                                       |
+| states_mismatch      | Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain                                                |   max 11.25 deg |     1.97 deg | tt sample 2             | chain           | lasquad      | met                                                                                                                                                                                       |
+| lag_1111_spread      | Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples                                             |     max 1.5 deg |    0.053 deg | tt, sigma of 20 samples | chain           | lasquad      | met (stretch)                                                                                                                                                                             |
+| arm_wiring           | Wiring resistance of the worst switched arm over its switch's own Ron, drawn cores                                          |        max 0.25 |       0.1618 | tt                      | extracted cores | lasquad      | met                                                                                                                                                                                       |
+| body_shift           | Largest move of a drawn bit's shift with its body network shorted or at ten times, over a third of its phase share          |           max 1 |       0.4133 | tt                      | extracted cores | lasquad      | met                                                                                                                                                                                       |
+| body_return_loss     | Largest move of a drawn bit's return loss in either state, taken up to 20 dB, with its body network shorted or at ten times |      max 1.5 dB |      1.22 dB | tt                      | extracted cores | lasquad      | met                                                                                                                                                                                       |
+| body_loss_difference | Largest move of a drawn bit's loss difference with its body network shorted or at ten times                                 |      max 0.1 dB |     0.079 dB | tt                      | extracted cores | lasquad      | met                                                                                                                                                                                       |
+| bit180_spread        | Sigma of the extracted 180 degree bit's phase shift at 12.2 GHz, mismatch                                                   |     max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | bit180_slice | met                                                                                                                                                                                       |
+| bit22_phase          | Phase-shift error of the extracted 22.5 degree bit at 12.2 GHz, against its 1.0 deg share                                   |     -1 to 1 deg |    +0.15 deg | tt                      | slice           | bit22_slice  | met                                                                                                                                                                                       |
+| bit45_phase          | Phase-shift error of the extracted 45 degree bit at 12.2 GHz, against its 1.5 deg share                                     | -1.5 to 1.5 deg |    +0.16 deg | tt                      | slice           | bit45_slice  | met                                                                                                                                                                                       |
+| bit90_phase          | Phase-shift error of the extracted 90 degree bit at 12.2 GHz, against its 2.5 deg share                                     | -2.5 to 2.5 deg |    -0.12 deg | tt                      | slice           | bit90_slice  | met                                                                                                                                                                                       |
 <!-- end generated -->
 
 ### 4.3 By corner
@@ -228,7 +228,6 @@ The table below lists every item that stands in signoff/pending, with its reason
 | `bits:budget:bit22_phase`     | +1.03 deg at ff_wcs_cold_high against its 1.0 deg share (make bits), re-centred with the other bits for the chain's return loss                                                                                                             |
 | `bits:budget:bit22_mean_loss` | 1.56 dB at ss_hot against its 1.5 dB share (make bits), the high-pass switch that balances the loss difference adds its own loss                                                                                                            |
 | `bits:rule:bit180_resonance`  | the series arms resonate at 16.1 GHz at the wcs MIM corner against the 16.4 GHz rule, and their MIM share is 59 percent against 6 to 10 percent in the shunt arms, whose junctions and windings fill their C'                               |
-| `lasquad:spec:p1db_stretch`   | not measured in the run that made these tables, because the compression sweep ran past the 30 minute bench limit of that run (the bench now has 90 minutes)                                                                                 |
 <!-- end generated -->
 
 ## 5. Error budget across the bits
@@ -378,7 +377,7 @@ The table below holds, by corner, the phase error that the model prints for its 
 Compression is taken from a 12.2 GHz transient power sweep from -10 to +20 dBm in 2 dB steps, in words 0000 and 1111, through 50 ohm. The drain and source junctions of the switches sit at 0 V and clamp the RF nodes, so the stretch row of +8 dBm is missed in word 1111. Reaching it needs the RF nodes biased above 0 V behind DC blocks, which is left until every binding row is met.
 
 <!-- generated: linearity -->
-This part is not built yet, so the table is left out (signoff/pending: not measured in the run that made these tables, because the compression sweep ran past the 30 minute bench limit of that run (the bench now has 90 minutes)).
+This part was not measured in the run, so the table is left out (1 of 1 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/lasquad/spec/p1db/tt/run.log).
 <!-- end generated -->
 
 ## 9. Control register
