@@ -94,7 +94,7 @@ Each bit is held to a share of the error budget at every corner and crossing acr
 
 Two commands cover the work. `make` sets up the Python environment and runs the main job, the 16-word S-parameter sweep at tt, printing the results table. `make check` draws the cores, writes the register's netlist, runs the measurement tests and `signoff run` on every configuration in signoff/ side by side, and fails unless every run ends in SIGNOFF PASS or SIGNOFF OPEN. Only a run whose last line is SIGNOFF PASS is signed off.
 
-In a fresh clone with an empty HOME, `.ci/run` (which calls `make check`) took 66 minutes on 8 cores, and all five configurations ended in SIGNOFF PASS. That is well over the 30 minute aim. With the four cores extracted with wire resistance each settle transient takes about 17 minutes a corner at a 2 ps step, and the compression sweep at tt ran past the 30 minute limit of a bench, so its stretch row was not measured in that run. The sweep now has 90 minutes, which adds about 15 to 25 minutes to CI. Cutting the sweep's 33 transients and the settle records further is the next step for the CI time.
+In a fresh clone with an empty HOME, `.ci/run` (which calls `make check`) took 66 minutes on 8 cores, and all five configurations ended in SIGNOFF PASS. That is well over the 30 minute aim. With the four cores extracted with wire resistance each settle transient takes about 17 minutes a corner at a 2 ps step, and the compression sweep at tt ran past the 30 minute limit of a bench, so its stretch row was not measured in that run. The sweep now has 90 minutes. Run alone at tt it took 52 minutes and read +6.19 dBm in word 1111 (`signoff sim signoff/lasquad.toml p1db --corner tt`), so CI will take about 80 minutes. Cutting the sweep's 33 transients and the settle records further is the next step for the CI time.
 
 The other targets are tools of the design work.
 
