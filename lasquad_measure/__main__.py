@@ -14,7 +14,7 @@ import sys
 import numpy as np
 
 from . import CENTRE_HZ, STATES, MeasurementError
-from . import sparams, transient
+from . import amp, sparams, transient
 from .cascade import cascade_figures, rank_orders
 from .dcpath import SWITCH_MODELS, flatten, gate_levels, read_subcircuits
 from .demod import read_columns, word_edges
@@ -25,7 +25,8 @@ BITS           = {"bit22": 22.5, "bit45": 45.0, "bit90": 90.0, "bit180": 180.0}
 WORD_COLUMNS   = ["v(b0)", "v(b1)", "v(b2)", "v(b3)"]
 WORD_INPUTS    = ["v(word0)", "v(word1)", "v(word2)", "v(word3)"]
 WORD_PINS      = {"b0": 0, "b1": 1, "b2": 2, "b3": 3}
-POWER_STEPS    = 16                  # -10 to +20 dBm in 2 dB steps, as the p1db deck sweeps
+POWER_OFFSETS  = (0, 10, 12, 14, 16, 18, 20, 22)   # -10 dBm, then 0 to +12 dBm, as the p1db deck sweeps
+COMPRESSION_OFFSETS = (0, 14, 16, 18, 20, 22, 24, 26)   # -20 dBm, then -6 to +6 dBm, as the rx_p1db deck sweeps
 SCHEMES        = ("gear", "trap")    # methods and maximum steps of the step_accuracy deck
 STEPS_PS       = (1, 2, 4)
 HELD_GRID      = (12.1e9, 12.2e9, 12.3e9)
@@ -261,10 +262,12 @@ def idle(arguments):
 
 def p1db(arguments):
     groups = {}
+    offsets = {}
     for path in sorted(glob.glob(os.path.join(arguments.dir, "p1db_*_*.txt"))):
         match = re.fullmatch(r"p1db_([01]{4})_(\d+)\.txt", os.path.basename(path))
         if not match:
             raise MeasurementError(f"unexpected file {path}")
+        offsets.setdefault(match.group(1), set()).add(int(match.group(2)))
         columns = read_columns(path, ["time", "v(src)", "v(rfout)"])
         centre = columns["time"][-1] - 0.5 * transient.WINDOW_CYCLES / CENTRE_HZ
         groups.setdefault(match.group(1), []).append(
@@ -272,8 +275,8 @@ def p1db(arguments):
     for word in arguments.words:
         if word not in groups:
             raise MeasurementError(f"no power sweep of word {word}")
-        if len(groups[word]) != POWER_STEPS:
-            raise MeasurementError(f"word {word}: {len(groups[word])} power points, expected {POWER_STEPS}")
+        if offsets[word] != set(POWER_OFFSETS):
+            raise MeasurementError(f"word {word}: power steps {sorted(offsets[word])}, expected {list(POWER_OFFSETS)}")
     compression = {word: transient.input_p1db(groups[word]) for word in arguments.words}
     lines = [f"word {word}: input P1dB {value:.2f} dBm" for word, value in compression.items()]
     netlists = arguments.netlist or sorted(glob.glob(os.path.join("spice", "*.spice")))
@@ -307,8 +310,118 @@ def off_switch_swings(path, netlists, top, word):
     return swings
 
 
+# ----------------------------------------------------------------------------
+#  Gain stage and channel
+# ----------------------------------------------------------------------------
+
+def channel(arguments):
+    states = read_states(arguments.dir, "state_{:04b}.s2p", STATES, band_grid(), passive=False)
+    centre = sparams.centre_index(states[0])
+    errors = sparams.state_phase_errors(states)
+    lines = ["word   phase error (deg)   gain (dB)     return loss (dB)",
+             "       at 12.2 GHz         at 12.2 GHz   worst in band"]
+    for word, network in enumerate(states):
+        lines.append(f"{word:04b}   {errors[word, centre]:+8.2f}            "
+                     f"{sparams.s21_db(network)[centre]:+6.2f}        {sparams.return_loss_db(network).min():6.2f}")
+    return lines + [figure(name, value) for name, value in amp.channel_figures(states).items()]
+
+
+def stage(arguments):
+    band = [read_two_port(os.path.join(arguments.dir, name), band_grid(), passive=False)
+            for name in ("stage.s2p", "stage_ground.s2p")]
+    wide = read_two_port(os.path.join(arguments.dir, "stage_wide.s2p"), amp.wide_grid(), passive=False)
+    figures = amp.stage_figures(band, wide)
+    return [figure(name, value) for name, value in figures.items()]
+
+
+def printed_value(path, name):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} values of {name}, expected 1")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+
+
+def corner_kelvin():
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature is None:
+        raise MeasurementError("temperature unknown: set SIGNOFF_TEMP")
+    return float(temperature) + 273.15
+
+
+def noise(arguments):
+    density = printed_value(os.path.join(arguments.dir, "noise.txt"), "inoise_spectrum")
+    value = amp.noise_figure_db(density, transient.SOURCE_OHM, corner_kelvin())
+    return [f"input-referred noise {density * 1e9:.4f} nV/rtHz at 12.2 GHz",
+            figure("noise_figure_db", value)]
+
+
+def startup(arguments):
+    lines, worst = [], 0.0
+    for name, ramp_end in (("startup_1us.txt", 1e-6), ("startup_100us.txt", 100e-6)):
+        columns = read_columns(os.path.join(arguments.dir, name), ["time", "i(vdd)"])
+        error = amp.startup_error_pct(columns["time"], -columns["i(vdd)"], ramp_end)
+        lines.append(f"{name}: {error:.3f} percent from final 2 us after the ramp")
+        worst = max(worst, error)
+    return lines + [figure("startup_error_pct", worst)]
+
+
+def enable(arguments):
+    columns = read_columns(os.path.join(arguments.dir, "enable.txt"), ["time", "v(src)", "v(rfout)", "v(en)"])
+    time = columns["time"]
+    edges = transient.rising_edges(time, columns["v(en)"], threshold(arguments))
+    if len(edges) != 1:
+        raise MeasurementError(f"{len(edges)} rising edges of en, expected 1")
+    final = read_two_port(os.path.join(arguments.dir, "enable.s2p"), [CENTRE_HZ], passive=False)
+    final_db = float(sparams.s21_db(final)[0])
+    error = amp.enable_gain_error_db(time, columns["v(src)"], columns["v(rfout)"], edges[0], final_db, CENTRE_HZ)
+    quiet = amp.residual_db(time, columns["v(rfout)"], CENTRE_HZ, time[-1], 2e-9)
+    return [f"en rises at {edges[0] * 1e9:.3f} ns; enabled gain {final_db:.3f} dB",
+            figure("gain_error_db", abs(error)), figure("residual_db", quiet)]
+
+
+def current(arguments):
+    columns = read_columns(os.path.join(arguments.dir, "current.txt"), ["time", "i(vdd)", "v(en)"])
+    time, supply = columns["time"], -columns["i(vdd)"]
+    edges = transient.rising_edges(time, columns["v(en)"], threshold(arguments))
+    if len(edges) != 1:
+        raise MeasurementError(f"{len(edges)} rising edges of en, expected 1")
+    off = amp.window_mean(time, supply, edges[0] - transient.EDGE_GUARD_S, 100e-9)
+    on = amp.window_mean(time, supply, time[-1], 100e-9)
+    return [figure("off_current_ua", off * 1e6), figure("supply_current_ma", on * 1e3)]
+
+
+def compression(arguments):
+    groups, offsets = {}, {}
+    for path in sorted(glob.glob(os.path.join(arguments.dir, "compression_*_*.txt"))):
+        match = re.fullmatch(r"compression_([01]{4})_(\d+)\.txt", os.path.basename(path))
+        if not match:
+            raise MeasurementError(f"unexpected file {path}")
+        offsets.setdefault(match.group(1), set()).add(int(match.group(2)))
+        columns = read_columns(path, ["time", "v(src)", "v(rfout)"])
+        centre = columns["time"][-1] - 0.5 * transient.WINDOW_CYCLES / CENTRE_HZ
+        groups.setdefault(match.group(1), []).append(
+            transient.gain_db(columns["time"], columns["v(src)"], columns["v(rfout)"], CENTRE_HZ, centre))
+    for word in arguments.words:
+        if offsets.get(word) != set(COMPRESSION_OFFSETS):
+            raise MeasurementError(f"word {word}: power steps {sorted(offsets.get(word, []))}, "
+                                   f"expected {list(COMPRESSION_OFFSETS)}")
+    values = {word: transient.input_p1db(groups[word]) for word in arguments.words}
+    lines = [f"word {word}: input P1dB {value:.2f} dBm" for word, value in values.items()]
+    return lines + [figure("input_p1db_dbm", min(values.values()))]
+
+
 COMMANDS = {"chain": chain, "bits": bits, "orders": orders, "table": table, "bit": bit, "bit180": bit180,
-            "settle": settle, "accuracy": accuracy, "idle": idle, "p1db": p1db}
+            "settle": settle, "accuracy": accuracy, "idle": idle, "p1db": p1db,
+            "channel": channel, "stage": stage, "noise": noise, "startup": startup, "enable": enable,
+            "current": current, "compression": compression}
 
 
 def main(argv=None):

@@ -20,14 +20,15 @@ def band_grid(points=BAND_POINTS, start=BAND_START_HZ, stop=BAND_STOP_HZ):
     return np.linspace(start, stop, points)
 
 
-def read_two_port(path, grid=None):
+def read_two_port(path, grid=None, passive=True):
     """Read one .s2p file and check it against the expected frequency grid.
 
     Every Touchstone 1.x number is read, in plain decimals or exponent form
     and in any count of digits. skrf accepts a file cut at a line boundary
     and returns fewer points, so truncation is caught by the structure: nine
     numbers a row, the last row ended by a newline, and the frequency grid.
-    Sets of another reference impedance are renormalised to 50 ohm.
+    Sets of another reference impedance are renormalised to 50 ohm. A
+    passive network may not show |S| above 1.
     """
     if not os.path.isfile(path):
         raise MeasurementError(f"missing Touchstone file {path}")
@@ -64,7 +65,7 @@ def read_two_port(path, grid=None):
         raise MeasurementError(f"{path}: non-finite S-parameters")
     if not np.allclose(network.z0, REFERENCE_OHM):
         network.renormalize(REFERENCE_OHM)
-    if np.abs(network.s).max() > PASSIVE_LIMIT:
+    if passive and np.abs(network.s).max() > PASSIVE_LIMIT:
         raise MeasurementError(f"{path}: |S| of {np.abs(network.s).max():.4g}, above 1 in a passive network")
 
     if grid is not None:
@@ -76,6 +77,6 @@ def read_two_port(path, grid=None):
     return network
 
 
-def read_states(directory, pattern, count, grid=None):
+def read_states(directory, pattern, count, grid=None, passive=True):
     """Read state files named pattern.format(n) for n in range(count)."""
-    return [read_two_port(os.path.join(directory, pattern.format(n)), grid) for n in range(count)]
+    return [read_two_port(os.path.join(directory, pattern.format(n)), grid, passive) for n in range(count)]

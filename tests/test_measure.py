@@ -550,7 +550,7 @@ def write_power_sweep(folder, words=("0000", "1111")):
     """p1db records whose gain falls 0.25 dB per dB above +4 and +2 dBm."""
     time = uniform_time(3e-9, 2e-12)
     for word, knee in zip(words, (4.0, 2.0)):
-        for step in range(0, 31, 2):
+        for step in cli.POWER_OFFSETS:
             power = step - 10.0
             emf = np.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
             gain_db = -9.0 - 0.25 * max(power - knee + 4.0, 0.0)
