@@ -1,18 +1,21 @@
 # ============================================================================
 #  model.py                model bench: blocks, model and chain
 # ============================================================================
-# Usage: python -m lasquad_measure.model [--blocks PATH] (as the command of a
-# bench listing the bit cores, drv and ind_q15, with SIGNOFF_HEADER,
-# SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set). With --blocks it only
-# runs the blocks and writes the model's block file.
+# Usage: python -m lasquad_measure.model [--channel] [--blocks PATH] (as the
+# command of a bench listing the bit cores, drv and ind_q15, and with
+# --channel lasquad_amp_core too, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+# SIGNOFF_DIR and SIGNOFF_VDD set). With --channel the gain stage follows the
+# bits in the model and the transistor channel is the reference. With
+# --blocks it only runs the blocks and writes the model's block file.
 
+import argparse
 import os
 import subprocess
 import sys
 
 import numpy as np
 
-from . import STATES, MeasurementError
+from . import BAND_POINTS, BAND_START_HZ, BAND_STOP_HZ, STATES, MeasurementError
 from .dcpath import SWITCH_MODELS, read_subcircuits
 from .demod import read_columns
 from .ngspice import bench_deck, run_spice
@@ -70,6 +73,32 @@ wrdata gates.txt {probes}
 """
 
 
+STAGE_DECK = """Lasquad model bench, gain stage alone
+{includes}
+
+.csparam Rbase=50
+
+* RF ports
+vport1  rfin   0  dc 0  ac 1  portnum 1  z0 50
+vport2  rfout  0  dc 0  ac 1  portnum 2  z0 50
+
+* en through 50 ohm
+ven    sen    0  {{vdd}}
+ren    sen    en  50
+
+vdd    vdd    0  {{vdd}}
+
+xstage  rfin  rfout  en  vdd  0  lasquad_amp
+
+.control
+sp lin {points} {start:.6g} {stop:.6g}
+wrs2p stage.s2p
+.endc
+
+.end
+"""
+
+
 def includes(header, cells, root, names):
     lines = [f".include {header}", f".include {cells}"]
     lines += [f".include {os.path.join(root, 'spice', name + '.spice')}" for name in names]
@@ -82,6 +111,11 @@ def gate_deck(header, cells, root, probes):
                             probes=" ".join(probe for bit in probes for probe in probes[bit]),
                             rise=GATE_RISE_S, rise_end=GATE_RISE_S + EDGE_S,
                             fall=GATE_FALL_S, fall_end=GATE_FALL_S + EDGE_S, stop=GATE_STOP_S)
+
+
+def stage_deck(header, cells, root):
+    return STAGE_DECK.format(includes=includes(header, cells, root, ["lasquad_amp"]),
+                             points=BAND_POINTS, start=BAND_START_HZ, stop=BAND_STOP_HZ)
 
 
 # ----------------------------------------------------------------------------
@@ -156,18 +190,33 @@ def time_constants(path, probes, vdd):
 #  Block file and the model
 # ----------------------------------------------------------------------------
 
-def write_block_file(path, blocks, taus):
-    """blocks maps (word bit, 'hp' or 'lp') to a two-port, taus a word bit to (into hp, into lp) in s."""
-    lines = ["lasquad_blocks", f"points {len(blocks[(0, 'hp')].f)}"]
+def block_rows(network):
+    rows = []
+    for hz, s in zip(network.f, network.s):
+        values = [hz] + [part for term in (s[0, 0], s[1, 0], s[0, 1], s[1, 1]) for part in (term.real, term.imag)]
+        rows.append(" ".join(f"{value:.12e}" for value in values))
+    return rows
+
+
+def write_block_file(path, blocks, taus, stage=None):
+    """blocks maps (word bit, 'hp' or 'lp') to a two-port, taus a word bit to (into hp, into lp) in s.
+
+    stage is the gain stage's two-port, cascaded after the last bit.
+    """
+    grid = blocks[(0, "hp")].f
+    lines = ["lasquad_blocks", f"points {len(grid)}"]
     for word_bit in range(4):
         into_hp, into_lp = taus[word_bit]
         lines.append(f"block {word_bit} tau_hp_ns {into_hp * 1e9:.6e} tau_lp_ns {into_lp * 1e9:.6e}")
         for state in ("hp", "lp"):
-            network = blocks[(word_bit, state)]
             lines.append(state)
-            for hz, s in zip(network.f, network.s):
-                values = [hz] + [part for term in (s[0, 0], s[1, 0], s[0, 1], s[1, 1]) for part in (term.real, term.imag)]
-                lines.append(" ".join(f"{value:.12e}" for value in values))
+            lines += block_rows(blocks[(word_bit, state)])
+    if stage is not None:
+        if len(stage.f) != len(grid) or not np.allclose(stage.f, grid, rtol=1e-9):
+            raise MeasurementError(f"the stage has {len(stage.f)} points, "
+                                   f"not the bits' {len(grid)} from {grid[0]:.4g} Hz")
+        lines.append("stage")
+        lines += block_rows(stage)
     lines.append("end")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -187,8 +236,12 @@ def build_model(folder, root):
     return program
 
 
-def run_model(program, folder, block_file):
-    """Run the sweep; returns the paths of its S-parameter and edge records."""
+def run_model(program, folder, block_file, stage=False):
+    """Run the sweep; returns the paths of its S-parameter and edge records.
+
+    stage says whether the block file holds a gain stage, which the model
+    must report having read.
+    """
     sweep = os.path.join(folder, "model_sweep.txt")
     edges = os.path.join(folder, "model_edges.txt")
     for path in (sweep, edges):
@@ -200,6 +253,9 @@ def run_model(program, folder, block_file):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasurementError(f"the model stopped: {(result.stdout + result.stderr).strip()[-300:]}")
+    read = [line.split() for line in result.stdout.splitlines() if line.startswith("blocks ")]
+    if len(read) != 1 or len(read[0]) != 5 or read[0][4] != str(int(stage)):
+        raise MeasurementError(f"the model did not report reading {'a' if stage else 'no'} stage")
     return sweep, edges
 
 
@@ -318,8 +374,12 @@ def figure(name, value):
     return f"{name} = {value:.6g}"
 
 
-def block_runs(folder, header, netlist, vdd, root, block_file):
-    """Each bit with its driver in both states and its gate transient; writes the block file."""
+def block_runs(folder, header, netlist, vdd, root, block_file, channel=False):
+    """Each bit with its driver in both states, its gate transient and with channel the stage.
+
+    Writes the block file and returns the bits' two-ports, their time
+    constants and the stage's two-port or None.
+    """
     grid = band_grid()
     run_spice(folder, "blocks", bench_deck(root, "bits.sp", header, netlist))
     networks = {(bit, state): read_two_port(os.path.join(folder, f"{bit}_{state}.s2p"), grid)
@@ -328,25 +388,35 @@ def block_runs(folder, header, netlist, vdd, root, block_file):
     run_spice(folder, "gates", gate_deck(header, netlist, root, probes))
     taus = time_constants(os.path.join(folder, "gates.txt"), probes, vdd)
 
+    stage = stage_run(folder, header, netlist, root) if channel else None
+
     blocks = {(word_bit, state): networks[(bit, state)] for bit, word_bit, _ in BITS for state in ("hp", "lp")}
-    write_block_file(block_file, blocks, {word_bit: taus[bit] for bit, word_bit, _ in BITS})
-    return networks, taus
+    write_block_file(block_file, blocks, {word_bit: taus[bit] for bit, word_bit, _ in BITS}, stage)
+    return networks, taus, stage
 
 
-def bench(folder, header, netlist, vdd, root):
+def stage_run(folder, header, netlist, root):
+    """The gain stage alone between 50 ohm ports with en high."""
+    run_spice(folder, "stage", stage_deck(header, netlist, root))
+    return read_two_port(os.path.join(folder, "stage.s2p"), band_grid(), passive=False)
+
+
+def bench(folder, header, netlist, vdd, root, channel=False):
     grid = band_grid()
 
     # blocks and gate transients
     block_file = os.path.join(folder, "blocks.txt")
-    networks, taus = block_runs(folder, header, netlist, vdd, root, block_file)
+    networks, taus, stage = block_runs(folder, header, netlist, vdd, root, block_file, channel)
 
-    # transistor chain
-    run_spice(folder, "chain", bench_deck(root, "sparams.sp", header, netlist))
-    chain = [read_two_port(os.path.join(folder, f"state_{word:04b}.s2p"), grid) for word in range(STATES)]
+    # transistor chain or channel
+    deck = "rx_sparams.sp" if channel else "sparams.sp"
+    run_spice(folder, "chain", bench_deck(root, deck, header, netlist))
+    chain = [read_two_port(os.path.join(folder, f"state_{word:04b}.s2p"), grid, passive=not channel)
+             for word in range(STATES)]
 
     # model
     program = build_model(folder, root)
-    sweep, edges_path = run_model(program, folder, block_file)
+    sweep, edges_path = run_model(program, folder, block_file, channel)
     model = read_model_sweep(sweep, grid)
     edges = read_model_edges(edges_path)
 
@@ -360,6 +430,10 @@ def bench(folder, header, netlist, vdd, root):
     for word, (model_db, model_deg, chain_db, chain_deg, phase, gain) in enumerate(rows):
         lines.append(f"{word:04b}  {model_db:8.3f}  {model_deg:9.3f}  {chain_db:8.3f}  {chain_deg:9.3f}  "
                      f"{phase:+8.4f}  {gain:+8.5f}")
+    if stage is not None:
+        stage_s21 = stage.s[centre, 1, 0]
+        lines.append(f"stage alone at 12.2 GHz: {20 * np.log10(abs(stage_s21)):.3f} dB, "
+                     f"{np.angle(stage_s21, deg=True):.3f} deg")
     for edge_ns, word, phase, settled in edges:
         lines.append(f"model edge at {edge_ns:.1f} ns to {word:04b}: {wrap_deg(phase - settled):+.4f} deg at 20 ns")
     lines.append(figure("phase_error_deg", phase_error))
@@ -371,7 +445,11 @@ def bench(folder, header, netlist, vdd, root):
     return lines
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m lasquad_measure.model")
+    parser.add_argument("--channel", action="store_true")
+    parser.add_argument("--blocks", metavar="PATH")
+    options = parser.parse_args(arguments)
     try:
         header = os.environ["SIGNOFF_HEADER"]
         folder = os.environ["SIGNOFF_DIR"]
@@ -381,13 +459,11 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     try:
-        if len(sys.argv) == 3 and sys.argv[1] == "--blocks":
-            block_runs(folder, header, netlist, vdd, os.getcwd(), os.path.abspath(sys.argv[2]))
-            lines = [f"block file {sys.argv[2]}"]
-        elif len(sys.argv) == 1:
-            lines = bench(folder, header, netlist, vdd, os.getcwd())
+        if options.blocks:
+            block_runs(folder, header, netlist, vdd, os.getcwd(), os.path.abspath(options.blocks), options.channel)
+            lines = [f"block file {options.blocks}"]
         else:
-            raise MeasurementError("usage: python -m lasquad_measure.model [--blocks PATH]")
+            lines = bench(folder, header, netlist, vdd, os.getcwd(), options.channel)
     except (MeasurementError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 // ============================================================================
-//  lasquad_model.sv        real-number model of the 4-bit chain
+//  lasquad_model.sv        real-number model of the chain and stage
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -35,6 +35,10 @@ module lasquad_model (
   int      points;
   int      centre;
   bit      loaded = 0;
+
+  // gain stage after the last bit, when the block file holds one
+  bit      has_stage = 0;
+  matrix_t stage_t   [MAX_POINTS];
 
   // ----------------------------------------------------------------------------
   //  Present state
@@ -127,34 +131,48 @@ module lasquad_model (
     return cx(re, im);
   endfunction
 
+  function automatic matrix_t read_point(string name, int point, bit sets_grid);
+    matrix_t s;
+    real hz = read_number();
+    s.m11 = read_complex();
+    s.m21 = read_complex();
+    s.m12 = read_complex();
+    s.m22 = read_complex();
+
+    if (c_abs(s.m21) < 1e-9)
+      $fatal(1, "%s: %s point %0d has no transmission", path, name, point);
+
+    if (sets_grid) begin
+      if (point > 0 && hz <= frequency[point - 1])
+        $fatal(1, "%s: frequencies do not rise at point %0d", path, point);
+      frequency[point] = hz;
+    end else if (hz < frequency[point] * (1.0 - 1e-9) || hz > frequency[point] * (1.0 + 1e-9)) begin
+      $fatal(1, "%s: %s point %0d is at %g Hz, not %g Hz", path, name, point, hz, frequency[point]);
+    end
+    return s;
+  endfunction
+
   function automatic void read_state(int word_bit, bit state, string name, bit sets_grid);
+    string label = $sformatf("block %0d %s", word_bit, name);
     expect_word(name);
     for (int point = 0; point < points; point++) begin
-      matrix_t s;
-      real hz = read_number();
-      s.m11 = read_complex();
-      s.m21 = read_complex();
-      s.m12 = read_complex();
-      s.m22 = read_complex();
-
+      matrix_t s = read_point(label, point, sets_grid);
       if (c_abs(s.m11) > PASSIVE || c_abs(s.m21) > PASSIVE || c_abs(s.m12) > PASSIVE || c_abs(s.m22) > PASSIVE)
-        $fatal(1, "%s: block %0d %s point %0d is not passive", path, word_bit, name, point);
-      if (c_abs(s.m21) < 1e-9)
-        $fatal(1, "%s: block %0d %s point %0d has no transmission", path, word_bit, name, point);
-
-      if (sets_grid) begin
-        if (point > 0 && hz <= frequency[point - 1])
-          $fatal(1, "%s: frequencies do not rise at point %0d", path, point);
-        frequency[point] = hz;
-      end else if (hz < frequency[point] * (1.0 - 1e-9) || hz > frequency[point] * (1.0 + 1e-9)) begin
-        $fatal(1, "%s: block %0d %s point %0d is at %g Hz, not %g Hz", path, word_bit, name, point, hz, frequency[point]);
-      end
+        $fatal(1, "%s: %s point %0d is not passive", path, label, point);
       block_s[word_bit][state][point] = s;
     end
   endfunction
 
+  // The stage has gain, so its matrix is not held to passivity.
+  function automatic void read_stage();
+    for (int point = 0; point < points; point++)
+      stage_t[point] = s_to_t(read_point("stage", point, 0));
+    has_stage = 1;
+  endfunction
+
   function automatic void load_blocks();
-    bit seen [BITS];
+    bit    seen [BITS];
+    string word;
     if (!$value$plusargs("blocks=%s", path))
       $fatal(1, "no block file: give +blocks=PATH");
     file = $fopen(path, "r");
@@ -183,7 +201,17 @@ module lasquad_model (
       read_state(word_bit, 0, "hp", block == 0);
       read_state(word_bit, 1, "lp", 0);
     end
-    expect_word("end");
+
+    // optional stage
+    word = next_word();
+    if (word == "stage") begin
+      read_stage();
+      expect_word("end");
+    end else if (word != "end") begin
+      $fatal(1, "%s: '%s' where 'stage' or 'end' belongs", path, word);
+    end
+    if ($fscanf(file, "%s", word) == 1)
+      $fatal(1, "%s: '%s' after the end", path, word);
     $fclose(file);
 
     centre = -1;
@@ -192,6 +220,7 @@ module lasquad_model (
         centre = point;
     if (centre < 0)
       $fatal(1, "%s: no point at %g Hz", path, CENTRE_HZ);
+    $display("blocks %0d points stage %0d", points, has_stage);
   endfunction
 
   // ----------------------------------------------------------------------------
@@ -219,6 +248,8 @@ module lasquad_model (
       matrix_t t = s_to_t(present_s[CHAIN[0]][point]);
       for (int position = 1; position < BITS; position++)
         t = m_mul(t, s_to_t(present_s[CHAIN[position]][point]));
+      if (has_stage)
+        t = m_mul(t, stage_t[point]);
       chain_s[point] = t_to_s(t);
     end
 

@@ -9,10 +9,12 @@ import pytest
 import skrf
 
 from lasquad_measure import MeasurementError
-from lasquad_measure.cascade import CHAIN_ORDER
-from lasquad_measure.model import (EDGE_WORDS, build_model, compare, crossing_delay, gate_probes,
-                                   read_model_edges, read_model_sweep, run_model, transition_error,
-                                   write_block_file)
+from lasquad_measure import model as model_bench
+from lasquad_measure.cascade import CHAIN_ORDER, word_network
+from lasquad_measure.model import (BITS, EDGE_WORDS, build_model, compare, crossing_delay, gate_probes,
+                                   read_model_edges, read_model_sweep, run_model, stage_deck,
+                                   transition_error, write_block_file)
+from lasquad_measure.touchstone import band_grid
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GRID = np.array([11.7e9, 12.2e9, 12.7e9])
@@ -26,10 +28,10 @@ CHECK_NS = 20.0
 #  Two-ports
 # ----------------------------------------------------------------------------
 
-def network(s11, s21, s12, s22):
-    matrix = np.zeros((len(GRID), 2, 2), dtype=complex)
+def network(s11, s21, s12, s22, grid=GRID):
+    matrix = np.zeros((len(grid), 2, 2), dtype=complex)
     matrix[:, 0, 0], matrix[:, 1, 0], matrix[:, 0, 1], matrix[:, 1, 1] = s11, s21, s12, s22
-    return skrf.Network(frequency=skrf.Frequency.from_f(GRID, unit="hz"), s=matrix)
+    return skrf.Network(frequency=skrf.Frequency.from_f(grid, unit="hz"), s=matrix)
 
 
 def line(degrees):
@@ -59,9 +61,9 @@ def s_to_abcd(s11, s12, s21, s22):
                      [(1 - s11) * (1 - s22) - s12 * s21, (1 - s11) * (1 + s22) + s12 * s21]]) / (2 * s21)
 
 
-def from_abcd(abcd):
+def from_abcd(abcd, grid=GRID):
     s11, s12, s21, s22 = abcd_to_s(abcd)
-    return network(s11, s21, s12, s22)
+    return network(s11, s21, s12, s22, grid)
 
 
 def same_in_both_states(by_word_bit):
@@ -199,6 +201,207 @@ def test_damaged_block_file_stops_the_model(program, tmp_path, damage):
         handle.write(text)
     with pytest.raises(MeasurementError, match="model stopped"):
         run_model(program, str(tmp_path), path)
+
+
+# ----------------------------------------------------------------------------
+#  Gain stage
+# ----------------------------------------------------------------------------
+
+def stage_network(grid=GRID):
+    """+9 dB at -60 degrees with some reflection and reverse leakage, varying a little over the band."""
+    slope = np.linspace(-0.2, 0.2, len(grid))
+    s21 = 10 ** ((9.0 + slope) / 20) * np.exp(1j * np.radians(-60.0 + 10 * slope))
+    return network(0.20 + 0.10j, s21, 0.05 - 0.02j, -0.15 + 0.20j + 0.1 * slope, grid)
+
+
+def mismatched_bits(grid=GRID):
+    """Blocks of unequal reflection in each state, keyed as the block file and as the cascade."""
+    blocks = {}
+    for bit, word_bit, nominal in BITS:
+        for state, extra in (("hp", 0.0), ("lp", nominal)):
+            susceptance = 0.2 * (word_bit + 1) * (1 if state == "hp" else -1)
+            blocks[(word_bit, state)] = from_abcd(
+                shunt_abcd(1j * susceptance) @ line_abcd(20.0 + extra) @ shunt_abcd(0.1j), grid)
+    by_name = {(bit, state): blocks[(word_bit, state)] for bit, word_bit, _ in BITS for state in ("hp", "lp")}
+    return blocks, by_name
+
+
+def test_stage_follows_the_bits_as_a_t_matrix(program, tmp_path):
+    blocks, by_name = mismatched_bits()
+    stage = stage_network()
+    path = os.path.join(tmp_path, "blocks.txt")
+    write_block_file(path, blocks, TAUS, stage)
+    sweep, _ = run_model(program, str(tmp_path), path, stage=True)
+    model = read_model_sweep(sweep, GRID)
+
+    for word in range(16):
+        expected = word_network(by_name, word) ** stage
+        for value, index in zip(model[word], ((0, 0), (1, 0), (1, 1))):
+            assert value == pytest.approx(expected.s[:, index[0], index[1]], abs=1e-9)
+
+    # the stage's reflection reaches the chain input, so a product of transmissions is not enough
+    shifter = word_network(by_name, 0)
+    assert abs(model[0][1][CENTRE] - shifter.s[CENTRE, 1, 0] * stage.s[CENTRE, 1, 0]) > 1e-3
+    assert 20 * np.log10(abs(model[0][1][CENTRE] / shifter.s[CENTRE, 1, 0])) == pytest.approx(9.0, abs=1.5)
+
+
+def test_without_a_stage_the_bits_alone(program, tmp_path):
+    blocks, by_name = mismatched_bits()
+    path = os.path.join(tmp_path, "blocks.txt")
+    write_block_file(path, blocks, TAUS)
+    sweep, _ = run_model(program, str(tmp_path), path)
+    model = read_model_sweep(sweep, GRID)
+    for word in range(16):
+        expected = word_network(by_name, word)
+        assert model[word][1] == pytest.approx(expected.s[:, 1, 0], abs=1e-9)
+        assert model[word][0] == pytest.approx(expected.s[:, 0, 0], abs=1e-9)
+
+
+@pytest.mark.parametrize("has_stage, expected", [(True, False), (False, True)])
+def test_model_that_read_another_stage_fails(program, tmp_path, has_stage, expected):
+    blocks, _ = mismatched_bits()
+    path = os.path.join(tmp_path, "blocks.txt")
+    write_block_file(path, blocks, TAUS, stage_network() if has_stage else None)
+    with pytest.raises(MeasurementError, match="stage"):
+        run_model(program, str(tmp_path), path, stage=expected)
+
+
+def stage_block_file(folder):
+    path = os.path.join(folder, "blocks.txt")
+    write_block_file(path, same_in_both_states({bit: line(30.0) for bit in range(4)}), TAUS, stage_network())
+    with open(path) as handle:
+        return path, handle.read().splitlines()
+
+
+@pytest.mark.parametrize("damage", ["letter in a number", "two points in a number", "point left out",
+                                    "other frequency", "cut in a row", "no end", "words after the end",
+                                    "bit with gain"])
+def test_damaged_stage_entry_stops_the_model(program, tmp_path, damage):
+    path, rows = stage_block_file(tmp_path)
+    first = rows.index("stage") + 1
+    if damage == "letter in a number":
+        rows[first + 1] = rows[first + 1].replace("e-01", "e-0l", 1)
+    elif damage == "two points in a number":
+        rows[first] = rows[first].replace(".", ".1.", 1)
+    elif damage == "point left out":
+        del rows[first + 1]
+    elif damage == "other frequency":
+        rows[first + 1] = rows[first + 1].replace("1.220000000000e+10", "1.230000000000e+10", 1)
+    elif damage == "cut in a row":
+        rows = rows[:first + 2] + [rows[first + 2][:60]]
+    elif damage == "no end":
+        rows = rows[:-1]
+    elif damage == "words after the end":
+        rows.append("stage")
+    else:
+        # a bit's own matrix is still held to passivity
+        rows[6] = " ".join(rows[6].split()[:3] + ["1.100000000000e+00"] + rows[6].split()[4:])
+    with open(path, "w") as handle:
+        handle.write("\n".join(rows) + "\n")
+    with pytest.raises(MeasurementError, match="model stopped"):
+        run_model(program, str(tmp_path), path, stage=True)
+
+
+def test_stage_on_another_grid_is_not_written(tmp_path):
+    with pytest.raises(MeasurementError):
+        write_block_file(os.path.join(tmp_path, "blocks.txt"),
+                         same_in_both_states({bit: line(30.0) for bit in range(4)}), TAUS,
+                         stage_network(np.array([11.7e9, 12.2e9, 12.8e9])))
+
+
+def test_stage_deck_runs_the_band_with_en_high():
+    deck = stage_deck("header.lib", "cells.spice", "/root")
+    assert deck.startswith("Lasquad model bench, gain stage alone\n.include header.lib\n.include cells.spice\n")
+    assert ".include /root/spice/lasquad_amp.spice" in deck
+    assert "xstage  rfin  rfout  en  vdd  0  lasquad_amp" in deck
+    assert "ven    sen    0  {vdd}" in deck and "ren    sen    en  50" in deck
+    assert "sp lin 21 1.17e+10 1.27e+10\nwrs2p stage.s2p" in deck
+
+
+# ----------------------------------------------------------------------------
+#  Channel mode
+# ----------------------------------------------------------------------------
+# ngspice is replaced by a writer of synthetic Touchstone files, so that the
+# bench runs the real model against a channel of known difference.
+
+OFF_WORD = 5
+OFF_DEG = 0.8
+OFF_DB = 0.1
+
+
+def fake_spice(blocks, stage, leave_out=()):
+    grid = band_grid()
+
+    def run_spice(folder, name, text):
+        def write(network, file_name):
+            if file_name not in leave_out:
+                network.write_touchstone(os.path.join(folder, file_name), form="ri")
+
+        if name == "blocks":
+            for bit, _, _ in BITS:
+                for state in ("hp", "lp"):
+                    write(blocks[(bit, state)], f"{bit}_{state}.s2p")
+        elif name == "stage":
+            assert "lasquad_amp" in text
+            write(stage, "stage.s2p")
+        elif name == "chain":
+            channel = text.startswith("Lasquad channel")
+            for word in range(16):
+                state = word_network(blocks, word)
+                if channel:
+                    state = state ** stage
+                if word == OFF_WORD:
+                    offset = 10 ** (OFF_DB / 20) * np.exp(1j * np.radians(OFF_DEG))
+                    state = skrf.Network(frequency=state.frequency, s=state.s * np.array([[1, 1], [offset, 1]]))
+                write(state, f"state_{word:04b}.s2p")
+        assert len(grid) == len(blocks[("bit22", "hp")].f)
+    return run_spice
+
+
+@pytest.fixture
+def channel_bench(program, monkeypatch):
+    def arrange(leave_out=()):
+        _, by_name = mismatched_bits(band_grid())
+        stage = stage_network(band_grid())
+        monkeypatch.setattr(model_bench, "run_spice", fake_spice(by_name, stage, leave_out))
+        monkeypatch.setattr(model_bench, "gate_probes", lambda netlist, root: {})
+        monkeypatch.setattr(model_bench, "time_constants",
+                            lambda path, probes, vdd: {bit: (1e-9, 2e-9) for bit, _, _ in BITS})
+        monkeypatch.setattr(model_bench, "build_model", lambda folder, root: program)
+    return arrange
+
+
+def figures(lines):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
+
+
+@pytest.mark.parametrize("channel", [True, False])
+def test_bench_finds_the_known_difference(channel_bench, tmp_path, channel):
+    channel_bench()
+    lines = model_bench.bench(str(tmp_path), "header.lib", "cells.spice", 1.2, ROOT, channel=channel)
+    values = figures(lines)
+    assert values["phase_error_deg"] == pytest.approx(OFF_DEG, abs=1e-4)
+    assert values["gain_error_db"] == pytest.approx(OFF_DB, abs=1e-5)
+    assert values["bit180_tau_ns"] == pytest.approx(2.0)
+    assert ("stage" in (tmp_path / "blocks.txt").read_text().split()) == channel
+    assert any(line.startswith("stage alone at 12.2 GHz: 9.000 dB, -60.000 deg") for line in lines) == channel
+    table = (tmp_path / "model_vs_chain.txt").read_text().splitlines()
+    assert table[0] == "word frequency_hz model_db model_deg chain_db chain_deg"
+    assert len(table) == 1 + 16 * len(band_grid())
+
+
+def test_channel_without_the_stage_file_fails(channel_bench, tmp_path, monkeypatch, capsys):
+    channel_bench(leave_out=("stage.s2p",))
+    with pytest.raises(MeasurementError, match="stage.s2p"):
+        model_bench.bench(str(tmp_path), "header.lib", "cells.spice", 1.2, ROOT, channel=True)
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.lib")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.chdir(ROOT)
+    assert model_bench.main(["--channel"]) == 1
+    assert " = " not in capsys.readouterr().out
 
 
 # ----------------------------------------------------------------------------

@@ -37,6 +37,8 @@ The real-number model (model/lasquad_model.sv) holds each bit's two-port in both
 
 A truncated or garbled block file stops the model with $fatal, so no default value ever stands in for a block.
 
+In the receive channel the block file also holds the gain stage's two-port, simulated alone between 50 ohm ports with en high, and the model cascades it after the last bit as one more T-matrix. The stage has gain, so its matrix is not held to passivity, while each bit's still is. `python -m lasquad_measure.model --channel` runs the stage block as well and holds the model against the transistor channel of benches/rx_sparams.sp, with the same figures and comparison file as the `model` bench.
+
 A word register, `lasquad_ctrl` (rtl/lasquad_ctrl.sv), is placed in front of the macro, so that every channel of an array changes state on one edge of its load strobe. It has the following ports.
 
 | Port | Direction | Description |
