@@ -71,7 +71,8 @@ body: setup layout
 # ----------------------------------------------------------------------------
 #  Layout
 # ----------------------------------------------------------------------------
-# The drawn bit cores and the driver slice, from the schematic's sizes.
+# The drawn bit cores, the driver slice and the gain stage core, from the
+# schematic's sizes.
 
 PYTHON_EXE ?= /opt/eda/bin/python
 
@@ -79,7 +80,7 @@ layout:
 	$(PYTHON_EXE) layout/slice.py build/layout
 
 layout-plots: layout
-	$(PYTHON_EXE) layout/picture.py build/layout doc/plots bit180_core bit90_core bit45_core bit22_core drv
+	$(PYTHON_EXE) layout/picture.py build/layout doc/plots bit180_core bit90_core bit45_core bit22_core drv lasquad_amp_core
 
 # ----------------------------------------------------------------------------
 #  Word register netlist

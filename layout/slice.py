@@ -1,5 +1,5 @@
 # ============================================================================
-#  slice.py                draws the bit cores and drv from kit PCells
+#  slice.py                draws the bit cores, drv and amp core
 # ============================================================================
 # Usage: $PYTHON_EXE layout/slice.py OUTPUT_FOLDER
 #
@@ -83,7 +83,7 @@ def read_devices(cell, path=None):
                 parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
                 devices[words[0]] = (nodes[:-1], nodes[-1],
                                      {key: spice_number(value) for key, value in parameters.items()
-                                      if key in ("w", "l", "ng", "b")})
+                                      if key in ("w", "l", "ng", "b", "Nx")})
             elif inside and words[0][0].lower() in "crl":
                 raise ValueError(f"{path}: ideal element {words[0]} cannot be drawn")
     if ports is None:
@@ -1171,11 +1171,14 @@ def draw_small(layout, cell_name, path=None):
 
 
 def main(output):
+    from amp import draw_amp
+
     os.makedirs(output, exist_ok=True)
     sizes = []
     for name, draw in (("bit180_core", draw_core), ("bit90_core", draw_bit90),
                        ("bit22_core", partial(draw_small, cell_name="bit22_core")),
-                       ("bit45_core", partial(draw_small, cell_name="bit45_core")), ("drv", draw_drv)):
+                       ("bit45_core", partial(draw_small, cell_name="bit45_core")), ("drv", draw_drv),
+                       ("lasquad_amp_core", draw_amp)):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
