@@ -34,18 +34,21 @@ RF_PLACES = ("xq1", "xrstop", "xre", "xcin", "xrf", "xrb", "xcf", "xcout")
 
 # Rows of the router from the bottom up, each device in order from the
 # left. The 3 by 3 array of the delta-VBE core keeps xref_q1 at its centre
-# in the three HBT rows, whose first three places line up.
+# in the three HBT rows, whose places line up and whose channels are
+# equally high.
 ROWS = [
     ("ptap", ["xcd", "xcb"]),
-    ("ptap", ["xrb2"]),
-    ("ptap", ["xref_q2a", "xref_q2b", "xref_q2c", "xq2", "xre2", "xref_r"]),
+    ("ptap", ["xref_q2a", "xref_q2b", "xref_q2c"]),
     ("ptap", ["xref_q2d", "xref_q1", "xref_q2e"]),
     ("ptap", ["xref_q2f", "xref_q2g", "xref_q2h"]),
     ("ptap", ["xref_mi_n", "xref_mse", "xref_ms", "xref_md", "xref_mto", "xref_mro", "xref_mtb", "xref_mt",
               "xref_ma", "xref_mb"]),
     ("ntap", ["xref_mi_p", "xref_mkp", "xref_mpu", "xref_mw", "xref_ml1", "xref_ml2", "xref_m4", "xref_m1",
               "xref_m2", "xref_m3"]),
+    ("ptap", ["xrb2", "xref_r"]),
 ]
+MIRROR_ROW = ("ptap", ["xq2", "xre2"])   # beside xq1, right of xre and under xcout
+ARRAY_ROWS = (1, 2, 3)             # rows whose channels take one track count
 PIN_NETS = ("en", "vdd", "vss")
 
 # ----------------------------------------------------------------------------
@@ -208,7 +211,7 @@ class Router:
         self.wires = []
         self.right = 0
 
-    def add_row(self, tap, names, x, y_floor, extra_nets=()):
+    def add_row(self, tap, names, x, y_floor, extra_nets=(), tracks=0):
         """Places a row with its lowest shape at y_floor. Returns the top of its channel."""
         extents = [footprint(self.devices[name][1], self.devices[name][2]) for name in names]
         lowest = min(extent[1] for extent in extents)
@@ -245,11 +248,12 @@ class Router:
                 nets.append(net)
         nets += [net for net in extra_nets if net not in nets]
         bottom = top + CHANNEL_GAP
+        height = max(len(nets), tracks) * TRACK_PITCH
         tracks = {net: box(0, bottom + index * TRACK_PITCH, 0, bottom + index * TRACK_PITCH + TRACK_WIDTH)
                   for index, net in enumerate(nets)}
         self.channels.append({"pads": pads, "tracks": tracks})
         self.right = max(self.right, right)
-        return bottom + len(nets) * TRACK_PITCH + CHANNEL_GAP
+        return bottom + height + CHANNEL_GAP
 
     def external(self, channel, net, metal, rect):
         """A pad outside the rows that joins a track of the given channel."""
@@ -335,7 +339,11 @@ def join(canvas, rect, metals):
 
 
 def draw_rf(canvas, devices, x, y):
-    """Draws the RF devices with xq1 at (x, y). Returns pin boxes and the xrb pad for iref."""
+    """Draws the RF devices with xq1 at (x, y).
+
+    Returns the pin boxes, the xrb pad for iref and the free corner right
+    of the emitter pin and under the collector strap.
+    """
     size = {name: devices[name][2] for name in RF_PLACES}
     expected = {
         "xq1": ["collector", "base_device", "emitter_device", "vss"], "xrstop": ["base", "base_device", "vss"],
@@ -445,7 +453,8 @@ def draw_rf(canvas, devices, x, y):
         "emitter": ("Metal5", emitter_pin),
         "rfout": ("Metal5", box(output.right, rfout.bottom, rfout.right, rfout.top)),
     }
-    return pins, iref
+    corner = box(emitter_pin.right + ROUTER_GAP, emitter_pin.bottom, output.right, collector.bottom - RF_GAP)
+    return pins, iref, corner
 
 
 # ----------------------------------------------------------------------------
@@ -454,7 +463,7 @@ def draw_rf(canvas, devices, x, y):
 
 def draw_amp(layout, path=None):
     ports, devices = read_devices(CELL, path)
-    placed = set(RF_PLACES) | {name for _, names in ROWS for name in names}
+    placed = set(RF_PLACES) | {name for _, names in ROWS + [MIRROR_ROW] for name in names}
     if sorted(placed) != sorted(devices):
         missing, extra = sorted(set(devices) - placed), sorted(placed - set(devices))
         raise ValueError(f"{CELL}: not placed {missing}, placed but not in the schematic {extra}")
@@ -463,10 +472,11 @@ def draw_amp(layout, path=None):
 
     # rows from the bottom up
     router = Router(canvas, devices)
+    array_tracks = max(len({node for name in ROWS[row][1] for node in devices[name][0]}) for row in ARRAY_ROWS)
     floor = 0
     for index, (tap, names) in enumerate(ROWS):
         extra = ("iref",) if index == len(ROWS) - 1 else ()
-        floor = router.add_row(tap, names, 0, floor, extra)
+        floor = router.add_row(tap, names, 0, floor, extra, array_tracks if index in ARRAY_ROWS else 0)
 
     # RF devices above the rows, found by a trial drawing
     trial = db.Layout()
@@ -475,8 +485,13 @@ def draw_amp(layout, path=None):
     draw_rf(trial_canvas, devices, 0, 0)
     reach = trial_canvas.cell.bbox()
     x, y = snap(-reach.left), snap(floor + ROUTER_GAP - reach.bottom)
-    pins, iref = draw_rf(canvas, devices, x, y)
+    pins, iref, corner = draw_rf(canvas, devices, x, y)
     router.external(len(ROWS) - 1, "iref", "Metal1", iref)
+
+    # mirror row in the corner right of xre, its channel under the collector strap
+    trial_router = Router(Canvas(trial, trial.create_cell("rows")), devices)
+    height = trial_router.add_row(*MIRROR_ROW, 0, 0)
+    router.add_row(*MIRROR_ROW, corner.left, corner.top - height)
 
     pins.update({net: pin for net, pin in router.route().items() if net in PIN_NETS})
     canvas.pins(CELL, ports, pins)
