@@ -389,3 +389,61 @@ failing case and its cover.
        1.5 dB and the loss difference within 0.1 dB as well. The bodies are
        tied by rings, so no isolated well and no well junction is needed
      - Rows ``body_return_loss`` and ``body_loss_difference`` at tt
+
+4. Findings on the gain stage
+-----------------------------
+
+The plan of the gain stage was read against the shifter's measured loss and
+match before the stage was designed. The findings below give the failing
+case and its cover in signoff/lasquad_rx.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A stage matched by inductive degeneration has a transconductance of
+       about 82 mS at an fT of 100 GHz, so 5.5 mA is swung fully by 67 mV
+       at its input and the channel compresses near -13 dBm
+     - Serious
+     - Gain, match and compression set by rppd shunt feedback and emitter
+       degeneration
+     - Row ``channel_p1db`` at tt (``rx_p1db``, -3 dBm or more)
+   * - G2
+     - A bias mirror fed from vdd through a resistor carries vdd - VBE,
+       which falls to about 40 percent at 1.08 V and -40 C
+     - Serious
+     - A self-biased PTAT reference with its start-up, and the gain window
+       judged at ss_cold (1.08 V, -40 C, hbt wcs) and ff_cold (1.32 V, hbt
+       bcs) with the shifter's own loss there
+     - Rows ``channel_gain`` and ``reference_startup`` at every corner and
+       crossing
+   * - G3
+     - Behind a DC block and a reactive match a port is nearly lossless at
+       0.1 GHz, so mu is about 1.0002 there by construction
+     - Serious
+     - mu and mu' held from 1 to 40 GHz, the smallest mu from 0.1 GHz
+       printed, and the en transient checked for any output but the tone
+     - Rows ``stage_stability`` and ``stage_quiet`` at every corner and
+       crossing, figure ``amp_sparams.min_mu_from_100mhz``
+   * - G4
+     - The shifter's worst 11.40 dB and a stage input at 10 dB line up to
+       9.2 dB in some word
+     - Moderate
+     - The stage's input return loss 14 dB or more, and the channel judged
+       as a whole
+     - Rows ``stage_input_return_loss`` and ``channel_return_loss`` at
+       every corner and crossing
+   * - G5
+     - An inductively degenerated input rests on about 40 pH, and 20 pH of
+       unmodelled ground moves its return loss to 9.5 dB
+     - Moderate
+     - Resistive degeneration, and the stage's return-loss rows held with
+       the wrapper's ground estimate at half again its value
+     - ``amp_sparams`` runs the stage with ``ground=1.5`` as well and
+       judges the worse

@@ -1,5 +1,5 @@
 * ============================================================================
-*  lasquad_amp_core.spice  gain stage core, RF device and bias mirror
+*  lasquad_amp_core.spice  gain stage core, bias reference and mirror
 * ============================================================================
 * The mirror runs at 22 times less current than xq1 on one tenth of its
 * emitter area, so xre2 carries the difference in current density and the
@@ -8,7 +8,11 @@
 * xrb2 sits in the diode loop of xq2 at 21 times xrb, so that xq2 drops
 * nearly the same voltage and the ratio does not follow beta.
 
-.subckt lasquad_amp_core input rfout collector emitter iref en vdd vss
+.subckt lasquad_amp_core input rfout collector emitter en vdd vss
+
+* ----------------------------------------------------------------------------
+*  Gain stage
+* ----------------------------------------------------------------------------
 
 * RF device
 * xrstop holds mu at 1.05 or more up to 40 GHz even with no inductance in
@@ -36,12 +40,70 @@ xrb2  iref       mirror_base  vss  rppd  w=0.5u  l=81.44u  b=0    ; 42 kohm, 21 
 xcb   iref       vss            cap_cmim  w=25.82u  l=25.82u      ; 1 pF, grounds the feed at RF and filters the mirror's noise
 xrb   iref       base      vss  rppd  w=0.5u  l=3.62u  b=0        ; 2 kohm base feed, 40 times Z0 across the input
 
-* enable
-xmp   enable_bar  en  vdd  vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
-xmn   enable_bar  en  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-xmoff iref  enable_bar  vss  vss  sg13_lv_nmos  w=2u  l=0.13u  ng=1  ; 0.11 V on the mirror node with 0.3 mA of I_REF still flowing
-
 * supply decoupling
 xcd   vdd        vss            cap_cmim  w=36.51u  l=36.51u      ; 2 pF, returns the load inductor's RF current at the stage
+
+* ----------------------------------------------------------------------------
+*  Bias reference
+* ----------------------------------------------------------------------------
+* An error amplifier forces VBE(xref_q1) = VBE(xref_q2) + I*R, so each leg
+* carries VT*ln(8)/R and the stage's transconductance holds over
+* temperature. xref_m1 to xref_m3 and the amplifier's load run at one
+* current density, and their drains sit near a VBE, so their channel-length
+* modulation moves with vdd alike and cancels in the ratio.
+*
+* While disabled, kick is held at vdd and xref_mse opens the kick path, so
+* the pull on pgate starts with the en edge rather than after xref_mw has
+* charged kick. Once the tail runs, xref_md holds kick near vss and the
+* start-up leg carries only the pull-up current of xref_mw.
+
+* enable inverter
+xref_mi_p   disable  en       vdd     vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1   ; drives gates only
+xref_mi_n   disable  en       vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   ; as xref_mi_p
+
+* delta-VBE core
+* xref_q1 sits at the centre of a 3 by 3 array with the eight xref_q2
+* devices around it.
+xref_q1     ptat_a   ptat_a   vss     vss  npn13G2  Nx=1                         ; one unit emitter, ratio 8 to xref_q2
+xref_q2a    ptat_c   ptat_c   vss     vss  npn13G2  Nx=1                         ; eight unit emitters give VT*ln(8), 54 mV at 27 C
+xref_q2b    ptat_c   ptat_c   vss     vss  npn13G2  Nx=1
+xref_q2c    ptat_c   ptat_c   vss     vss  npn13G2  Nx=1
+xref_q2d    ptat_c   ptat_c   vss     vss  npn13G2  Nx=1
+xref_q2e    ptat_c   ptat_c   vss     vss  npn13G2  Nx=1
+xref_q2f    ptat_c   ptat_c   vss     vss  npn13G2  Nx=1
+xref_q2g    ptat_c   ptat_c   vss     vss  npn13G2  Nx=1
+xref_q2h    ptat_c   ptat_c   vss     vss  npn13G2  Nx=1
+* xref_r is kept at the minimum width. Its contact heads (140 ohm) do not move
+* with the res corner, which narrows the res spread of I_REF from 22.2 to
+* 20.7 percent and leaves room for the MOS and hbt corners inside 0.25 mA
+* +-10 percent. The length is the trim once the wiring to xref_r and the
+* xref_q2 emitters is extracted.
+xref_r      ptat_b   ptat_c   vss     rppd  w=0.5u  l=4.075u b=0                 ; 2.23 kohm, 24.8 uA per leg
+
+* PMOS sources
+xref_m1     ptat_a   pgate    vdd     vdd  sg13_lv_pmos  w=10u   l=0.5u   ng=5   ; unit of 24.8 uA, 2 um fingers
+xref_m2     ptat_b   pgate    vdd     vdd  sg13_lv_pmos  w=10u   l=0.5u   ng=5   ; as xref_m1
+xref_m3     iref     pgate    vdd     vdd  sg13_lv_pmos  w=100u  l=0.5u   ng=50  ; ten units, 0.25 mA with 0.2 V of headroom at -40 C
+xref_m4     tbias    pgate    vdd     vdd  sg13_lv_pmos  w=8u    l=0.5u   ng=4   ; 20 uA for the amplifier tail
+
+* error amplifier
+xref_ma     pgate    ptat_a   otail   vss  sg13_lv_nmos  w=4u    l=1u     ng=2   ; 0.16 V across the pair at fs cold, 0.17 V on the tail at ss hot
+xref_mb     oload    ptat_b   otail   vss  sg13_lv_nmos  w=4u    l=1u     ng=2   ; as xref_ma
+xref_ml1    oload    oload    vdd     vdd  sg13_lv_pmos  w=8u    l=0.5u   ng=4   ; density of xref_m1, so balance falls at pgate
+xref_ml2    pgate    oload    vdd     vdd  sg13_lv_pmos  w=8u    l=0.5u   ng=4   ; as xref_ml1
+xref_mtb    tbias    tbias    vss     vss  sg13_lv_nmos  w=4u    l=1u     ng=2   ; diode for the 20 uA of xref_m4
+xref_mt     otail    tbias    vss     vss  sg13_lv_nmos  w=8u    l=1u     ng=4   ; 40 uA tail slews pgate back after the kick
+
+* start-up
+xref_mkp    kick     en       vdd     vdd  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1   ; presets kick high while disabled
+xref_mw     kick     disable  vdd     vdd  sg13_lv_pmos  w=0.5u  l=10u    ng=1   ; 1.7 uA pull-up at tt
+xref_md     kick     tbias    vss     vss  sg13_lv_nmos  w=2u    l=1u     ng=1   ; sinks 10 uA once running, well above xref_mw
+xref_ms     pgate    kick     kicks   vss  sg13_lv_nmos  w=0.5u  l=0.3u   ng=1   ; kick strength, sets the overshoot
+xref_mse    kicks    en       vss     vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1   ; twice xref_ms, so xref_ms sets the pull
+
+* power-down
+xref_mpu    pgate    en       vdd     vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1   ; static pull-ups and pull-downs, minimum size
+xref_mto    tbias    disable  vss     vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xref_mro    iref     disable  vss     vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 
 .ends lasquad_amp_core
