@@ -623,3 +623,68 @@ against those of the 180 degree bit.
    the shares that they miss stand in signoff/pending with these figures.
    The 180 degree bit's series arms now resonate at 16.1 GHz at the wcs
    MIM corner, below the 16.4 GHz rule.
+
+10. Gain stage
+--------------
+
+10.1 DC blocks too small for stability
+   The first blocks of 0.2 to 0.6 pF, with a high-pass output match,
+   matched at 12.2 GHz but left both ports nearly lossless at 1 GHz, where
+   mu read 1.002. The blocks are now 2.5 pF at the input and 3 pF at the
+   output, so that each port still sees the stage's resistors through them
+   at 1 GHz, and mu reads 1.10 or more from 1 to 40 GHz.
+
+10.2 Mirror that followed beta
+   The base current of the RF device dropped up to 45 mV across the base
+   feed at the hot wcs corner, and the collector current spread from 3.45
+   to 5.65 mA over the corners. A resistor of 21 times the feed in the
+   mirror device's diode loop now drops the same voltage there.
+
+10.3 Stability resting on the ground estimate
+   With no base stopper and no inductance in the emitter's ground return,
+   mu fell to 0.983 between 30 and 55 GHz at ss_cold, and reached only
+   1.049 with 10 pH. A 10 ohm base stopper holds it at 1.05 or more with
+   none.
+
+10.4 Slow gain after en
+   A 6.8 pF input block, a 2 pF mirror capacitor and a 3 kohm feed took
+   about 10 pC from I_REF alone, so the gain was 1.2 dB low at tt and 7 dB
+   low at ss_cold 100 ns after en rose. The block, capacitor and feed are
+   now 2.5 pF, 1 pF and 2 kohm.
+
+10.5 Channel output match through the stage
+   The channel's output sees the stage's S22 and, through its reverse
+   transmission (S12 S21 near -5 dB), the shifter's output reflection. A
+   stage S22 of 11.5 dB at wcs gave 8.2 dB at the channel's output. The
+   output match was re-centred (1.2 nH load, 3 pF block).
+
+10.6 Reference start-up delayed and held on
+   The start-up node was first charged after the en edge by a 1.7 uA
+   pull-up alone, so with 20 fF on it ss_hot reached its final current
+   only 48 ns after en. It is now held at vdd while disabled, and a switch
+   on en opens the kick path. A stronger pull-up tried before outran the
+   10 uA sink that ends the kick at ff_cold and left the start-up on
+   (466 against 213 uA). The pull-up is now a 10 um long device of
+   1.7 uA.
+
+10.7 Error amplifier out of headroom and offset by finger width
+   An input pair of 10 um left 0.08 to 0.1 V across it at fs, 1.08 V and
+   -40 C, and I_REF moved 9.5 percent over the supply. A 4 um pair of 1 um
+   length moves it 2.3 percent at worst. Load fingers of 8 um against
+   source fingers of 5 um gave 1.7 percent of systematic offset, so every
+   PMOS of the reference now has 2 um fingers.
+
+10.8 Mirror emitter wired through single cuts
+   The first drawing reached the mirror device's emitter resistor through
+   router pads of one via cut a level, and the extraction put 37.6 ohm in
+   series with its 220 ohm, which raised the stage's current at tt from
+   5.72 to 6.06 mA, over the 6 mA limit. Pads and tracks now carry two by
+   two cuts and the wire reads 14.2 ohm (5.61 mA at tt).
+
+10.9 Gain and match lost to the drawn core
+   The schematic stage read 9.81 dB of gain at ss_hot and the extracted
+   one 8.60 dB, and its input and output return loss fell from 21.6 and
+   19.5 dB to 16.8 and 13.3 dB. On the extracted core the channel read
+   -0.69 dB of mean gain and 9.28 dB of return loss at ss_hot, and 9.48 dB
+   of return loss at ss_cold (``signoff sim signoff/lasquad_rx.toml
+   rx_sparams``).
