@@ -146,12 +146,19 @@ clean:
 
 RUN_DIR  = build/signoff/lasquad/spec
 RUN_NAME = signoff run signoff/lasquad.toml
+RX_DIR   = build/signoff/lasquad_rx/spec
+RX_NAME  = signoff run signoff/lasquad_rx.toml
+PLOT     = $(VENV)/bin/python -m lasquad_measure.plots
 
 datasheet: setup
 	$(VENV)/bin/python doc/make_datasheet.py
-	$(VENV)/bin/python -m lasquad_measure.plots sweep $(RUN_DIR)/sparams/tt doc/plots "$(RUN_NAME), tt"
-	$(VENV)/bin/python -m lasquad_measure.plots model $(RUN_DIR)/model/tt/model_vs_chain.txt doc/plots "$(RUN_NAME), tt"
-	$(VENV)/bin/python -m lasquad_measure.plots budget build doc/plots "$(RUN_NAME)"
+	$(PLOT) sweep $(RUN_DIR)/sparams/tt doc/plots "$(RUN_NAME), tt"
+	$(PLOT) model $(RUN_DIR)/model/tt/model_vs_chain.txt doc/plots "$(RUN_NAME), tt"
+	$(PLOT) budget build doc/plots "$(RUN_NAME)"
+	$(PLOT) channel $(RX_DIR)/rx_sparams/tt doc/plots "$(RX_NAME), tt"
+	$(PLOT) stability $(RX_DIR)/amp_sparams/tt/stage_wide.s2p doc/plots "$(RX_NAME), tt"
+	$(PLOT) compression $(RX_DIR)/rx_p1db/tt doc/plots "$(RX_NAME), tt"
+	$(PLOT) startup $(RX_DIR)/amp_startup/tt doc/plots "$(RX_NAME), tt"
 
 # phase and loss of a new sweep at one corner
 plots: sweep

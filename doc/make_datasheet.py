@@ -3,8 +3,9 @@
 # ============================================================================
 # Writes every table between "<!-- generated: NAME -->" and
 # "<!-- end generated -->" in doc/datasheet.md and README.md from the runs
-# left in build/: `signoff run` of signoff/lasquad.toml and of every
-# signoff/*_slice.toml, `make layout` and `make sensitivity`.
+# left in build/: `signoff run` of signoff/lasquad.toml, of
+# signoff/lasquad_rx.toml and of every signoff/*_slice.toml, `make layout`
+# and `make sensitivity`.
 # Usage: .venv/bin/python doc/make_datasheet.py [--build build] [--pending signoff/pending]
 
 import argparse
@@ -25,11 +26,16 @@ from lasquad_measure.touchstone import band_grid, read_states
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOCKED = "signoff/lasquad.limits.toml"
 OUTPUTS = ["doc/datasheet.md", "README.md"]
+CHANNEL = "lasquad_rx"
+MAIN_CONFIGS = ["lasquad", CHANNEL]
+STAGE_SLICE = "amp_slice"
 
 # what each bench simulates; a bench named after one bit runs its slice
 SOURCES = {"sparams": "chain", "settle": "chain", "settle_0000_1111": "chain", "idle": "chain", "p1db": "chain",
            "model": "model", "ctrl": "RTL", "flow": "routed", "resistance": "extracted cores",
-           "body": "extracted cores"}
+           "body": "extracted cores", "rx_sparams": "channel", "rx_p1db": "channel", "amp_sparams": "stage",
+           "amp_startup": "stage", "amp_enable": "stage", "amp_current": "stage", "amp_noise": "stage",
+           "rx_model": "model", "amp_slice": "drawn stage"}
 SLICE_BENCH = re.compile(r"bit\d+")
 LOGIC_BENCHES = {"ctrl", "flow"}
 MODEL_FIGURES = [("phase_error_deg", "Phase error", "magnitude", "deg"),
@@ -200,9 +206,9 @@ def not_built_text(reason):
 # ----------------------------------------------------------------------------
 
 def config_names(root=ROOT):
-    """lasquad and every slice configuration, in name order."""
+    """The shifter, the channel and every slice configuration, the slices in name order."""
     slices = glob.glob(os.path.join(root, "signoff", "*_slice.toml"))
-    return ["lasquad"] + sorted(os.path.basename(path).removesuffix(".toml") for path in slices)
+    return MAIN_CONFIGS + sorted(os.path.basename(path).removesuffix(".toml") for path in slices)
 
 
 class Run:
@@ -210,7 +216,7 @@ class Run:
         self.build = build
         self.pending = read_pending(pending)
         self.names = config_names(root)
-        self.slices = self.names[1:]
+        self.slices = self.names[len(MAIN_CONFIGS):]
         self.configs = {name: read_config(f"signoff/{name}.toml", root) for name in self.names}
         self.locked = [corner["name"] for corner in read_config(LOCKED, root)["corners"]]
         self.rows = {name: [make_row(name, spec, self.configs[name]) for spec in self.configs[name]["specs"]]
@@ -218,7 +224,10 @@ class Run:
         self.values = {name: read_values(self.path(name, "spec", "values.csv")) for name in self.names}
         self.reports = {}
         for name in self.names:
-            with open(self.path(name, "report.json")) as handle:
+            report = self.path(name, "report.json")
+            if not os.path.isfile(report):
+                raise MeasurementError(f"missing report {report}")
+            with open(report) as handle:
                 self.reports[name] = json.load(handle)
 
     def path(self, config, *parts):
@@ -639,14 +648,14 @@ def cell_entry(config, cell):
     return entries[0] if entries else {}
 
 
-def chain_cells(run):
-    """The cells that the chain simulates from their layout, as a phrase."""
-    config = run.configs["lasquad"]
-    drawn = [entry for entry in config["cells"] if entry.get("layout")]
+def chain_cells(run, config="lasquad"):
+    """The cells that a configuration simulates from their layout, as a phrase."""
+    entries = run.configs[config]
+    drawn = [entry for entry in entries["cells"] if entry.get("layout")]
     if not drawn:
-        raise MeasurementError("signoff/lasquad.toml lists no cell with a layout")
-    resistive = [f"`{entry['name']}`" for entry in drawn if parasitics(entry, config) == "rc"]
-    capacitive = [f"`{entry['name']}`" for entry in drawn if parasitics(entry, config) != "rc"]
+        raise MeasurementError(f"signoff/{config}.toml lists no cell with a layout")
+    resistive = [f"`{entry['name']}`" for entry in drawn if parasitics(entry, entries) == "rc"]
+    capacitive = [f"`{entry['name']}`" for entry in drawn if parasitics(entry, entries) != "rc"]
     first = resistive or capacitive
     text = f"{listed(first)} extracted from {'its' if len(first) == 1 else 'their'} layout with " + \
         ("wire resistance" if resistive else "capacitance only")
@@ -659,10 +668,8 @@ def core_order(cell):
     return -BIT_DEGREES.get(cell.removesuffix("_core"), 0.0), cell
 
 
-def slice_block(run):
-    """Every drawn cell, checked by the first slice configuration in name order that lists it."""
-    size_path = os.path.join(run.build, "layout", "size.txt")
-    sizes = read_sizes(size_path)
+def cell_owners(run, sizes, size_path):
+    """{cell: the first slice configuration in name order that lists it}, one for every drawn cell."""
     owners = {}
     for name in run.slices:
         for cell in listed_cells(run.configs[name]):
@@ -673,42 +680,56 @@ def slice_block(run):
     undrawn = sorted(set(owners) - set(sizes))
     if undrawn:
         raise MeasurementError(f"{size_path}: no size of {', '.join(undrawn)}, which a slice configuration lists")
+    return owners
 
-    rows = []
-    for cell in sorted(sizes, key=core_order):
-        owner = owners[cell]
-        report = run.reports[owner]
-        where = run.path(owner, "report.json")
-        verdicts = {}
-        for check in ("drc", "lvs", "pex"):
-            items = [item for item in report["checks"].get(check, {}).get("items", []) if item["name"] == cell]
-            if len(items) != 1:
-                raise MeasurementError(f"{where}: {len(items)} {check} items for {cell}, expected 1")
-            verdicts[check] = items[0]
-        area = report.get("figures", {}).get(f"{cell}.area_um2")
-        wiring = report.get("figures", {}).get(f"{cell}.wiring_fF")
-        if area is None or wiring is None:
-            raise MeasurementError(f"{where}: no area or wiring figure of {cell}")
 
-        # the chain must extract a cell as its slice does, or the column would hold for one of them only
-        kind = parasitics(cell_entry(run.configs[owner], cell), run.configs[owner])
-        chain = cell_entry(run.configs["lasquad"], cell)
-        if chain.get("layout") and parasitics(chain, run.configs["lasquad"]) != kind:
+def cell_row(run, cell, owner, sizes):
+    """Size, checks, wiring and extraction of one drawn cell from the run of its slice configuration."""
+    report = run.reports[owner]
+    where = run.path(owner, "report.json")
+    verdicts = {}
+    for check in ("drc", "lvs", "pex"):
+        items = [item for item in report["checks"].get(check, {}).get("items", []) if item["name"] == cell]
+        if len(items) != 1:
+            raise MeasurementError(f"{where}: {len(items)} {check} items for {cell}, expected 1")
+        verdicts[check] = items[0]
+    area = report.get("figures", {}).get(f"{cell}.area_um2")
+    wiring = report.get("figures", {}).get(f"{cell}.wiring_fF")
+    if area is None or wiring is None:
+        raise MeasurementError(f"{where}: no area or wiring figure of {cell}")
+
+    # the shifter and the channel must extract a cell as its slice does, or the column would hold for one only
+    kind = parasitics(cell_entry(run.configs[owner], cell), run.configs[owner])
+    for config in MAIN_CONFIGS:
+        entry = cell_entry(run.configs[config], cell)
+        if entry.get("layout") and parasitics(entry, run.configs[config]) != kind:
             raise MeasurementError(f"{cell}: parasitics {kind} in signoff/{owner}.toml but "
-                                   f"{parasitics(chain, run.configs['lasquad'])} in signoff/lasquad.toml")
+                                   f"{parasitics(entry, run.configs[config])} in signoff/{config}.toml")
 
-        width, height = sizes[cell]
-        rows.append([f"`{cell}`", f"{width:.2f}", f"{height:.2f}", f"{area:.0f}",
-                     f"{verdicts['drc']['status']}, {verdicts['drc']['text']}",
-                     f"{verdicts['lvs']['status']}, {verdicts['lvs']['text']}", f"{wiring:.1f}",
-                     "yes" if kind == "rc" else "no", owner])
+    width, height = sizes[cell]
+    return [f"`{cell}`", f"{width:.2f}", f"{height:.2f}", f"{area:.0f}",
+            f"{verdicts['drc']['status']}, {verdicts['drc']['text']}",
+            f"{verdicts['lvs']['status']}, {verdicts['lvs']['text']}", f"{wiring:.1f}",
+            "yes" if kind == "rc" else "no", owner]
+
+
+CELL_HEADER = ["Cell", "Width (um)", "Height (um)", "Area (um2)", "DRC", "LVS", "Wiring (fF)", "Wire resistance", "Run"]
+CELL_ALIGN = "lrrrllrll"
+
+
+def slice_block(run):
+    """Every drawn cell, checked by the first slice configuration in name order that lists it."""
+    size_path = os.path.join(run.build, "layout", "size.txt")
+    sizes = read_sizes(size_path)
+    owners = cell_owners(run, sizes, size_path)
+    rows = [cell_row(run, cell, owners[cell], sizes) for cell in sorted(sizes, key=core_order)]
+    sources = sorted({source(row.bench) for name in run.slices for row in run.rows[name]})
     lines = ["The table below holds every drawn cell. Width and height are those of the layout drawn by "
              "`make layout`. Area, checks and wiring capacitance come from the slice configuration under Run, "
              "the first in name order that lists the cell, and Wire resistance says whether its extraction holds "
              f"the resistance of the wiring as well as its capacitance. {verdicts_text(run, run.slices)} "
-             "(source slice).", ""]
-    return lines + table(["Cell", "Width (um)", "Height (um)", "Area (um2)", "DRC", "LVS", "Wiring (fF)",
-                          "Wire resistance", "Run"], rows, "lrrrllrll")
+             f"({'source' if len(sources) == 1 else 'sources'} {listed(sources)}).", ""]
+    return lines + table(CELL_HEADER, rows, CELL_ALIGN)
 
 
 def read_arms(path):
@@ -873,6 +894,60 @@ def body_block(run):
 
 
 # ----------------------------------------------------------------------------
+#  Gain stage and receive channel
+# ----------------------------------------------------------------------------
+
+def channel_run(run):
+    return f"`signoff run signoff/{CHANNEL}.toml`, which ended in SIGNOFF {run.reports[CHANNEL]['verdict']}"
+
+
+def channel_corner_rows(run):
+    every = run.corners(CHANNEL)
+    return [row for row in run.rows[CHANNEL] if not row.samples and row.corners == every]
+
+
+def rx_by_corner_block(run):
+    rows = channel_corner_rows(run)
+    corners = run.corners(CHANNEL)
+    lines = ["The table below holds every row of the channel and the stage that is judged at all corners, by "
+             f"corner, from {channel_run(run)}. Source names the netlist (section 4.1), and the worst corner of "
+             "each row is given in section 4.2.", ""]
+    cells, body = [], []
+    for row in rows:
+        values = [run.value(CHANNEL, row.name, corner) for corner in corners]
+        cells += values
+        body.append([row.name, source(row.bench), limit_text(row)] +
+                    [fmt(value, row.unit, signed=row.sense == "range") for value in values])
+    lines += table(["Row", "Source", "Limit"] + corners, body, "lll" + "r" * len(corners))
+    return lines + pending_note(cells)
+
+
+def rx_typical_block(run):
+    judged = {row.name for row in channel_corner_rows(run)}
+    rows = [row for row in run.rows[CHANNEL] if row.name not in judged]
+    lines = ["The table below holds the rows of the channel and the stage that are judged at fewer corners, each "
+             f"with its figure, from {channel_run(run)}.", ""]
+    return lines + table(["Row", "Description", "Limit", "Value", "At", "Source", "Run", "Status"],
+                         summary_rows(run, rows), "llrrllll")
+
+
+def drawn_stage_block(run):
+    size_path = os.path.join(run.build, "layout", "size.txt")
+    sizes = read_sizes(size_path)
+    owners = cell_owners(run, sizes, size_path)
+    cells = [cell for cell in dict.fromkeys(listed_cells(run.configs[STAGE_SLICE])) if owners.get(cell) == STAGE_SLICE]
+    if not cells:
+        raise MeasurementError(f"signoff/{STAGE_SLICE}.toml lists no cell that it checks first")
+    lines = [f"The table below holds the rows of the drawn core from `signoff run signoff/{STAGE_SLICE}.toml`, "
+             f"which ended in SIGNOFF {run.reports[STAGE_SLICE]['verdict']} (source drawn stage).", ""]
+    lines += table(["Row", "Description", "Limit", "Value", "At", "Source", "Run", "Status"],
+                   summary_rows(run, run.rows[STAGE_SLICE]), "llrrllll")
+    lines += ["", "The table below holds the drawn core's size from `make layout`, and its checks and wiring "
+              "capacitance from the same run.", ""]
+    return lines + table(CELL_HEADER, [cell_row(run, cell, STAGE_SLICE, sizes) for cell in cells], CELL_ALIGN)
+
+
+# ----------------------------------------------------------------------------
 #  README
 # ----------------------------------------------------------------------------
 
@@ -887,11 +962,21 @@ def headline_block(run):
     return lines + table(["Row", "Limit", "Worst", "At", "Source", "Status"], body, "lrrlll")
 
 
+def headline_rx_block(run):
+    lines = ["The table below holds the worst figure of each row of the receive channel over its corners, from "
+             f"{channel_run(run)}. Source channel is `lasquad_rx` with {chain_cells(run, CHANNEL)}, stage the "
+             "gain stage alone between 50 ohm ports, and model the real-number model against the channel.", ""]
+    body = [[line[1], line[2], line[3], line[4], line[5], line[7]] for line in summary_rows(run, run.rows[CHANNEL])]
+    return lines + table(["Row", "Limit", "Worst", "At", "Source", "Status"], body, "lrrlll")
+
+
 BLOCKS = {"corners": corners_block, "summary": summary_block, "by_corner": by_corner_block,
           "words": words_block, "open": open_block, "budget": budget_block,
           "budget_corners": budget_corners_block, "mismatch": mismatch_block, "switching": switching_block,
           "linearity": linearity_block, "register": register_block, "slice": slice_block, "wiring": wiring_block,
-          "sensitivity": sensitivity_block, "body": body_block, "headline": headline_block}
+          "sensitivity": sensitivity_block, "body": body_block, "rx_by_corner": rx_by_corner_block,
+          "rx_typical": rx_typical_block, "drawn_stage": drawn_stage_block, "headline": headline_block,
+          "headline_rx": headline_rx_block}
 
 
 # ----------------------------------------------------------------------------

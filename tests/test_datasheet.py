@@ -5,12 +5,14 @@
 import importlib.util
 import os
 import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 from lasquad_measure import MeasurementError, plots
-from lasquad_measure.results import BITS, read_figures, read_model_vs_chain, worst
+from lasquad_measure.results import BITS, read_config, read_figures, read_model_vs_chain, worst
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "tests", "cases", "run")
@@ -432,3 +434,157 @@ def test_stretch_row_without_value_or_note_fails(run):
     drop_lines(run / "run" / VALUES, "p1db_stretch,")
     with pytest.raises(MeasurementError, match="row p1db_stretch has no value at tt"):
         generate(run)
+
+
+# ----------------------------------------------------------------------------
+#  Gain stage and receive channel
+# ----------------------------------------------------------------------------
+
+RX = os.path.join("signoff", "lasquad_rx")
+RX_VALUES = os.path.join(RX, "spec", "values.csv")
+RX_SPEC = os.path.join(RUN, RX, "spec")
+
+case_loader = importlib.util.spec_from_file_location("make_run", os.path.join(ROOT, "tests", "cases", "make_run.py"))
+cases = importlib.util.module_from_spec(case_loader)
+case_loader.loader.exec_module(cases)
+
+
+def channel_specs():
+    return [spec for name in ("lasquad_rx", "amp_slice")
+            for spec in read_config(f"signoff/{name}.toml", ROOT)["specs"]]
+
+
+@pytest.mark.parametrize("spec", channel_specs(), ids=lambda spec: spec["name"])
+def test_worst_of_each_channel_row_at_its_place(run, spec):
+    name = spec["name"]
+    corner, value = cases.CORNER_WORSTS.get(name) or cases.TWO_SIDED_WORSTS.get(name) or \
+        ("tt", cases.SINGLE_VALUES[name])
+    cells = cells_of(table_line(generate(run)["summary"], name))
+    assert cells[4] == corner
+    assert float(cells[3].split()[0]) == pytest.approx(value, abs=0.006)
+
+
+def test_channel_values_in_reverse_order_give_the_same_tables(run):
+    before = generate(run)
+    path = run / "run" / RX_VALUES
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + lines[:0:-1]) + "\n")
+    assert generate(run) == before
+
+
+def test_channel_tables_of_the_case_run(run):
+    blocks = generate(run)
+    assert "`signoff run signoff/lasquad_rx.toml`, which ended in SIGNOFF PASS" in blocks["rx_by_corner"]
+    gain = cells_of(table_line(blocks["rx_by_corner"], "channel_gain"))
+    assert gain[1:4] == ["channel", "0 to 4 dB", "+2.85"]
+    assert gain[-2] == "+3.71"
+    assert cells_of(table_line(blocks["rx_by_corner"], "stage_quiet"))[5] == "-41.50"
+    assert cells_of(table_line(blocks["rx_typical"], "channel_p1db"))[3:] == [
+        "-2.50 dBm", "tt", "channel", "lasquad_rx", "met"]
+    assert "channel_gain" not in blocks["rx_typical"]
+    assert cells_of(table_line(blocks["headline_rx"], "+3.71 dB"))[3:] == ["ss_bcs_typ", "channel", "met"]
+
+
+def test_drawn_stage_with_its_row_and_checks(run):
+    block = generate(run)["drawn_stage"]
+    assert "`signoff run signoff/amp_slice.toml`" in block.splitlines()[0]
+    assert cells_of(table_line(block, "amp_input_return_loss"))[3:] == [
+        "15.60 dB", "tt", "drawn stage", "amp_slice", "met"]
+    assert cells_of(table_line(block, "`lasquad_amp_core`"))[1:] == [
+        "96.40", "88.20", "8502", "pass, no violation", "pass, 43 devices and 7 ports match", "312.7", "yes",
+        "amp_slice"]
+
+
+def test_drawn_stage_without_its_size_fails(run):
+    drop_lines(run / "run" / SIZES, "lasquad_amp_core:")
+    with pytest.raises(MeasurementError, match="no size of lasquad_amp_core"):
+        generate(run)
+
+
+def test_channel_extracting_the_core_otherwise_than_its_slice_fails(run, tmp_path):
+    root = tmp_path / "root"
+    shutil.copytree(os.path.join(ROOT, "signoff"), root / "signoff")
+    edit(root / "signoff" / "lasquad_rx.toml", 'layout     = "build/layout/lasquad_amp_core.gds"\nparasitics = "rc"',
+         'layout     = "build/layout/lasquad_amp_core.gds"\nparasitics = "c"')
+    with pytest.raises(MeasurementError, match="parasitics rc in signoff/amp_slice.toml but c in "
+                                               "signoff/lasquad_rx.toml"):
+        generate(run, root)
+
+
+@pytest.mark.parametrize("relative", ["report.json", os.path.join("spec", "values.csv")])
+def test_missing_channel_report_or_values_fails(run, relative):
+    os.remove(run / "run" / RX / relative)
+    with pytest.raises(MeasurementError, match="lasquad_rx"):
+        generate(run)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("channel_gain,tt,2.855,", "channel_gain,tt,2.8.55,"),
+    ("channel_gain,tt,2.855,", "channel_gain,tx,2.855,"),
+    ("stage_stability,ff_cold,1.13,", "stage_stability,ff_cold,1.13"),
+])
+def test_garbled_channel_values_fail(run, old, new):
+    edit(run / "run" / RX_VALUES, old, new)
+    with pytest.raises(MeasurementError):
+        generate(run)
+
+
+def test_missing_corner_of_a_channel_row_fails(run):
+    drop_lines(run / "run" / RX_VALUES, "stage_stability,ff_cold,")
+    with pytest.raises(MeasurementError, match="stage_stability has no value at ff_cold"):
+        generate(run)
+
+
+def test_pending_channel_row_prints_as_not_built(run):
+    drop_lines(run / "run" / RX_VALUES, "channel_gain,")
+    drop_lines(run / "run" / RX_VALUES, "stage_noise_figure,")
+    (run / "pending").write_text("lasquad_rx:spec:channel_gain         the channel waits for the drawn stage\n"
+                                 "lasquad_rx:spec:stage_noise_figure   the noise bench waits for its deck\n")
+    blocks = generate(run)
+    assert "not yet built: the channel waits for the drawn stage" in table_line(blocks["summary"], "channel_gain")
+    assert cells_of(table_line(blocks["rx_by_corner"], "channel_gain"))[3:] == ["not built"] * 12
+    assert "signoff/pending: the channel waits for the drawn stage" in blocks["rx_by_corner"]
+    assert "not yet built: the noise bench waits for its deck" in table_line(blocks["rx_typical"],
+                                                                             "stage_noise_figure")
+    assert "not yet built: the channel waits for the drawn stage" in blocks["headline_rx"]
+
+
+def test_channel_plots_of_known_figures(tmp_path):
+    plots.channel(os.path.join(RX_SPEC, "rx_sparams", "tt"), str(tmp_path), "case")
+    worst, where = plots.stability(os.path.join(RX_SPEC, "amp_sparams", "tt", "stage_wide.s2p"), str(tmp_path), "case")
+    assert (worst, where) == (pytest.approx(1.469, abs=1e-3), pytest.approx(30.0))
+    # 2 ps samples read the source 0.017 dB low, which moves the point by as much
+    assert plots.compression(os.path.join(RX_SPEC, "rx_p1db", "tt"), str(tmp_path), "case") == \
+        pytest.approx(-2.5, abs=0.03)
+    errors = plots.startup(os.path.join(RX_SPEC, "amp_startup", "tt"), str(tmp_path), "case")
+    assert errors == {"startup_1us.txt": pytest.approx(2.35, abs=0.01),
+                      "startup_100us.txt": pytest.approx(1.2, abs=0.01)}
+    for name in ("channel.png", "stability.png", "compression.png", "startup.png"):
+        assert (tmp_path / name).stat().st_size > 1000
+
+
+@pytest.mark.parametrize("command, folder, removed, whole", [
+    ("channel", os.path.join("rx_sparams", "tt"), "state_1011.s2p", False),
+    ("stability", os.path.join("amp_sparams", "tt"), "stage_wide.s2p", True),
+    ("compression", os.path.join("rx_p1db", "tt"), "compression_0000_18.txt", False),
+    ("startup", os.path.join("amp_startup", "tt"), "startup_100us.txt", False),
+])
+def test_channel_plot_with_a_missing_input_fails(run, tmp_path, command, folder, removed, whole):
+    spec = run / "run" / RX / "spec" / folder
+    os.remove(spec / removed)
+    argument = spec / removed if whole else spec
+    with pytest.raises(MeasurementError):
+        plots.COMMANDS[command](str(argument), str(tmp_path / "plots"), "case")
+    result = subprocess.run([sys.executable, "-m", "lasquad_measure.plots", command, str(argument),
+                             str(tmp_path / "plots"), "case"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stderr.startswith("plots: ")
+
+
+def test_every_block_has_its_marker_in_the_documents(run):
+    blocks = generate(run)
+    used = []
+    for output in datasheet.OUTPUTS:
+        with open(os.path.join(ROOT, output)) as handle:
+            used += datasheet.fill(handle.read(), blocks, output)[1]
+    assert sorted(used) == sorted(blocks)

@@ -37,6 +37,18 @@ CORNER_WORSTS = {
     "settling":        ("ss_hot", 1.55),
     "model_phase":     ("ss_cold", 1.21),
     "model_gain":      ("ff_cold", 0.12),
+    "channel_flatness":         ("ff_cold", 1.12),
+    "channel_rms_phase":        ("ss_hot", 6.34),
+    "channel_rms_amplitude":    ("ss_bcs_hot_low", 0.58),
+    "channel_return_loss":      ("ff_wcs_cold_high", 11.23),
+    "stage_input_return_loss":  ("ss_cold", 15.06),
+    "stage_output_return_loss": ("ff_hot_low", 12.41),
+    "stage_stability":          ("ff_cold", 1.13),
+    "reference_startup":        ("ss_bcs_cold_low", 4.7),
+    "gain_settling":            ("fs_wcs_cold_low", 0.21),
+    "stage_quiet":              ("ss_hot", -41.5),
+    "model_channel_phase":      ("ss_cold", 0.93),
+    "model_channel_gain":       ("ff_wcs_hot_low", 0.087),
 }
 SINGLE_VALUES = {
     "states_typical":      1.18,
@@ -52,6 +64,11 @@ SINGLE_VALUES = {
     "body_shift":          0.41,
     "body_return_loss":    0.62,
     "body_loss_difference": 0.031,
+    "channel_p1db":          -2.5,
+    "stage_current":         5.1,
+    "stage_off_current":     0.21,
+    "stage_noise_figure":    4.3,
+    "amp_input_return_loss": 15.6,
 }
 SIGMAS = {"bit180_spread": 0.0396, "lag_1111_spread": 0.0654}
 SAMPLE_WORST = (17, 1.32)
@@ -59,7 +76,7 @@ SAMPLE_LEAST = (11, 1.01)
 STRETCH_MISSED = {"p1db_stretch"}
 
 # worst corner and signed value of each two-sided row
-TWO_SIDED_WORSTS = {"bit90_phase": ("tt", -1.87)}
+TWO_SIDED_WORSTS = {"bit90_phase": ("tt", -1.87), "channel_gain": ("ss_bcs_typ", 3.71)}
 
 # every drawn cell: width, height (um), area (um2), wiring (fF) and its LVS line
 CELLS = {
@@ -68,6 +85,7 @@ CELLS = {
     "bit45_core":  (56.92, 76.86, 4374.60, 208.1, "15 devices and 12 ports match"),
     "bit22_core":  (49.74, 81.17, 4037.10, 197.8, "15 devices and 12 ports match"),
     "drv":         (12.90, 8.74, 112.75, 6.59, "6 devices and 5 ports match"),
+    "lasquad_amp_core": (96.40, 88.20, 8502.48, 312.7, "43 devices and 7 ports match"),
 }
 OTHER_CELL = (40.00, 30.00, 1200.00, 50.0, "devices and ports match")
 
@@ -103,7 +121,8 @@ def path(*parts):
 
 def spread(worst_value, index, sense):
     """A value short of the worst by an amount that grows with the corner index."""
-    factor = 0.5 + 0.02 * index if sense == "max" else 1.3 + 0.02 * index
+    shrinks = (sense == "max") == (worst_value > 0)
+    factor = 0.5 + 0.02 * index if shrinks else 1.3 + 0.02 * index
     return worst_value * factor
 
 
@@ -154,9 +173,10 @@ def row_values(specs, corners, netlist):
         elif "min" in spec and "max" in spec:
             worst_corner, worst_value = TWO_SIDED_WORSTS.get(name, (None, 0.8 * spec["min"]))
             row_corners = spec.get("corners") or corners
+            middle = 0.5 * (spec["min"] + spec["max"])
             for index, corner in enumerate(row_corners):
                 value = worst_value if corner == worst_corner or len(row_corners) == 1 else \
-                    worst_value * (0.5 + 0.02 * index) * (-1) ** index
+                    middle + (worst_value - middle) * (0.5 + 0.02 * index) * (-1) ** index
                 rows.append([name, corner, f"{value:.6g}", unit, netlist])
         else:
             worst_corner, worst_value = CORNER_WORSTS.get(name, (None, SINGLE_VALUES.get(name, 1.0)))
@@ -304,6 +324,93 @@ def write_body():
         handle.write("\n".join(lines) + "\n")
 
 
+# ----------------------------------------------------------------------------
+#  Receive channel
+# ----------------------------------------------------------------------------
+
+CHANNEL_GAIN_TT_DB = 2.855           # mean over the words at 12.2 GHz, channel_gain at tt
+STABILITY_TT = (1.469, 30.0e9)       # least of mu and mu' over 1 to 40 GHz, and where
+COMPRESSION_DROPS_DB = {0: 0.0, 14: 0.1, 16: 0.4, 18: 1.2, 20: 2.2}   # by power step, P1dB at -2.5 dBm
+STARTUP_ERRORS_PCT = {"startup_1us.txt": (1e-6, 2.35), "startup_100us.txt": (100e-6, 1.2)}
+STAGE_CURRENT_A = 5.1e-3
+STARTUP_TAU_S = 0.6e-6
+
+
+def touchstone(name, frequencies, entries, *parts):
+    with open(path(*parts), "w") as handle:
+        handle.write(f"!Title: {name}, {GENERATED}\n# Hz S RI R 50\n")
+        for point, frequency in enumerate(frequencies):
+            values = []
+            for entry in entries:
+                values += [entry[point].real, entry[point].imag]
+            handle.write(f" {frequency:.6e} " + " ".join(f"{value: .6e}" for value in values) + "\n")
+
+
+def write_channel_states():
+    """The shifter's states behind a stage whose gain sets the mean at 12.2 GHz and rises across the band."""
+    networks = [state_network(word) for word in range(16)]
+    centre = int(np.argmin(np.abs(GRID - 12.2e9)))
+    shifter_db = np.mean([20 * np.log10(abs(network[1][centre])) for network in networks])
+    stage = 10 ** ((CHANNEL_GAIN_TT_DB - shifter_db + 0.9 * (GRID - 12.2e9) / 0.5e9) / 20)
+    output = 0.22 * np.exp(-2j * np.pi * GRID * 15e-12)
+    for word, (s11, s21, s12, _) in enumerate(networks):
+        touchstone(f"channel state {word}", GRID, (s11, s21 * stage, s12 * 0.05, output),
+                   "signoff", "lasquad_rx", "spec", "rx_sparams", "tt", f"state_{word:04b}.s2p")
+
+
+def write_stage_wide():
+    """A unilateral stage, so mu is 1/|S22| and mu' 1/|S11|, least at 30 GHz."""
+    grid = np.linspace(0.1e9, 40e9, 400)
+    ghz = grid / 1e9
+    s11 = (0.3 + 0.6 * np.exp(-ghz / 0.3)) * np.exp(-2j * np.pi * grid * 10e-12)
+    bump = 1 / STABILITY_TT[0] - 0.2
+    s22 = (0.2 + 0.77 * np.exp(-(ghz - 0.1) / 0.15) + bump * np.exp(-((grid - STABILITY_TT[1]) / 4e9) ** 2)) * \
+        np.exp(-2j * np.pi * grid * 12e-12)
+    s21 = 3.0 * np.exp(-2j * np.pi * grid * 50e-12)
+    touchstone("stage from 0.1 to 40 GHz", grid, (s11, s21, np.zeros(len(grid)), s22),
+               "signoff", "lasquad_rx", "spec", "amp_sparams", "tt", "stage_wide.s2p")
+
+
+def write_compression():
+    """Word 0000 at each power step of rx_p1db, sines of 1 ns at 2 ps."""
+    time = np.arange(501) * 2e-12
+    small_signal_db = 2.8
+    for step, drop in COMPRESSION_DROPS_DB.items():
+        power = step - 20
+        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
+        output = math.sqrt(2 * 50 * 1e-3 * 10 ** ((power + small_signal_db - drop) / 10))
+        source = emf * np.sin(2 * np.pi * 12.2e9 * time)
+        response = output * np.sin(2 * np.pi * 12.2e9 * time - 1.3)
+        lines = ["time v(src) v(rfout)"] + [f"{t:.6e} {a:.6e} {b:.6e}" for t, a, b in zip(time, source, response)]
+        record = path("signoff", "lasquad_rx", "spec", "rx_p1db", "tt", f"compression_0000_{step}.txt")
+        with open(record, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+
+def write_startup():
+    """Supply current after each ramp, at a known distance from final 2 us after it."""
+    for name, (ramp, error) in STARTUP_ERRORS_PCT.items():
+        start = error / 100 / math.exp(-2e-6 / STARTUP_TAU_S)
+        time = np.concatenate([np.linspace(0, ramp, 50, endpoint=False), ramp + np.arange(601) * 10e-9])
+        after = np.clip(time - ramp, 0, None)
+        current = np.where(time < ramp, STAGE_CURRENT_A * (1 - start) * (time / ramp) ** 2,
+                           STAGE_CURRENT_A * (1 - start * np.exp(-after / STARTUP_TAU_S)))
+        lines = ["time i(vdd)"] + [f"{t:.9e} {-i:.6e}" for t, i in zip(time, current)]
+        with open(path("signoff", "lasquad_rx", "spec", "amp_startup", "tt", name), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+
+def write_channel():
+    config = read_config("signoff/lasquad_rx.toml")
+    write_values("lasquad_rx", row_values(config["specs"], [corner["name"] for corner in config["corners"]],
+                                          "schematic"))
+    write_json(spec_report(config["specs"], "PASS"), "signoff", "lasquad_rx", "report.json")
+    write_channel_states()
+    write_stage_wide()
+    write_compression()
+    write_startup()
+
+
 def slice_names():
     return sorted(os.path.basename(name).removesuffix(".toml") for name in glob.glob("signoff/*_slice.toml"))
 
@@ -351,6 +458,7 @@ def main():
     write_sensitivity()
     write_resistance()
     write_body()
+    write_channel()
     write_slices()
 
 

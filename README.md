@@ -1,4 +1,4 @@
-<!-- The results table of section 2 is written by doc/make_datasheet.py (make datasheet); the rest is written by hand. -->
+<!-- The results tables of section 2 are written by doc/make_datasheet.py (make datasheet), and the rest is written by hand. -->
 # Lasquad
 
 Lasquad is a 4-bit passive phase shifter IP for the 11.7 to 12.7 GHz receive channel of an imaging radar, in the IHP SG13G2 open PDK. Four embedded-switch high-pass/low-pass bits (22.5, 45, 90 and 180 degrees) are cascaded between two 50 ohm ports. In every bit the off-state capacitance of the sg13_lv nMOS switches is a filter element, not a parasitic. A CMOS driver slice per bit sets each switch gate through its own 2.5 kohm rppd resistor, and the 4-bit control word is a pin. Inductors are lumped models with a Q of 15 at 12.2 GHz, kept outside the drawn cores.
@@ -38,6 +38,25 @@ The real-number model (model/lasquad_model.sv) holds each bit's two-port in both
 A truncated or garbled block file stops the model with $fatal, so no default value ever stands in for a block.
 
 In the receive channel the block file also holds the gain stage's two-port, simulated alone between 50 ohm ports with en high, and the model cascades it after the last bit as one more T-matrix. The stage has gain, so its matrix is not held to passivity, while each bit's still is. `python -m lasquad_measure.model --channel` runs the stage block as well and holds the model against the transistor channel of benches/rx_sparams.sp, with the same figures and comparison file as the `model` bench.
+
+In the receive channel `lasquad_rx` the shifter is followed by the gain stage `lasquad_amp`, which recovers its loss.
+
+```
+                 b3  b2  b1  b0               en
+                  |   |   |   |                |
+rfin ---[ lasquad, 4-bit shifter ]--- mid ---[ lasquad_amp ]--- rfout
+```
+
+The gain stage `lasquad_amp` is one npn13G2 in common emitter with resistive shunt feedback and emitter degeneration, and MIM DC blocks at both ports keep its bias off the shifter. Its bias comes from a PTAT reference with a start-up path inside the drawn core `lasquad_amp_core`, mirrored into the base, and en gates both the reference and the mirror. The inductors and the emitter's ground-return estimate are in the wrapper. The channel `lasquad_rx` (spice/lasquad_rx.spice) has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| rfin | inout | RF input, the shifter's rfin, 50 ohm, returned to vss at DC inside the macro |
+| rfout | output | RF output of the stage, 50 ohm, AC-coupled inside |
+| b3, b2, b1, b0 | input | Control word, as on the shifter |
+| en | input | CMOS level on vdd, 1 turns the stage's bias on |
+| vdd | supply | Supply of the drivers and the stage, 1.08 to 1.32 V |
+| vss | supply | Ground and substrate |
 
 A word register, `lasquad_ctrl` (rtl/lasquad_ctrl.sv), is placed in front of the macro, so that every channel of an array changes state on one edge of its load strobe. It has the following ports.
 
@@ -82,7 +101,12 @@ The table below holds the worst figure of each row over its corners or samples, 
 | Largest move of a drawn bit's loss difference with its body network shorted or at ten times                                 |    max 0.1 dB |     0.079 dB | tt                      | extracted cores | met                                                                                                                                                                                       |
 <!-- end generated -->
 
-Each drawn bit alone with its driver is judged by a slice configuration of its own (`signoff run signoff/bitNN_slice.toml`): DRC, LVS and extraction with wire resistance of the core, and the extracted bit's phase-shift error at tt against its share, with the 180 degree bit's mismatch in its place. The Lasquad datasheet holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register and the drawn cores.
+The receive channel and the gain stage are judged by signoff/lasquad_rx.toml at the same twelve corners, each with the HBT corner set alongside the passives.
+
+<!-- generated: headline_rx -->
+<!-- end generated -->
+
+Each drawn bit alone with its driver is judged by a slice configuration of its own (`signoff run signoff/bitNN_slice.toml`): DRC, LVS and extraction with wire resistance of the core, and the extracted bit's phase-shift error at tt against its share, with the 180 degree bit's mismatch in its place. The drawn core of the gain stage is judged in the same way by signoff/amp_slice.toml. The Lasquad datasheet holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register, the drawn cores, and the gain stage and channel (section 11).
 
 The model agrees with the chain to about 1e-5 degree and 1e-5 dB at every corner, because the top netlist holds only the bit wrappers and their drivers, so the chain is exactly the cascade of the block runs. The planted swap of one driver's hp and lp nets fails the model's phase row by 43 to 47 degrees. The register's bench, reset test and flow rows are met (Lasquad datasheet, section 9), and the settle row is judged with the register's netlist on transistors in front of the macro at every corner.
 
@@ -108,7 +132,7 @@ The other targets are tools of the design work.
 | `make body` | Each drawn bit at tt with its body network as extracted, shorted and at ten times |
 | `make step-accuracy` | The transient phase of a held word against its `.sp` for 1, 2 and 4 ps steps, gear and trapezoidal |
 | `make orders` | The chain cascade of the last `make bits` run in every bit order, best first |
-| `make layout` | build/layout/bit22_core.gds, bit45_core.gds, bit90_core.gds, bit180_core.gds and drv.gds from their netlists, with their sizes in size.txt |
+| `make layout` | build/layout/bit22_core.gds, bit45_core.gds, bit90_core.gds, bit180_core.gds, drv.gds and lasquad_amp_core.gds from their netlists, with their sizes in size.txt |
 | `make layout-plots` | The PNG views of the drawn cells in doc/plots |
 | `make plots` | The phase and loss plots in doc/plots from a new tt sweep |
 | `make datasheet` | The tables of doc/datasheet.md and section 2, and the plots in doc/plots, from the runs in build/ (no simulation) |
@@ -134,18 +158,18 @@ The project needs these tools on the machine:
 
 | Path | Contents |
 |---|---|
-| spice/ | One subcircuit a file: four bit cores, their wrappers, drv, ind_q15 and the top netlist |
+| spice/ | One subcircuit a file: four bit cores, their wrappers, drv, ind_q15, the top netlist, the gain stage's core and wrapper, and the channel |
 | rtl/ | The word register in SystemVerilog |
 | flow/ | The register's OpenROAD flow script, settings and SDC, and its Yosys script for ngspice |
 | layout/ | The layout script of the drawn cores and the driver, and its PNG views |
-| benches/ | ngspice decks (sparams, bit22, bit45, bit90, bit180, settle, settle_0000_1111, step_accuracy, idle, p1db and bits) and the register's testbench and reset test |
+| benches/ | ngspice decks (sparams, bit22, bit45, bit90, bit180, settle, settle_0000_1111, step_accuracy, idle, p1db and bits, and for the stage and channel rx_sparams, rx_p1db, amp_sparams, amp_startup, amp_enable, amp_current, amp_noise and amp_slice) and the register's testbench and reset test |
 | lasquad_measure/ | Measurement package that reduces Touchstone sets and transients to figures, the cascade, the sensitivity, resistance and body runs, the model bench, the winding estimate and the standard-cell netlist writer |
 | model/ | Real-number SystemVerilog model of the chain and its sweep of words and edges |
 | tests/ | pytest tests, their generated inputs in tests/cases and planted faults in tests/faults |
-| signoff/ | The locked limits, the chain configuration, the four slice configurations and the pending list |
+| signoff/ | The locked limits, the chain and channel configurations, the five slice configurations and the pending list |
 | doc/ | Datasheet and its table generator, design review table, design failures and plots |
 
-The plots below come from `make datasheet` (tt) and `make layout-plots`, and are committed with their generators, lasquad_measure/plots.py and layout/picture.py. The datasheet holds them with the model and budget plots.
+The plots below come from `make datasheet` (tt) and `make layout-plots`, and are committed with their generators, lasquad_measure/plots.py and layout/picture.py. The datasheet holds them with the model, budget, stage and channel plots.
 
 ![Relative phase of the 16 words](doc/plots/phase.png)
 ![Insertion and return loss of the 16 words](doc/plots/loss.png)

@@ -37,6 +37,8 @@ The bits are listed below in signal order from rfin. The order gives the highest
 
 `drv` is extracted from its layout with capacitance only in every view.
 
+In the receive channel `lasquad_rx` the shifter is followed by the gain stage `lasquad_amp`, which recovers its loss (section 11).
+
 ## 2. Pins
 
 ### 2.1 Macro lasquad
@@ -109,7 +111,10 @@ Every figure names the netlist that it comes from, as listed below.
 | chain | The whole macro on transistors. The four bit cores are extracted from their layout with wire resistance and `drv` with capacitance only, and the lumped inductors with their lead and ground estimates stay in the wrappers. The sign-off tool labels these figures "schematic", because the wrappers and the top netlist are schematic |
 | slice | One bit wrapper with its core and `drv` extracted from their layout, alone |
 | extracted cores | Each drawn core alone, extracted with wire resistance: DC resistance of its switched arms, and each bit with its body network scaled |
-| model | The real-number model, which cascades the bits' two-ports from block runs at the same corner, against the chain |
+| model | The real-number model, which cascades the bits' two-ports from block runs at the same corner, against the chain. In `lasquad_rx` the stage's two-port follows the bits, and the model is held against the channel |
+| channel | `lasquad_rx` on transistors, the chain followed by the gain stage. The four bit cores and `lasquad_amp_core` are extracted from their layout with wire resistance and `drv` with capacitance only |
+| stage | `lasquad_amp` alone between 50 ohm ports, with `lasquad_amp_core` extracted from its layout with wire resistance and its inductors and ground-return estimate in the wrapper |
+| drawn stage | `lasquad_amp` with `lasquad_amp_core` extracted by its own slice configuration, which also runs DRC and LVS of the core |
 | RTL | `lasquad_ctrl` under Verilator with the model, and its reset test under Icarus |
 | routed | `lasquad_ctrl` after the stock OpenROAD flow of the PDK |
 
@@ -543,3 +548,79 @@ The table below holds the change of each bit's shift at 12.2 GHz for 2 fF added 
 | bit180 | ground3                 | +2 fF  |      -0.000 |
 | bit180 | lgnd1+lgnd2+lgnd3       | x 1.5  |      -0.684 |
 <!-- end generated -->
+
+## 11. Gain stage and receive channel
+
+The gain stage `lasquad_amp` (spice/lasquad_amp.spice) follows the shifter and recovers its loss, and the two form the receive channel `lasquad_rx` (spice/lasquad_rx.spice). The stage is one npn13G2 in common emitter with resistive shunt feedback (an rppd from collector to base, with a MIM in series) and emitter degeneration, which set its gain, input match and compression by resistors rather than by the device's transconductance. MIM DC blocks at both ports keep the bias off the shifter, whose RF nodes return to vss. The input and load inductors (ind_q15) and the emitter's ground-return estimate are placed in the wrapper, outside the drawn core `lasquad_amp_core`. A low-noise amplifier ahead of the shifter sets the noise figure of the receive channel, so the stage is judged on gain, match, stability, linearity and current, and its noise figure is an estimate from .noise at tt.
+
+```
+                  b3  b2  b1  b0                 en
+                   |   |   |   |                  |
+ rfin ---[ lasquad, 4-bit shifter ]--- mid ---[ lasquad_amp ]--- rfout
+                        |                         |
+                       vdd                       vdd
+```
+
+### 11.1 Pins
+
+The channel `lasquad_rx` has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfin | inout | RF input, the shifter's rfin, 50 ohm, returned to vss at DC inside the macro |
+| rfout | output | RF output of the stage, 50 ohm, AC-coupled inside |
+| b3, b2, b1, b0 | input | Control word, as on the shifter |
+| en | input | CMOS level on vdd, 1 turns the stage's bias on |
+| vdd | supply | Supply of the drivers and the stage |
+| vss | supply | Ground and substrate |
+
+The stage `lasquad_amp` has the following pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfin | input | From the shifter's rfout, AC-coupled inside |
+| rfout | output | 50 ohm, AC-coupled inside |
+| en | input | CMOS level on vdd, 1 turns the bias on |
+| vdd | supply | Stage supply |
+| vss | supply | Ground and substrate |
+
+The wrapper's parameter `ground` scales the emitter's ground-return estimate, and the stage's match rows are held with it as drawn and at 1.5.
+
+### 11.2 Bias
+
+The stage is biased from a PTAT reference inside the core. An error amplifier forces the base-emitter voltage of one unit emitter (xref_q1) to equal that of eight unit emitters (xref_q2a to xref_q2h) plus the drop across xref_r. Each leg then carries VT ln(8)/R, and the stage's transconductance holds over temperature. A PMOS source of ten units (xref_m3) feeds that current into the bias mirror xq2, which has one tenth of the emitter area of the RF device xq1. The mirror reaches the base of xq1 through the 2 kohm rppd xrb, with a MIM to vss at its feed, and xrb2 in the mirror's own diode loop is scaled to xrb, so that the ratio does not follow beta.
+
+As the reference is self-biased, it has a start-up path. While en is low the node kick is preset to vdd. When en rises, xref_ms pulls the PMOS gates low at once, and once the amplifier's tail runs, xref_md holds kick near vss, which leaves only the small pull-up current of xref_mw in the start-up leg. With en low, static pull-ups and pull-downs hold the PMOS gates at vdd and the tail and mirror feed at vss. The reference and the mirror then carry no current, and the stage draws only leakage. Start-up is judged from two supply ramps with en tied to vdd (row reference_startup), and the en edge by the gain 100 ns after it rises (row gain_settling).
+
+### 11.3 Results by corner
+
+The channel and the stage are judged at the twelve corners of section 3, with the HBT corner (hbt) set alongside the passive corners, wcs or bcs, and typical at tt.
+
+<!-- generated: rx_by_corner -->
+<!-- end generated -->
+
+<!-- generated: rx_typical -->
+<!-- end generated -->
+
+### 11.4 Plots at tt
+
+The plots below are made by `make datasheet` from the files of `signoff run signoff/lasquad_rx.toml` at tt, and each title names its run. The first shows the channel's gain and its input and output return loss across the band in the 16 words, from the Touchstone files of the rx_sparams bench. The second shows the stage's mu and mu' from 0.1 to 40 GHz, from stage_wide.s2p of the amp_sparams bench. Below 1 GHz both ports sit behind their DC blocks and are nearly lossless and mu tends to 1 there, and the stability row is judged from 1 GHz.
+
+![Channel gain and return loss of the 16 words](plots/channel.png)
+![Gain stage mu and mu'](plots/stability.png)
+
+The next plot shows the channel's transducer gain in word 0000 against available input power at 12.2 GHz, from the transient records of the rx_p1db bench, with the 1 dB compression point marked. The last shows the stage's supply current after each vdd ramp of the amp_startup bench, with the band about the final current within which the reference_startup row must lie 2 us after the ramp.
+
+![Channel compression in word 0000](plots/compression.png)
+![Gain stage start-up after vdd ramps of 1 and 100 us](plots/startup.png)
+
+### 11.5 Drawn core
+
+`lasquad_amp_core` is drawn by layout/amp.py from the PCells of the PDK, with every size read from its netlist. The RF devices are placed around xq1 on wide straps, and the bias mirror and the reference are placed in rows joined by a channel router, with xref_q1 at the centre of the 3 by 3 array of the delta-VBE core. The slice configuration signoff/amp_slice.toml runs DRC, LVS and extraction with wire resistance of the core, and holds the stage's input return loss with the extracted core at tt.
+
+<!-- generated: drawn_stage -->
+<!-- end generated -->
+
+The view below is made by `make layout-plots` from the layout of `make layout`.
+
+![Drawn gain stage core](plots/layout_lasquad_amp_core.png)

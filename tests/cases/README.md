@@ -18,4 +18,4 @@ The synthetic states are built so that every slip of the reduction moves a figur
 | state_0011_100ohm.s2p | state 3 referred to 100 ohm ports, with `R 100` on its option line |
 | garbled_settle.txt | a transient record with a short row |
 | netlists/ | written by hand for the DC-return tests, as their first lines say |
-| run/ | a synthetic full run in the layout of build/ after `make check`, `make layout` and `make sensitivity`, read by the datasheet tests: every row of signoff/lasquad.toml and of each signoff/*_slice.toml at each of its corners or samples, the model bench's logs at twelve corners with each bit's worst at a known corner and sign, model_vs_chain.txt of the states/ chain against a model 0.4 degree and 0.05 dB off at 12.2 GHz, the tt sweep, the p1db log, the sensitivity log, the resistance log with unequal arms and its worst in xmp1 of bit90_core, a report of each slice and the sizes of the cells that the slices list |
+| run/ | a synthetic full run in the layout of build/ after `make check`, `make layout` and `make sensitivity`, read by the datasheet tests: every row of signoff/lasquad.toml, of signoff/lasquad_rx.toml and of each signoff/*_slice.toml at each of its corners or samples, the model bench's logs at twelve corners with each bit's worst at a known corner and sign, model_vs_chain.txt of the states/ chain against a model 0.4 degree and 0.05 dB off at 12.2 GHz, the tt sweep, the p1db log, the sensitivity log, the resistance log with unequal arms and its worst in xmp1 of bit90_core, the channel's tt files that the stage and channel plots read (16 channel states, the stage from 0.1 to 40 GHz with its least mu at 30 GHz, the compression records of word 0000 and the two start-up records), a report of each slice and the sizes of the cells that the slices list |
