@@ -9,11 +9,11 @@
 xcore  input  rfout  collector  emitter  en  vdd  vss  lasquad_amp_core
 
 * input match
-xlin   rfin      input_coil  vss  ind_q15  inductance=420p     ; tunes out the input capacitance of the feedback stage
+xlin   rfin      input_coil  vss  ind_q15  inductance=520p     ; tunes out the input capacitance of the feedback stage
 llin   input_coil  input     25p   ; estimate, 50 um TopMetal2 lead at 0.5 pH/um
 
 * collector load
-xlc    load_coil  vdd        vss  ind_q15  inductance=1200p    ; with xcout matches the collector to 50 ohm
+xlc    load_coil  vdd        vss  ind_q15  inductance=900p     ; with xcout matches the collector to 50 ohm
 llc    collector  load_coil  25p   ; estimate, 50 um TopMetal2 lead at 0.5 pH/um
 
 * ground return

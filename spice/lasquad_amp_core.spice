@@ -1,12 +1,14 @@
 * ============================================================================
 *  lasquad_amp_core.spice  gain stage core, bias reference and mirror
 * ============================================================================
-* The mirror runs at 22 times less current than xq1 on one tenth of its
-* emitter area, so xre2 carries the difference in current density and the
-* ratio holds against temperature with a PTAT reference. The base current
-* of xq1 drops 3 to 55 mV across xrb over the HBT corners and temperature.
-* xrb2 sits in the diode loop of xq2 at 21 times xrb, so that xq2 drops
-* nearly the same voltage and the ratio does not follow beta.
+* The mirror runs at about 24 times less current than xq1 at tt on one
+* tenth of its emitter area, and xre2 carries the difference in current
+* density. xrb2 sits in the diode loop of xq2 at 63 times xrb, so the
+* mirror's base drop exceeds that of xq1 and the ratio rises as beta falls.
+* Beta falls from about 800 at tt to 240 at 105 C with hbt wcs, where the
+* gain is shortest, so the stage draws 5.9 mA at tt and 6.9 mA at ss_hot.
+* With xrb2 at 21 times xrb the ratio fell with temperature and the hot
+* corners lost gain, since gm = Ic/VT.
 
 .subckt lasquad_amp_core input rfout collector emitter en vdd vss
 
@@ -23,7 +25,7 @@ xrstop base      base_device  vss  rppd  w=19.85u  l=0.5u  b=0    ; 10 ohm base 
 xre   emitter_device  emitter  vss  rppd  w=50.9u  l=0.5u  b=0    ; 3.9 ohm, with re and the device's own 2.9 ohm gives gm near 85 mS
 
 * shunt feedback
-xrf   base       feedback  vss  rppd  w=2u  l=1.92u  b=0          ; 282 ohm, sets the gain near 10 dB and the input near 50 ohm
+xrf   base       feedback  vss  rppd  w=2u  l=2.1u   b=0          ; 306 ohm, sets the gain near 10 dB and the input near 50 ohm
 xcf   feedback   collector      cap_cmim  w=36.51u  l=36.51u      ; 2 pF, 6.5 ohm at 12.2 GHz, keeps the collector's DC off the base
 
 * DC blocks
@@ -31,12 +33,12 @@ xcf   feedback   collector      cap_cmim  w=36.51u  l=36.51u      ; 2 pF, 6.5 oh
 * own resistors through them. Smaller blocks match equally well at 12.2 GHz
 * but leave the ports nearly lossless there, and mu falls to 1.
 xcin  input      base           cap_cmim  w=40.82u  l=40.82u      ; 2.5 pF, with the series input inductor sets the input match
-xcout collector  rfout          cap_cmim  w=45u     l=45u         ; 3 pF, with the load inductor sets the output match
+xcout collector  rfout          cap_cmim  w=55u     l=55u         ; 4.5 pF, with the load inductor sets the output match
 
 * bias mirror
 xq2   iref       mirror_base  mirror_emitter  vss  npn13G2  Nx=1  ; one tenth of xq1's emitter area at I_REF
-xre2  mirror_emitter  vss  vss  rppd  w=2u  l=1.40u  b=0          ; 215 ohm, makes up the density step so the ratio is 22
-xrb2  iref       mirror_base  vss  rppd  w=0.5u  l=81.44u  b=0    ; 42 kohm, 21 times xrb
+xre2  mirror_emitter  vss  vss  rppd  w=2u  l=0.68u  b=0          ; 123 ohm with 14 ohm of wiring, ratio 24 at tt
+xrb2  iref       mirror_base  vss  rppd  w=0.5u  l=250u    b=0    ; 127 kohm, 63 times xrb
 xcb   iref       vss            cap_cmim  w=25.82u  l=25.82u      ; 1 pF, grounds the feed at RF and filters the mirror's noise
 xrb   iref       base      vss  rppd  w=0.5u  l=3.62u  b=0        ; 2 kohm base feed, 40 times Z0 across the input
 
