@@ -687,4 +687,15 @@ against those of the 180 degree bit.
    19.5 dB to 16.8 and 13.3 dB. On the extracted core the channel read
    -0.69 dB of mean gain and 9.28 dB of return loss at ss_hot, and 9.48 dB
    of return loss at ss_cold (``signoff sim signoff/lasquad_rx.toml
-   rx_sparams``).
+   rx_sparams``). Probes on the extracted stage showed why the hot corners
+   were short: the mirror ratio fell from 22.4 at tt to 20.9 at ss_hot,
+   I_REF rose only 1.52 times from ss_cold to ss_hot, and beta fell to
+   about 240 at 105 C with hbt wcs. xrb2 was raised to 63 times xrb, so
+   that the ratio rises as beta falls, xre2 was shortened to hold tt under
+   6 mA, xrf went from 282 to 306 ohm, and the output and input matches
+   were re-centred (xcout 4.5 pF, load 0.9 nH, input 0.52 nH). The channel
+   then read +0.23 dB of mean gain and 11.44 dB of return loss at ss_hot,
+   and 11.10 dB of return loss at ss_cold. Raising xrb2 alone took tt over
+   its current limit before the hot corners gained enough, a longer xre2
+   undid the temperature slope, and the match alone moved the gain at
+   ss_hot by less than 0.1 dB.

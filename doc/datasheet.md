@@ -588,7 +588,7 @@ The wrapper's parameter `ground` scales the emitter's ground-return estimate, an
 
 ### 11.2 Bias
 
-The stage is biased from a PTAT reference inside the core. An error amplifier forces the base-emitter voltage of one unit emitter (xref_q1) to equal that of eight unit emitters (xref_q2a to xref_q2h) plus the drop across xref_r. Each leg then carries VT ln(8)/R, and the stage's transconductance holds over temperature. A PMOS source of ten units (xref_m3) feeds that current into the bias mirror xq2, which has one tenth of the emitter area of the RF device xq1. The mirror reaches the base of xq1 through the 2 kohm rppd xrb, with a MIM to vss at its feed, and xrb2 in the mirror's own diode loop is scaled to xrb, so that the ratio does not follow beta.
+The stage is biased from a PTAT reference inside the core. An error amplifier forces the base-emitter voltage of one unit emitter (xref_q1) to equal that of eight unit emitters (xref_q2a to xref_q2h) plus the drop across xref_r. Each leg then carries VT ln(8)/R, and the stage's transconductance holds over temperature. A PMOS source of ten units (xref_m3) feeds that current into the bias mirror xq2, which has one tenth of the emitter area of the RF device xq1. The mirror reaches the base of xq1 through the 2 kohm rppd xrb, with a MIM to vss at its feed. xrb2 in the mirror's own diode loop is 63 times xrb, so the mirror's base drop exceeds that of xq1 and the mirror ratio rises as the HBT's beta falls. Beta falls most at 105 C with hbt wcs, where the stage's gain is shortest, so the stage's current rises there (about 5.9 mA at tt and 6.9 mA at ss_hot in `signoff sim signoff/lasquad_rx.toml amp_current`). With xrb2 at 21 times xrb the ratio fell with temperature, the transconductance Ic/VT fell by about a third from -40 to 105 C, and the channel's gain missed its window at ss_hot (Design failures, section 10.9).
 
 As the reference is self-biased, it has a start-up path. While en is low the node kick is preset to vdd. When en rises, xref_ms pulls the PMOS gates low at once, and once the amplifier's tail runs, xref_md holds kick near vss, which leaves only the small pull-up current of xref_mw in the start-up leg. With en low, static pull-ups and pull-downs hold the PMOS gates at vdd and the tail and mirror feed at vss. The reference and the mirror then carry no current, and the stage draws only leakage. Start-up is judged from two supply ramps with en tied to vdd (row reference_startup), and the en edge by the gain 100 ns after it rises (row gain_settling).
 
@@ -624,3 +624,7 @@ The next plot shows the channel's transducer gain in word 0000 against available
 The view below is made by `make layout-plots` from the layout of `make layout`.
 
 ![Drawn gain stage core](plots/layout_lasquad_amp_core.png)
+
+### 11.6 Margins and open items
+
+The stage was re-centred on its extracted core, and its thinnest margins at that point were the channel's mean gain at ss_hot (+0.23 dB against the 0 dB floor), the stage's supply current at tt (5.89 against 6 mA) and its stability (mu 1.069 against 1.05), all from `signoff sim signoff/lasquad_rx.toml` runs of the rx_sparams, amp_current and amp_sparams benches on the re-centred netlist. The stage's current follows the HBT's beta by design, and its spread over HBT mismatch was not simulated. Magic extracts no resistance in the wires to an npn13G2, so the straps around xq1 are a hand estimate (signoff/pending). The 127 kohm xrb2 is drawn as one straight rppd of 250 um, which sets the core's width at 280 um, and a folded resistor would narrow it.
