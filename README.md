@@ -77,33 +77,54 @@ The chain is judged at the four locked corners and at eight crossings of MOS aga
 <!-- generated: headline -->
 The table below holds the worst figure of each row over its corners or samples, from `signoff run signoff/lasquad.toml`, which ended in SIGNOFF PASS. Source chain is the schematic with `bit180_core`, `bit90_core`, `bit22_core` and `bit45_core` extracted from their layout with wire resistance and `drv` with capacitance only, slice each drawn bit with its driver alone, extracted cores the DC resistance of the cores' switched arms, and model the real-number model against the chain.
 
-| Row                                                                                                                         |         Limit |        Worst | At                      | Source          | Status                                                                                                                                                                                    |
-|-----------------------------------------------------------------------------------------------------------------------------|--------------:|-------------:|-------------------------|-----------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| Worst state error at 12.2 GHz, 16 states, typical corner                                                                    | max 11.25 deg |     1.87 deg | tt                      | chain           | met                                                                                                                                                                                       |
-| Worst state error at 12.2 GHz, 16 states                                                                                    | max 11.25 deg |     5.68 deg | ff_cold                 | chain           | met                                                                                                                                                                                       |
-| RMS phase error, 16 states, 11.7 to 12.7 GHz                                                                                |    max 10 deg |     5.15 deg | ff_cold                 | chain           | met                                                                                                                                                                                       |
-| RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                                                            |      max 1 dB |      0.47 dB | ss_hot                  | chain           | met                                                                                                                                                                                       |
-| Mean insertion loss over 16 states at 12.2 GHz                                                                              |     max 15 dB |      9.25 dB | ss_hot                  | chain           | met                                                                                                                                                                                       |
-| Input and output return loss, 16 states, 11.7 to 12.7 GHz                                                                   |     min 10 dB |     11.40 dB | ss_hot                  | chain           | met                                                                                                                                                                                       |
-| Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                                                             |   max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | met                                                                                                                                                                                       |
-| Phase distance from final value 20 ns after a control-word edge                                                             |     max 5 deg |     1.46 deg | ss_bcs_hot_low          | chain           | met                                                                                                                                                                                       |
-| Static driver supply current, worst state                                                                                   |      max 1 uA |     0.040 uA | tt                      | chain           | met                                                                                                                                                                                       |
-| Model against transistors, phase of S21 at 12.2 GHz, worst state                                                            |     max 2 deg | 0.000033 deg | ff_hot_low              | model           | met                                                                                                                                                                                       |
-| Model against transistors, magnitude of S21 at 12.2 GHz, worst state                                                        |    max 0.3 dB |  0.000003 dB | ff_wcs_hot_low          | model           | met                                                                                                                                                                                       |
-| Input 1 dB compression from transient, worst state                                                                          |     min 8 dBm | not measured |                         | chain           | not measured (stretch): 1 of 1 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/lasquad/spec/p1db/tt/run.log |
-| RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                                                                |     max 6 deg |     2.81 deg | tt                      | chain           | met (stretch)                                                                                                                                                                             |
-| Phase distance from final value 20 ns after the 0000 to 1111 edge, out of reset                                             |     max 5 deg |     1.37 deg | ss_hot                  | chain           | met                                                                                                                                                                                       |
-| Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain                                                | max 11.25 deg |     1.97 deg | tt sample 2             | chain           | met                                                                                                                                                                                       |
-| Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples                                             |   max 1.5 deg |    0.053 deg | tt, sigma of 20 samples | chain           | met (stretch)                                                                                                                                                                             |
-| Wiring resistance of the worst switched arm over its switch's own Ron, drawn cores                                          |      max 0.25 |       0.1618 | tt                      | extracted cores | met                                                                                                                                                                                       |
-| Largest move of a drawn bit's shift with its body network shorted or at ten times, over a third of its phase share          |         max 1 |       0.4133 | tt                      | extracted cores | met                                                                                                                                                                                       |
-| Largest move of a drawn bit's return loss in either state, taken up to 20 dB, with its body network shorted or at ten times |    max 1.5 dB |      1.22 dB | tt                      | extracted cores | met                                                                                                                                                                                       |
-| Largest move of a drawn bit's loss difference with its body network shorted or at ten times                                 |    max 0.1 dB |     0.079 dB | tt                      | extracted cores | met                                                                                                                                                                                       |
+| Row                                                                                                                         |         Limit |        Worst | At                      | Source          | Status           |
+|-----------------------------------------------------------------------------------------------------------------------------|--------------:|-------------:|-------------------------|-----------------|------------------|
+| Worst state error at 12.2 GHz, 16 states, typical corner                                                                    | max 11.25 deg |     1.87 deg | tt                      | chain           | met              |
+| Worst state error at 12.2 GHz, 16 states                                                                                    | max 11.25 deg |     5.68 deg | ff_cold                 | chain           | met              |
+| RMS phase error, 16 states, 11.7 to 12.7 GHz                                                                                |    max 10 deg |     5.15 deg | ff_cold                 | chain           | met              |
+| RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                                                            |      max 1 dB |      0.47 dB | ss_hot                  | chain           | met              |
+| Mean insertion loss over 16 states at 12.2 GHz                                                                              |     max 15 dB |      9.25 dB | ss_hot                  | chain           | met              |
+| Input and output return loss, 16 states, 11.7 to 12.7 GHz                                                                   |     min 10 dB |     11.40 dB | ss_hot                  | chain           | met              |
+| Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                                                             |   max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | met              |
+| Phase distance from final value 20 ns after a control-word edge                                                             |     max 5 deg |     1.46 deg | ss_bcs_hot_low          | chain           | met              |
+| Static driver supply current, worst state                                                                                   |      max 1 uA |     0.040 uA | tt                      | chain           | met              |
+| Model against transistors, phase of S21 at 12.2 GHz, worst state                                                            |     max 2 deg | 0.000032 deg | ff_cold                 | model           | met              |
+| Model against transistors, magnitude of S21 at 12.2 GHz, worst state                                                        |    max 0.3 dB |  0.000002 dB | ff_hot_low              | model           | met              |
+| Input 1 dB compression from transient, worst state                                                                          |     min 8 dBm |     6.19 dBm | tt                      | chain           | missed (stretch) |
+| RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                                                                |     max 6 deg |     2.81 deg | tt                      | chain           | met (stretch)    |
+| Phase distance from final value 20 ns after the 0000 to 1111 edge, out of reset                                             |     max 5 deg |     1.37 deg | ss_hot                  | chain           | met              |
+| Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain                                                | max 11.25 deg |     1.97 deg | tt sample 2             | chain           | met              |
+| Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples                                             |   max 1.5 deg |    0.053 deg | tt, sigma of 20 samples | chain           | met (stretch)    |
+| Wiring resistance of the worst switched arm over its switch's own Ron, drawn cores                                          |      max 0.25 |       0.1618 | tt                      | extracted cores | met              |
+| Largest move of a drawn bit's shift with its body network shorted or at ten times, over a third of its phase share          |         max 1 |       0.4133 | tt                      | extracted cores | met              |
+| Largest move of a drawn bit's return loss in either state, taken up to 20 dB, with its body network shorted or at ten times |    max 1.5 dB |      1.22 dB | tt                      | extracted cores | met              |
+| Largest move of a drawn bit's loss difference with its body network shorted or at ten times                                 |    max 0.1 dB |     0.079 dB | tt                      | extracted cores | met              |
 <!-- end generated -->
 
 The receive channel and the gain stage are judged by signoff/lasquad_rx.toml at the same twelve corners, each with the HBT corner set alongside the passives.
 
 <!-- generated: headline_rx -->
+The table below holds the worst figure of each row of the receive channel over its corners, from `signoff run signoff/lasquad_rx.toml`, which ended in SIGNOFF PASS. Source channel is `lasquad_rx` with `bit180_core`, `bit90_core`, `bit22_core`, `bit45_core` and `lasquad_amp_core` extracted from their layout with wire resistance and `drv` with capacitance only, stage the gain stage alone between 50 ohm ports, and model the real-number model against the channel.
+
+| Row                                                                                                |      Limit |        Worst | At              | Source  | Status |
+|----------------------------------------------------------------------------------------------------|-----------:|-------------:|-----------------|---------|--------|
+| Channel input 1 dB compression at 12.2 GHz from transient, word 0000                               | min -3 dBm |    -1.31 dBm | tt              | channel | met    |
+| Channel gain at 12.2 GHz, mean over the 16 words                                                   |  0 to 4 dB |     +0.23 dB | ss_hot          | channel | met    |
+| Channel gain across 11.7 to 12.7 GHz, peak to peak, worst word                                     | max 1.5 dB |      1.06 dB | ss_hot          | channel | met    |
+| Channel RMS phase error over the 15 shifted words, worst frequency in band                         | max 10 deg |     5.30 deg | ff_cold         | channel | met    |
+| Channel RMS amplitude error over the 16 words, worst frequency in band                             |   max 1 dB |      0.45 dB | ss_hot          | channel | met    |
+| Channel input and output return loss, 16 words, 11.7 to 12.7 GHz                                   |  min 10 dB |     11.10 dB | ss_cold         | channel | met    |
+| Gain stage input return loss across the band, ground estimate as drawn and at half again           |  min 14 dB |     17.99 dB | ss_cold         | stage   | met    |
+| Gain stage output return loss across the band, ground estimate as drawn and at half again          |  min 10 dB |     16.59 dB | ss_cold         | stage   | met    |
+| Gain stage stability, smaller of mu and mu' from 1 to 40 GHz                                       |   min 1.05 |      1.06861 | ff_wcs_cold_low | stage   | met    |
+| Stage current 2 us after a vdd ramp of 1 us and of 100 us, en high, from its final value           |   max 10 % |   0.000013 % | ss_bcs_cold_low | stage   | met    |
+| Stage gain at 12.2 GHz 100 ns after en rises, from that of the enabled stage                       | max 0.5 dB |     0.010 dB | fs_wcs_cold_low | stage   | met    |
+| Stage output other than the 12.2 GHz tone over the last 2 ns of the en transient, against the tone | max -30 dB |    -36.47 dB | ss_bcs_cold_low | stage   | met    |
+| Stage supply current with en high, reference included                                              |   max 6 mA |      5.89 mA | tt              | stage   | met    |
+| Stage supply current with en low, from a transient                                                 |   max 1 uA |    0.0028 uA | tt              | stage   | met    |
+| Gain stage noise figure at 12.2 GHz, estimate from .noise                                          |   max 5 dB |      4.20 dB | tt              | stage   | met    |
+| Model against transistors, channel S21 phase at 12.2 GHz, worst word                               |  max 2 deg | 0.000037 deg | ff_hot_low      | model   | met    |
+| Model against transistors, channel S21 magnitude at 12.2 GHz, worst word                           | max 0.3 dB |  0.000009 dB | tt              | model   | met    |
 <!-- end generated -->
 
 Each drawn bit alone with its driver is judged by a slice configuration of its own (`signoff run signoff/bitNN_slice.toml`): DRC, LVS and extraction with wire resistance of the core, and the extracted bit's phase-shift error at tt against its share, with the 180 degree bit's mismatch in its place. The drawn core of the gain stage is judged in the same way by signoff/amp_slice.toml. The Lasquad datasheet holds every figure by corner, the error budget per bit, mismatch, switching, linearity, the control register, the drawn cores, and the gain stage and channel (section 11).
@@ -120,7 +141,7 @@ Each bit is held to a share of the error budget at every corner and crossing acr
 
 Two commands cover the work. `make` sets up the Python environment and runs the main job, the 16-word S-parameter sweep at tt, printing the results table. `make check` draws the cores, writes the register's netlist, runs the measurement tests and `signoff run` on every configuration in signoff/ side by side, and fails unless every run ends in SIGNOFF PASS or SIGNOFF OPEN. Only a run whose last line is SIGNOFF PASS is signed off.
 
-In a fresh clone with an empty HOME, `.ci/run` (which calls `make check`) took 66 minutes on 8 cores, and all five configurations ended in SIGNOFF PASS. That is well over the 30 minute aim. With the four cores extracted with wire resistance each settle transient takes about 17 minutes a corner at a 2 ps step, and the compression sweep at tt ran past the 30 minute limit of a bench, so its stretch row was not measured in that run. The sweep now has 90 minutes. Run alone at tt it took 52 minutes and read +6.19 dBm in word 1111 (`signoff sim signoff/lasquad.toml p1db --corner tt`), so CI will take about 80 minutes. Cutting the sweep's 33 transients and the settle records further is the next step for the CI time.
+In a fresh clone with an empty HOME, `.ci/run` (which calls `make check`) took 59 minutes on 8 cores at commit 478280a, and all seven configurations ended in SIGNOFF PASS. That is still about twice the 30 minute aim. The settle transients and the compression sweep now run with ngspice's KLU solver, which read the same figures about 30 percent faster on the four extracted cores, and the compression sweep takes 8 powers in each word instead of 16 (13 minutes alone at tt, 15 minutes in that run, +6.19 dBm in word 1111 as before). The two settle benches remain the longest part, at about 18 and 5 minutes a corner at all twelve corners with lasquad.toml and lasquad_rx.toml running side by side, and the planted faults of lasquad.toml add 12 minutes after its rows.
 
 The other targets are tools of the design work.
 

@@ -121,39 +121,57 @@ Every figure names the netlist that it comes from, as listed below.
 ### 4.2 Summary
 
 <!-- generated: summary -->
-The table below holds every row of the specification with the worst figure over its corners or samples, and a two-sided row the figure nearest a limit with its sign. `signoff run signoff/lasquad.toml` ended in SIGNOFF PASS, `signoff run signoff/bit180_slice.toml` in SIGNOFF PASS, `signoff run signoff/bit22_slice.toml` in SIGNOFF PASS, `signoff run signoff/bit45_slice.toml` in SIGNOFF PASS and `signoff run signoff/bit90_slice.toml` in SIGNOFF PASS. Run names the configuration, Source the netlist (section 4.1), and Status is the verdict of that run.
+The table below holds every row of the specification with the worst figure over its corners or samples, and a two-sided row the figure nearest a limit with its sign. `signoff run signoff/lasquad.toml` ended in SIGNOFF PASS, `signoff run signoff/lasquad_rx.toml` in SIGNOFF PASS, `signoff run signoff/amp_slice.toml` in SIGNOFF PASS, `signoff run signoff/bit180_slice.toml` in SIGNOFF PASS, `signoff run signoff/bit22_slice.toml` in SIGNOFF PASS, `signoff run signoff/bit45_slice.toml` in SIGNOFF PASS and `signoff run signoff/bit90_slice.toml` in SIGNOFF PASS. Run names the configuration, Source the netlist (section 4.1), and Status is the verdict of that run.
 
-| Row                  | Description                                                                                                                 |           Limit |        Worst | At                      | Source          | Run          | Status                                                                                                                                                                                    |
-|----------------------|-----------------------------------------------------------------------------------------------------------------------------|----------------:|-------------:|-------------------------|-----------------|--------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| states_typical       | Worst state error at 12.2 GHz, 16 states, typical corner                                                                    |   max 11.25 deg |     1.87 deg | tt                      | chain           | lasquad      | met                                                                                                                                                                                       |
-| states               | Worst state error at 12.2 GHz, 16 states                                                                                    |   max 11.25 deg |     5.68 deg | ff_cold                 | chain           | lasquad      | met                                                                                                                                                                                       |
-| phase_error          | RMS phase error, 16 states, 11.7 to 12.7 GHz                                                                                |      max 10 deg |     5.15 deg | ff_cold                 | chain           | lasquad      | met                                                                                                                                                                                       |
-| amplitude_error      | RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                                                            |        max 1 dB |      0.47 dB | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                                       |
-| insertion_loss       | Mean insertion loss over 16 states at 12.2 GHz                                                                              |       max 15 dB |      9.25 dB | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                                       |
-| return_loss          | Input and output return loss, 16 states, 11.7 to 12.7 GHz                                                                   |       min 10 dB |     11.40 dB | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                                       |
-| bit180_spread        | Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                                                             |     max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | lasquad      | met                                                                                                                                                                                       |
-| settling             | Phase distance from final value 20 ns after a control-word edge                                                             |       max 5 deg |     1.46 deg | ss_bcs_hot_low          | chain           | lasquad      | met                                                                                                                                                                                       |
-| driver_current       | Static driver supply current, worst state                                                                                   |        max 1 uA |     0.040 uA | tt                      | chain           | lasquad      | met                                                                                                                                                                                       |
-| model_phase          | Model against transistors, phase of S21 at 12.2 GHz, worst state                                                            |       max 2 deg | 0.000033 deg | ff_hot_low              | model           | lasquad      | met                                                                                                                                                                                       |
-| model_gain           | Model against transistors, magnitude of S21 at 12.2 GHz, worst state                                                        |      max 0.3 dB |  0.000003 dB | ff_wcs_hot_low          | model           | lasquad      | met                                                                                                                                                                                       |
-| ctrl_bench           | Self-checking bench of the control register around the model                                                                |           max 0 |            0 | tt                      | RTL             | lasquad      | met                                                                                                                                                                                       |
-| ctrl_reset           | Unknown outputs after reset, Icarus                                                                                         |           max 0 |            0 | tt                      | RTL             | lasquad      | met                                                                                                                                                                                       |
-| flow_violations      | Routing and DRC violations of the stock OpenROAD flow                                                                       |           max 0 |            0 | tt                      | routed          | lasquad      | met                                                                                                                                                                                       |
-| flow_slack_slow      | Worst setup or hold slack, slow corner, 5 percent derate                                                                    |        min 0 ns |     0.369 ns | tt                      | routed          | lasquad      | met                                                                                                                                                                                       |
-| flow_slack_fast      | Worst setup or hold slack, fast corner, 5 percent derate                                                                    |        min 0 ns |     0.125 ns | tt                      | routed          | lasquad      | met                                                                                                                                                                                       |
-| p1db_stretch         | Input 1 dB compression from transient, worst state                                                                          |       min 8 dBm | not measured |                         | chain           | lasquad      | not measured (stretch): 1 of 1 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/lasquad/spec/p1db/tt/run.log |
-| phase_error_stretch  | RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                                                                |       max 6 deg |     2.81 deg | tt                      | chain           | lasquad      | met (stretch)                                                                                                                                                                             |
-| settling_0000_1111   | Phase distance from final value 20 ns after the 0000 to 1111 edge, out of reset                                             |       max 5 deg |     1.37 deg | ss_hot                  | chain           | lasquad      | met                                                                                                                                                                                       |
-| states_mismatch      | Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain                                                |   max 11.25 deg |     1.97 deg | tt sample 2             | chain           | lasquad      | met                                                                                                                                                                                       |
-| lag_1111_spread      | Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples                                             |     max 1.5 deg |    0.053 deg | tt, sigma of 20 samples | chain           | lasquad      | met (stretch)                                                                                                                                                                             |
-| arm_wiring           | Wiring resistance of the worst switched arm over its switch's own Ron, drawn cores                                          |        max 0.25 |       0.1618 | tt                      | extracted cores | lasquad      | met                                                                                                                                                                                       |
-| body_shift           | Largest move of a drawn bit's shift with its body network shorted or at ten times, over a third of its phase share          |           max 1 |       0.4133 | tt                      | extracted cores | lasquad      | met                                                                                                                                                                                       |
-| body_return_loss     | Largest move of a drawn bit's return loss in either state, taken up to 20 dB, with its body network shorted or at ten times |      max 1.5 dB |      1.22 dB | tt                      | extracted cores | lasquad      | met                                                                                                                                                                                       |
-| body_loss_difference | Largest move of a drawn bit's loss difference with its body network shorted or at ten times                                 |      max 0.1 dB |     0.079 dB | tt                      | extracted cores | lasquad      | met                                                                                                                                                                                       |
-| bit180_spread        | Sigma of the extracted 180 degree bit's phase shift at 12.2 GHz, mismatch                                                   |     max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | bit180_slice | met                                                                                                                                                                                       |
-| bit22_phase          | Phase-shift error of the extracted 22.5 degree bit at 12.2 GHz, against its 1.0 deg share                                   |     -1 to 1 deg |    +0.15 deg | tt                      | slice           | bit22_slice  | met                                                                                                                                                                                       |
-| bit45_phase          | Phase-shift error of the extracted 45 degree bit at 12.2 GHz, against its 1.5 deg share                                     | -1.5 to 1.5 deg |    +0.16 deg | tt                      | slice           | bit45_slice  | met                                                                                                                                                                                       |
-| bit90_phase          | Phase-shift error of the extracted 90 degree bit at 12.2 GHz, against its 2.5 deg share                                     | -2.5 to 2.5 deg |    -0.12 deg | tt                      | slice           | bit90_slice  | met                                                                                                                                                                                       |
+| Row                      | Description                                                                                                                 |           Limit |        Worst | At                      | Source          | Run          | Status           |
+|--------------------------|-----------------------------------------------------------------------------------------------------------------------------|----------------:|-------------:|-------------------------|-----------------|--------------|------------------|
+| states_typical           | Worst state error at 12.2 GHz, 16 states, typical corner                                                                    |   max 11.25 deg |     1.87 deg | tt                      | chain           | lasquad      | met              |
+| states                   | Worst state error at 12.2 GHz, 16 states                                                                                    |   max 11.25 deg |     5.68 deg | ff_cold                 | chain           | lasquad      | met              |
+| phase_error              | RMS phase error, 16 states, 11.7 to 12.7 GHz                                                                                |      max 10 deg |     5.15 deg | ff_cold                 | chain           | lasquad      | met              |
+| amplitude_error          | RMS amplitude error, 16 states, 11.7 to 12.7 GHz                                                                            |        max 1 dB |      0.47 dB | ss_hot                  | chain           | lasquad      | met              |
+| insertion_loss           | Mean insertion loss over 16 states at 12.2 GHz                                                                              |       max 15 dB |      9.25 dB | ss_hot                  | chain           | lasquad      | met              |
+| return_loss              | Input and output return loss, 16 states, 11.7 to 12.7 GHz                                                                   |       min 10 dB |     11.40 dB | ss_hot                  | chain           | lasquad      | met              |
+| bit180_spread            | Sigma of the 180 degree bit's phase shift at 12.2 GHz, mismatch                                                             |     max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | lasquad      | met              |
+| settling                 | Phase distance from final value 20 ns after a control-word edge                                                             |       max 5 deg |     1.46 deg | ss_bcs_hot_low          | chain           | lasquad      | met              |
+| driver_current           | Static driver supply current, worst state                                                                                   |        max 1 uA |     0.040 uA | tt                      | chain           | lasquad      | met              |
+| model_phase              | Model against transistors, phase of S21 at 12.2 GHz, worst state                                                            |       max 2 deg | 0.000032 deg | ff_cold                 | model           | lasquad      | met              |
+| model_gain               | Model against transistors, magnitude of S21 at 12.2 GHz, worst state                                                        |      max 0.3 dB |  0.000002 dB | ff_hot_low              | model           | lasquad      | met              |
+| ctrl_bench               | Self-checking bench of the control register around the model                                                                |           max 0 |            0 | tt                      | RTL             | lasquad      | met              |
+| ctrl_reset               | Unknown outputs after reset, Icarus                                                                                         |           max 0 |            0 | tt                      | RTL             | lasquad      | met              |
+| flow_violations          | Routing and DRC violations of the stock OpenROAD flow                                                                       |           max 0 |            0 | tt                      | routed          | lasquad      | met              |
+| flow_slack_slow          | Worst setup or hold slack, slow corner, 5 percent derate                                                                    |        min 0 ns |     0.369 ns | tt                      | routed          | lasquad      | met              |
+| flow_slack_fast          | Worst setup or hold slack, fast corner, 5 percent derate                                                                    |        min 0 ns |     0.125 ns | tt                      | routed          | lasquad      | met              |
+| p1db_stretch             | Input 1 dB compression from transient, worst state                                                                          |       min 8 dBm |     6.19 dBm | tt                      | chain           | lasquad      | missed (stretch) |
+| phase_error_stretch      | RMS phase error, 16 states, 11.7 to 12.7 GHz, typical corner                                                                |       max 6 deg |     2.81 deg | tt                      | chain           | lasquad      | met (stretch)    |
+| settling_0000_1111       | Phase distance from final value 20 ns after the 0000 to 1111 edge, out of reset                                             |       max 5 deg |     1.37 deg | ss_hot                  | chain           | lasquad      | met              |
+| states_mismatch          | Worst state error at 12.2 GHz, every one of 20 mismatch samples of the chain                                                |   max 11.25 deg |     1.97 deg | tt sample 2             | chain           | lasquad      | met              |
+| lag_1111_spread          | Sigma of word 1111's lag relative to word 0000 at 12.2 GHz, 20 mismatch samples                                             |     max 1.5 deg |    0.053 deg | tt, sigma of 20 samples | chain           | lasquad      | met (stretch)    |
+| arm_wiring               | Wiring resistance of the worst switched arm over its switch's own Ron, drawn cores                                          |        max 0.25 |       0.1618 | tt                      | extracted cores | lasquad      | met              |
+| body_shift               | Largest move of a drawn bit's shift with its body network shorted or at ten times, over a third of its phase share          |           max 1 |       0.4133 | tt                      | extracted cores | lasquad      | met              |
+| body_return_loss         | Largest move of a drawn bit's return loss in either state, taken up to 20 dB, with its body network shorted or at ten times |      max 1.5 dB |      1.22 dB | tt                      | extracted cores | lasquad      | met              |
+| body_loss_difference     | Largest move of a drawn bit's loss difference with its body network shorted or at ten times                                 |      max 0.1 dB |     0.079 dB | tt                      | extracted cores | lasquad      | met              |
+| channel_p1db             | Channel input 1 dB compression at 12.2 GHz from transient, word 0000                                                        |      min -3 dBm |    -1.31 dBm | tt                      | channel         | lasquad_rx   | met              |
+| channel_gain             | Channel gain at 12.2 GHz, mean over the 16 words                                                                            |       0 to 4 dB |     +0.23 dB | ss_hot                  | channel         | lasquad_rx   | met              |
+| channel_flatness         | Channel gain across 11.7 to 12.7 GHz, peak to peak, worst word                                                              |      max 1.5 dB |      1.06 dB | ss_hot                  | channel         | lasquad_rx   | met              |
+| channel_rms_phase        | Channel RMS phase error over the 15 shifted words, worst frequency in band                                                  |      max 10 deg |     5.30 deg | ff_cold                 | channel         | lasquad_rx   | met              |
+| channel_rms_amplitude    | Channel RMS amplitude error over the 16 words, worst frequency in band                                                      |        max 1 dB |      0.45 dB | ss_hot                  | channel         | lasquad_rx   | met              |
+| channel_return_loss      | Channel input and output return loss, 16 words, 11.7 to 12.7 GHz                                                            |       min 10 dB |     11.10 dB | ss_cold                 | channel         | lasquad_rx   | met              |
+| stage_input_return_loss  | Gain stage input return loss across the band, ground estimate as drawn and at half again                                    |       min 14 dB |     17.99 dB | ss_cold                 | stage           | lasquad_rx   | met              |
+| stage_output_return_loss | Gain stage output return loss across the band, ground estimate as drawn and at half again                                   |       min 10 dB |     16.59 dB | ss_cold                 | stage           | lasquad_rx   | met              |
+| stage_stability          | Gain stage stability, smaller of mu and mu' from 1 to 40 GHz                                                                |        min 1.05 |      1.06861 | ff_wcs_cold_low         | stage           | lasquad_rx   | met              |
+| reference_startup        | Stage current 2 us after a vdd ramp of 1 us and of 100 us, en high, from its final value                                    |        max 10 % |   0.000013 % | ss_bcs_cold_low         | stage           | lasquad_rx   | met              |
+| gain_settling            | Stage gain at 12.2 GHz 100 ns after en rises, from that of the enabled stage                                                |      max 0.5 dB |     0.010 dB | fs_wcs_cold_low         | stage           | lasquad_rx   | met              |
+| stage_quiet              | Stage output other than the 12.2 GHz tone over the last 2 ns of the en transient, against the tone                          |      max -30 dB |    -36.47 dB | ss_bcs_cold_low         | stage           | lasquad_rx   | met              |
+| stage_current            | Stage supply current with en high, reference included                                                                       |        max 6 mA |      5.89 mA | tt                      | stage           | lasquad_rx   | met              |
+| stage_off_current        | Stage supply current with en low, from a transient                                                                          |        max 1 uA |    0.0028 uA | tt                      | stage           | lasquad_rx   | met              |
+| stage_noise_figure       | Gain stage noise figure at 12.2 GHz, estimate from .noise                                                                   |        max 5 dB |      4.20 dB | tt                      | stage           | lasquad_rx   | met              |
+| model_channel_phase      | Model against transistors, channel S21 phase at 12.2 GHz, worst word                                                        |       max 2 deg | 0.000037 deg | ff_hot_low              | model           | lasquad_rx   | met              |
+| model_channel_gain       | Model against transistors, channel S21 magnitude at 12.2 GHz, worst word                                                    |      max 0.3 dB |  0.000009 dB | tt                      | model           | lasquad_rx   | met              |
+| amp_input_return_loss    | Input return loss of the stage with the extracted core, worst over 11.7 to 12.7 GHz                                         |       min 14 dB |     23.47 dB | tt                      | drawn stage     | amp_slice    | met              |
+| bit180_spread            | Sigma of the extracted 180 degree bit's phase shift at 12.2 GHz, mismatch                                                   |     max 1.5 deg |    0.028 deg | tt, sigma of 30 samples | slice           | bit180_slice | met              |
+| bit22_phase              | Phase-shift error of the extracted 22.5 degree bit at 12.2 GHz, against its 1.0 deg share                                   |     -1 to 1 deg |    +0.15 deg | tt                      | slice           | bit22_slice  | met              |
+| bit45_phase              | Phase-shift error of the extracted 45 degree bit at 12.2 GHz, against its 1.5 deg share                                     | -1.5 to 1.5 deg |    +0.16 deg | tt                      | slice           | bit45_slice  | met              |
+| bit90_phase              | Phase-shift error of the extracted 90 degree bit at 12.2 GHz, against its 2.5 deg share                                     | -2.5 to 2.5 deg |    -0.12 deg | tt                      | slice           | bit90_slice  | met              |
 <!-- end generated -->
 
 ### 4.3 By corner
@@ -163,18 +181,18 @@ The table below holds every row that is judged at all corners, by corner, from `
 
 | Corner           | states (deg) | phase_error (deg) | amplitude_error (dB) | insertion_loss (dB) | return_loss (dB) | settling (deg) | model_phase (deg) | model_gain (dB) | settling_0000_1111 (deg) |
 |------------------|-------------:|------------------:|---------------------:|--------------------:|-----------------:|---------------:|------------------:|----------------:|-------------------------:|
-| tt               |         1.87 |              2.81 |                 0.31 |                7.76 |            13.08 |           1.37 |          0.000012 |        0.000002 |                     1.28 |
-| ss_cold          |         3.26 |              2.44 |                 0.43 |                8.29 |            11.86 |           1.35 |          0.000008 |        0.000002 |                     1.30 |
-| ss_hot           |         5.15 |              3.43 |                 0.47 |                9.25 |            11.40 |           1.43 |          0.000019 |        0.000002 |                     1.37 |
-| ff_cold          |         5.68 |              5.15 |                 0.24 |                7.13 |            11.40 |           1.34 |          0.000024 |        0.000002 |                     1.21 |
-| ff_wcs_cold_low  |         3.17 |              2.46 |                 0.40 |                7.82 |            12.22 |           1.30 |          0.000013 |        0.000002 |                     1.26 |
-| ff_wcs_cold_high |         3.77 |              3.17 |                 0.37 |                7.15 |            11.68 |           1.31 |          0.000027 |        0.000002 |                     1.27 |
-| fs_wcs_cold_low  |         2.89 |              2.36 |                 0.40 |                7.90 |            12.34 |           1.32 |          0.000009 |        0.000001 |                     1.27 |
-| ff_wcs_hot_low   |         4.09 |              2.69 |                 0.44 |                8.74 |            12.24 |           1.37 |          0.000027 |        0.000003 |                     1.32 |
-| ss_bcs_hot_low   |         3.41 |              3.28 |                 0.25 |                9.18 |            11.41 |           1.46 |          0.000013 |        0.000001 |                     1.32 |
-| ss_bcs_cold_low  |         2.72 |              3.41 |                 0.25 |                8.24 |            12.73 |           1.38 |          0.000012 |        0.000002 |                     1.24 |
-| ss_bcs_typ       |         2.76 |              3.54 |                 0.27 |                7.95 |            12.66 |           1.42 |          0.000009 |        0.000002 |                     1.28 |
-| ff_hot_low       |         2.51 |              3.17 |                 0.24 |                8.66 |            12.81 |           1.40 |          0.000033 |        0.000003 |                     1.26 |
+| tt               |         1.87 |              2.81 |                 0.31 |                7.76 |            13.08 |           1.37 |          0.000010 |        0.000001 |                     1.28 |
+| ss_cold          |         3.26 |              2.44 |                 0.43 |                8.29 |            11.86 |           1.35 |          0.000009 |        0.000002 |                     1.30 |
+| ss_hot           |         5.15 |              3.43 |                 0.47 |                9.25 |            11.40 |           1.43 |          0.000009 |        0.000002 |                     1.37 |
+| ff_cold          |         5.68 |              5.15 |                 0.24 |                7.13 |            11.40 |           1.34 |          0.000032 |        0.000001 |                     1.21 |
+| ff_wcs_cold_low  |         3.17 |              2.46 |                 0.40 |                7.82 |            12.22 |           1.30 |          0.000007 |        0.000001 |                     1.26 |
+| ff_wcs_cold_high |         3.77 |              3.17 |                 0.37 |                7.15 |            11.68 |           1.31 |          0.000020 |        0.000001 |                     1.27 |
+| fs_wcs_cold_low  |         2.89 |              2.36 |                 0.40 |                7.90 |            12.34 |           1.32 |          0.000011 |        0.000002 |                     1.27 |
+| ff_wcs_hot_low   |         4.09 |              2.69 |                 0.44 |                8.74 |            12.24 |           1.37 |          0.000023 |        0.000001 |                     1.32 |
+| ss_bcs_hot_low   |         3.41 |              3.28 |                 0.25 |                9.18 |            11.41 |           1.46 |          0.000013 |        0.000002 |                     1.32 |
+| ss_bcs_cold_low  |         2.72 |              3.41 |                 0.25 |                8.24 |            12.73 |           1.38 |          0.000009 |        0.000002 |                     1.24 |
+| ss_bcs_typ       |         2.76 |              3.54 |                 0.27 |                7.95 |            12.66 |           1.42 |          0.000014 |        0.000001 |                     1.28 |
+| ff_hot_low       |         2.51 |              3.17 |                 0.24 |                8.66 |            12.81 |           1.40 |          0.000024 |        0.000002 |                     1.26 |
 <!-- end generated -->
 
 ### 4.4 Words at tt
@@ -220,19 +238,20 @@ The model agrees with the chain to within rounding of the Touchstone files, abou
 <!-- generated: open -->
 The table below lists every item that stands in signoff/pending, with its reason.
 
-| Item                          | Reason                                                                                                                                                                                                                                      |
-|-------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `p1db_stretch`                | stretch row missed at +6.21 dBm against +8 dBm at tt (signoff run signoff/lasquad.toml), the switch junctions at 0 V clamp the RF nodes, and the biased RF path behind DC blocks that +8 dBm needs, with its own start-up row, is not built |
-| `bits:budget:bit180_phase`    | +5.78 deg at ff_cold and -5.07 deg at ss_hot against its 4.0 deg share (make bits), the MIM corner moves the shift by 5 deg each way since the bodies are tied and the chain's return loss was traded in                                    |
-| `bits:budget:bit180_loss`     | 0.60 dB HP/LP difference at ss_hot against its 0.5 dB share (make bits), MIM sizes and inductors trade it against the phase share and the chain's return loss                                                                               |
-| `bits:budget:bit90_phase`     | +3.29 deg at ff_cold and -2.29 deg at ss_hot against its 2.5 deg share (make bits), re-centred with the other bits for the chain's return loss                                                                                              |
-| `bits:budget:bit90_loss`      | 0.50 dB HP/LP difference at ss_bcs_hot_low against its 0.4 dB share (make bits), re-centred with the other bits for the chain's return loss                                                                                                 |
-| `bits:budget:bit45_phase`     | +1.96 deg at ff_wcs_cold_low and -1.90 deg at ss_bcs_hot_low against its 1.5 deg share (make bits), the MIM corner moves the shift by about 3.9 deg from bcs to wcs                                                                         |
-| `bits:budget:bit45_loss`      | 0.40 dB HP/LP difference at ss_hot against its 0.3 dB share (make bits), the extracted wiring adds 12 to 15 percent to every Ron                                                                                                            |
-| `bits:budget:bit45_mean_loss` | 2.20 dB at ss_hot against its 2.0 dB share (make bits), the high-pass switch that balances the loss difference adds its own loss                                                                                                            |
-| `bits:budget:bit22_phase`     | +1.03 deg at ff_wcs_cold_high against its 1.0 deg share (make bits), re-centred with the other bits for the chain's return loss                                                                                                             |
-| `bits:budget:bit22_mean_loss` | 1.56 dB at ss_hot against its 1.5 dB share (make bits), the high-pass switch that balances the loss difference adds its own loss                                                                                                            |
-| `bits:rule:bit180_resonance`  | the series arms resonate at 16.1 GHz at the wcs MIM corner against the 16.4 GHz rule, and their MIM share is 59 percent against 6 to 10 percent in the shunt arms, whose junctions and windings fill their C'                               |
+| Item                          | Reason                                                                                                                                                                                                                                                                                                                                                                          |
+|-------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `p1db_stretch`                | stretch row missed at +6.19 dBm in word 1111 against +8 dBm at tt (signoff sim signoff/lasquad.toml p1db --corner tt, 13 minutes on the four extracted cores), the switch junctions at 0 V clamp the RF nodes, and the biased RF path behind DC blocks that +8 dBm needs, with its own start-up row, is not built                                                               |
+| `bits:budget:bit180_phase`    | +5.78 deg at ff_cold and -5.07 deg at ss_hot against its 4.0 deg share (make bits), the MIM corner moves the shift by 5 deg each way since the bodies are tied and the chain's return loss was traded in                                                                                                                                                                        |
+| `bits:budget:bit180_loss`     | 0.60 dB HP/LP difference at ss_hot against its 0.5 dB share (make bits), MIM sizes and inductors trade it against the phase share and the chain's return loss                                                                                                                                                                                                                   |
+| `bits:budget:bit90_phase`     | +3.29 deg at ff_cold and -2.29 deg at ss_hot against its 2.5 deg share (make bits), re-centred with the other bits for the chain's return loss                                                                                                                                                                                                                                  |
+| `bits:budget:bit90_loss`      | 0.50 dB HP/LP difference at ss_bcs_hot_low against its 0.4 dB share (make bits), re-centred with the other bits for the chain's return loss                                                                                                                                                                                                                                     |
+| `bits:budget:bit45_phase`     | +1.96 deg at ff_wcs_cold_low and -1.90 deg at ss_bcs_hot_low against its 1.5 deg share (make bits), the MIM corner moves the shift by about 3.9 deg from bcs to wcs                                                                                                                                                                                                             |
+| `bits:budget:bit45_loss`      | 0.40 dB HP/LP difference at ss_hot against its 0.3 dB share (make bits), the extracted wiring adds 12 to 15 percent to every Ron                                                                                                                                                                                                                                                |
+| `bits:budget:bit45_mean_loss` | 2.20 dB at ss_hot against its 2.0 dB share (make bits), the high-pass switch that balances the loss difference adds its own loss                                                                                                                                                                                                                                                |
+| `bits:budget:bit22_phase`     | +1.03 deg at ff_wcs_cold_high against its 1.0 deg share (make bits), re-centred with the other bits for the chain's return loss                                                                                                                                                                                                                                                 |
+| `bits:budget:bit22_mean_loss` | 1.56 dB at ss_hot against its 1.5 dB share (make bits), the high-pass switch that balances the loss difference adds its own loss                                                                                                                                                                                                                                                |
+| `bits:rule:bit180_resonance`  | the series arms resonate at 16.1 GHz at the wcs MIM corner against the 16.4 GHz rule, and their MIM share is 59 percent against 6 to 10 percent in the shunt arms, whose junctions and windings fill their C'                                                                                                                                                                   |
+| `amp_core_hbt_wiring`         | tool: Magic extracts no resistance in the wires to an npn13G2 (signoff note on lasquad_amp_core in amp_slice and lasquad_rx), so the straps at xq1 stand as a hand estimate from the kit's sheet and via resistances (0.1 to 0.25 ohm emitter beside the 3.9 ohm xre, 0.07 ohm base, 0.25 ohm collector, 0.7 ohm feedback), with no DC resistance run on the extracted core yet |
 <!-- end generated -->
 
 ## 5. Error budget across the bits
@@ -382,7 +401,25 @@ The table below holds, by corner, the phase error that the model prints for its 
 Compression is taken from a 12.2 GHz transient power sweep from -10 to +20 dBm in 2 dB steps, in words 0000 and 1111, through 50 ohm. The drain and source junctions of the switches sit at 0 V and clamp the RF nodes, so the stretch row of +8 dBm is missed in word 1111. Reaching it needs the RF nodes biased above 0 V behind DC blocks, which is left until every binding row is met.
 
 <!-- generated: linearity -->
-This part was not measured in the run, so the table is left out (1 of 1 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/lasquad/spec/p1db/tt/run.log).
+The table below holds the input 1 dB compression point of each word swept, from the 12.2 GHz transient power sweep of the p1db bench at tt in `signoff run signoff/lasquad.toml` (source chain).
+
+| Word | Input P1dB (dBm) |
+|------|-----------------:|
+| 0000 |            +9.71 |
+| 1111 |            +6.19 |
+
+The table below holds the drain-source swing of every switch that is off in word 1111, over the last nanosecond of the same bench at +4 dBm input.
+
+| Switch               | Vds least (V) | Vds greatest (V) |
+|----------------------|--------------:|-----------------:|
+| `xbit22.xcore.xmh`   |        -0.026 |           +0.036 |
+| `xbit180.xcore.xme1` |        -0.729 |           +0.804 |
+| `xbit180.xcore.xme2` |        -0.624 |           +0.683 |
+| `xbit180.xcore.xmm1` |        -0.512 |           +0.545 |
+| `xbit180.xcore.xmm2` |        -0.512 |           +0.545 |
+| `xbit90.xcore.xmp1`  |        -0.471 |           +0.467 |
+| `xbit90.xcore.xmp2`  |        -0.336 |           +0.334 |
+| `xbit45.xcore.xmh`   |        -0.011 |           +0.013 |
 <!-- end generated -->
 
 ## 9. Control register
@@ -414,15 +451,16 @@ The table below holds the rows of the control register from the ctrl and flow be
 The four bit cores and `drv` are drawn by layout/slice.py from the PCells of the PDK, and every device size is read from their schematic netlists, so a re-centring of the schematic is drawn again by rerunning the script. The switch, strap, MIM, gate feed, tap and body ring drawing is shared. `bit180_core` places each pair of devices (names ending in 1 and 2) at one x, the first above the signal axis and the second mirrored below it. `bit90_core` lays its series switch on the signal axis and mirrors its two shunt arms about the series switch's centre line. `bit22_core` and `bit45_core` are drawn by one function from one placement table, with the series arm on the centre line and the two port-shunt arms as a mirrored pair. Every RF net runs on 5 um straps of Metal3 to Metal5 or TopMetal1, and every level change is a via array. The inductor terminals are pins, and the lumped inductors stay in the wrappers. The inner nodes of the small bits (`balance`, `shunt1`, `shunt2`) are pins as well, so that the DC resistance run reaches every switch.
 
 <!-- generated: slice -->
-The table below holds every drawn cell. Width and height are those of the layout drawn by `make layout`. Area, checks and wiring capacitance come from the slice configuration under Run, the first in name order that lists the cell, and Wire resistance says whether its extraction holds the resistance of the wiring as well as its capacitance. `signoff run signoff/bit180_slice.toml` ended in SIGNOFF PASS, `signoff run signoff/bit22_slice.toml` in SIGNOFF PASS, `signoff run signoff/bit45_slice.toml` in SIGNOFF PASS and `signoff run signoff/bit90_slice.toml` in SIGNOFF PASS (source slice).
+The table below holds every drawn cell. Width and height are those of the layout drawn by `make layout`. Area, checks and wiring capacitance come from the slice configuration under Run, the first in name order that lists the cell, and Wire resistance says whether its extraction holds the resistance of the wiring as well as its capacitance. `signoff run signoff/amp_slice.toml` ended in SIGNOFF PASS, `signoff run signoff/bit180_slice.toml` in SIGNOFF PASS, `signoff run signoff/bit22_slice.toml` in SIGNOFF PASS, `signoff run signoff/bit45_slice.toml` in SIGNOFF PASS and `signoff run signoff/bit90_slice.toml` in SIGNOFF PASS (sources drawn stage and slice).
 
-| Cell          | Width (um) | Height (um) | Area (um2) | DRC                | LVS                                 | Wiring (fF) | Wire resistance | Run          |
-|---------------|-----------:|------------:|-----------:|--------------------|-------------------------------------|------------:|-----------------|--------------|
-| `bit180_core` |      81.17 |       56.34 |       4573 | pass, no violation | pass, 20 devices and 14 ports match |       398.9 | yes             | bit180_slice |
-| `bit90_core`  |      60.47 |       43.99 |       2660 | pass, no violation | pass, 10 devices and 10 ports match |       162.5 | yes             | bit90_slice  |
-| `bit45_core`  |      66.10 |       78.61 |       5196 | pass, no violation | pass, 15 devices and 12 ports match |       227.4 | yes             | bit45_slice  |
-| `bit22_core`  |      58.08 |       80.14 |       4655 | pass, no violation | pass, 15 devices and 12 ports match |       219.0 | yes             | bit22_slice  |
-| `drv`         |      12.90 |        8.74 |        113 | pass, no violation | pass, 6 devices and 5 ports match   |         6.6 | no              | bit180_slice |
+| Cell               | Width (um) | Height (um) | Area (um2) | DRC                | LVS                                 | Wiring (fF) | Wire resistance | Run          |
+|--------------------|-----------:|------------:|-----------:|--------------------|-------------------------------------|------------:|-----------------|--------------|
+| `bit180_core`      |      81.17 |       56.34 |       4573 | pass, no violation | pass, 20 devices and 14 ports match |       398.9 | yes             | bit180_slice |
+| `bit90_core`       |      60.47 |       43.99 |       2660 | pass, no violation | pass, 10 devices and 10 ports match |       162.5 | yes             | bit90_slice  |
+| `bit45_core`       |      66.10 |       78.61 |       5196 | pass, no violation | pass, 15 devices and 12 ports match |       227.4 | yes             | bit45_slice  |
+| `bit22_core`       |      58.08 |       80.14 |       4655 | pass, no violation | pass, 15 devices and 12 ports match |       219.0 | yes             | bit22_slice  |
+| `drv`              |      12.90 |        8.74 |        113 | pass, no violation | pass, 6 devices and 5 ports match   |         6.6 | no              | bit180_slice |
+| `lasquad_amp_core` |     280.39 |      263.49 |      73881 | pass, no violation | pass, 43 devices and 7 ports match  |      1240.8 | yes             | amp_slice    |
 <!-- end generated -->
 
 The views below are made by `make layout-plots` from the layout of `make layout`.
@@ -476,12 +514,12 @@ The table below holds each drawn bit alone with its driver at tt, from the body 
 | bit180 | x 10         |       110 |     179.628 |        3.996 |        3.960 |               10.57 |               13.10 |                0.362 |
 | bit90  | x 1          |       207 |      89.876 |        1.595 |        1.431 |               17.44 |               19.74 |                0.334 |
 | bit90  | x 0.001      |       207 |      89.867 |        1.583 |        1.428 |               17.51 |               19.71 |                0.327 |
-| bit90  | x 10         |       207 |      90.008 |        1.702 |        1.463 |               16.84 |               20.00 |                0.394 |
+| bit90  | x 10         |       207 |      90.008 |        1.702 |        1.463 |               16.85 |               20.00 |                0.394 |
 | bit45  | x 1          |       367 |      45.156 |        1.739 |        1.800 |               20.00 |               19.25 |                0.139 |
 | bit45  | x 0.001      |       367 |      45.149 |        1.720 |        1.784 |               20.00 |               19.31 |                0.142 |
 | bit45  | x 10         |       367 |      45.247 |        1.900 |        1.938 |               20.00 |               18.83 |                0.106 |
 | bit22  | x 1          |       288 |      22.656 |        1.275 |        1.285 |               16.22 |               17.34 |                0.040 |
-| bit22  | x 0.001      |       288 |      22.644 |        1.246 |        1.260 |               16.14 |               17.35 |                0.044 |
+| bit22  | x 0.001      |       288 |      22.644 |        1.246 |        1.260 |               16.14 |               17.35 |                0.043 |
 | bit22  | x 10         |       288 |      22.794 |        1.513 |        1.504 |               17.11 |               17.33 |                0.025 |
 
 The largest move of each bit from the run as extracted is given below against its bounds: a third of the bit's phase share, 1.5 dB of return loss in either state and 0.1 dB of loss difference (rows body_shift, body_return_loss and body_loss_difference).
@@ -538,7 +576,7 @@ The table below holds the change of each bit's shift at 12.2 GHz for 2 fF added 
 | bit180 | in                      | +2 fF  |      +0.012 |
 | bit180 | out                     | +2 fF  |      +0.012 |
 | bit180 | series1                 | +2 fF  |      -0.256 |
-| bit180 | series2                 | +2 fF  |      -0.257 |
+| bit180 | series2                 | +2 fF  |      -0.256 |
 | bit180 | shunt1                  | +2 fF  |      +0.793 |
 | bit180 | shunt2                  | +2 fF  |      +0.794 |
 | bit180 | mid                     | +2 fF  |      -0.155 |
@@ -597,9 +635,34 @@ As the reference is self-biased, it has a start-up path. While en is low the nod
 The channel and the stage are judged at the twelve corners of section 3, with the HBT corner (hbt) set alongside the passive corners, wcs or bcs, and typical at tt.
 
 <!-- generated: rx_by_corner -->
+The table below holds every row of the channel and the stage that is judged at all corners, by corner, from `signoff run signoff/lasquad_rx.toml`, which ended in SIGNOFF PASS. Source names the netlist (section 4.1), and the worst corner of each row is given in section 4.2.
+
+| Row                      | Source  | Limit      |       tt |  ss_cold |   ss_hot |  ff_cold | ff_wcs_cold_low | ff_wcs_cold_high | fs_wcs_cold_low | ff_wcs_hot_low | ss_bcs_hot_low | ss_bcs_cold_low | ss_bcs_typ | ff_hot_low |
+|--------------------------|---------|------------|---------:|---------:|---------:|---------:|----------------:|-----------------:|----------------:|---------------:|---------------:|----------------:|-----------:|-----------:|
+| channel_gain             | channel | 0 to 4 dB  |    +2.11 |    +1.05 |    +0.23 |    +2.79 |           +1.57 |            +2.41 |           +1.47 |          +0.79 |          +0.73 |           +1.49 |      +2.02 |      +1.30 |
+| channel_flatness         | channel | max 1.5 dB |     0.59 |     0.90 |     1.06 |     0.56 |            0.77 |             0.68 |            0.80 |           0.90 |           0.63 |            0.51 |       0.53 |       0.59 |
+| channel_rms_phase        | channel | max 10 deg |     2.93 |     3.01 |     3.95 |     5.30 |            2.73 |             3.24 |            2.73 |           3.07 |           3.14 |            3.51 |       3.70 |       3.34 |
+| channel_rms_amplitude    | channel | max 1 dB   |     0.31 |     0.42 |     0.45 |     0.25 |            0.39 |             0.37 |            0.40 |           0.43 |           0.26 |            0.25 |       0.27 |       0.25 |
+| channel_return_loss      | channel | min 10 dB  |    12.74 |    11.10 |    11.44 |    11.31 |           11.45 |            11.27 |           11.36 |          11.92 |          11.96 |           13.00 |      12.82 |      13.12 |
+| stage_input_return_loss  | stage   | min 14 dB  |    23.47 |    17.99 |    19.41 |    26.96 |           18.10 |            18.60 |           18.06 |          19.52 |          24.28 |           28.29 |      25.05 |      23.87 |
+| stage_output_return_loss | stage   | min 10 dB  |    21.36 |    16.59 |    17.63 |    24.43 |           16.68 |            17.11 |           16.65 |          17.73 |          25.37 |           23.92 |      24.97 |      25.32 |
+| stage_stability          | stage   | min 1.05   |     1.07 |     1.07 |     1.07 |     1.07 |            1.07 |             1.07 |            1.07 |           1.07 |           1.07 |            1.07 |       1.07 |       1.07 |
+| reference_startup        | stage   | max 10 %   | 0.000001 | 0.000011 | 0.000002 | 0.000005 |        0.000003 |         0.000009 |        0.000009 |       0.000001 |       0.000002 |        0.000013 |   0.000001 |   0.000002 |
+| gain_settling            | stage   | max 0.5 dB |   0.0039 |   0.0097 |   0.0034 |   0.0081 |           0.010 |           0.0089 |           0.010 |         0.0026 |         0.0041 |          0.0078 |     0.0057 |     0.0046 |
+| stage_quiet              | stage   | max -30 dB |   -39.87 |   -36.79 |   -40.85 |   -38.19 |          -36.60 |           -37.19 |          -36.64 |         -40.91 |         -40.17 |          -36.47 |     -39.42 |     -40.24 |
+| model_channel_phase      | model   | max 2 deg  | 0.000022 | 0.000014 | 0.000013 | 0.000021 |        0.000020 |         0.000026 |        0.000019 |       0.000025 |       0.000008 |        0.000012 |   0.000013 |   0.000037 |
+| model_channel_gain       | model   | max 0.3 dB | 0.000009 | 0.000009 | 0.000004 | 0.000002 |        0.000004 |         0.000003 |        0.000004 |       0.000004 |       0.000002 |        0.000005 |   0.000008 |   0.000002 |
 <!-- end generated -->
 
 <!-- generated: rx_typical -->
+The table below holds the rows of the channel and the stage that are judged at fewer corners, each with its figure, from `signoff run signoff/lasquad_rx.toml`, which ended in SIGNOFF PASS.
+
+| Row                | Description                                                          |      Limit |     Value | At  | Source  | Run        | Status |
+|--------------------|----------------------------------------------------------------------|-----------:|----------:|-----|---------|------------|--------|
+| channel_p1db       | Channel input 1 dB compression at 12.2 GHz from transient, word 0000 | min -3 dBm | -1.31 dBm | tt  | channel | lasquad_rx | met    |
+| stage_current      | Stage supply current with en high, reference included                |   max 6 mA |   5.89 mA | tt  | stage   | lasquad_rx | met    |
+| stage_off_current  | Stage supply current with en low, from a transient                   |   max 1 uA | 0.0028 uA | tt  | stage   | lasquad_rx | met    |
+| stage_noise_figure | Gain stage noise figure at 12.2 GHz, estimate from .noise            |   max 5 dB |   4.20 dB | tt  | stage   | lasquad_rx | met    |
 <!-- end generated -->
 
 ### 11.4 Plots at tt
@@ -619,6 +682,17 @@ The next plot shows the channel's transducer gain in word 0000 against available
 `lasquad_amp_core` is drawn by layout/amp.py from the PCells of the PDK, with every size read from its netlist. The RF devices are placed around xq1 on wide straps, and the bias mirror and the reference are placed in rows joined by a channel router, with xref_q1 at the centre of the 3 by 3 array of the delta-VBE core. The slice configuration signoff/amp_slice.toml runs DRC, LVS and extraction with wire resistance of the core, and holds the stage's input return loss with the extracted core at tt.
 
 <!-- generated: drawn_stage -->
+The table below holds the rows of the drawn core from `signoff run signoff/amp_slice.toml`, which ended in SIGNOFF PASS (source drawn stage).
+
+| Row                   | Description                                                                         |     Limit |    Value | At  | Source      | Run       | Status |
+|-----------------------|-------------------------------------------------------------------------------------|----------:|---------:|-----|-------------|-----------|--------|
+| amp_input_return_loss | Input return loss of the stage with the extracted core, worst over 11.7 to 12.7 GHz | min 14 dB | 23.47 dB | tt  | drawn stage | amp_slice | met    |
+
+The table below holds the drawn core's size from `make layout`, and its checks and wiring capacitance from the same run.
+
+| Cell               | Width (um) | Height (um) | Area (um2) | DRC                | LVS                                | Wiring (fF) | Wire resistance | Run       |
+|--------------------|-----------:|------------:|-----------:|--------------------|------------------------------------|------------:|-----------------|-----------|
+| `lasquad_amp_core` |     280.39 |      263.49 |      73881 | pass, no violation | pass, 43 devices and 7 ports match |      1240.8 | yes             | amp_slice |
 <!-- end generated -->
 
 The view below is made by `make layout-plots` from the layout of `make layout`.
@@ -627,4 +701,4 @@ The view below is made by `make layout-plots` from the layout of `make layout`.
 
 ### 11.6 Margins and open items
 
-The stage was re-centred on its extracted core, and its thinnest margins at that point were the channel's mean gain at ss_hot (+0.23 dB against the 0 dB floor), the stage's supply current at tt (5.89 against 6 mA) and its stability (mu 1.069 against 1.05), all from `signoff sim signoff/lasquad_rx.toml` runs of the rx_sparams, amp_current and amp_sparams benches on the re-centred netlist. The stage's current follows the HBT's beta by design, and its spread over HBT mismatch was not simulated. Magic extracts no resistance in the wires to an npn13G2, so the straps around xq1 are a hand estimate (signoff/pending). The 127 kohm xrb2 is drawn as one straight rppd of 250 um, which sets the core's width at 280 um, and a folded resistor would narrow it.
+The stage was re-centred on its extracted core, and its thinnest margins at that point were the channel's mean gain at ss_hot (+0.23 dB against the 0 dB floor), the stage's supply current at tt (5.89 against 6 mA) and its stability (mu 1.069 against 1.05), all from `signoff sim signoff/lasquad_rx.toml` runs of the rx_sparams, amp_current and amp_sparams benches on the re-centred netlist. The stage's current follows the HBT's beta by design, and its spread over HBT mismatch was not simulated. Magic extracts no resistance in the wires to an npn13G2, so the straps around xq1 are a hand estimate (signoff/pending). The 127 kohm xrb2 is drawn as one straight rppd of 250 um, which sets the core's width at 280 um, and a folded resistor would narrow it. In the en transient (amp_enable) the operating point with en low, at zero current, sent the HBT model's self-heating limiter a NaN at every corner but tt, ngspice converged by gmin stepping, and `signoff run signoff/lasquad_rx.toml` notes that this operating point converged only by the transient fallback. The rows gain_settling and stage_quiet were read from those records, and the start-up from a held-off state was not judged apart from them.
