@@ -701,4 +701,4 @@ The view below is made by `make layout-plots` from the layout of `make layout`.
 
 ### 11.6 Margins and open items
 
-The stage was re-centred on its extracted core, and its thinnest margins at that point were the channel's mean gain at ss_hot (+0.23 dB against the 0 dB floor), the stage's supply current at tt (5.89 against 6 mA) and its stability (mu 1.069 against 1.05), all from `signoff sim signoff/lasquad_rx.toml` runs of the rx_sparams, amp_current and amp_sparams benches on the re-centred netlist. The stage's current follows the HBT's beta by design, and its spread over HBT mismatch was not simulated. Magic extracts no resistance in the wires to an npn13G2, so the straps around xq1 are a hand estimate (signoff/pending). The 127 kohm xrb2 is drawn as one straight rppd of 250 um, which sets the core's width at 280 um, and a folded resistor would narrow it. In the en transient (amp_enable) the operating point with en low, at zero current, sent the HBT model's self-heating limiter a NaN at every corner but tt, ngspice converged by gmin stepping, and `signoff run signoff/lasquad_rx.toml` notes that this operating point converged only by the transient fallback. The rows gain_settling and stage_quiet were read from those records.
+The stage was re-centred on its extracted core, and its thinnest margins at that point were the channel's mean gain at ss_hot (+0.23 dB against the 0 dB floor), the stage's supply current at tt (5.89 against 6 mA) and its stability (mu 1.069 against 1.05), all from `signoff sim signoff/lasquad_rx.toml` runs of the rx_sparams, amp_current and amp_sparams benches on the re-centred netlist. The stage's current follows the HBT's beta by design, and its spread over HBT mismatch was not simulated. The reference's MOS pairs (xref_m1 to xref_m4, xref_ma and xref_mb, xref_ml1 and xref_ml2) are placed side by side in their rows, not interdigitated or common-centroid, and the reference's mismatch was not simulated. Magic extracts no resistance in the wires to an npn13G2, so the straps around xq1 are a hand estimate (signoff/pending). The 127 kohm xrb2 is drawn as one straight rppd of 250 um, which sets the core's width at 280 um, and a folded resistor would narrow it. In the en transient (amp_enable) the operating point with en low, at zero current, sent the HBT model's self-heating limiter a NaN at every corner but tt, ngspice converged by gmin stepping, and `signoff run signoff/lasquad_rx.toml` notes that this operating point converged only by the transient fallback. The rows gain_settling and stage_quiet were read from those records.
