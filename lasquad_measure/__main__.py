@@ -261,22 +261,7 @@ def idle(arguments):
 
 
 def p1db(arguments):
-    groups = {}
-    offsets = {}
-    for path in sorted(glob.glob(os.path.join(arguments.dir, "p1db_*_*.txt"))):
-        match = re.fullmatch(r"p1db_([01]{4})_(\d+)\.txt", os.path.basename(path))
-        if not match:
-            raise MeasurementError(f"unexpected file {path}")
-        offsets.setdefault(match.group(1), set()).add(int(match.group(2)))
-        columns = read_columns(path, ["time", "v(src)", "v(rfout)"])
-        centre = columns["time"][-1] - 0.5 * transient.WINDOW_CYCLES / CENTRE_HZ
-        groups.setdefault(match.group(1), []).append(
-            transient.gain_db(columns["time"], columns["v(src)"], columns["v(rfout)"], CENTRE_HZ, centre))
-    for word in arguments.words:
-        if word not in groups:
-            raise MeasurementError(f"no power sweep of word {word}")
-        if offsets[word] != set(POWER_OFFSETS):
-            raise MeasurementError(f"word {word}: power steps {sorted(offsets[word])}, expected {list(POWER_OFFSETS)}")
+    groups = transient.power_sweeps(arguments.dir, "p1db", arguments.words, POWER_OFFSETS)
     compression = {word: transient.input_p1db(groups[word]) for word in arguments.words}
     lines = [f"word {word}: input P1dB {value:.2f} dBm" for word, value in compression.items()]
     netlists = arguments.netlist or sorted(glob.glob(os.path.join("spice", "*.spice")))
@@ -399,20 +384,7 @@ def current(arguments):
 
 
 def compression(arguments):
-    groups, offsets = {}, {}
-    for path in sorted(glob.glob(os.path.join(arguments.dir, "compression_*_*.txt"))):
-        match = re.fullmatch(r"compression_([01]{4})_(\d+)\.txt", os.path.basename(path))
-        if not match:
-            raise MeasurementError(f"unexpected file {path}")
-        offsets.setdefault(match.group(1), set()).add(int(match.group(2)))
-        columns = read_columns(path, ["time", "v(src)", "v(rfout)"])
-        centre = columns["time"][-1] - 0.5 * transient.WINDOW_CYCLES / CENTRE_HZ
-        groups.setdefault(match.group(1), []).append(
-            transient.gain_db(columns["time"], columns["v(src)"], columns["v(rfout)"], CENTRE_HZ, centre))
-    for word in arguments.words:
-        if offsets.get(word) != set(COMPRESSION_OFFSETS):
-            raise MeasurementError(f"word {word}: power steps {sorted(offsets.get(word, []))}, "
-                                   f"expected {list(COMPRESSION_OFFSETS)}")
+    groups = transient.power_sweeps(arguments.dir, "compression", arguments.words, COMPRESSION_OFFSETS)
     values = {word: transient.input_p1db(groups[word]) for word in arguments.words}
     lines = [f"word {word}: input P1dB {value:.2f} dBm" for word, value in values.items()]
     return lines + [figure("input_p1db_dbm", min(values.values()))]

@@ -9,7 +9,6 @@
 #        python -m lasquad_measure.plots compression RUN_FOLDER OUTPUT_FOLDER LABEL
 #        python -m lasquad_measure.plots startup RUN_FOLDER OUTPUT_FOLDER LABEL
 
-import glob
 import os
 import re
 import sys
@@ -230,19 +229,7 @@ def stability(stage_wide, output_folder, label):
 
 def compression(run_folder, output_folder, label, word="0000"):
     """Gain against available input power of one word; returns its input 1 dB compression point."""
-    points = {}
-    for path in sorted(glob.glob(os.path.join(run_folder, f"compression_{word}_*.txt"))):
-        match = re.fullmatch(rf"compression_{word}_(\d+)\.txt", os.path.basename(path))
-        if not match:
-            raise MeasurementError(f"unexpected file {path}")
-        columns = read_columns(path, ["time", "v(src)", "v(rfout)"])
-        centre = columns["time"][-1] - 0.5 * transient.WINDOW_CYCLES / CENTRE_HZ
-        points[int(match.group(1))] = transient.gain_db(columns["time"], columns["v(src)"], columns["v(rfout)"],
-                                                        CENTRE_HZ, centre)
-    if set(points) != set(COMPRESSION_OFFSETS):
-        raise MeasurementError(f"{run_folder}: word {word} power steps {sorted(points)}, "
-                               f"expected {list(COMPRESSION_OFFSETS)}")
-    ordered = sorted(points.values())
+    ordered = sorted(transient.power_sweeps(run_folder, "compression", [word], COMPRESSION_OFFSETS)[word])
     p1db = transient.input_p1db(ordered)
     power = np.array([point[0] for point in ordered])
     gain = np.array([point[1] for point in ordered])

@@ -2,12 +2,14 @@
 #  transient.py            settling, idle current and compression
 # ============================================================================
 
+import glob
+import os
 import re
 
 import numpy as np
 
-from . import MeasurementError
-from .demod import phasor, word_edges
+from . import CENTRE_HZ, MeasurementError
+from .demod import phasor, read_columns, word_edges
 from .sparams import wrap_deg
 
 SETTLE_DELAY_S  = 20e-9
@@ -207,3 +209,26 @@ def input_p1db(points):
             fraction = (1.0 - drop_low) / (drop_high - drop_low)
             return power_low + fraction * (power_high - power_low)
     raise MeasurementError(f"gain never falls 1 dB up to {ordered[-1][0]:.1f} dBm")
+
+
+def power_sweeps(folder, prefix, words, expected):
+    """(input dBm, gain dB) of every record PREFIX_WORD_STEP.txt, by word.
+
+    Each word of words must hold exactly the power steps of expected.
+    """
+    groups, steps = {}, {}
+    for path in sorted(glob.glob(os.path.join(folder, f"{prefix}_*_*.txt"))):
+        match = re.fullmatch(rf"{prefix}_([01]{{4}})_(\d+)\.txt", os.path.basename(path))
+        if not match:
+            raise MeasurementError(f"unexpected file {path}")
+        steps.setdefault(match.group(1), set()).add(int(match.group(2)))
+        columns = read_columns(path, ["time", "v(src)", "v(rfout)"])
+        centre = columns["time"][-1] - 0.5 * WINDOW_CYCLES / CENTRE_HZ
+        groups.setdefault(match.group(1), []).append(
+            gain_db(columns["time"], columns["v(src)"], columns["v(rfout)"], CENTRE_HZ, centre))
+    for word in words:
+        if word not in groups:
+            raise MeasurementError(f"no power sweep of word {word}")
+        if steps[word] != set(expected):
+            raise MeasurementError(f"word {word}: power steps {sorted(steps[word])}, expected {list(expected)}")
+    return groups
