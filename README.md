@@ -141,7 +141,7 @@ Each bit is held to a share of the error budget at every corner and crossing acr
 
 Two commands cover the work. `make` sets up the Python environment and runs the main job, the 16-word S-parameter sweep at tt, printing the results table. `make check` draws the cores, writes the register's netlist, runs the measurement tests and `signoff run` on every configuration in signoff/ side by side, and fails unless every run ends in SIGNOFF PASS or SIGNOFF OPEN. Only a run whose last line is SIGNOFF PASS is signed off.
 
-In a fresh clone with an empty HOME, `.ci/run` (which calls `make check`) took 59 minutes on 8 cores at commit 478280a, and all seven configurations ended in SIGNOFF PASS. That is still about twice the 30 minute aim. The settle transients and the compression sweep now run with ngspice's KLU solver, which read the same figures about 30 percent faster on the four extracted cores, and the compression sweep takes 8 powers in each word instead of 16 (13 minutes alone at tt, 15 minutes in that run, +6.19 dBm in word 1111 as before). The two settle benches remain the longest part, at about 18 and 5 minutes a corner at all twelve corners with lasquad.toml and lasquad_rx.toml running side by side, and the planted faults of lasquad.toml add 12 minutes after its rows.
+In a fresh clone with an empty HOME, `.ci/run` (which calls `make check`) took 59 minutes on 8 cores at commit 478280a and 57 minutes at e65f3a6, and all seven configurations ended in SIGNOFF PASS both times. That is still about twice the 30 minute aim. The settle transients and the compression sweep now run with ngspice's KLU solver, which read the same figures about 30 percent faster on the four extracted cores, and the compression sweep takes 8 powers in each word instead of 16 (13 minutes alone at tt, 15 minutes in that run, +6.19 dBm in word 1111 as before). The two settle benches remain the longest part, at about 18 and 5 minutes a corner at all twelve corners with lasquad.toml and lasquad_rx.toml running side by side, and the planted faults of lasquad.toml add 12 minutes after its rows.
 
 The other targets are tools of the design work.
 
